@@ -64,17 +64,21 @@ def _type_name(t):
     return {str: "string", int: "integer", dict: "mapping"}[t]
 
 
+def _article(noun):
+    return ("an " if noun[0] in "aeiou" else "a ") + noun
+
+
 def _check_fields(path, prefix, data, spec):
     for key in data:
         if key not in spec:
             raise VariantError(path, prefix + str(key), "unknown key", ", ".join(prefix + k for k in spec))
     for key, typ in spec.items():
         if key not in data:
-            raise VariantError(path, prefix + key, "missing field", f"a {_type_name(typ)}")
+            raise VariantError(path, prefix + key, "missing field", _article(_type_name(typ)))
         val = data[key]
         if isinstance(val, bool) or not isinstance(val, typ):
             raise VariantError(path, prefix + key, f"wrong type {type(val).__name__} ({val!r})",
-                               f"a {_type_name(typ)}")
+                               _article(_type_name(typ)))
 
 
 def parse_variant(data, path="<record>") -> Variant:

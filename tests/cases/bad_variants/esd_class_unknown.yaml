@@ -1,0 +1,11 @@
+# expect: field=esd_class; says=allowed: light, standard
+name: bad_esd_class_unknown
+load:
+  class: 0.1-1nF
+  cl_min_nF: 0.1
+  cl_max_nF: 1.0
+mux_inputs: 4
+esd_class: heavy
+supply:
+  min_V: 1.08
+  max_V: 1.32

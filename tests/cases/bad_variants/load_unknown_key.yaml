@@ -1,0 +1,12 @@
+# expect: field=load.cl_typ_nF; says=unknown key
+name: bad_load_unknown_key
+load:
+  class: 0.1-1nF
+  cl_min_nF: 0.1
+  cl_max_nF: 1.0
+  cl_typ_nF: 0.3
+mux_inputs: 4
+esd_class: light
+supply:
+  min_V: 1.08
+  max_V: 1.32
