@@ -1,0 +1,79 @@
+# whittle-pads
+
+A generator of **output channels for off-chip capacitive transducers** on the IHP SG13G2 open PDK
+(1.2 V CMOS). A YAML variant record (load class, mux inputs, ESD class) goes in; out come the
+SPICE netlists, xschem schematic and symbol, ngspice benches and their results, GDS, LEF,
+Verilog-A model and a datasheet of measured numbers, for each block: `amp` (gain-boosted two-stage
+amplifier with load-insensitive compensation, after Yu, Yang and Chung, *Sensors* 18(2):393, 2018),
+`mux` (2, 4 or 8 inputs), `esd` (pad-side diode cell) and `channel`.
+
+## Two commands
+
+```
+make          # builds every variant in variants/ into build/<variant>/
+make test     # runs the tests (what CI runs through .ci/run)
+```
+
+Both install what they need first: a venv `.venv` on python3.11 with the packages pinned in
+`requirements.txt` (klayout from PyPI, pyyaml, numpy, matplotlib, pytest, pytest-xdist). The EDA
+tools (ngspice 45, KLayout 0.30.8, xschem, magic, openvaf) and the kit at `$PDK_ROOT/ihp-sg13g2`
+are taken from the machine; the Makefile checks they are there. The Makefile exports
+`PDK=ihp-sg13g2` (the machines' ambient `PDK=sky130A` makes xschem and ngspice fail quietly) and
+defaults `PDK_ROOT=/opt/pdk`.
+
+## Per-variant targets
+
+`make VARIANT=variants/NAME.yaml <target>`, each usable alone:
+
+| target | what it does | output in `build/<variant>/` |
+|---|---|---|
+| `sizing` | hand analysis as code: our amplifier's parameters beside the paper's Table 3 through the same equations (14)-(22); mux and ESD sizing | `sizing.json` |
+| `netlist` | LVS netlist, ngspice subcircuit, xschem schematic and symbol per block; xschem's own LVS netlist compared device by device | `<block>.spice`, `<block>_sim.spice`, `<block>.sch`, `<block>.sym`, `<block>.svg` |
+| `sim` | every bench of every block at the typical corner and two extremes (`FULL=1`: all corners, 30-run Monte Carlo) as parallel ngspice processes; the checker writes the spec rows | `amp_bench/`, `mux_bench/`, `esd_bench/`, `signoff.json` |
+| `gds` | layouts drawn by our own klayout.db code | `<block>.gds`, `<block>.png` |
+| `drc` | the kit's full DRC deck (density and fill aside) | `drc_<block>/`, counts in `signoff.json` |
+| `lvs` | the kit's LVS deck, deep mode, pins and sizes; the log is read (the kit script exits 0 on a mismatch) | `lvs_<block>/`, result in `signoff.json` |
+| `pex` | our own R and C extraction of every net, then the benches again on the extracted netlist | `<block>_extracted.spice`, `view: extracted` rows |
+| `lef` | LEF abstract of each block | `<block>.lef` |
+| `va` | Verilog-A models compiled by OpenVAF (`--target_cpu generic`) | `<block>.va`, `.osdi` |
+| `signoff` | prints every spec row, its limits, value and margin; non-zero if any fails or is absent | `signoff.json` |
+| `datasheet` | the datasheet from `signoff.json` and the bench outputs | `datasheet.md`, `figures/` |
+| `validate` (`python -m whittle validate FILE`) | checks a variant record only | - |
+
+A target whose part is not built yet says so and exits non-zero. A bad variant record stops every
+target with exit code 2 and a message naming the file, the field and the allowed values; nothing
+is written into `build/`.
+
+## Variant records
+
+```yaml
+name: lowcap_mux4          # lower-case, [a-z0-9_]
+load:
+  class: 0.1-1nF           # 0.1-1nF or 1-10nF
+  cl_min_nF: 0.1           # must equal the class ends
+  cl_max_nF: 1.0
+mux_inputs: 4              # 2, 4 or 8
+esd_class: light           # light (10 mA, <= 0.5 pF) or standard (20 mA, <= 1 pF)
+supply: {min_V: 1.08, max_V: 1.32}
+```
+
+Shipped: `variants/lowcap_mux4.yaml` (0.1-1 nF, 4 inputs, light ESD) and
+`variants/highcap_mux8.yaml` (1-10 nF, 8 inputs, standard ESD).
+
+## Where things are
+
+| folder | concern |
+|---|---|
+| `whittle/spec/` | the specification table `spec_table.yaml` (single source of every limit) and variant records |
+| `whittle/sizing/` | hand analysis as code; `equations.py` holds the paper's equations, `paper.py` its Table 3 |
+| `whittle/devices/` | gm/Id and intrinsic-gain tables of the kit's devices, measured by ngspice, cached in `build/devices/` |
+| `whittle/netlist/` | one `Circuit` description per block; LVS/ngspice netlists and xschem views from it |
+| `benches/` | ngspice control scripts (templates with `{{name}}` placeholders) |
+| `whittle/benches/` | runs the benches per corner in parallel and measures |
+| `whittle/layout/` | layout primitives in klayout.db |
+| `whittle/blocks/` | block layouts (placement and routing) |
+| `whittle/signoff/` | DRC and LVS wrappers, the checker, `signoff.json` |
+| `whittle/extract/` | our R and C extraction |
+| `whittle/views/` | LEF, Verilog-A, datasheet |
+| `tests/cases/` | inputs we wrote for the tests; `tests/fixtures/` files from elsewhere |
+| `docs/` | hand analysis, generated tables, notes |
