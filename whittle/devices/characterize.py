@@ -1,0 +1,120 @@
+"""Device tables of sg13_lv_nmos / sg13_lv_pmos from ngspice DC sweeps (bench benches/device_gmid.sp):
+per length, Id/W, gm/Id, intrinsic gain gm/gds and Cgg/W over Vgs at |Vds| = 0.6 V, W = 10 um.
+The tables are cached as JSON under build/devices/ and never typed into code; the sizing reads them
+through `lookup()`.  Weak-inversion devices are sized by current density at a chosen gm/Id."""
+from __future__ import annotations
+
+import json
+import math
+import re
+from functools import lru_cache
+from pathlib import Path
+
+from whittle import BUILD
+from whittle.sim.ngspice import corner_libs, fill, run_deck
+
+CACHE_DIR = BUILD / "devices"
+LENGTHS_UM = (0.13, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0)
+W_CHAR = 10e-6
+VDS = 0.6
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def _deck(dev: str, temp: float = 27.0) -> str:
+    nmos = dev == "nmos"
+    return fill("device_gmid.sp", dev=dev, model=MODELS[dev], libs=corner_libs(), temp=temp, vds=VDS,
+                w="10u", vd=VDS if nmos else 1.2 - VDS, src="0" if nmos else "vdd",
+                lengths=" ".join(f"{l}u" for l in LENGTHS_UM),
+                vstart=0.0 if nmos else 1.2, vstop=1.2 if nmos else 0.0, vstep=0.005 if nmos else -0.005)
+
+
+def characterize(dev: str, temp: float = 27.0) -> dict:
+    """Run the sweep and return {L_um: {vgs, id_w, gm_id, gain, cgg_w, vth}} (|values|, per metre of W)."""
+    work = CACHE_DIR / f"run_{dev}_{temp:g}"
+    res = run_deck(_deck(dev, temp), work, f"gmid_{dev}")
+    if res.returncode != 0 or "done" not in res.results:
+        raise RuntimeError(f"device characterisation of {dev} failed; see {work}")
+    table = {}
+    for L in LENGTHS_UM:
+        rows = []
+        for line in (work / f"{dev}_{L}u").read_text().split("\n"):
+            f = line.split()
+            if len(f) >= 12:
+                vals = [float(x) for x in f[1::2]]
+                rows.append(vals)  # vg ids gm gds cgg vth
+        vgs, ids, gm, gds, cgg, vth = zip(*rows)
+        out = {"vgs": [], "id_w": [], "gm_id": [], "gain": [], "cgg_w": [], "vth": []}
+        for i in range(len(rows)):
+            idd = abs(ids[i])
+            if idd < 1e-13:
+                continue
+            out["vgs"].append(abs(vgs[i] - (0.0 if dev == "nmos" else 1.2)))
+            out["id_w"].append(idd / W_CHAR)
+            out["gm_id"].append(abs(gm[i]) / idd)
+            out["gain"].append(abs(gm[i]) / max(abs(gds[i]), 1e-18))
+            out["cgg_w"].append(abs(cgg[i]) / W_CHAR)
+            out["vth"].append(abs(vth[i]))
+        table[f"{L:g}"] = out
+    return table
+
+
+def cache_path(dev: str, temp: float = 27.0) -> Path:
+    return CACHE_DIR / f"{dev}_tt_{temp:g}C.json"
+
+
+@lru_cache(maxsize=None)
+def tables(dev: str, temp: float = 27.0) -> dict:
+    p = cache_path(dev, temp)
+    if not p.exists():
+        p.parent.mkdir(parents=True, exist_ok=True)
+        data = {"device": MODELS[dev], "vds": VDS, "w_char": W_CHAR, "corner": "mos_tt", "temp": temp,
+                "lengths_um": list(LENGTHS_UM), "by_length": characterize(dev, temp)}
+        tmp = p.with_suffix(".tmp")
+        tmp.write_text(json.dumps(data))
+        tmp.replace(p)
+    return json.loads(p.read_text())
+
+
+def _interp(xs, ys, x):
+    """Linear interpolation on a monotonic-in-index curve; xs need not be sorted."""
+    best = None
+    for i in range(len(xs) - 1):
+        a, b = xs[i], xs[i + 1]
+        if (a - x) * (b - x) <= 0 and a != b:
+            t = (x - a) / (b - a)
+            return ys[i] + t * (ys[i + 1] - ys[i])
+        d = min(abs(a - x), abs(b - x))
+        if best is None or d < best[0]:
+            best = (d, ys[i] if abs(a - x) < abs(b - x) else ys[i + 1])
+    return best[1]
+
+
+def lookup(dev: str, L: float, gm_id: float) -> dict:
+    """Operating point of `dev` (nmos|pmos) at length L [m] and gm/Id [1/V] on the strong side of the
+    gm/Id curve: id_w [A/m], gain gm/gds, cgg_w [F/m], vgs [V], vth [V]. L is snapped to the nearest
+    characterised length (log distance)."""
+    t = tables(dev)["by_length"]
+    Lum = L * 1e6
+    key = min(t, key=lambda k: abs(math.log(float(k) / Lum)))
+    c = t[key]
+    # keep the branch above the gm/Id peak (gm/Id falls monotonically with current there)
+    peak = max(range(len(c["gm_id"])), key=lambda i: c["gm_id"][i])
+    gmid = min(gm_id, c["gm_id"][peak] * 0.98)
+    xs = c["gm_id"][peak:]
+    res = {"L_table_um": float(key), "gm_id": gmid}
+    for k in ("id_w", "gain", "cgg_w", "vgs", "vth"):
+        res[k] = _interp(xs, c[k][peak:], gmid)
+    return res
+
+
+def width_for(dev: str, L: float, gm_id: float, current: float, w_min: float = 0.15e-6) -> float:
+    """Width [m] that carries `current` at gm/Id, on a 5 nm grid, at least w_min."""
+    w = current / lookup(dev, L, gm_id)["id_w"]
+    return max(w_min, round(w / 5e-9) * 5e-9)
+
+
+if __name__ == "__main__":
+    for d in ("nmos", "pmos"):
+        tables(d)
+        for L in (0.5e-6, 1e-6, 2e-6):
+            print(d, L, {k: (round(v, 4) if isinstance(v, float) else v) for k, v in lookup(d, L, 20).items()})
