@@ -49,3 +49,11 @@ def test_signoff_target_counts_absent_rows(variant, tmp_path):
     doc = report.load("t_signoff")
     assert set(doc["blocks"]) == {"amp", "mux", "esd", "channel"}
     assert doc["blocks"]["amp"]["lvs"] == "match"
+
+
+def test_supply_row_fails_where_another_row_fails(variant, tmp_path):
+    check(variant, "amp", "schematic", [("dc_gain", "typ", 95.0), ("dc_gain", "ss_lv_cold", 88.0)])
+    report.run(variant, tmp_path)
+    sup = {e["corner"]: e for e in report.load("t_signoff")["blocks"]["channel"]["spec"] if e["row"] == "supply"}
+    assert sup["typ"]["pass"] and sup["typ"]["value"] == 1.2
+    assert not sup["ss_lv_cold"]["pass"] and "dc_gain" in sup["ss_lv_cold"]["note"]

@@ -48,7 +48,8 @@ def editing(variant):
         tmp.replace(p)
 
 
-def spec_entry(row_id: str, view: str, corner: str, value: float, note: str = "") -> dict:
+def spec_entry(row_id: str, view: str, corner: str, value: float, note: str = "",
+               also_requires: bool = True) -> dict:
     """One spec row as signoff.json holds it; limit and verdict come from the spec table."""
     if view not in VIEWS:
         raise ValueError(f"view must be one of {VIEWS}")
@@ -59,7 +60,25 @@ def spec_entry(row_id: str, view: str, corner: str, value: float, note: str = ""
             "unit": row.unit,
             "limit": row.limit_text(corner), "brief_limit": row.limit_text(corner, brief=True),
             "margin": round(row.margin(value, corner), 6) if ok else None,
-            "pass": bool(ok and row.passes(value, corner)), "note": note}
+            "pass": bool(ok and row.passes(value, corner) and also_requires), "note": note}
+
+
+def supply_entries(doc: dict) -> list:
+    """The `supply` row: at each corner where the blocks were measured, the corner's VDD, passing
+    only if it is inside the range AND every other row of every block passes at that corner."""
+    spec = load_spec()
+    out = []
+    for view in VIEWS:
+        by_corner = {}
+        for b, blk in doc["blocks"].items():
+            for e in blk["spec"]:
+                if e["view"] == view and e["row"] != "supply" and e["corner"] in spec.corners:
+                    by_corner.setdefault(e["corner"], []).append(e)
+        for corner, es in sorted(by_corner.items()):
+            fails = sorted({f"{e['row']}" for e in es if not e["pass"]})
+            note = "all rows pass here" if not fails else "rows failing here: " + ", ".join(fails)
+            out.append(spec_entry("supply", view, corner, spec.corner(corner).vdd, note, also_requires=not fails))
+    return out
 
 
 def put_spec(variant, block: str, entries: list, replace_view: str | None = None):
@@ -92,8 +111,9 @@ def run(variant, outdir) -> int:
     """`make signoff`: make sure signoff.json exists with every block and the rows it must hold,
     print what is measured and what is still missing; non-zero if any measured row fails or a
     required row has no value yet."""
-    with editing(variant):
-        pass
+    with editing(variant) as doc:
+        doc["blocks"]["channel"]["spec"] = [e for e in doc["blocks"]["channel"]["spec"] if e["row"] != "supply"]
+        doc["blocks"]["channel"]["spec"] += supply_entries(doc)
     doc = load(variant.name)
     spec = load_spec()
     bad = 0
