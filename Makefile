@@ -26,6 +26,9 @@ setup: $(STAMP)
 # The venv on python3.11 with what the project imports (requirements.txt pins the versions).
 $(STAMP): requirements.txt
 	@command -v python3.11 >/dev/null || { echo "python3.11 not found"; exit 1; }
+	@command -v rsvg-convert >/dev/null || { echo "installing librsvg2-bin (schematic PNGs)"; \
+	  (apt-get install -y -q librsvg2-bin >/dev/null 2>&1 || (apt-get update -q >/dev/null && apt-get install -y -q librsvg2-bin >/dev/null)) \
+	  || echo "warning: librsvg2-bin not installed; schematics stay SVG only"; }
 	python3.11 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@for t in ngspice klayout xschem magic openvaf; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done

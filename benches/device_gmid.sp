@@ -15,6 +15,12 @@ foreach L {{lengths}}
   dc Vg {{vstart}} {{vstop}} {{vstep}}
   set fn = {{dev}}_$L
   wrdata $fn v(g) @n.xm.n{{model}}[ids] @n.xm.n{{model}}[gm] @n.xm.n{{model}}[gds] @n.xm.n{{model}}[cgg] @n.xm.n{{model}}[vth]
+  * Cgg is an op-only quantity (zero in a DC sweep): a coarser op loop, echoed as CGG lines
+  foreach vgv {{cgg_points}}
+    alter Vg dc = $vgv
+    op
+    echo CGG $L $vgv $&@n.xm.n{{model}}[cgg]
+  end
 end
 echo RESULT done 1
 .endc

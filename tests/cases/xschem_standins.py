@@ -4,14 +4,14 @@ hierarchy with the project's block pin names."""
 from whittle.netlist.circuit import Circuit
 
 
-def inverter() -> Circuit:
+def inverter(variant=None) -> Circuit:
     c = Circuit("inv_standin", ["IN", "OUT", "VDD", "VSS"])
     c.add("MP1", "pmos", ["OUT", "IN", "VDD", "VDD"], role="pull-up", w=2e-6, l=0.13e-6)
     c.add("MN1", "nmos", ["OUT", "IN", "VSS", "VSS"], role="pull-down", w=1e-6, l=0.13e-6)
     return c
 
 
-def passives() -> Circuit:
+def passives(variant=None) -> Circuit:
     """cmim, rppd (bulk on its own net, bends, m), both diodes, a multi-finger MOS."""
     c = Circuit("passives_standin", ["INP", "OUT", "VDD", "VSS"])
     c.add("C1", "cmim", ["OUT", "MID"], role="comp cap", w=10e-6, l=12.5e-6, m=2)
@@ -23,7 +23,7 @@ def passives() -> Circuit:
     return c
 
 
-def amp_standin() -> Circuit:
+def amp_standin(variant=None) -> Circuit:
     """Five-transistor OTA with the amp's fixed pins (bias from a diode-connected stack)."""
     c = Circuit("amp_standin", ["INP", "INN", "OUT", "VDD", "VSS"])
     c.add("M1", "nmos", ["X", "INN", "TAIL", "VSS"], role="input pair", w=4e-6, l=0.5e-6, ng=2)
@@ -36,7 +36,7 @@ def amp_standin() -> Circuit:
     return c
 
 
-def mux2_standin() -> Circuit:
+def mux2_standin(variant=None) -> Circuit:
     c = Circuit("mux_standin", ["IN0", "IN1", "SEL0", "OUT", "VDD", "VSS"])
     c.add("MI", "pmos", ["SELB", "SEL0", "VDD", "VDD"], role="select inverter", w=1e-6, l=0.13e-6)
     c.add("MIN", "nmos", ["SELB", "SEL0", "VSS", "VSS"], role="select inverter", w=0.5e-6, l=0.13e-6)
@@ -46,7 +46,7 @@ def mux2_standin() -> Circuit:
     return c
 
 
-def esd_standin() -> Circuit:
+def esd_standin(variant=None) -> Circuit:
     c = Circuit("esd_standin", ["PAD", "CORE", "VDD", "VSS"])
     c.add("D1", "dantenna", ["VSS", "PAD"], role="primary", w=0.78e-6, l=10e-6)
     c.add("D2", "dpantenna", ["PAD", "VDD"], role="primary", w=0.78e-6, l=10e-6)
@@ -54,7 +54,7 @@ def esd_standin() -> Circuit:
     return c
 
 
-def channel_standin() -> Circuit:
+def channel_standin(variant=None) -> Circuit:
     """Two levels: channel -> (buffer -> amp), mux, esd."""
     amp, mux, esd = amp_standin(), mux2_standin(), esd_standin()
     buf = Circuit("buffer_standin", ["IN", "OUT", "VDD", "VSS"])

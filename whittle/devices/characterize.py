@@ -17,6 +17,7 @@ CACHE_DIR = BUILD / "devices"
 LENGTHS_UM = (0.13, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0)
 W_CHAR = 10e-6
 VDS = 0.6
+CGG_RE = re.compile(r"^CGG\s+(\S+)\s+(\S+)\s+(\S+)", re.M)
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
@@ -25,7 +26,8 @@ def _deck(dev: str, temp: float = 27.0) -> str:
     return fill("device_gmid.sp", dev=dev, model=MODELS[dev], libs=corner_libs(), temp=temp, vds=VDS,
                 w="10u", vd=VDS if nmos else 1.2 - VDS, src="0" if nmos else "vdd",
                 lengths=" ".join(f"{l}u" for l in LENGTHS_UM),
-                vstart=0.0 if nmos else 1.2, vstop=1.2 if nmos else 0.0, vstep=0.005 if nmos else -0.005)
+                vstart=0.0 if nmos else 1.2, vstop=1.2 if nmos else 0.0, vstep=0.005 if nmos else -0.005,
+                cgg_points=' '.join(f'{0.05 * i if nmos else 1.2 - 0.05 * i:.2f}' for i in range(25)))
 
 
 def characterize(dev: str, temp: float = 27.0) -> dict:
@@ -52,8 +54,11 @@ def characterize(dev: str, temp: float = 27.0) -> dict:
             out["id_w"].append(idd / W_CHAR)
             out["gm_id"].append(abs(gm[i]) / idd)
             out["gain"].append(abs(gm[i]) / max(abs(gds[i]), 1e-18))
-            out["cgg_w"].append(abs(cgg[i]) / W_CHAR)
             out["vth"].append(abs(vth[i]))
+        cg = [(abs(float(v) - (0.0 if dev == "nmos" else 1.2)), abs(float(c)) / W_CHAR)
+              for l, v, c in CGG_RE.findall(res.log) if abs(float(l.rstrip("u")) - L) < 1e-9]
+        cg.sort()
+        out["cgg_w"] = [_interp([a for a, _ in cg], [b for _, b in cg], v) for v in out["vgs"]]
         table[f"{L:g}"] = out
     return table
 

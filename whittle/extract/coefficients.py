@@ -50,7 +50,7 @@ VMIM_GDS = 129
 VMIM_NOTE = ("Vmim: the kit gives no resistance; the TopVia1 value (same 0.42 um cut between the Metal5 level "
              "and TopMetal1) is used")
 GDS_PIN, GDS_TEXT = 2, 25
-ACTIV_GDS, MIM_GDS = 1, 36
+ACTIV_GDS, MIM_GDS, NWELL_GDS, PSD_GDS = 1, 36, 31, 14
 
 
 @dataclass(frozen=True)
@@ -69,6 +69,7 @@ class Coefficients:
     overlap_cap: dict = field(default_factory=dict)    # (upper, lower) -> Coeff aF/um2
     sidewall: dict = field(default_factory=dict)       # conductor -> (Coeff k aF/um * um, Coeff offset um)
     lef: dict = field(default_factory=dict)            # cross-check values, same keys with "lef:" prefix
+    sidehalo: Coeff | None = None                      # um: coupling / fringe-shielding distance cut-off
 
     def rs(self, layer):
         return self.sheet_res[layer].value
@@ -124,7 +125,13 @@ def _nominal_cap_lines(path: Path):
 def _parse_magic(path: Path, co: Coefficients):
     by_magic = {v[2]: k for k, v in CONDUCTORS.items()}
     src = _rel(path)
+    for raw in path.read_text().splitlines():
+        f = raw.split("#", 1)[0].split()
+        if len(f) == 2 and f[0] == "sidehalo":
+            co.sidehalo = Coeff(float(f[1]), "um", f"{src}: sidehalo {f[1]} (extract style ngspice)")
+            break
     for line in _nominal_cap_lines(path):
+        line = " ".join(line.split())
         f = line.split()
         kw = f[0]
         if kw == "defaultareacap" and f[1] in by_magic:
@@ -202,6 +209,7 @@ def write_table(path: Path) -> Path:
         lefs = f"{la.value:.4g} / {lf.value:.4g}" if la and lf else "—"
         L.append(f"| {n} | {a.value:g} | {f.value:g} | `{a.source}` / `{f.source}` | {lefs} |")
     L += ["", "## Same-layer sidewall coupling C = k * L / (s + offset)", "",
+          f"Distance cut-off (coupling and fringe shielding): {co.sidehalo.value:g} um, `{co.sidehalo.source}`.", "",
           "| layer | k aF | offset um | source |", "|---|---|---|---|"]
     for n, (k, o) in co.sidewall.items():
         L.append(f"| {n} | {k.value:g} | {o.value:g} | `{k.source}` |")

@@ -32,10 +32,15 @@ class Primitive:
     cell: db.Cell
     circuit: Circuit
     pins: list = field(default_factory=list)
+    ly: db.Layout | None = None     # keeps the Layout alive (a Cell does not own it)
+
+    def __post_init__(self):
+        if self.ly is None:
+            self.ly = self.cell.layout()
 
     @property
     def layout(self) -> db.Layout:
-        return self.cell.layout()
+        return self.ly
 
     def pin(self, net: str) -> Pin:
         """The first pin of a net (a net may have several pin shapes, see pins_of)."""
@@ -97,14 +102,14 @@ def label_net(cell: db.Cell, net: str, metal_name: str, b: db.Box):
 
 
 def place(parent: db.Cell, prim: Primitive, x: int = 0, y: int = 0, rot: int = 0, mirror: bool = False,
-          flatten: bool = True, rename: dict | None = None) -> list:
+          flatten: bool = True, rename: dict | None = None) -> dict:
     """Put prim into parent at (x, y) dbu (rot in multiples of 90 deg, mirror about x before rotating).
 
     flatten=True copies the shapes into parent WITHOUT the primitive's pin polygons and labels, so
     the parent's flat Circuit describes the devices (the usual way to build a block).
     flatten=False inserts a cell instance that keeps its labels; the parent's Circuit must then use
-    a 'sub' device with prim.circuit. Returns the primitive's pins moved into parent coordinates,
-    with net names mapped through rename (so a block can say which of its nets each pin is)."""
+    a 'sub' device with prim.circuit. Returns {primitive pin name: Pin} moved into parent
+    coordinates, each Pin's net mapped through rename (so a block says which net each pin is)."""
     t = db.Trans(rot, mirror, x, y)
     ly = parent.layout()
     if prim.layout is not ly:
@@ -116,13 +121,14 @@ def place(parent: db.Cell, prim: Primitive, x: int = 0, y: int = 0, rot: int = 0
             if info.datatype in (PIN_DT, TEXT_DT) and (info.layer, 0) in L.values():
                 continue
             it = src.begin_shapes_rec(lidx)
+            ct = db.ICplxTrans(t)
             while not it.at_end():
-                parent.shapes(lidx).insert(it.shape(), t * it.trans())
+                parent.shapes(lidx).insert(it.shape(), ct * it.trans())
                 it.next()
     else:
         parent.insert(db.CellInstArray(prim.cell.cell_index(), t))
     rename = rename or {}
-    return [Pin(rename.get(p.net, p.net), p.metal, p.box.transformed(t)) for p in prim.pins]
+    return {p.net: Pin(rename.get(p.net, p.net), p.metal, p.box.transformed(t)) for p in prim.pins}
 
 
 def new_top(name: str, ly: db.Layout | None = None) -> db.Cell:
@@ -137,4 +143,19 @@ def add_boundary(cell: db.Cell, margin: int = 0):
     return b
 
 
-__all__ = ["Pin", "Primitive", "draw", "add_pin", "label_net", "place", "new_top", "add_boundary", "box"]
+
+
+def add_devices(circuit: Circuit, prim: Primitive, nets: dict, prefix: str, role: str = "") -> list:
+    """Copy prim's devices into a block's flat Circuit: pin nets mapped through nets (every pin of
+    prim must be mapped), internal nets (e.g. N1 of a folded rppd) prefixed with `prefix`_, device
+    names prefixed with prefix. Use with place(..., flatten=True) so layout and netlist agree."""
+    missing = [p for p in prim.circuit.pins if p not in nets]
+    if missing:
+        raise ValueError(f"add_devices({prim.cell.name}): unmapped pins {missing}")
+    out = []
+    for d in prim.circuit.devices:
+        if d.kind == "sub":
+            raise ValueError("add_devices: flatten hierarchical primitives first")
+        nodes = tuple(nets.get(n, f"{prefix}_{n}") for n in d.nodes)
+        out.append(circuit.add(f"{prefix}_{d.name}", d.kind, nodes, role=role or d.role, **d.params))
+    return out

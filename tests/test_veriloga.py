@@ -1,0 +1,124 @@
+"""Verilog-A models: the amplifier model compiled with OpenVAF behaves as its parameters say (A0, UGB,
+offset, slew limits, supply current), the channel model selects the input its SEL pins spell, the
+loop fit recovers a known loop, the model-vs-netlist comparison catches a planted difference, and the
+extraction fails clearly without bench results. Parameters: tests/cases/va_params_hand.json."""
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from whittle.sim.ngspice import fill, run_many
+from whittle.spec import load_variant
+from whittle.views import va_compare as vc
+from whittle.views import veriloga as va
+
+ROOT = Path(__file__).resolve().parent.parent
+HAND = {k: v for k, v in json.loads((ROOT / "tests/cases/va_params_hand.json").read_text()).items()
+        if not k.startswith("_")}
+CH = {"ron": 5e3, "cesd": 0.5e-12, **va.CHANNEL_DEFAULTS}
+CLS = (0.1e-9, 0.3e-9, 1e-9)
+
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    d = tmp_path_factory.mktemp("va")
+    v = load_variant(ROOT / "variants/lowcap_mux4.yaml")
+    made = va.write_models(v, d, HAND, CH, "tests/cases/va_params_hand.json")
+    return v, d, made
+
+
+@pytest.fixture(scope="module")
+def model_runs(models, tmp_path_factory):
+    v, d, _ = models
+    mod = va.module_name("amp", v.name)
+    osdi = d / "amp.osdi"
+    fast_internal = {"srr": 1e9, "srf": 1e9}
+    return vc.measure({
+        "plain": vc.model_dut(osdi, mod),
+        "offset": vc.model_dut(osdi, mod, vos=3e-3),
+        "slew": vc.model_dut(osdi, mod, overrides={**fast_internal, "isrc": 10e-6, "isnk": 7.5e-6}),
+    }, tmp_path_factory.mktemp("runs"), cls=CLS, steps=[(1e-9, 0.4, 0.8, 100e-6, 50e-9)])
+
+
+def test_models_compile(models):
+    _, d, made = models
+    assert set(made) == {"amp", "channel"}
+    for name in made:
+        assert (d / f"{name}.osdi").stat().st_size > 1000
+    text = (d / "amp.va").read_text()
+    assert '(* type="instance" *) parameter real vos' in text
+
+
+def test_open_loop_gain_and_ugb_follow_parameters(model_runs):
+    loop = model_runs["plain"]["loop"]
+    for q, cl in zip(loop, CLS):
+        assert abs(10 ** (q["a0_db"] / 20) / HAND["a0"] - 1) < 0.02
+        fu, pm = va.ugb_pm(HAND, cl)
+        assert abs(q["ugb_hz"] / fu - 1) < 0.02, (cl, q["ugb_hz"], fu)
+        assert abs(q["pm_deg"] - pm) < 1.0
+    # the load pole moves with CL through rob: UGB falls with the load
+    assert loop[0]["ugb_hz"] > 3 * loop[2]["ugb_hz"]
+    assert abs(model_runs["plain"]["idd"] / HAND["idd"] - 1) < 0.02
+
+
+def test_offset_instance_parameter_shifts_output(model_runs):
+    shift = model_runs["offset"]["vout_dc"] - model_runs["plain"]["vout_dc"]
+    assert abs(shift / 3e-3 - 1) < 0.02, shift
+
+
+def test_slew_limit_visible_in_step(model_runs):
+    slow, normal = model_runs["slew"]["steps"][0], model_runs["plain"]["steps"][0]
+    assert abs(slow["slew_rise"] / (10e-6 / 1e-9) - 1) < 0.10, slow
+    assert abs(slow["slew_fall"] / (7.5e-6 / 1e-9) - 1) < 0.10, slow
+    # halving the output current makes the step visibly slower than with the hand values
+    assert slow["settle_rise"] > 1.3 * normal["settle_rise"]
+    for s in (slow, normal):
+        assert abs(s["vfinal_rise"] - 0.8) < 2e-3 and abs(s["vfinal_fall"] - 0.4) < 2e-3
+
+
+def test_channel_follows_selected_input(models, tmp_path):
+    v, d, _ = models
+    n, k = v.mux_inputs, v.sel_bits
+    ins = "\n".join(f"Vin{i} in{i} 0 {0.45 + 0.1 * i:.2f}" for i in range(n))
+    pins = " ".join([f"in{i}" for i in range(n)] + [f"sel{b}" for b in range(k)])
+    decks = []
+    for code in range(n):
+        sels = "\n".join(f"Vsel{b} sel{b} 0 {1.2 if (code >> b) & 1 else 0.0}" for b in range(k))
+        deck = fill("va_channel_select.sp", dut_include=f".model ch {va.module_name('channel', v.name)}",
+                    pre_osdi=f"pre_osdi {d / 'channel.osdi'}", vdd=1.2, in_sources=ins, sel_sources=sels,
+                    code=code, instance=f"Nch {pins} pad vdd vss ch")
+        decks.append((deck, tmp_path / f"code{code}", "ch"))
+    for code, r in enumerate(run_many(decks)):
+        assert abs(r["vpad"] - (0.45 + 0.1 * code)) < 1e-3, (code, r.results)
+
+
+def test_fit_recovers_a_known_loop():
+    truth = dict(HAND, f2=4e6)
+    pts = [{"cl": cl, "ugb_hz": ugb, "pm_deg": pm} for cl in CLS for ugb, pm in [va.ugb_pm(truth, cl)]]
+    p, report = va.fit_loop(pts, 20 * math.log10(truth["a0"]))
+    for q in report["points"]:
+        assert abs(q["ugb_model"] / q["ugb_meas"] - 1) < 0.03
+        assert abs(q["pm_model"] - q["pm_meas"]) < 1.5
+
+
+def test_compare_catches_a_model_difference(model_runs):
+    rows, ok = vc.compare(model_runs["plain"], model_runs["plain"])
+    assert ok and len(rows) == 2 * len(CLS) + 2
+    rows, ok = vc.compare(model_runs["slew"], model_runs["plain"])
+    assert not ok
+    assert any(r["figure"] == "settle_rise" and not r["ok"] for r in rows)
+
+
+def test_missing_bench_results_fail_clearly(tmp_path, capsys):
+    with pytest.raises(va.VaError, match="amp_bench"):
+        va.amp_measurements(tmp_path)
+    (tmp_path / "amp_bench").mkdir()
+    (tmp_path / "amp_bench" / "loop.json").write_text(json.dumps({"loop_gain": []}))
+    with pytest.raises(va.VaError, match="steps, idd_a"):
+        va.amp_measurements(tmp_path)
+    with pytest.raises(va.VaError, match="signoff.json"):
+        va.channel_measurements(tmp_path)
+    v = load_variant(ROOT / "variants/lowcap_mux4.yaml")
+    assert va.run(v, tmp_path) != 0
+    assert "whittle va:" in capsys.readouterr().err

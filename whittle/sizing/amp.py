@@ -1,0 +1,246 @@
+"""Hand analysis of the gain-boosted two-stage amplifier with load-insensitive compensation, as code.
+
+Topology (netlist: whittle.netlist.amp):
+  bias      beta multiplier (weak inversion, PTAT: I = n*Vt*ln(K)/R, rppd R) + diode start-up path
+  booster   NMOS composite-cascode pair (gma) -> PMOS composite-cascode mirror -> G1
+            PMOS common source (gmb) G1 -> A, NMOS sink at A; Miller Cf (G1-F) + floating NMOS Rf (F-A)
+            whose gate comes from a replica diode stacked on a copy of V_A (VRA): Rf ~ Vt/I_rep * S_rep/S_f
+  Rm        a PMOS-pair transconductor connected as a follower at A (its output drives its own input):
+            Rm = 1/gmv (+ the transconductor's output resistance), a feedback loop rather than a resistor
+  main      NMOS composite-cascode pair (gm1) -> PMOS mirror -> X; X AC-coupled to A through Cm; a long
+            PMOS triode device Rx (X to the mirror diode) fixes the DC of X so offsets cannot rail it
+  stage 2   NMOS common source M2 (gm2, gate A) -> B_lo; PMOS source -> B_hi; NMOS+PMOS diodes between
+            B_hi and B_lo set the class-B quiescent current by translinear ratio
+  output    complementary followers (NMOS from B_hi, PMOS from B_lo): roB ~ 1/gmB
+
+Design choices are the named constants below; every width follows from them and the device tables
+(whittle.devices.characterize). All mirrors of one type share one length, so the reverse short-channel
+effect cannot skew the ratios."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+from whittle.devices.characterize import lookup
+from whittle.sizing import equations as eq
+
+VT = 0.02585          # kT/q at 27 C
+N_SLOPE = 1.3         # weak-inversion slope factor (gm/Id max ~ 1/(n Vt) ~ 30/V, device tables)
+
+# ---- bias generator -----------------------------------------------------------------------------
+I_REF = 200e-9        # beta-multiplier branch current
+K_BETA = 4            # width ratio of the degenerated NMOS
+L_NMIR = 2e-6         # every NMOS current sink / mirror
+L_PMIR = 2e-6         # every PMOS current source / mirror
+W_REF = 4e-6          # reference devices (both types): density I_REF/W_REF, weak inversion
+RPPD_SHEET = 260.0    # Ohm/sq (kit typ), used to draw R
+RPPD_W = 0.5e-6
+W_START = 0.15e-6     # start-up diodes: minimum, short (high Vth) so they are off once biased
+L_START = 0.13e-6
+N_START = 2
+
+# ---- per load class: output stage current and compensation caps -----------------------------------
+CLASS = {
+    # I_OUT: class-B quiescent current; CF/CM: compensation caps; GAMMA: gma*Rf target; RM target
+    "0.1-1nF": dict(I_OUT=1.0e-6, OUT_RATIO=2, CF=0.34e-12, CM=0.10e-12, GAMMA=1.5, RM=18e6, I1=0.30e-6, ZG_SCALE=1.0, I_B=100e-9),
+    "1-10nF": dict(I_OUT=4.0e-6, OUT_RATIO=2, CF=0.36e-12, CM=0.10e-12, GAMMA=1.5, RM=18e6, I1=0.30e-6, ZG_SCALE=1.0, I_B=100e-9),
+}
+I_VRA = 100e-9         # replica of M2 (sets V_A copy for Rm and Rf)
+I_REP = 7.5e-9         # Rf replica diode current
+L_M2 = 0.5e-6          # short: gm2*ro2 ~ 20 keeps node B's pole high
+GMID_M2 = 24.0
+L_OUT_N = 1e-6         # low Vth (reverse short-channel) for headroom at 1.08 V
+L_OUT_P = 0.5e-6
+W_LSN = 1e-6           # level-shift diodes (output devices are OUT_RATIO times these)
+W_LSP = 2e-6
+# booster pair and loads large for offset (3 sigma <= 6 mV: ~16 um2 each)
+W_BP_BOT, L_BP_BOT, W_BP_TOP, L_BP_TOP = 2e-6, 8e-6, 8e-6, 2e-6
+W_BL, L_BL_BOT, L_BL_TOP = 2e-6, 8e-6, 1e-6
+L_GMB = 0.5e-6
+GMB_LIMIT = 3          # current limit of the gmb stage / its rest current (slew of node A)
+# main first stage
+W_M1, L_M1_BOT, L_M1_TOP = 2e-6, 2e-6, 0.5e-6
+W_M1L = 2e-6
+W_RX, L_RX, N_RX = 0.15e-6, 10e-6, 8   # Rx ~ 15 MOhm: X's DC gain gm1*Rx ~ 50
+L_SINK_TOP = 1e-6
+S_SINK_TOP = 8
+# Rm transconductor
+W_VP, L_VP = 1e-6, 2e-6
+W_VN, L_VN = 0.5e-6, 4e-6
+L_VTAIL = 8e-6           # PMOS tail of the Rm loop: half the density of L_PMIR
+# node-A clamp: NMOS diode A -> VRA, off at rest (Vgs = V_A - VRA ~ 0)
+W_CLAMP, L_CLAMP = 1e-6, 0.5e-6
+# Rf
+L_RF = 2e-6
+W_RF = 0.15e-6
+
+
+def _grid(x):
+    return max(0.15e-6, round(x / 5e-9) * 5e-9)
+
+
+W_MAX = 10e-6          # model validity: W <= 10 um per device; wider ones become m parallel devices
+
+
+def dev(w, l, ng=1, m=1):
+    k = math.ceil(w / W_MAX - 1e-9)
+    return {"w": _grid(w / k), "l": l, "ng": ng, "m": m * k}
+
+
+@dataclass
+class AmpDesign:
+    variant: str
+    load_class: str
+    cl_min: float
+    cl_max: float
+    currents: dict
+    gm: dict
+    caps: dict
+    res: dict
+    est: dict
+    devices: dict = field(default_factory=dict)
+
+    def params(self) -> dict:
+        p = dict(self.gm)
+        p.update(self.caps)
+        p.update(self.res)
+        p.update(self.est)
+        p["currents"] = dict(self.currents)
+        p["comp_cap_F"] = self.caps["Cm"] + self.caps["Cf"]
+        return p
+
+    def gate_area_um2(self) -> float:
+        return sum(d["w"] * d["l"] * d["m"] * 1e12 for n, d in self.devices.items() if not n.startswith(("C", "R")))
+
+    def summary_lines(self) -> list:
+        e = self.est
+        out = [f"currents [nA]: " + ", ".join(f"{k}={v * 1e9:.4g}" for k, v in self.currents.items()),
+               f"estimates: A0={e['A0_dB']:.1f} dB f_zg={e['f_zg_Hz'] / 1e3:.3g} kHz "
+               f"f_p1(CLgeo)={e['f_p1_geo_Hz'] / 1e3:.3g} kHz f_p2={e['f_p2_Hz'] / 1e3:.3g} kHz "
+               f"UGB(1nF)={e['ugb_1nF_Hz'] / 1e3:.3g} kHz",
+               "PM model over CL: " + ", ".join(f"{s['CL'] * 1e9:.3g}nF:{s['pm_deg']:.0f}deg/"
+                                                f"{s['ugb_Hz'] / 1e3:.0f}kHz" for s in e["pm_over_cl"])]
+        return out
+
+
+def c_keys():
+    return set().union(*(set(v) for v in CLASS.values()))
+
+
+def size_amp(variant, **overrides) -> AmpDesign:
+    """overrides: any key of CLASS[load_class] (exploration only; the shipped design uses none)."""
+    g = globals()
+    consts = {k: overrides.pop(k) for k in list(overrides) if k.isupper() and k in g and k not in c_keys()}
+    if consts:  # module-constant overrides: evaluate with them, then restore
+        saved = {k: g[k] for k in consts}
+        g.update(consts)
+        try:
+            return size_amp(variant, **overrides)
+        finally:
+            g.update(saved)
+    c = dict(CLASS[variant.load_class])
+    unknown = set(overrides) - set(c)
+    if unknown:
+        raise KeyError(f"unknown sizing overrides {sorted(unknown)}")
+    c.update(overrides)
+    I_B = c["I_B"]        # booster second stage (gmb) current
+    i_out, Cf, Cm = c["I_OUT"], c["CF"], c["CM"]
+    out_ratio = c["OUT_RATIO"]   # output followers / level-shift diodes (translinear)
+    i2 = i_out / out_ratio
+    i1 = c["I1"]
+    n_dens = I_REF / W_REF            # A per metre of width at L_NMIR / L_PMIR
+    p_dens = I_REF / W_REF
+
+    # --- gm from the device tables at the chosen densities (weak/moderate inversion) ---
+    gm_wi = lambda i: i / (N_SLOPE * VT)          # weak-inversion gm
+    gmB = 2 * gm_wi(i_out) * 0.85                # both followers conduct i_out; 0.85: body effect
+    roB = 1.0 / gmB
+    CLgeo = math.sqrt(variant.cl_min * variant.cl_max)
+    w_p1_geo = eq.w_p1(roB, CLgeo)
+    # booster zero on the output pole at the class's geometric-mean load (paper sec. 4.2)
+    Rf = 1.0 / (c["ZG_SCALE"] * w_p1_geo * Cf)
+    # Rf: floating NMOS at Vds=0, gate from a replica diode at I_REP: g = I_REP*(S_f/S_rep)/Vt
+    s_ratio = VT / (Rf * I_REP)                   # S_f / S_rep
+    m_rep = max(1, round(1.0 / s_ratio))
+    Rf = VT / (I_REP / m_rep)                     # the value the integer replica multiplier gives
+    # gma*Rf = GAMMA fixes the booster tail: weak inversion gma = I_tail/2/(n Vt)
+    gma = c["GAMMA"] / Rf
+    i_tail_a = 2 * gma * N_SLOPE * VT
+    w_tail_a = i_tail_a / n_dens
+    gmb = gm_wi(I_B)
+    op2 = lookup("nmos", L_M2, GMID_M2)
+    w_m2 = i2 / op2["id_w"]
+    gm2 = GMID_M2 * i2
+    ro2 = 1.0 / (gm2 / op2["gain"] + i2 / 20.0)   # M2 || PMOS source (V_A ~ 20 V at L=2 um)
+    gm1 = gm_wi(i1 / 2) * 0.8                      # composite pair, moderate inversion
+    # Rm loop: PMOS pair at I_V/2 each -> Rm = 1/gmv
+    i_v = W_VP and (p_dens * 0.15e-6 * L_PMIR / L_VTAIL)
+    gmv = gm_wi(i_v / 2)
+    Rm = 1.0 / gmv
+    roa1 = 1.0 / (i_tail_a / 2 / 200.0)            # composite-cascode NMOS || PMOS: V_A ~ 200 V
+    roa2 = 1.0 / (I_B / 30.0)
+    # node-A capacitance: M2 gate + Cm in series with X + sink/loop drains
+    C_A = w_m2 * L_M2 * 1e6 * 0 + op2["cgg_w"] * w_m2 + 15e-15
+    C_1 = 10e-15
+    a0 = gma * roa1 * gmb * eq.par(roa2, Rm) * gm2 * ro2 * gmB * roB
+    w_zg = eq.w_zg(Cf, Rf)
+    w_pg = eq.w_pg(roa1, Cf, gmb, roa2, Rm)
+    w_p2 = eq.w_p2(Rm, math.inf, roa2, C_1, Cm, C_A)
+    # above the booster zero node A sees 1/gmb (Cf shorts G1-A), so its pole rises to gmb/C_A
+    w_pA_hf = gmb / (C_A + Cm)
+    op_on = lookup("nmos", L_OUT_N, 25)
+    C_B = op_on["cgg_w"] * W_LSN * out_ratio * 0.5 + 30e-15
+    w_pB = 1.0 / (ro2 * C_B)
+    cls = [variant.cl_min / 2 * (4 * variant.cl_max / variant.cl_min) ** (k / 6) for k in range(7)]
+    sweep = eq.pm_over_cl(a0, w_pg, w_zg, w_pA_hf, roB, cls, extra_poles=(w_pB,))
+    ugb_1n = eq.ugb(gma, Rf, gm1, gmb, gm2, ro2, gmB, 1e-9) / (2 * math.pi)
+    # same composite W/L as the booster load, times the current ratio: G1 sits at the load's gate voltage
+    w_gmb = (I_B / (i_tail_a / 2)) * L_GMB * W_BL / (L_BL_BOT + L_BL_TOP)
+    r_bias = N_SLOPE * VT * math.log(K_BETA) / I_REF
+
+    devices = {
+        # bias
+        "MPB1": dev(W_REF, L_PMIR), "MPB2": dev(W_REF, L_PMIR),
+        "MNB1": dev(W_REF, L_NMIR), "MNB2": dev(W_REF, L_NMIR, m=K_BETA),
+        "RB": {"w": RPPD_W, "l": _grid(r_bias / RPPD_SHEET * RPPD_W), "b": 0, "m": 1},
+        **{f"MST{k}": dev(W_START, L_START) for k in range(1, N_START + 1)},
+        # main first stage
+        "M1A_B": dev(W_M1, L_M1_BOT), "M1A_T": dev(W_M1, L_M1_TOP),
+        "M1B_B": dev(W_M1, L_M1_BOT), "M1B_T": dev(W_M1, L_M1_TOP),
+        "M1L_D": dev(W_M1L, L_PMIR), "M1L_O": dev(W_M1L, L_PMIR),
+        **{f"MRX{k}": dev(W_RX, L_RX) for k in range(1, N_RX + 1)},
+        "M1T": dev(i1 / n_dens, L_NMIR),
+        "CM": {"w": _grid(math.sqrt(Cm / 1.5e-3)), "l": _grid(math.sqrt(Cm / 1.5e-3)), "m": 1},
+        # booster
+        "MAP_B": dev(W_BP_BOT, L_BP_BOT), "MAP_T": dev(W_BP_TOP, L_BP_TOP),
+        "MAN_B": dev(W_BP_BOT, L_BP_BOT), "MAN_T": dev(W_BP_TOP, L_BP_TOP),
+        "MALD_B": dev(W_BL, L_BL_BOT), "MALD_T": dev(W_BL, L_BL_TOP),
+        "MALO_B": dev(W_BL, L_BL_BOT), "MALO_T": dev(W_BL, L_BL_TOP),
+        "MAT": dev(w_tail_a, L_NMIR),
+        # gmb: composite PMOS scaled from the booster load by I_B / (i_tail_a/2)
+        "MB_B": dev(GMB_LIMIT * I_B / p_dens, L_PMIR), "MB_T": dev(w_gmb, L_GMB),
+        # composite sink: the top device (S_SINK_TOP x the bottom's W/L) multiplies the sink's ro
+        "MBS_B": dev(I_B / n_dens, L_NMIR), "MBS_T": dev(I_B / n_dens * S_SINK_TOP * L_SINK_TOP / L_NMIR, L_SINK_TOP),
+        "CF": {"w": _grid(math.sqrt(Cf / 1.5e-3)), "l": _grid(math.sqrt(Cf / 1.5e-3)), "m": 1},
+        "MRF": dev(W_RF, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep),
+        "MREPS": dev(I_REP / p_dens, L_PMIR), "MVRAS": dev(I_VRA / p_dens, L_PMIR),
+        "MVRA": dev(w_m2 * (I_VRA + I_REP) / i2, L_M2),
+        "MCLA": dev(W_CLAMP, L_CLAMP),
+        # Rm loop
+        "MV1": dev(W_VP, L_VP), "MV2": dev(W_VP, L_VP), "MVLD": dev(W_VN, L_VN), "MVLO": dev(W_VN, L_VN),
+        "MVT": dev(0.15e-6, L_VTAIL),
+        # stage 2 and output
+        "M2": dev(w_m2, L_M2), "M2S": dev(i2 / p_dens, L_PMIR),
+        "MLN": dev(W_LSN, L_OUT_N), "MLP": dev(W_LSP, L_OUT_P),
+        "MON": dev(W_LSN * out_ratio, L_OUT_N), "MOP": dev(W_LSP * out_ratio, L_OUT_P),
+    }
+    currents = {"ref_x2": 2 * I_REF, "stage1": i1, "booster_tail": i_tail_a, "gmb": I_B, "stage2": i2,
+                "output": i_out, "replicas": I_VRA + I_REP, "rm_loop": i_v}
+    gm = {"gm1": gm1, "gm2": gm2, "gma": gma, "gmb": gmb, "gmB": gmB, "gmv": gmv}
+    est = {"A0_dB": 20 * math.log10(a0), "f_zg_Hz": w_zg / (2 * math.pi), "f_pg_Hz": w_pg / (2 * math.pi),
+           "f_p2_Hz": w_p2 / (2 * math.pi), "f_pA_hf_Hz": w_pA_hf / (2 * math.pi),
+           "f_pB_Hz": w_pB / (2 * math.pi), "f_p1_geo_Hz": w_p1_geo / (2 * math.pi),
+           "ugb_1nF_Hz": ugb_1n, "pm_over_cl": sweep, "I_total_est": sum(currents.values()),
+           "ro2": ro2, "roa1": roa1, "roa2": roa2, "roB": roB, "C_A": C_A, "C_B": C_B}
+    return AmpDesign(variant.name, variant.load_class, variant.cl_min, variant.cl_max, currents, gm,
+                     {"Cm": Cm, "Cf": Cf}, {"Rm": Rm, "Rf": Rf, "R_bias": r_bias}, est, devices)

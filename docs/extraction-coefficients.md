@@ -33,57 +33,59 @@ Read at run time from the kit at `/opt/pdk/ihp-sg13g2`. The engine uses exactly 
 
 | layer | area aF/um2 | fringe aF/um | source (area / fringe) | LEF CPERSQDIST / EDGECAPACITANCE |
 |---|---|---|---|---|
-| GatPoly | 87.433 | 44.537 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap     allpoly active 87.433` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter   allpoly active 44.537` | — |
-| Metal1 | 35.015 | 39.585 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap     allm1 metal1 35.015` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter   allm1 metal1 39.585` | 34.9 / 31.6 |
-| Metal2 | 18.18 | 34.798 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap     allm2 metal2 18.180` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter   allm2 metal2 34.798` | 18.1 / 44.7 |
-| Metal3 | 11.994 | 31.352 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap     allm3 metal3 11.994` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter   allm3 metal3 31.352` | 12 / 44.8 |
-| Metal4 | 8.948 | 29.083 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap     allm4 metal4 8.948` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter   allm4 metal4 29.083` | 8.94 / 45 |
-| Metal5 | 7.136 | 27.527 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap     allm5 metal5 7.136` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter   allm5 metal5 27.527` | 7.13 / 43.7 |
-| TopMetal1 | 5.649 | 37.383 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap     allm6 metal6 5.649` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter   allm6 metal6 37.383` | 5.64 / 50.8 |
-| TopMetal2 | 3.233 | 31.175 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap     allm7 metal7 3.233` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter   allm7 metal7 31.175` | 3.23 / 41.8 |
+| GatPoly | 87.433 | 44.537 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap allpoly active 87.433` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter allpoly active 44.537` | — |
+| Metal1 | 35.015 | 39.585 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap allm1 metal1 35.015` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter allm1 metal1 39.585` | 34.9 / 31.6 |
+| Metal2 | 18.18 | 34.798 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap allm2 metal2 18.180` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter allm2 metal2 34.798` | 18.1 / 44.7 |
+| Metal3 | 11.994 | 31.352 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap allm3 metal3 11.994` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter allm3 metal3 31.352` | 12 / 44.8 |
+| Metal4 | 8.948 | 29.083 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap allm4 metal4 8.948` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter allm4 metal4 29.083` | 8.94 / 45 |
+| Metal5 | 7.136 | 27.527 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap allm5 metal5 7.136` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter allm5 metal5 27.527` | 7.13 / 43.7 |
+| TopMetal1 | 5.649 | 37.383 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap allm6 metal6 5.649` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter allm6 metal6 37.383` | 5.64 / 50.8 |
+| TopMetal2 | 3.233 | 31.175 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultareacap allm7 metal7 3.233` / `libs.tech/magic/ihp-sg13g2-extract.tech: defaultperimeter allm7 metal7 31.175` | 3.23 / 41.8 |
 
 ## Same-layer sidewall coupling C = k * L / (s + offset)
 
+Distance cut-off (coupling and fringe shielding): 8 um, `libs.tech/magic/ihp-sg13g2-extract.tech: sidehalo 8 (extract style ngspice)`.
+
 | layer | k aF | offset um | source |
 |---|---|---|---|
-| GatPoly | 11.722 | -0.023 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall    allpoly active 11.722 -0.023` |
-| Metal1 | 28.735 | -0.057 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall    allm1 metal1 28.735 -0.057` |
-| Metal2 | 40.981 | -0.033 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall    allm2 metal2 40.981 -0.033` |
-| Metal3 | 37.679 | -0.045 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall    allm3 metal3 37.679 -0.045` |
-| Metal4 | 49.526 | 0.004 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall    allm4 metal4 49.526 0.004` |
-| Metal5 | 53.129 | 0.021 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall    allm5 metal5 53.129 0.021` |
-| TopMetal1 | 162.172 | 0.343 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall    allm6 metal6 162.172 0.343` |
-| TopMetal2 | 227.323 | 1.893 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall    allm7 metal7 227.323 1.893` |
+| GatPoly | 11.722 | -0.023 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall allpoly active 11.722 -0.023` |
+| Metal1 | 28.735 | -0.057 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall allm1 metal1 28.735 -0.057` |
+| Metal2 | 40.981 | -0.033 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall allm2 metal2 40.981 -0.033` |
+| Metal3 | 37.679 | -0.045 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall allm3 metal3 37.679 -0.045` |
+| Metal4 | 49.526 | 0.004 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall allm4 metal4 49.526 0.004` |
+| Metal5 | 53.129 | 0.021 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall allm5 metal5 53.129 0.021` |
+| TopMetal1 | 162.172 | 0.343 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall allm6 metal6 162.172 0.343` |
+| TopMetal2 | 227.323 | 1.893 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultsidewall allm7 metal7 227.323 1.893` |
 
 ## Overlap capacitance between layers (aF/um2)
 
 | upper | lower | value | source |
 |---|---|---|---|
-| Metal1 | GatPoly | 78.653 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm1 metal1 allpoly active 78.653` |
-| Metal2 | GatPoly | 25.537 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm2 metal2 allpoly active 25.537` |
-| Metal2 | Metal1 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm2 metal2 allm1 metal1 67.225` |
-| Metal3 | GatPoly | 14.808 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm3 metal3 allpoly active 14.808` |
-| Metal3 | Metal1 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm3 metal3 allm1 metal1 23.122` |
-| Metal3 | Metal2 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm3 metal3 allm2 metal2 67.225` |
-| Metal4 | GatPoly | 10.427 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm4 metal4 allpoly active 10.427` |
-| Metal4 | Metal1 | 13.962 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm4 metal4 allm1 metal1 13.962` |
-| Metal4 | Metal2 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm4 metal4 allm2 metal2 23.122` |
-| Metal4 | Metal3 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm4 metal4 allm3 metal3 67.225` |
-| Metal5 | GatPoly | 8.046 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm5 metal5 allpoly active 8.046` |
-| Metal5 | Metal1 | 10 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm5 metal5 allm1 metal1 10.000` |
-| Metal5 | Metal2 | 13.962 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm5 metal5 allm2 metal2 13.962` |
-| Metal5 | Metal3 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm5 metal5 allm3 metal3 23.122` |
-| Metal5 | Metal4 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm5 metal5 allm4 metal4 67.225` |
-| TopMetal1 | GatPoly | 6.204 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm6 metal6 allpoly active 6.204` |
-| TopMetal1 | Metal1 | 7.304 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm6 metal6 allm1 metal1 7.304` |
-| TopMetal1 | Metal2 | 9.214 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm6 metal6 allm2 metal2 9.214` |
-| TopMetal1 | Metal3 | 12.475 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm6 metal6 allm3 metal3 12.475` |
-| TopMetal1 | Metal4 | 19.309 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm6 metal6 allm4 metal4 19.309` |
-| TopMetal1 | Metal5 | 42.708 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm6 metal6 allm5 metal5 42.708` |
-| TopMetal2 | GatPoly | 3.408 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm7 metal7 allpoly active 3.408` |
-| TopMetal2 | Metal1 | 3.716 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm7 metal7 allm1 metal1 3.716` |
-| TopMetal2 | Metal2 | 4.154 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm7 metal7 allm2 metal2 4.154` |
-| TopMetal2 | Metal3 | 4.708 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm7 metal7 allm3 metal3 4.708` |
-| TopMetal2 | Metal4 | 5.434 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm7 metal7 allm4 metal4 5.434` |
-| TopMetal2 | Metal5 | 6.425 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm7 metal7 allm5 metal5 6.425` |
-| TopMetal2 | TopMetal1 | 12.965 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap     allm7 metal7 allm6 metal6 12.965` |
+| Metal1 | GatPoly | 78.653 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm1 metal1 allpoly active 78.653` |
+| Metal2 | GatPoly | 25.537 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm2 metal2 allpoly active 25.537` |
+| Metal2 | Metal1 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm2 metal2 allm1 metal1 67.225` |
+| Metal3 | GatPoly | 14.808 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm3 metal3 allpoly active 14.808` |
+| Metal3 | Metal1 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm3 metal3 allm1 metal1 23.122` |
+| Metal3 | Metal2 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm3 metal3 allm2 metal2 67.225` |
+| Metal4 | GatPoly | 10.427 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 allpoly active 10.427` |
+| Metal4 | Metal1 | 13.962 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 allm1 metal1 13.962` |
+| Metal4 | Metal2 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 allm2 metal2 23.122` |
+| Metal4 | Metal3 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 allm3 metal3 67.225` |
+| Metal5 | GatPoly | 8.046 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allpoly active 8.046` |
+| Metal5 | Metal1 | 10 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allm1 metal1 10.000` |
+| Metal5 | Metal2 | 13.962 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allm2 metal2 13.962` |
+| Metal5 | Metal3 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allm3 metal3 23.122` |
+| Metal5 | Metal4 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allm4 metal4 67.225` |
+| TopMetal1 | GatPoly | 6.204 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allpoly active 6.204` |
+| TopMetal1 | Metal1 | 7.304 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm1 metal1 7.304` |
+| TopMetal1 | Metal2 | 9.214 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm2 metal2 9.214` |
+| TopMetal1 | Metal3 | 12.475 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm3 metal3 12.475` |
+| TopMetal1 | Metal4 | 19.309 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm4 metal4 19.309` |
+| TopMetal1 | Metal5 | 42.708 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm5 metal5 42.708` |
+| TopMetal2 | GatPoly | 3.408 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allpoly active 3.408` |
+| TopMetal2 | Metal1 | 3.716 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allm1 metal1 3.716` |
+| TopMetal2 | Metal2 | 4.154 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allm2 metal2 4.154` |
+| TopMetal2 | Metal3 | 4.708 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allm3 metal3 4.708` |
+| TopMetal2 | Metal4 | 5.434 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allm4 metal4 5.434` |
+| TopMetal2 | Metal5 | 6.425 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allm5 metal5 6.425` |
+| TopMetal2 | TopMetal1 | 12.965 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allm6 metal6 12.965` |
