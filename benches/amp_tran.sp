@@ -1,6 +1,8 @@
 * amp bench (4): unity-gain buffer, 0.1 V input step up at t1 and back down at t2, into each CL of
-* {{cl_list}}. 1 % settling = last time |out - final| > 1 mV after the edge (cross=last on both band
-* edges; python takes the later). Echoes RESULT <edge>_<bandedge>_<CL> (s) and sr_<edge>_<CL> (V/s).
+* {{cl_list}}. 1 % settling: last time |out - final| > 1 mV after the edge, with final = the output
+* at the end of the edge's window (so the buffer's own offset does not count as an error).
+* Echoes RESULT set_rise_<CL> / set_fall_<CL> (s after the edge; nan: never inside the band),
+* sr_rise_<CL> / sr_fall_<CL> (V/s, 10-90 %), vend_rise_<CL> / vend_fall_<CL>.
 {{libs}}
 .temp {{temp}}
 .include {{dut}}
@@ -14,26 +16,24 @@ CL OUT 0 {CL}
 foreach cl {{cl_list}}
   alter CL $cl
   tran {{tstep}} {{tstop}}
-  * rising edge: window t1 .. t2
-  meas tran r_hi when v(out)={{vhi_p}} cross=last from={{t1}} to={{t2}}
-  meas tran r_lo when v(out)={{vhi_m}} cross=last from={{t1}} to={{t2}}
-  meas tran r_t10 when v(out)={{v10}} rise=1 from={{t1}} to={{t2}}
-  meas tran r_t90 when v(out)={{v90}} rise=1 from={{t1}} to={{t2}}
-  * falling edge: window t2 .. end
-  meas tran f_hi when v(out)={{vlo_p}} cross=last from={{t2}} to={{tstop}}
-  meas tran f_lo when v(out)={{vlo_m}} cross=last from={{t2}} to={{tstop}}
-  meas tran f_t90 when v(out)={{v90}} fall=1 from={{t2}} to={{tstop}}
-  meas tran f_t10 when v(out)={{v10}} fall=1 from={{t2}} to={{tstop}}
   meas tran v_end_r find v(out) at={{t2}}
   meas tran v_end_f find v(out) at={{tstop}}
-  echo RESULT rise_hi_$cl $&r_hi
-  echo RESULT rise_lo_$cl $&r_lo
-  echo RESULT fall_hi_$cl $&f_hi
-  echo RESULT fall_lo_$cl $&f_lo
-  echo RESULT rise_t10_$cl $&r_t10
-  echo RESULT rise_t90_$cl $&r_t90
-  echo RESULT fall_t10_$cl $&f_t10
-  echo RESULT fall_t90_$cl $&f_t90
+  let err_r = abs(v(out) - v_end_r)
+  let err_f = abs(v(out) - v_end_f)
+  meas tran r_set when err_r=1m cross=last from={{t1}} to={{t2}}
+  meas tran f_set when err_f=1m cross=last from={{t2}} to={{tstop}}
+  meas tran r_t10 when v(out)={{v10}} rise=1 from={{t1}} to={{t2}}
+  meas tran r_t90 when v(out)={{v90}} rise=1 from={{t1}} to={{t2}}
+  meas tran f_t90 when v(out)={{v90}} fall=1 from={{t2}} to={{tstop}}
+  meas tran f_t10 when v(out)={{v10}} fall=1 from={{t2}} to={{tstop}}
+  let set_r = r_set - {{t1}}
+  let set_f = f_set - {{t2}}
+  let sr_r = 0.08 / (r_t90 - r_t10)
+  let sr_f = 0.08 / (f_t10 - f_t90)
+  echo RESULT set_rise_$cl $&set_r
+  echo RESULT set_fall_$cl $&set_f
+  echo RESULT sr_rise_$cl $&sr_r
+  echo RESULT sr_fall_$cl $&sr_f
   echo RESULT vend_rise_$cl $&v_end_r
   echo RESULT vend_fall_$cl $&v_end_f
 end

@@ -6,6 +6,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from whittle.sim.ngspice import fill, run_many
@@ -33,7 +34,7 @@ def model_runs(models, tmp_path_factory):
     v, d, _ = models
     mod = va.module_name("amp", v.name)
     osdi = d / "amp.osdi"
-    fast_internal = {"srr": 1e9, "srf": 1e9}
+    fast_internal = {"vdlr": 1.0, "vdlf": 1.0}   # input stage never saturates: output current limits
     return vc.measure({
         "plain": vc.model_dut(osdi, mod),
         "offset": vc.model_dut(osdi, mod, vos=3e-3),
@@ -93,13 +94,30 @@ def test_channel_follows_selected_input(models, tmp_path):
         assert abs(r["vpad"] - (0.45 + 0.1 * code)) < 1e-3, (code, r.results)
 
 
+def _check_fit(fitted, cls=(0.1e-9, 0.3e-9, 1e-9, 3e-9)):
+    for cl in cls:
+        u_fit, pm_fit = va.ugb_pm(fitted, cl)
+        u, pm = va.ugb_pm(HAND, cl)
+        assert abs(u_fit / u - 1) < 0.02 and abs(pm_fit - pm) < 1.0, (cl, u_fit, u, pm_fit, pm)
+
+
 def test_fit_recovers_a_known_loop():
-    truth = dict(HAND, f2=4e6)
-    pts = [{"cl": cl, "ugb_hz": ugb, "pm_deg": pm} for cl in CLS for ugb, pm in [va.ugb_pm(truth, cl)]]
-    p, report = va.fit_loop(pts, 20 * math.log10(truth["a0"]))
-    for q in report["points"]:
-        assert abs(q["ugb_model"] / q["ugb_meas"] - 1) < 0.03
-        assert abs(q["pm_model"] - q["pm_meas"]) < 1.5
+    """Loop gain of the hand parameters at two loads -> fit -> the same UGB/PM at four loads."""
+    f = np.logspace(-2, 9, 441)
+    t_a, t_b = va.loop_gain(HAND, 0.1e-9, f), va.loop_gain(HAND, 1e-9, f)
+    p, report = va.fit_small_signal(f, t_a, t_b, 0.1e-9, 1e-9, fmax=10 * va.ugb_pm(HAND, 0.1e-9)[0])
+    assert report["gain_fit_max_rel_err"] < 0.02
+    assert abs(p["rob"] / HAND["rob"] - 1) < 0.02
+    _check_fit(p)
+
+
+def test_twoport_bench_and_fit_on_the_model(models, tmp_path):
+    """The two-port bench in ngspice on the compiled model, then the fit, gives back the model's loop."""
+    v, d, _ = models
+    f, t_a, t_b = vc.twoport_measure(vc.model_dut(d / "amp.osdi", va.module_name("amp", v.name)),
+                                     tmp_path, 0.1e-9, 1e-9)
+    p, report = va.fit_small_signal(f, t_a, t_b, 0.1e-9, 1e-9, fmax=10 * va.ugb_pm(HAND, 0.1e-9)[0])
+    _check_fit(p)
 
 
 def test_compare_catches_a_model_difference(model_runs):

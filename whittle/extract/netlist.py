@@ -64,15 +64,16 @@ def extracted_spice(ext: Extraction, pins: list, subckt: str | None = None, subs
     tap contacts) or, without taps, its first node."""
     name = subckt or ext.top
     sub = ext.nets.get(substrate)
-    if sub is None:
-        raise ValueError(f"substrate net {substrate} not in the layout nets {sorted(ext.nets)}")
-    gnd = f"{_safe(substrate)}__tie" if f"{_safe(substrate)}__tie" in sub.nodes else sub.nodes[0]
+    if sub is None:        # e.g. a primitive cell without a VSS net: substrate = the simulator's ground
+        gnd = "0"
+    else:
+        gnd = f"{_safe(substrate)}__tie" if f"{_safe(substrate)}__tie" in sub.nodes else sub.nodes[0]
     all_nodes = {n for rc in ext.nets.values() for n in rc.nodes}
     missing = [p for p in pins if p not in all_nodes]
     if missing:
         raise ValueError(f"schematic pins {missing} have no labelled node in the layout")
     L = [f"* {name}: extracted by whittle.extract (R/C from the kit's ITF and magic extract tech)",
-         f"* coupling / fringe-shielding cut-off {ext.cutoff_um:g} um",
+         f"* coupling / fringe-shielding cut-off {ext.cutoff_um:g} um; substrate node {gnd}",
          f".subckt {name} {' '.join(pins)}"]
     L.append("* devices (layout parameters, terminals on their own sub-nodes)")
     for dev in ext.devices:

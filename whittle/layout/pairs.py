@@ -42,7 +42,7 @@ def matched_row(kind: str, w_unit: float, l: float, pattern: str, nets: dict | N
     core = pattern.strip("D")
     if "D" in core:
         raise ValueError("matched_row: dummy units only at the ends of the pattern")
-    letters = list(dict.fromkeys(core))
+    letters = sorted(set(core))
     nets = {ch: tuple((nets or {}).get(ch, (f"G{ch}", f"D{ch}"))) for ch in letters}
     ly = ly or new_layout()
     lg = um2dbu(l)
@@ -94,7 +94,8 @@ def matched_row(kind: str, w_unit: float, l: float, pattern: str, nets: dict | N
     top_m1 = max(d_top, c_top + M1_ENDCAP)
     row_y = {}
     y = max(top_m1 + M1_SPACE + HEAD // 2, wf + rule("Cnt_e") + CNT // 2, wf + GATE_ENDCAP + HEAD // 2,
-            top_m1 + MN_SPACE + TRACK2 // 2)   # M1.b and Mn.b (drain stack pads) below the first row
+            top_m1 + MN_SPACE + pad_size("Metal2", "Via1", "Via2") // 2)   # M1.b; Mn.b to drain stack pads and
+    # to the pads a matched_rows join puts on this track
     # a stack pad (pad_size) on a neighbouring track must keep Mn.b too (two-row joins cross them)
     row_dy = snap(max(HEAD + M1_SPACE, (TRACK2 + pad_size("Metal2", "Via1", "Via2")) / 2 + MN_SPACE))
     for n in gate_nets + (["_dummy"] if "D" in pattern else []):

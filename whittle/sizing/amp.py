@@ -41,9 +41,16 @@ N_START = 2
 
 # ---- per load class: output stage current and compensation caps -----------------------------------
 CLASS = {
-    # I_OUT: class-B quiescent current; CF/CM: compensation caps; GAMMA: gma*Rf target; RM target
-    "0.1-1nF": dict(I_OUT=1.0e-6, OUT_RATIO=2, CF=0.34e-12, CM=0.10e-12, GAMMA=1.5, RM=18e6, I1=0.30e-6, ZG_SCALE=1.0, I_B=100e-9),
-    "1-10nF": dict(I_OUT=4.0e-6, OUT_RATIO=2, CF=0.36e-12, CM=0.10e-12, GAMMA=1.5, RM=18e6, I1=0.30e-6, ZG_SCALE=1.0, I_B=100e-9),
+    # I_OUT: class-B quiescent current; OUT_RATIO: output / level-shift device ratio; CF/CM: compensation
+    # caps; GAMMA: gma*Rf target; I1: main first-stage tail; I_B: gmb current; ZG_SCALE: booster zero
+    # over the output pole at the class's geometric-mean load (above 1: the zero sits above that pole,
+    # which keeps A's inductive Miller impedance (Rf*C_G1/gmb) from resonating with C_A inside the loop
+    # bandwidth at the light end; the heavy end is held by GAMMA).  Chosen by the Tian sweeps in
+    # benches/amp_loopgain.sp (scan recorded in the report).
+    "0.1-1nF": dict(I_OUT=1.5e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=1.2, I1=0.5e-6,
+                    ZG_SCALE=2.0, I_B=300e-9),
+    "1-10nF": dict(I_OUT=1.5e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=3.0, I1=0.5e-6,
+                   ZG_SCALE=6.0, I_B=300e-9),
 }
 I_VRA = 100e-9         # replica of M2 (sets V_A copy for Rm and Rf)
 I_REP = 7.5e-9         # Rf replica diode current

@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import math
 import os
+import shutil
 from dataclasses import asdict, dataclass, field
 from functools import lru_cache
 
@@ -96,13 +97,14 @@ echo RESULT c_per_um $&cmax
 @lru_cache(maxsize=None)
 def characterize_clamp() -> dict:
     spec = load_spec()
-    decks = [(clamp_unit_deck(c), BUILD / "_characterize" / f"esd_clamp_unit_{os.getpid()}" / c.name, "clamp")
-             for c in spec.corners.values()]
+    work = BUILD / "_characterize" / f"esd_clamp_unit_{os.getpid()}"   # per process: parallel test workers
+    decks = [(clamp_unit_deck(c), work / c.name, "clamp") for c in spec.corners.values()]
     out = {}
     for c, r in zip(spec.corners.values(), run_many(decks)):
         if "in_per_um" not in r.results or "c_per_um" not in r.results:
             raise RuntimeError(f"ESD clamp characterization failed at {c.name}:\n{r.log[-2000:]}")
         out[c.name] = dict(r.results)
+    shutil.rmtree(work, ignore_errors=True)   # per-process scratch; kept only when a deck failed
     return out
 
 

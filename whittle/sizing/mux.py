@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import math
 import os
+import shutil
 from dataclasses import asdict, dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -134,6 +135,7 @@ def characterize_unit(l_switch: float = None, p_to_n: float = None) -> dict:
             raise RuntimeError(f"mux unit characterization failed at {c.name}:\n{r_ron.log[-2000:]}")
         out[c.name] = {"ron": r_ron["ron"], "leak85": r_leak["leak"], "ig85": r_leak["ig"], "cggn": r_ron["cggn"],
                        "cggp": r_ron["cggp"], "vovn": r_ron["vovn"], "vovp": r_ron["vovp"]}
+    shutil.rmtree(work, ignore_errors=True)   # per-process scratch; kept only when a deck failed
     return out
 
 

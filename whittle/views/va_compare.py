@@ -7,7 +7,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from whittle.sim.ngspice import corner_libs, fill, run_many
+import numpy as np
+
+from whittle.sim.ngspice import corner_libs, fill, run_deck, run_many
 
 # model vs transistor netlist
 TOL_UGB_REL = 0.10
@@ -62,23 +64,27 @@ def _parse_loop(res: dict, cls) -> list[dict]:
 
 def measure(duts: dict[str, Dut], workdir: Path, cls=(0.1e-9, 0.3e-9, 1e-9), vdd=1.2, vcm=0.6,
             steps=(), fstart=0.01, fstop=1e9) -> dict:
-    """Run the loop-gain bench (and, per entry of steps = [(cl, vlo, vhi, tedge, tstep)], the step bench)
-    on every DUT in parallel. Returns {dut: {"idd", "vout_dc", "loop": [...], "steps": [...], "wall_s"}}."""
+    """Run the loop-gain bench over cls (skipped when cls is empty) and, per entry of
+    steps = [(cl, vlo, vhi, tedge, tstep)], the step bench, on every DUT in parallel.
+    Returns {dut: {"idd", "vout_dc", "loop": [...], "steps": [...], "wall_s"}}."""
     decks = []
     for name, dut in duts.items():
         # one folder per deck: run_deck writes a .spiceinit into it, parallel writers would race
-        decks.append((_loop_deck(dut, cls, vdd, vcm, fstart, fstop), Path(workdir) / name / "loop", "loop"))
+        if cls:
+            decks.append((_loop_deck(dut, cls, vdd, vcm, fstart, fstop), Path(workdir) / name / "loop", "loop"))
         for i, st in enumerate(steps):
             decks.append((_step_deck(dut, st[0], vdd, *st[1:]), Path(workdir) / name / f"step{i}", f"step{i}"))
     results = run_many(decks)
     out = {}
     it = iter(results)
     for name in duts:
-        loop = next(it)
-        if loop.returncode != 0 or "idd" not in loop.results:
-            raise RuntimeError(f"loop bench on {name} failed, see {loop.workdir}/loop.out:\n{loop.log[-2000:]}")
-        entry = {"idd": loop["idd"], "vout_dc": loop["vout_dc"], "loop": _parse_loop(loop.results, cls),
-                 "steps": [], "wall_s": loop.wall_s}
+        entry = {"idd": None, "vout_dc": None, "loop": [], "steps": [], "wall_s": 0.0}
+        if cls:
+            loop = next(it)
+            if loop.returncode != 0 or "idd" not in loop.results:
+                raise RuntimeError(f"loop bench on {name} failed, see {loop.workdir}/loop.out:\n{loop.log[-2000:]}")
+            entry.update(idd=loop["idd"], vout_dc=loop["vout_dc"], loop=_parse_loop(loop.results, cls),
+                         wall_s=loop.wall_s)
         for st in steps:
             r = next(it)
             if r.returncode != 0 or "settle_rise" not in r.results:
@@ -127,21 +133,45 @@ def as_amp_bench(entry: dict) -> dict:
                       for s in entry["steps"]]}
 
 
+def netlist_dut_for(variant, workdir: Path) -> Dut:
+    """The transistor-level amplifier of this variant (whittle.netlist.amp.build_amp) as a bench DUT."""
+    from whittle.netlist.amp import build_amp
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    inc = workdir / "amp_sim.spice"
+    inc.write_text(build_amp(variant).sim_spice())
+    return netlist_dut(inc, "amp")
+
+
+def twoport_measure(dut: Dut, workdir: Path, cl_a: float, cl_b: float, vdd=1.2, vcm=0.6,
+                    fstart=0.01, fstop=1e9):
+    """Complex loop gain at two loads (benches/amp_twoport.sp): (f, T at cl_a, T at cl_b)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = fill("amp_twoport.sp", libs=dut.libs, dut_include=dut.include, dut_instance=dut.instance,
+                pre_osdi=dut.pre_osdi, vdd=vdd, vcm=vcm, cl_a=f"{cl_a:.6g}", cl_b=f"{cl_b:.6g}",
+                fstart=fstart, fstop=fstop, outdir=workdir.resolve())
+    r = run_deck(deck, workdir, "twoport")
+    if r.returncode != 0 or "done" not in r.results:
+        raise RuntimeError(f"two-port bench failed, see {workdir}/twoport.out:\n{r.log[-2000:]}")
+    out = []
+    for tag in ("a", "b"):
+        d = np.loadtxt(workdir / f"loop_{tag}.txt", skiprows=1)
+        out.append(d[:, 1] + 1j * d[:, 2])
+    return d[:, 0], out[0], out[1]
+
+
 def compare_variant(variant, outdir: Path, workdir: Path, meas: dict | None = None) -> tuple[list[dict], bool]:
     """Model (build/<v>/amp.osdi) against the transistor netlist (whittle.netlist.amp.build_amp) on the
     loads and steps of the amplifier bench results (build/<v>/amp_bench, or `meas` in that form)."""
-    from whittle.netlist.amp import build_amp
     from whittle.views import veriloga as va
     outdir, workdir = Path(outdir), Path(workdir)
     meas = meas or va.amp_measurements(outdir)
     osdi = outdir / "amp.osdi"
     if not osdi.exists():
         raise FileNotFoundError(f"{osdi} missing: run `make va` first")
-    workdir.mkdir(parents=True, exist_ok=True)
-    inc = workdir / "amp_sim.spice"
-    inc.write_text(build_amp(variant).sim_spice())
     cls = [q["cl"] for q in meas["loop_gain"]]
-    steps = [va._step_args(q) for q in meas["steps"]]
+    steps = [va.step_args(q) for q in meas["steps"]]
     r = measure({"model": model_dut(osdi, va.module_name("amp", variant.name)),
-                 "netlist": netlist_dut(inc, "amp")}, workdir, cls=cls, steps=steps)
+                 "netlist": netlist_dut_for(variant, workdir)}, workdir, cls=cls, steps=steps)
     return compare(r["model"], r["netlist"])
