@@ -173,7 +173,7 @@ def test_inverter_device_terminals(inverter):
     dev = {x.name: x for x in ext.devices}
     assert set(dev) == {"N1", "P1", "1"}       # schematic names MN1, MP1, C1 without their letter
     assert dev["N1"].terminals["D"].startswith("OUT__") and dev["P1"].terminals["D"].startswith("OUT__")
-    assert dev["N1"].terminals["G"].startswith("IN__") and dev["N1"].terminals["B"] == "VSS__tie"
+    assert dev["N1"].terminals["G"].startswith("IN__") and dev["N1"].terminals["B"].startswith("VSS__tap")
     assert dev["1"].terminals["mim_top"].startswith("OUT__") and dev["1"].terminals["mim_btm"].startswith("VSS__")
     # a drain sits behind one Cont (17 ohm) plus short Metal1; the cap top plate behind the 40 um wire
     r_d = ext.r("OUT", "OUT", dev["N1"].terminals["D"])
@@ -204,3 +204,50 @@ def test_inverter_extracted_netlist_simulates(inverter):
     assert abs(sch["vout_dc"] - ext_r["vout_dc"]) < 0.005         # small IR drops only
     # the wiring adds load and series R: slower, but not absurdly
     assert 1.01 * sch["tpd"] < ext_r["tpd"] < 1.5 * sch["tpd"]
+
+
+@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
+def test_hierarchical_cell(tmp_path):
+    """Two instances of the inverter cell: devices are found through the sub-circuits, named by instance path,
+    and each terminal lands on the top-level net of its own instance; each bulk on its own nearby tap."""
+    from whittle.extract.flow import extract_block
+    gds, top, f = S.inverter_pair(tmp_path)
+    (tmp_path / "pair.spice").write_text(f["lvs"])
+    ext, text, lvs = extract_block(gds, tmp_path / "pair.spice", top, tmp_path)
+    assert lvs.match, lvs.report
+    assert not ext.warnings, ext.warnings
+    dev = {d.name: d for d in ext.devices}
+    assert set(dev) == {f"{k}.{n}" for k in (1, 2) for n in ("N1", "P1", "1")}
+    for k in (1, 2):
+        assert dev[f"{k}.N1"].terminals["D"].startswith(f"OUT{k}__")
+        assert dev[f"{k}.1"].terminals["mim_top"].startswith(f"OUT{k}__")
+        assert dev[f"{k}.P1"].terminals["G"].startswith("IN__")
+    assert dev["1.N1"].terminals["B"] != dev["2.N1"].terminals["B"]
+    assert ".subckt inv_pair IN OUT1 OUT2 VDD VSS" in text
+    # the far instance sits behind more wire than the near one... both behind the Metal3 column and its vias
+    assert ext.r("IN", "IN", dev["2.N1"].terminals["G"]) > ext.r("IN", "IN", dev["1.N1"].terminals["G"])
+
+
+def test_sparse_and_dense_reduction_agree():
+    """The CG path (large meshes) gives the same reduced network as the dense solve."""
+    import numpy as np
+    n = 40
+    ids = np.arange(n * n).reshape(n, n)
+    ia = np.concatenate([ids[:-1, :].ravel(), ids[:, :-1].ravel()])
+    ib = np.concatenate([ids[1:, :].ravel(), ids[:, 1:].ravel()])
+    g = np.random.default_rng(1).uniform(0.1, 10.0, len(ia))
+    sel = [0, n - 1, n * n - 1]
+    new = np.empty(n * n, int)
+    new[sel] = [0, 1, 2]
+    new[[k for k in range(n * n) if k not in sel]] = np.arange(3, n * n)
+    ia, ib = new[ia], new[ib]
+    old = E.DENSE_MAX
+    try:
+        E.DENSE_MAX = 10 ** 9
+        w1, g1, _ = E._reduce(n * n, 3, ia, ib, g)
+        E.DENSE_MAX = 0
+        w2, g2, _ = E._reduce(n * n, 3, ia, ib, g)
+    finally:
+        E.DENSE_MAX = old
+    assert np.abs(g1 - g2).max() < 1e-8 * np.abs(g1).max()
+    assert np.abs(w1 - w2).max() < 1e-8

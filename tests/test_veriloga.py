@@ -140,3 +140,40 @@ def test_missing_bench_results_fail_clearly(tmp_path, capsys):
     v = load_variant(ROOT / "variants/lowcap_mux4.yaml")
     assert va.run(v, tmp_path) != 0
     assert "whittle va:" in capsys.readouterr().err
+
+
+def _amp_bench_or_build(v, tmp_path, monkeypatch):
+    """The amplifier bench results of this variant, if they are newer than the amplifier's netlist and
+    sizing code; else built here in short form (whittle.benches.amp, or this harness's own benches on
+    the netlist if that suite does not exist). A run here must not touch build/<v>/signoff.json, so
+    the suite's signoff writers are stubbed out for it."""
+    from whittle import BUILD, ROOT as PKG_ROOT
+    results = BUILD / v.name / "amp_bench" / "results.json"
+    sources = [PKG_ROOT / "whittle/netlist/amp.py", PKG_ROOT / "whittle/sizing/amp.py"]
+    newest_source = max(p.stat().st_mtime for p in sources if p.exists())
+    if results.exists() and results.stat().st_mtime > newest_source:
+        try:
+            return va.amp_measurements(BUILD / v.name, v), None
+        except va.VaError:
+            pass
+    try:
+        import whittle.benches.amp as suite
+    except ModuleNotFoundError:
+        return vc.own_bench_measurements(v, tmp_path)
+    monkeypatch.setattr(suite, "check", lambda *a, **k: 0)
+    monkeypatch.setattr(suite, "set_block", lambda *a, **k: None)
+    suite.run_amp_benches(v, tmp_path, full=False, benches=("loopgain", "tran", "supply", "range"), quiet=True)
+    return va.amp_measurements(tmp_path, v), None
+
+
+def test_model_matches_transistor_netlist(tmp_path, monkeypatch):
+    """The fitted model of lowcap_mux4 against the transistor-level amplifier on the same benches:
+    UGB within 10 %, PM within 5 deg, 1 % settling within 15 % (va_compare tolerances)."""
+    v = load_variant(ROOT / "variants/lowcap_mux4.yaml")
+    meas, _ = _amp_bench_or_build(v, tmp_path, monkeypatch)
+    p, report = va.fit_amp(v, tmp_path, meas, tmp_path / "fit")
+    va.write_models(v, tmp_path / "model", p, None, "test")
+    rows, ok = vc.compare_variant(v, tmp_path / "model", tmp_path / "cmp", meas={**meas, "steps": report["steps_used"]})
+    print(vc.format_rows(rows))
+    assert {r["figure"] for r in rows} == {"ugb_hz", "pm_deg", "settle_rise", "settle_fall"}
+    assert ok, "\n" + vc.format_rows(rows)

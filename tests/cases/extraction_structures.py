@@ -208,3 +208,28 @@ def inverter_cap(outdir, name="inv_cap"):
                      "MP1 OUT IN VDD VDD sg13_lv_pmos W=2u L=0.13u ng=1 m=1",
                      "C1 OUT VSS cap_cmim W=6u L=6u m=1", ".ends", ""])
     return d.write(outdir), name, dict(lvs=lvs, out_wire=(40.0, 0.3))
+
+
+def inverter_pair(outdir, name="inv_pair", dy=15.0):
+    """Hierarchy: two instances of inverter_cap's cell under one top, inputs tied, outputs OUT1 / OUT2; supply and
+    input columns on Metal3 at the left. Returns (gds, top, facts with the hierarchical LVS netlist)."""
+    sub_gds, sub, f = inverter_cap(Path(outdir) / "sub")
+    d = Drawing(name)
+    d.ly.read(str(sub_gds))
+    subcell = d.ly.cell(sub)
+    for k in range(2):
+        d.top.insert(db.DCellInstArray(subcell.cell_index(), db.DTrans(db.DVector(0, k * dy))))
+        y0 = k * dy
+        d.box("Metal1", -6.2, y0 - 1.3, 0.0, y0 - 1.0)            # VSS rail to its column
+        _via_stack(d, -6.0, y0 - 1.15, "Metal3")
+        d.box("Metal1", -8.2, y0 + 6.5, 0.0, y0 + 6.8)            # VDD rail
+        _via_stack(d, -8.0, y0 + 6.65, "Metal3")
+        d.box("Metal2", -10.2, y0 + 5.18, -2.5, y0 + 5.48)        # IN strap (the sub-cell's IN pin is at x -2.5)
+        _via_stack(d, -10.0, y0 + 5.33, "Metal3")
+        d.label("Metal1", f"OUT{k + 1}", 1.6, y0 + 2.15)
+    for x, net in ((-6.0, "VSS"), (-8.0, "VDD"), (-10.0, "IN")):
+        d.box("Metal3", x - 0.2, -1.6, x + 0.2, dy + 7.0)
+        d.pin("Metal3", net, x - 0.2, -1.6, x + 0.2, -1.3)
+    lvs = f["lvs"] + "\n".join([f".subckt {name} IN OUT1 OUT2 VDD VSS",
+                                f"X1 IN OUT1 VDD VSS {sub}", f"X2 IN OUT2 VDD VSS {sub}", ".ends", ""])
+    return d.write(outdir), name, dict(lvs=lvs)

@@ -36,6 +36,7 @@ import numpy as np
 from whittle.extract import coefficients as K
 
 MAX_CELL = 5.0          # um: longest mesh cell (places caps along long wires)
+MAX_CUT_LINES = 32      # cuts on one polygon that get their own mesh lines
 EPS_OX = 8.854e-3 * 4.1  # fF/um: vacuum permittivity x ITF ER of the oxides (4.1), for the fringe-shield height
 POLYRES_GDS = 128
 BULK_TERMS = {"B", "W", "BN", "BULK", "SUB"}
@@ -66,6 +67,7 @@ class NetRC:
     r_between: dict = field(default_factory=dict)   # (node_a, node_b) -> effective R (ohm), all node pairs
     warnings: list = field(default_factory=list)
     mesh_nodes: int = 0
+    taps: dict = field(default_factory=dict)        # tap node -> centre point (dbu)
 
     @property
     def c_ground(self) -> float:
@@ -101,12 +103,15 @@ class _Grid:
         cx = (self.xs[:-1] + self.xs[1:]) / 2
         cy = (self.ys[:-1] + self.ys[1:]) / 2
         inside = np.zeros((nx, ny), bool)
-        # rows of cells: test centres against the polygon with a region op per row (fast enough)
-        for j in range(ny):
-            pts = [db.Box(int(round(cx[i])) - 1, int(round(cy[j])) - 1, int(round(cx[i])) + 1,
-                          int(round(cy[j])) + 1) for i in range(nx)]
-            for i, b in enumerate(pts):
-                inside[i, j] = poly.inside(b.center())
+        # cell centres tested against the polygon (grid lines include every vertex, so a cell is all in or out)
+        if poly.is_box():
+            inside[:] = True
+        else:
+            icx = [int(round(v)) for v in cx]
+            for j in range(ny):
+                y = int(round(cy[j]))
+                for i in range(nx):
+                    inside[i, j] = poly.inside(db.Point(icx[i], y))
         self.inside = inside
         self.ids = -np.ones((nx, ny), int)
         n = int(inside.sum())
@@ -179,13 +184,32 @@ class _UF:
 class _Layout:
     """The flattened GDS and our own connectivity."""
 
+    def activ_index(self, pt) -> int:
+        for k, p in enumerate(self.activ_polys):
+            if p.bbox().contains(pt) and p.inside(pt):
+                return k
+        return -1
+
     def __init__(self, gds: Path, top: str):
         ly = db.Layout()
         ly.read(str(gds))
         cell = ly.cell(top)
         if cell is None:
             raise ValueError(f"{gds}: no cell {top}")
+        # net names and pins come from the top cell's own texts: sub-cell labels name sub-cell nets
+        # (the LVS uses them per cell) and would give several top nets the same name once flattened
+        top_texts = {}
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if info.datatype == K.GDS_TEXT:
+                top_texts[li] = [sh.text for sh in cell.shapes(li).each() if sh.is_text()]
         cell.flatten(-1, True)
+        for li, texts in top_texts.items():
+            shapes = cell.shapes(li)
+            for sh in [sh for sh in shapes.each() if sh.is_text()]:
+                shapes.erase(sh)
+            for t in texts:
+                shapes.insert(t)
         self.ly, self.cell, self.dbu = ly, cell, ly.dbu
         self.co = K.load()
 
@@ -217,6 +241,7 @@ class _Layout:
         # n-wells are conductors of their tie net (through the n+ taps): caps over a well go to that net
         self.nwell = region(K.NWELL_GDS).merged()
         self.ntap = (self.activ & self.nwell) - region(K.PSD_GDS)
+        self.activ_polys = list(self.activ.each())
         self.pins = {name: region(g, K.GDS_PIN) for name, (g, _, _) in K.CONDUCTORS.items()}
         self.texts = {name: texts(g) for name, (g, _, _) in K.CONDUCTORS.items() if name != "GatPoly"}
 
@@ -252,9 +277,9 @@ class _Layout:
         k = 0
         for net in self.circuit.each_net():
             nm = net.name.split(",")[0] if net.name else None
-            if not nm:
+            if not nm or nm in self.nets:
                 k += 1
-                nm = f"n{k}"
+                nm = f"n{k}" if not nm else f"{nm}_{k}"
             # merged per conductor layer: one mesh per connected piece (the extractor returns fragments)
             shapes = {name: l2n.shapes_of_net(net, lay[name], True) for name in lay}
             for name in list(self.cond) + ["NWell"]:
@@ -270,6 +295,7 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
     lvs.read(str(lvsdb))
     nl = lvs.netlist()
     xref = lvs.xref()
+    dbu = lvs.internal_layout().dbu
     cp_of = {}
     for cp in xref.each_circuit_pair():
         if cp.first() is not None:
@@ -293,7 +319,12 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
             for tdef in cls.terminal_definitions():
                 tn = tdef.name
                 net = d.net_for_terminal(tdef.id())
-                hints[tn] = netmap.get(net.cluster_id, net.name) if net is not None else None
+                if net is None:
+                    hints[tn] = None
+                elif net.cluster_id in netmap:
+                    hints[tn] = netmap[net.cluster_id]
+                else:   # a net inside a sub-circuit that is no pin of it has no top-level name
+                    hints[tn] = net.name if not prefix else None
                 r = db.Region()
                 if net is not None:
                     for tref in net.each_terminal():
@@ -315,9 +346,13 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
                 inner = sub.net_for_pin(pin.id())
                 outer = sc.net_for_pin(pin.id())
                 if inner is not None and outer is not None:
-                    sub_map[inner.cluster_id] = netmap.get(outer.cluster_id, outer.name)
+                    outer_name = netmap.get(outer.cluster_id, outer.name if not prefix else None)
+                    if outer_name:
+                        sub_map[inner.cluster_id] = outer_name
             sname = sc_names.get(sc.id()) or f"X{sc.id()}"
-            walk(sub, trans * sc.trans, prefix + sname + ".", sub_map)
+            t = sc.trans           # micron units -> database units
+            it = db.ICplxTrans(t.mag, t.angle, t.is_mirror(), db.Vector(round(t.disp.x / dbu), round(t.disp.y / dbu)))
+            walk(sub, trans * it, prefix + sname + ".", sub_map)
 
     topc = nl.circuit_by_name(top)
     if topc is None:
@@ -329,6 +364,29 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
 # ---------------------------------------------------------------------------------------------------------
 def _fringe_fraction(s_um, h_um):
     return (2 / math.pi) * math.atan(max(s_um, 0.0) / h_um)
+
+
+SPARSE_SHARE = 0.02     # a cap's share on a node below this fraction of its largest share is moved to the rest
+
+
+def _sparsify(v):
+    """Keep a capacitance's distribution over the few nodes that matter (sum preserved), so a net with many
+    terminals does not spray every coupling over every node pair."""
+    if len(v) <= 2:
+        return v
+    m = np.abs(v).max()
+    if m == 0:
+        return v
+    w = np.where(np.abs(v) >= SPARSE_SHARE * m, v, 0.0)
+    tot = w.sum()
+    return w * (v.sum() / tot) if tot else v
+
+
+def nearest_tap(rc, point):
+    """The tap node of net rc nearest to point (dbu), or None."""
+    if not rc.taps:
+        return None
+    return min(rc.taps, key=lambda t: (rc.taps[t].x - point.x) ** 2 + (rc.taps[t].y - point.y) ** 2)
 
 
 def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL) -> Extraction:
@@ -356,8 +414,11 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
             reg = dev.regions.get(tn, db.Region())
             node = f"{_safe(dev.hint_nets.get(tn) or 'x')}__{_safe(dev.name)}_{tn}"
             hint = dev.hint_nets.get(tn)
-            if tn.upper() in BULK_TERMS or (dev.model, tn) in DIODE_WELLSIDE:
-                bulk_links.append((dev, tn, hint))
+            if tn.upper() in BULK_TERMS or tn.lower().endswith("_sub") or (dev.model, tn) in DIODE_WELLSIDE:
+                bulk_links.append((dev, tn, hint, "tie"))
+                continue
+            if reg.is_empty():     # e.g. the inner ends of series devices the LVS deck combined into one
+                bulk_links.append((dev, tn, hint, "first"))
                 continue
             cands = []
             for nm, sh in L.nets.items():
@@ -403,11 +464,16 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
             continue
         rc = NetRC(nm, [])
         uf = _UF()
+        taps = {}      # tap node -> centre (dbu): each substrate / well tap is its own node
         grids = {ln: [] for ln in layers}
-        # feature coordinates per layer
-        feats = []
-        for cut in list(K.CUTS) + ["Vmim"]:
-            feats += [p.bbox() for p in sh[cut].each()]
+        # grid lines per layer at pin and terminal areas (cuts need none: each joins the cell under its centre)
+        feats = {ln: [] for ln in layers}
+        cut_boxes = {ln: [] for ln in layers}
+        for cut, (_, lo, hi, _) in list(K.CUTS.items()) + [("Vmim", (0, "TopMetal1", "TopMetal1", ""))]:
+            bxs = [p.bbox() for p in sh[cut].each()]
+            cut_boxes[lo] += bxs
+            if hi != lo:
+                cut_boxes[hi] += bxs
         pin_nodes = []   # (name, layer, region)
         for ln in layers:
             if ln == "GatPoly":
@@ -419,23 +485,34 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                     reg = db.Region(pin_poly[0]) & sh[ln] if pin_poly else \
                         db.Region(db.Box(disp.x - 1, disp.y - 1, disp.x + 1, disp.y + 1)) & sh[ln]
                     pin_nodes.append((_safe(txt), ln, reg))
-                    feats += [p.bbox() for p in reg.each()]
+                    feats[ln] += [p.bbox() for p in reg.each()]
         for node, kind, hit in term_links.get(nm, []):
             for ln, x in hit:
-                if isinstance(x, db.Region):
-                    feats += [p.bbox() for p in x.each()]
-                else:
-                    feats.append(x)
+                if isinstance(x, db.Region) and ln in feats:
+                    feats[ln] += [p.bbox() for p in x.each()]
         nid = 0
         for ln in layers:
             for poly in sh[ln].each():
                 bb = poly.bbox()
                 xs = {pt.x for pt in poly.each_point_hull()}
                 ys = {pt.y for pt in poly.each_point_hull()}
-                for f in feats:
+                for f in feats[ln]:
                     if f.overlaps(bb) or f.touches(bb):
                         xs |= {f.left, f.right}
                         ys |= {f.bottom, f.top}
+                # cuts on this polygon: their own grid lines when few; a large array only bounds its area
+                # (each cut then joins the cell under its centre), which keeps big plates' meshes small
+                mine = [f for f in cut_boxes[ln] if f.inside(bb)]
+                if len(mine) <= MAX_CUT_LINES:
+                    for f in mine:
+                        xs |= {f.left, f.right}
+                        ys |= {f.bottom, f.top}
+                else:
+                    hull = db.Box()
+                    for f in mine:
+                        hull += f
+                    xs |= {hull.left, hull.right}
+                    ys |= {hull.bottom, hull.top}
                 g = _Grid(ln, poly, _lines(bb.left, bb.right, xs, max_cell), _lines(bb.bottom, bb.top, ys, max_cell), nid)
                 nid += g.n
                 grids[ln].append(g)
@@ -475,8 +552,11 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                 if dn is None:
                     if cut == "Cont":
                         key = (p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top)
-                        if key not in used_conts[nm]:      # tap contact -> the net's tie node
-                            edges.append((f"{_safe(nm)}__tie", up, 1 / co.rv("ContActiv")))
+                        if key not in used_conts[nm]:      # tap contact -> the node of its tap (Activ piece)
+                            k_tap = L.activ_index(c)
+                            tap = f"{_safe(nm)}__tap{k_tap}"
+                            taps.setdefault(tap, L.activ_polys[k_tap].bbox().center() if k_tap >= 0 else c)
+                            edges.append((tap, up, 1 / co.rv("ContActiv")))
                     continue
                 edges.append((dn, up, 1 / rv))
         for node, kind, hit in term_links.get(nm, []):
@@ -500,8 +580,7 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                 ext.append(pname)
         for node, _, _ in term_links.get(nm, []):
             ext.append(node)
-        if any(isinstance(a, str) and a.endswith("__tie") for a, _, _ in edges):
-            ext.append(f"{_safe(nm)}__tie")
+        ext += sorted(taps)
         # representatives
         rep_of_ext = {}
         for e in ext:
@@ -561,6 +640,7 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                     for j in range(i + 1, n_ext):
                         rc.r_between[(ext_names[i], ext_names[j])] = float(Gp[i, i] + Gp[j, j] - 2 * Gp[i, j])
         rc.nodes = ext_names if ext_names else [_safe(nm)]
+        rc.taps = {t: taps[t] for t in taps if t in rc.nodes}
         rc.alias = alias
         cell_row = {}
         for cid in range(n_cells):
@@ -574,9 +654,9 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                 if n_ext == 0:
                     v[0] = 1
                     return v
-                if ln == "NWell":          # a well couples through its taps
-                    tie = f"{_safe(nm)}__tie"
-                    v[rc.nodes.index(tie) if tie in rc.nodes else 0] = 1
+                if ln == "NWell":          # a well couples through its nearest tap
+                    t = nearest_tap(rc, box.center())
+                    v[rc.nodes.index(t) if t else 0] = 1
                     return v
                 tot = 0.0
                 for g in grids.get(ln, []):
@@ -600,8 +680,8 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                         v[0] = 1
                         return v
                     k = cell_row[int(best[1])]
-                    return W[k - n_ext].copy() if k >= n_ext else np.eye(nE)[k]
-                return v / tot
+                    return _sparsify(W[k - n_ext].copy()) if k >= n_ext else np.eye(nE)[k]
+                return _sparsify(v / tot)
             return f
         dist[nm] = make_dist()
         rc.cap_ground = {n: 0.0 for n in rc.nodes}
@@ -711,14 +791,16 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                     add_coupling(nm, ln, _edge_box(e1), nb, ln, _edge_box(e2), kside * l_um / max(s_um + off, s_um / 2))
 
     # bulk / well-side terminals: the net's tie node (its tap contacts), else its first node
-    for dev, tn, hint in bulk_links:
+    for dev, tn, hint, how in bulk_links:
         rc = results.get(hint) if hint else None
         if rc is None:
             dev.terminals[tn] = _safe(hint or f"{dev.name}_{tn}")
             warnings.append(f"device {dev.name} terminal {tn}: net {hint} not found in the layout nets")
             continue
-        tie = f"{_safe(hint)}__tie"
-        dev.terminals[tn] = tie if tie in rc.nodes else rc.nodes[0]
+        reg = dev.regions.get(tn, db.Region())
+        t = nearest_tap(rc, reg.bbox().center()) if (how == "tie" and not reg.is_empty()) else \
+            (sorted(rc.taps)[0] if how == "tie" and rc.taps else None)
+        dev.terminals[tn] = t or rc.nodes[0]
     for nm in names:
         rc = results[nm]
         warnings += [f"net {nm}: {w}" for w in rc.warnings]
@@ -782,12 +864,14 @@ def _reduce(N, n_ext, ia, ib, gv):
 
 def _pcg(rows, cols, vals, d, B, tol=1e-11, maxit=50000):
     """Jacobi-preconditioned conjugate gradients for (diag(d) + offdiag) X = B, all columns at once."""
-    n = len(d)
+    order = np.argsort(rows, kind="stable")
+    rows, cols, vals = rows[order], cols[order], vals[order]
+    urows, starts = np.unique(rows, return_index=True)
 
     def mv(X):
         out = d[:, None] * X
-        for k in range(X.shape[1]):
-            out[:, k] += np.bincount(rows, vals * X[cols, k], n)
+        if len(rows):
+            out[urows] += np.add.reduceat(vals[:, None] * X[cols], starts, axis=0)
         return out
     X = B / d[:, None]
     R = B - mv(X)

@@ -60,14 +60,14 @@ def _device_line(dev) -> str:
 
 
 def extracted_spice(ext: Extraction, pins: list, subckt: str | None = None, substrate: str = "VSS") -> str:
-    """ngspice text of the extracted subcircuit. Caps to substrate go to the substrate net's tie node (its
-    tap contacts) or, without taps, its first node."""
+    """ngspice text of the extracted subcircuit. Caps to substrate go to one tap node of the substrate net (the
+    substrate itself is not resistive in this model) or, without taps, its first node."""
     name = subckt or ext.top
     sub = ext.nets.get(substrate)
     if sub is None:        # e.g. a primitive cell without a VSS net: substrate = the simulator's ground
         gnd = "0"
     else:
-        gnd = f"{_safe(substrate)}__tie" if f"{_safe(substrate)}__tie" in sub.nodes else sub.nodes[0]
+        gnd = sorted(sub.taps)[0] if sub.taps else sub.nodes[0]
     all_nodes = {n for rc in ext.nets.values() for n in rc.nodes}
     missing = [p for p in pins if p not in all_nodes]
     if missing:
@@ -80,7 +80,13 @@ def extracted_spice(ext: Extraction, pins: list, subckt: str | None = None, subs
         L.append(_device_line(dev))
     k_r = k_c = 0
     dropped = 0.0
-    for nm in sorted(ext.nets):
+    # a net that reaches no device and no pin (e.g. the joint inside series devices the LVS deck combined)
+    # would be a floating node: its C is reported, not written
+    used = {n for d in ext.devices for n in d.terminals.values()} | set(pins)
+    floating = {nm for nm, rc in ext.nets.items() if not used & set(rc.nodes)}
+    for nm in sorted(floating):
+        L.append(f"* net {nm}: reaches no device or pin; {ext.nets[nm].c_ground * 1e15:.4g} fF to substrate not written")
+    for nm in sorted(set(ext.nets) - floating):
         rc = ext.nets[nm]
         L.append(f"* net {nm}: {len(rc.nodes)} nodes, {len(rc.resistors)} R, C to substrate {rc.c_ground * 1e15:.4g} fF")
         for a, b, r in rc.resistors:
@@ -95,7 +101,10 @@ def extracted_spice(ext: Extraction, pins: list, subckt: str | None = None, subs
             k_c += 1
             L.append(f"Cpar{k_c} {node} {gnd} {c:.6g}")
     L.append("* coupling between nets")
+    float_nodes = {n for nm in floating for n in ext.nets[nm].nodes}
     for (a, b), c in sorted(ext.couplings.items()):
+        if a in float_nodes or b in float_nodes:
+            continue
         if abs(c) < MIN_CAP:
             dropped += abs(c)
             continue

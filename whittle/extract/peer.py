@@ -93,7 +93,49 @@ def kpex_caps(cc: dict, ground=("sub!", "0", "VSUBS")) -> tuple:
     return cg, cc_pairs
 
 
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+MAGIC_GROUND = ("sub", "VSUBS", "0", "GND")
+
+
+def run_magic_cc(gds: Path, top: str, workdir: Path) -> dict:
+    """magic (kit tech, ngspice style) C extraction: {"C": [(a, b, F)], "wall_s"} or {} when magic is absent."""
+    import shutil
+    if shutil.which("magic") is None:
+        return {}
+    w = workdir / f"magic_{top}"
+    w.mkdir(parents=True, exist_ok=True)
+    (w / "run.tcl").write_text("\n".join([
+        "crashbackups stop", "drc off", f"gds read {gds}", f"load {top}", "select top cell", "extract all",
+        "ext2spice cthresh 0", "ext2spice rthresh 0", f"ext2spice -o {top}_cc.spice", "quit -noprompt", ""]))
+    t0 = time.time()
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "run.tcl"], cwd=w,
+                   env=dict(os.environ, PDK="ihp-sg13g2"), capture_output=True, text=True, timeout=300)
+    out = w / f"{top}_cc.spice"
+    if not out.exists():
+        return {}
+    caps = []
+    for line in out.read_text().splitlines():
+        f = line.split()
+        if f and f[0][0] in "Cc" and len(f) >= 4:
+            caps.append((f[1], f[2], _num(f[3])))
+    return {"C": caps, "wall_s": time.time() - t0}
+
+
+def _caps_by_net(caps, node_net, ground) -> tuple:
+    cg, cc_pairs = {}, {}
+    for a, b, c in caps:
+        na, nb = node_net(a), node_net(b)
+        if a in ground or b in ground:
+            n = na if b in ground else nb
+            cg[n] = cg.get(n, 0.0) + c
+        elif na != nb:
+            key = tuple(sorted((na, nb)))
+            cc_pairs[key] = cc_pairs.get(key, 0.0) + c
+    return cg, cc_pairs
+
+
 def compare(outdir: Path) -> list:
+    """Rows (cell, quantity, ours, kpex, magic, note) on the drawn structures."""
     sys.path.insert(0, str(ROOT / "tests" / "cases"))
     import extraction_structures as S
     outdir.mkdir(parents=True, exist_ok=True)
@@ -103,6 +145,7 @@ def compare(outdir: Path) -> list:
              (S.serpentine, [("A", "A", "B")], []),
              (S.via_chain, [("A", "A", "B")], [])]
     rows = []
+    nan = float("nan")
     for fn, rpairs, cpairs in cases:
         gds, top, _ = fn(outdir)
         t0 = time.time()
@@ -111,20 +154,28 @@ def compare(outdir: Path) -> list:
         rc = run_kpex(Path(gds), "RC", outdir)
         cc = run_kpex(Path(gds), "CC", outdir)
         cg, ccp = kpex_caps(cc)
+        mg = run_magic_cc(Path(gds), top, outdir)
+        node_net = lambda n: next((k for k, r in ours.nets.items() if n in r.nodes), n)   # noqa: E731
+        mcg, mcc = _caps_by_net(mg.get("C", []), node_net, MAGIC_GROUND)
         for net, a, b in rpairs:
-            rows.append((top, f"R {a}-{b} (ohm)", ours.r(net, a, b), r_between(rc["R"], a, b), ""))
-            rows.append((top, f"C {net}-substrate (fF)", ours.nets[net].c_ground * 1e15, cg.get(net, 0.0) * 1e15, ""))
+            rows.append((top, f"R {a}-{b} (ohm)", ours.r(net, a, b), r_between(rc["R"], a, b), nan,
+                         "magic R needs one-pin cells (notes/peer-extraction.md); not run"))
+            rows.append((top, f"C {net}-substrate (fF)", ours.nets[net].c_ground * 1e15, cg.get(net, 0.0) * 1e15,
+                         mcg.get(net, nan) * 1e15, ""))
         for a, b in cpairs:
             mine = ours.coupling_between(a, b) * 1e15
-            theirs = ccp.get(tuple(sorted((a, b))), 0.0) * 1e15
-            rows.append((top, f"C {a}-{b} coupling (fF)", mine, theirs,
-                         f"ours/2 = {mine / 2:.4g} (kpex counts half the sidewall coefficient)"))
-        rows.append((top, "wall time (s)", t_ours, rc["wall_s"] + cc["wall_s"], "kpex includes its own LVS run"))
+            rows.append((top, f"C {a}-{b} coupling (fF)", mine, ccp.get(tuple(sorted((a, b))), 0.0) * 1e15,
+                         mcc.get(tuple(sorted((a, b))), nan) * 1e15,
+                         f"ours/2 = {mine / 2:.4g}: kpex counts half the sidewall coefficient, magic 8.3.629 the "
+                         f"full one with its offset rounded"))
+        rows.append((top, "wall time (s)", t_ours, rc["wall_s"] + cc["wall_s"], mg.get("wall_s", nan),
+                     "kpex includes its own LVS run (2 runs: RC and CC)"))
     return rows
 
 
 def inverter_rows(outdir: Path) -> list:
-    """Net-level comparison on the inverter + cmim cell (devices, several layers)."""
+    """Net-level comparison on the inverter + cmim cell (devices, several layers). Both peers use VSS as the
+    substrate node, so our C(net, substrate) + C(net, VSS) is compared with their C(net, VSS)."""
     sys.path.insert(0, str(ROOT / "tests" / "cases"))
     import extraction_structures as S
     from whittle.extract.flow import extract_block
@@ -132,33 +183,47 @@ def inverter_rows(outdir: Path) -> list:
     (outdir / "inv_cap.spice").write_text(f["lvs"])
     ext, _, _ = extract_block(gds, outdir / "inv_cap.spice", top, outdir / "inv_run")
     cc = run_kpex(Path(gds), "CC", outdir)
-    cg, ccp = kpex_caps(cc)
+    _, kp = kpex_caps(cc, ground=())
+    mg = run_magic_cc(Path(gds), top, outdir)
+    _, mp = _caps_by_net(mg.get("C", []), lambda n: n, ())
+    nan = float("nan")
     rows = []
-    # kpex has VSS as its substrate node: compare C(net, VSS) + C(net, substrate) on our side
-    for net in sorted(ext.nets):
-        if net == "VSS":
-            continue
-        mine = (ext.nets[net].c_ground + ext.coupling_between(net, "VSS")) * 1e15
-        rows.append((top, f"C {net}-(VSS+substrate) (fF)", mine, ccp.get(tuple(sorted((net, "VSS"))), 0.0) * 1e15,
-                     "kpex counts the MIM plates of the cmim as a parasitic (its deck has no cmim device here)"
-                     if net == "OUT" else ""))
     nets = sorted(n for n in ext.nets if n != "VSS")
+    for net in nets:
+        mine = (ext.nets[net].c_ground + ext.coupling_between(net, "VSS")) * 1e15
+        key = tuple(sorted((net, "VSS")))
+        rows.append((top, f"C {net}-(VSS+substrate) (fF)", mine, kp.get(key, 0.0) * 1e15, mp.get(key, nan) * 1e15,
+                     "kpex counts the cmim's MIM plates as a parasitic (no cmim device in its deck)"
+                     if net == "OUT" else ""))
+    for net in nets:     # total C of a net (to everything): the split differs between the tools, the sum less
+        mine = (ext.nets[net].c_ground + sum(ext.coupling_between(net, o) for o in ext.nets if o != net)) * 1e15
+        rows.append((top, f"C {net} total (fF)", mine, sum(c for k, c in kp.items() if net in k) * 1e15,
+                     sum(c for k, c in mp.items() if net in k) * 1e15 if mp else nan,
+                     "kpex includes the cmim's MIM plate capacitance" if net == "OUT" else ""))
     for i, a in enumerate(nets):
         for b in nets[i + 1:]:
+            key = tuple(sorted((a, b)))
             rows.append((top, f"C {a}-{b} coupling (fF)", ext.coupling_between(a, b) * 1e15,
-                         ccp.get(tuple(sorted((a, b))), 0.0) * 1e15, ""))
+                         kp.get(key, 0.0) * 1e15, mp.get(key, nan) * 1e15, ""))
     return rows
 
 
+def _pct(a, b):
+    return f"{a / b - 1:+.1%}" if b == b and b != 0 and a == a else "—"
+
+
 def write_doc(rows, path: Path):
-    L = ["# Extraction peer comparison: whittle.extract vs klayout-pex 2.5D",
-         "", "Generated by `python -m whittle.extract.peer` (kpex 2.5D, modes RC and CC, from a Python 3.12 venv;",
-         "see the module docstring). Structures: `tests/cases/extraction_structures.py`. R is between pin centres",
-         "(both tools), C in fF. Same-layer coupling: we use the full sidewall coefficient, kpex half of it.", "",
-         "| cell | quantity | ours | kpex | ours/kpex - 1 | note |", "|---|---|---|---|---|---|"]
-    for cell, q, a, b, note in rows:
-        d = f"{a / b - 1:+.2%}" if b not in (0, 0.0) and b == b else "—"
-        L.append(f"| {cell} | {q} | {a:.4g} | {b:.4g} | {d} | {note} |")
+    L = ["# Extraction peer comparison: whittle.extract vs klayout-pex 2.5D and magic",
+         "", "Generated by `python -m whittle.extract.peer` (kpex 0.6.12 2.5D, modes RC and CC, from a Python 3.12",
+         "venv, see the module docstring; magic 8.3.629 with the kit's magicrc, C only). Structures:",
+         "`tests/cases/extraction_structures.py`. R is between pin centres, C in fF. Same-layer coupling: we use the",
+         "full sidewall coefficient (as magic 8.3.629), kpex half of it. Both peers read the same kit coefficient set",
+         "as we do (kpex from its own copy), so this checks the implementation, not the coefficients.", "",
+         "| cell | quantity | ours | kpex | magic | ours vs kpex | ours vs magic | note |",
+         "|---|---|---|---|---|---|---|---|"]
+    fmt = lambda v: f"{v:.4g}" if v == v else "—"   # noqa: E731
+    for cell, q, a, b, m, note in rows:
+        L.append(f"| {cell} | {q} | {fmt(a)} | {fmt(b)} | {fmt(m)} | {_pct(a, b)} | {_pct(a, m)} | {note} |")
     L.append("")
     path.write_text("\n".join(L))
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from whittle.layout.layers import DBU, L, PIN_DT, TEXT_DT, box, li, metal, new_layout
+from whittle.layout.layers import DBU, L, PIN_DT, TEXT_DT, box, li, metal, new_layout, snap
 from whittle.netlist.circuit import Circuit
 
 
@@ -33,6 +33,7 @@ class Primitive:
     circuit: Circuit
     pins: list = field(default_factory=list)
     ly: db.Layout | None = None     # keeps the Layout alive (a Cell does not own it)
+    substrate: str | None = None    # the pin tied to the p-substrate (one global net in a chip)
 
     def __post_init__(self):
         if self.ly is None:
@@ -74,6 +75,12 @@ def _only(cell):
     return opt
 
 
+def _text(net: str, b: db.Box) -> db.Text:
+    """A net label at the box centre, on the 5 nm grid."""
+    c = b.center()
+    return db.Text(net, db.Trans(snap(c.x, up=False), snap(c.y, up=False)))
+
+
 def draw(cell: db.Cell, layer: str, b: db.Box):
     cell.shapes(li(cell.layout(), layer)).insert(b)
 
@@ -85,8 +92,7 @@ def add_pin(cell: db.Cell, pins: list, net: str, metal_name: str, b: db.Box, lab
     cell.shapes(li(ly, m)).insert(b)
     if label:
         cell.shapes(li(ly, m, PIN_DT)).insert(b)
-        c = b.center()
-        cell.shapes(li(ly, m, TEXT_DT)).insert(db.Text(net, db.Trans(c.x, c.y)))
+        cell.shapes(li(ly, m, TEXT_DT)).insert(_text(net, b))
     p = Pin(net, m, b)
     pins.append(p)
     return p
@@ -97,8 +103,7 @@ def label_net(cell: db.Cell, net: str, metal_name: str, b: db.Box):
     m = metal(metal_name)
     ly = cell.layout()
     cell.shapes(li(ly, m, PIN_DT)).insert(b)
-    c = b.center()
-    cell.shapes(li(ly, m, TEXT_DT)).insert(db.Text(net, db.Trans(c.x, c.y)))
+    cell.shapes(li(ly, m, TEXT_DT)).insert(_text(net, b))
 
 
 def place(parent: db.Cell, prim: Primitive, x: int = 0, y: int = 0, rot: int = 0, mirror: bool = False,

@@ -61,8 +61,9 @@ def diode_stripes(kind: str, w: float, l: float, n: int = 1, name: str | None = 
             draw(cell, "pSD", s.enlarged(PSD_ACT, PSD_ACT))
     # Metal1: stripes up to the top bar, ties down to the bottom bar
     bar_h = 300
-    top_y = max(ld, ty0 + tl) + M1_SPACE
-    bot_y = min(0, ty0) - M1_SPACE
+    wide_space = rule("M1_e")     # M1.e: wide Metal1 (stripes, bars) keeps 0.22
+    top_y = max(ld, ty0 + tl) + wide_space
+    bot_y = min(0, ty0) - wide_space
     right = ties[-1].right
     for s in stripes:
         draw(cell, "Metal1", box(s.left, s.bottom, s.right, top_y))
@@ -76,4 +77,4 @@ def diode_stripes(kind: str, w: float, l: float, n: int = 1, name: str | None = 
     c = Circuit(name, ["A", "C"])
     for i in range(n):
         c.add(f"D{i + 1}", kind, ("A", "C"), w=w * 1e-6, l=l * 1e-6)
-    return Primitive(cell, c, pins, ly)
+    return Primitive(cell, c, pins, ly, substrate="A" if kind == "dantenna" else None)

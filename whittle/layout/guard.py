@@ -87,7 +87,7 @@ def guard_ring(kind: str, w: float, h: float, net: str | None = None, open_side:
     cell = ly.create_cell(name)
     pins: list = []
     draw_ring(cell, pins, kind, box(0, 0, um2dbu(w), um2dbu(h)), net, open_side, labels)
-    return Primitive(cell, Circuit(name, [net]), pins, ly)
+    return Primitive(cell, Circuit(name, [net]), pins, ly, substrate=net if kind == "ptap" else None)
 
 
 def ringed(prim: Primitive, kind: str, net: str = "B", open_side: str | None = None,
@@ -110,4 +110,4 @@ def ringed(prim: Primitive, kind: str, net: str = "B", open_side: str | None = N
     c = Circuit(name, list(prim.circuit.pins))
     for d in prim.circuit.devices:
         c.add(d.name, d.kind, d.nodes, role=d.role, **dict(d.params))
-    return Primitive(cell, c, pins, ly)
+    return Primitive(cell, c, pins, ly, substrate=net if kind == "ptap" else None)

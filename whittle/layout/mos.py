@@ -147,7 +147,7 @@ def mos(kind: str, w: float, l: float, ng: int = 1, tap: bool = True, name: str 
 
     c = Circuit(name, ["D", "G", "S", "B"])
     c.add("M1", kind, ("D", "G", "S", "B"), w=w * 1e-6, l=l * 1e-6, ng=ng)
-    return Primitive(cell, c, pins, ly)
+    return Primitive(cell, c, pins, ly, substrate="B" if kind == "nmos" and tap else None)
 
 
 def nmos(w, l, ng=1, **kw) -> Primitive:

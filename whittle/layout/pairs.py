@@ -158,7 +158,7 @@ def matched_row(kind: str, w_unit: float, l: float, pattern: str, nets: dict | N
     nd = pattern.count("D")
     if nd:
         c.add("MDUM", kind, ("S", "S", "S", "B"), role="dummy", w=2 * nd * w_unit * 1e-6, l=l * 1e-6, ng=2 * nd)
-    return Primitive(cell, c, pins, ly)
+    return Primitive(cell, c, pins, ly, substrate="B" if kind == "nmos" and tap else None)
 
 
 def matched_rows(kind: str, w_unit: float, l: float, patterns: list, nets: dict | None = None,
@@ -201,6 +201,8 @@ def matched_rows(kind: str, w_unit: float, l: float, patterns: list, nets: dict 
         wire(cell, "Metal4", [(x, min(ys)), (x, max(ys))], m4)
         p0 = placed[0][n]
         add_pin(cell, pins, n, p0.metal, p0.box, labels)
+    for r in rows:   # the row cells were copied flat: drop them so no orphan top cells remain
+        ly.delete_cell(r.cell.cell_index())
     c = Circuit(name, list(net_order))
     for r in rows:
         for d in r.circuit.devices:
@@ -210,7 +212,7 @@ def matched_rows(kind: str, w_unit: float, l: float, patterns: list, nets: dict 
                 prev.params["ng"] += d.params["ng"]
             except KeyError:
                 c.add(d.name, d.kind, d.nodes, role=d.role, **dict(d.params))
-    return Primitive(cell, c, pins, ly)
+    return Primitive(cell, c, pins, ly, substrate=rows[0].substrate)
 
 
 def common_centroid_pair(kind: str, w_unit: float, l: float, units: int = 2, nets: dict | None = None,

@@ -79,4 +79,4 @@ def rppd(w: float, l: float, segments: int = 1, tie: bool = True, name: str | No
         tie_row(cell, pins, "ptap", 0, max(right, 2 * TAP_H), snap(ty, up=False), "BULK", labels)
     else:
         c.pins = ["A", "B", "BULK"]
-    return Primitive(cell, c, pins, ly)
+    return Primitive(cell, c, pins, ly, substrate="BULK" if tie else None)

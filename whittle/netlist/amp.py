@@ -29,6 +29,12 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     m("MNB1", "nmos", ("nb", "nb", VSS, VSS), "bias_nmirror")
     m("MNB2", "nmos", ("pb", "nb", "rs", VSS), "bias_degenerated")
     c.add("RB", "rppd", ("rs", VSS, VSS), role="bias_resistor", **s["RB"])
+    # start-up: (1) a power-on kick: Cst couples the rising VDD onto S, MSN then pulls pb down and nb
+    # up; MSK (gate nb) discharges S once the loop runs, so it draws no static current;
+    # (2) a DC fallback: N_START diodes from pb to nb conduct only while the loop is off (pb - nb ~ VDD)
+    c.add("CST", "cmim", (VDD, "S"), role="bias_startup_cap", **s["CST"])
+    m("MSN", "nmos", ("pb", "S", "nb", VSS), "bias_startup")
+    m("MSK", "nmos", ("S", "nb", VSS, VSS), "bias_startup")
     prev = "pb"
     for k in range(1, N_START + 1):
         nxt = "nb" if k == N_START else f"su{k}"
@@ -68,11 +74,13 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     m("MBS_T", "nmos", ("A", "nb", "bs", VSS), "booster_sink")
     c.add("CF", "cmim", ("G1", "F"), role="comp_cf", **s["CF"])
     m("MRF", "nmos", ("A", "VGRF", "F", VSS), "booster_rf")
-    # replicas: VRA copies V_A (M2's gate voltage at its current density); VGRF = VRA + Vgs(I_rep)
+    # replicas: VRA copies V_A (M2's gate voltage at its current density) for the Rm loop and the clamp
     m("MVRAS", "pmos", ("VRA", "pb", VDD, VDD), "replica_source")
     m("MVRA", "nmos", ("VRA", "VRA", VSS, VSS), "replica_m2")
     m("MREPS", "pmos", ("VGRF", "pb", VDD, VDD), "replica_source")
-    m("MREP", "nmos", ("VGRF", "VGRF", "VRA", VSS), "replica_rf")
+    # Rf's gate replica sits on A itself (its current source feeds I_rep into A): VGRF - V_A is the
+    # replica's Vgs at every corner, whatever the M2/VRA mismatch
+    m("MREP", "nmos", ("VGRF", "VGRF", "A", VSS), "replica_rf")
     # clamp: an NMOS diode from A to VRA (= V_A at rest) conducts only when A rises ~0.2 V above rest,
     # so a falling output step cannot drive A (and the Rf-Cf node) far: the Rf-limited recovery of the
     # Cf charge, not the loop, would then set the settling tail

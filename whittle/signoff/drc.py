@@ -71,16 +71,22 @@ def run_drc(gds, topcell: str | None = None, run_dir=None, antenna: bool = True)
     topcell = topcell or top_cell_of(gds)
     run_dir = Path(run_dir or gds.parent / f"drc_{topcell}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
+    for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
         old.unlink()
     cmd = [PYTHON_EXE, str(RUN_DRC), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
            "--no_density", "--run_mode=deep"] + (["--antenna"] if antenna else [])
     env = dict(os.environ, PDK="ihp-sg13g2")
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True)
+    p = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True, timeout=3600)
     wall = time.time() - t0
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     full = sorted(run_dir.glob("*_full.lyrdb"))
+    # every deck we asked for must have run: a missing deck log means a partial check, not a pass
+    decks = ["main", "sg13g2_maximal"] + (["antenna"] if antenna else [])
+    missing = [d for d in decks if not list(run_dir.glob(f"*_{d}.log"))]
+    if p.returncode not in (0, 1) or missing:
+        return DrcResult(1, {"DRC_RUN_FAILED": 1}, "", wall,
+                         f"rc={p.returncode}, deck logs missing: {missing}\n" + p.stdout[-3000:] + p.stderr[-3000:])
     if not full:
         # no merged report means the run itself broke: count that as a failure, never as clean
         return DrcResult(1, {"DRC_RUN_FAILED": 1}, "", wall, p.stdout[-3000:] + p.stderr[-3000:])

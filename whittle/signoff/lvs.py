@@ -75,6 +75,25 @@ def xref_report(lvsdb_path) -> tuple:
     return lines, bad
 
 
+def port_report(lvsdb_path, topcell: str) -> list:
+    """Top-level port names that differ between layout labels and schematic pins (the kit's strict
+    port mode fails on these even when every device and net matches)."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb_path))
+    lay = lvs.netlist().circuit_by_name(topcell)
+    ref = lvs.reference.circuit_by_name(topcell.upper()) or lvs.reference.circuit_by_name(topcell)
+    if lay is None or ref is None:
+        return [f"top circuit {topcell} missing in {'layout' if lay is None else 'schematic'}"]
+    lp = {(p.name() or "").upper() for p in lay.each_pin()}
+    rp = {(p.name() or "").upper() for p in ref.each_pin()}
+    out = []
+    if rp - lp:
+        out.append(f"  top ports in the schematic without a layout label: {sorted(rp - lp)}")
+    if lp - rp:
+        out.append(f"  top ports labelled in the layout but not in the schematic: {sorted(lp - rp)}")
+    return out
+
+
 def run_lvs(gds, netlist, topcell: str | None = None, run_dir=None) -> LvsResult:
     gds, netlist = Path(gds).resolve(), Path(netlist).resolve()
     topcell = topcell or top_cell_of(gds)
@@ -86,7 +105,7 @@ def run_lvs(gds, netlist, topcell: str | None = None, run_dir=None) -> LvsResult
            f"--topcell={topcell}", "--run_mode=deep"]
     env = dict(os.environ, PDK="ihp-sg13g2")
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True)
+    p = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True, timeout=3600)
     wall = time.time() - t0
     out = p.stdout + p.stderr
     (run_dir / "run_lvs.out").write_text(out)
@@ -102,7 +121,10 @@ def run_lvs(gds, netlist, topcell: str | None = None, run_dir=None) -> LvsResult
     if not dbs:
         lines = ["no .lvsdb written; tail of the run output:", out[-3000:]]
     elif not said_match and not lines:
-        lines = ["log has no match verdict; tail:", out[-3000:]]
+        lines = port_report(dbs[0], topcell)
+        errs = [l.strip() for l in logs.splitlines() if "ERROR" in l or "rror:" in l][:10]
+        if not lines:
+            lines = ["no match verdict in the log; its error lines:"] + errs
     return LvsResult(match, "\n".join([head] + lines), str(dbs[0]) if dbs else "", wall)
 
 

@@ -28,7 +28,7 @@ VT = 0.02585          # kT/q at 27 C
 N_SLOPE = 1.3         # weak-inversion slope factor (gm/Id max ~ 1/(n Vt) ~ 30/V, device tables)
 
 # ---- bias generator -----------------------------------------------------------------------------
-I_REF = 200e-9        # beta-multiplier branch current
+I_REF = 150e-9        # beta-multiplier branch current
 K_BETA = 4            # width ratio of the degenerated NMOS
 L_NMIR = 2e-6         # every NMOS current sink / mirror
 L_PMIR = 2e-6         # every PMOS current source / mirror
@@ -37,7 +37,9 @@ RPPD_SHEET = 260.0    # Ohm/sq (kit typ), used to draw R
 RPPD_W = 0.5e-6
 W_START = 0.15e-6     # start-up diodes: minimum, short (high Vth) so they are off once biased
 L_START = 0.13e-6
-N_START = 2
+N_START = 4
+W_CST = 5e-6          # power-on kick capacitor (cmim 5 x 5 um, ~40 fF)
+W_SK, L_SK = 1e-6, 1e-6
 
 # ---- per load class: output stage current and compensation caps -----------------------------------
 CLASS = {
@@ -47,19 +49,20 @@ CLASS = {
     # which keeps A's inductive Miller impedance (Rf*C_G1/gmb) from resonating with C_A inside the loop
     # bandwidth at the light end; the heavy end is held by GAMMA).  Chosen by the Tian sweeps in
     # benches/amp_loopgain.sp (scan recorded in the report).
-    "0.1-1nF": dict(I_OUT=1.5e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=1.2, I1=0.5e-6,
+    "0.1-1nF": dict(I_OUT=1.3e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=2.5, I1=0.45e-6,
                     ZG_SCALE=2.0, I_B=300e-9),
-    "1-10nF": dict(I_OUT=1.5e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=3.0, I1=0.5e-6,
-                   ZG_SCALE=6.0, I_B=300e-9),
+    "1-10nF": dict(I_OUT=1.3e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=3.5, I1=0.45e-6,
+                   ZG_SCALE=8.0, I_B=300e-9),
 }
-I_VRA = 100e-9         # replica of M2 (sets V_A copy for Rm and Rf)
+W_VRA = 0.17e-6        # replica of M2 (V_A copy for Rm, Rf and the clamp): same L and current density
+                        # as M2, so its current follows from the width ratio
 I_REP = 7.5e-9         # Rf replica diode current
 L_M2 = 0.5e-6          # short: gm2*ro2 ~ 20 keeps node B's pole high
 GMID_M2 = 24.0
 L_OUT_N = 1e-6         # low Vth (reverse short-channel) for headroom at 1.08 V
 L_OUT_P = 0.5e-6
-W_LSN = 1e-6           # level-shift diodes (output devices are OUT_RATIO times these)
-W_LSP = 2e-6
+W_LSN = 3e-6           # level-shift diodes (output devices are OUT_RATIO times these)
+W_LSP = 6e-6
 # booster pair and loads large for offset (3 sigma <= 6 mV: ~16 um2 each)
 W_BP_BOT, L_BP_BOT, W_BP_TOP, L_BP_TOP = 2e-6, 8e-6, 8e-6, 2e-6
 W_BL, L_BL_BOT, L_BL_TOP = 2e-6, 8e-6, 1e-6
@@ -80,6 +83,13 @@ W_CLAMP, L_CLAMP = 1e-6, 0.5e-6
 # Rf
 L_RF = 2e-6
 W_RF = 0.15e-6
+
+
+# estimate-only factors, measured at the operating point (op gm/gds of the composite devices)
+COMPOSITE_N = 2.0      # NMOS composite pair: 1 + gm_top*ro_bottom
+COMPOSITE_P = 5.0      # PMOS composite load
+COMPOSITE_SINK = 8.0   # composite sink at node A
+GAIN_LOW_VDS = 0.6
 
 
 def _grid(x):
@@ -114,10 +124,19 @@ class AmpDesign:
         p.update(self.est)
         p["currents"] = dict(self.currents)
         p["comp_cap_F"] = self.caps["Cm"] + self.caps["Cf"]
+        p["device_area_um2"] = self.device_area_um2()
         return p
 
     def gate_area_um2(self) -> float:
+        """Sum of MOS gate areas W*L*m."""
         return sum(d["w"] * d["l"] * d["m"] * 1e12 for n, d in self.devices.items() if not n.startswith(("C", "R")))
+
+    def device_area_um2(self) -> dict:
+        """Drawn device areas (gate W*L, cmim W*L, rppd W*L): a floor for the layout, not its area."""
+        cap = sum(d["w"] * d["l"] * d["m"] * 1e12 for n, d in self.devices.items() if n.startswith("C"))
+        res = sum(d["w"] * d["l"] * d["m"] * 1e12 for n, d in self.devices.items() if n.startswith("R"))
+        gate = self.gate_area_um2()
+        return {"gate": gate, "cmim": cap, "rppd": res, "total": gate + cap + res}
 
     def summary_lines(self) -> list:
         e = self.est
@@ -128,6 +147,15 @@ class AmpDesign:
                "PM model over CL: " + ", ".join(f"{s['CL'] * 1e9:.3g}nF:{s['pm_deg']:.0f}deg/"
                                                 f"{s['ugb_Hz'] / 1e3:.0f}kHz" for s in e["pm_over_cl"])]
         return out
+
+
+VCM_SHIFT = 0.03       # V: recommended input common mode is VDD/2 + VCM_SHIFT (output stack headroom:
+                       # the PMOS level shift below the output is larger than the NMOS one above)
+
+
+def input_cm(vdd: float) -> float:
+    """Input / output common mode the benches use at supply vdd."""
+    return round(vdd / 2 + VCM_SHIFT, 4)
 
 
 def c_keys():
@@ -168,8 +196,9 @@ def size_amp(variant, **overrides) -> AmpDesign:
     Rf = 1.0 / (c["ZG_SCALE"] * w_p1_geo * Cf)
     # Rf: floating NMOS at Vds=0, gate from a replica diode at I_REP: g = I_REP*(S_f/S_rep)/Vt
     s_ratio = VT / (Rf * I_REP)                   # S_f / S_rep
-    m_rep = max(1, round(1.0 / s_ratio))
-    Rf = VT / (I_REP / m_rep)                     # the value the integer replica multiplier gives
+    m_rep = max(1, math.ceil(1.0 / s_ratio))      # replica = m_rep unit devices; Rf device W scaled
+    w_rf = _grid(W_RF * m_rep * s_ratio)
+    Rf = VT / (I_REP * (w_rf / W_RF) / m_rep)     # the value the drawn widths give
     # gma*Rf = GAMMA fixes the booster tail: weak inversion gma = I_tail/2/(n Vt)
     gma = c["GAMMA"] / Rf
     i_tail_a = 2 * gma * N_SLOPE * VT
@@ -178,14 +207,20 @@ def size_amp(variant, **overrides) -> AmpDesign:
     op2 = lookup("nmos", L_M2, GMID_M2)
     w_m2 = i2 / op2["id_w"]
     gm2 = GMID_M2 * i2
-    ro2 = 1.0 / (gm2 / op2["gain"] + i2 / 20.0)   # M2 || PMOS source (V_A ~ 20 V at L=2 um)
+    # M2 sits at Vds ~ 0.2 V (node B_lo), where the NMOS gain is ~60 % of the table's (Vds = 0.6 V)
+    ro2 = 1.0 / (gm2 / (op2["gain"] * GAIN_LOW_VDS) + i2 / 20.0)   # || PMOS source (V_A ~ 20 V)
     gm1 = gm_wi(i1 / 2) * 0.8                      # composite pair, moderate inversion
     # Rm loop: PMOS pair at I_V/2 each -> Rm = 1/gmv
     i_v = W_VP and (p_dens * 0.15e-6 * L_PMIR / L_VTAIL)
     gmv = gm_wi(i_v / 2)
     Rm = 1.0 / gmv
-    roa1 = 1.0 / (i_tail_a / 2 / 200.0)            # composite-cascode NMOS || PMOS: V_A ~ 200 V
-    roa2 = 1.0 / (I_B / 30.0)
+    # composite cascodes: ro(top) x (1 + gm_top*ro_bottom), the factors measured at the op point
+    gm_a_dev = gm_wi(i_tail_a / 2)
+    ro_an = lookup("nmos", L_BP_TOP, 28)["gain"] / gm_a_dev * COMPOSITE_N
+    ro_ap = lookup("pmos", L_BL_TOP, 28)["gain"] / gm_a_dev * COMPOSITE_P
+    roa1 = eq.par(ro_an, ro_ap)
+    roa2 = eq.par(lookup("pmos", L_GMB, 25)["gain"] / gmb * 2,
+                  lookup("nmos", L_SINK_TOP, 25)["gain"] / gmb * COMPOSITE_SINK)
     # node-A capacitance: M2 gate + Cm in series with X + sink/loop drains
     C_A = w_m2 * L_M2 * 1e6 * 0 + op2["cgg_w"] * w_m2 + 15e-15
     C_1 = 10e-15
@@ -201,6 +236,7 @@ def size_amp(variant, **overrides) -> AmpDesign:
     cls = [variant.cl_min / 2 * (4 * variant.cl_max / variant.cl_min) ** (k / 6) for k in range(7)]
     sweep = eq.pm_over_cl(a0, w_pg, w_zg, w_pA_hf, roB, cls, extra_poles=(w_pB,))
     ugb_1n = eq.ugb(gma, Rf, gm1, gmb, gm2, ro2, gmB, 1e-9) / (2 * math.pi)
+    i_vra = i2 * W_VRA / w_m2
     # same composite W/L as the booster load, times the current ratio: G1 sits at the load's gate voltage
     w_gmb = (I_B / (i_tail_a / 2)) * L_GMB * W_BL / (L_BL_BOT + L_BL_TOP)
     r_bias = N_SLOPE * VT * math.log(K_BETA) / I_REF
@@ -211,6 +247,7 @@ def size_amp(variant, **overrides) -> AmpDesign:
         "MNB1": dev(W_REF, L_NMIR), "MNB2": dev(W_REF, L_NMIR, m=K_BETA),
         "RB": {"w": RPPD_W, "l": _grid(r_bias / RPPD_SHEET * RPPD_W), "b": 0, "m": 1},
         **{f"MST{k}": dev(W_START, L_START) for k in range(1, N_START + 1)},
+        "CST": {"w": W_CST, "l": W_CST, "m": 1}, "MSN": dev(W_START, L_START), "MSK": dev(W_SK, L_SK),
         # main first stage
         "M1A_B": dev(W_M1, L_M1_BOT), "M1A_T": dev(W_M1, L_M1_TOP),
         "M1B_B": dev(W_M1, L_M1_BOT), "M1B_T": dev(W_M1, L_M1_TOP),
@@ -229,9 +266,9 @@ def size_amp(variant, **overrides) -> AmpDesign:
         # composite sink: the top device (S_SINK_TOP x the bottom's W/L) multiplies the sink's ro
         "MBS_B": dev(I_B / n_dens, L_NMIR), "MBS_T": dev(I_B / n_dens * S_SINK_TOP * L_SINK_TOP / L_NMIR, L_SINK_TOP),
         "CF": {"w": _grid(math.sqrt(Cf / 1.5e-3)), "l": _grid(math.sqrt(Cf / 1.5e-3)), "m": 1},
-        "MRF": dev(W_RF, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep),
-        "MREPS": dev(I_REP / p_dens, L_PMIR), "MVRAS": dev(I_VRA / p_dens, L_PMIR),
-        "MVRA": dev(w_m2 * (I_VRA + I_REP) / i2, L_M2),
+        "MRF": dev(w_rf, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep),
+        "MREPS": dev(I_REP / p_dens, L_PMIR), "MVRAS": dev(i_vra / p_dens, L_PMIR),
+        "MVRA": dev(W_VRA, L_M2),
         "MCLA": dev(W_CLAMP, L_CLAMP),
         # Rm loop
         "MV1": dev(W_VP, L_VP), "MV2": dev(W_VP, L_VP), "MVLD": dev(W_VN, L_VN), "MVLO": dev(W_VN, L_VN),
@@ -242,7 +279,7 @@ def size_amp(variant, **overrides) -> AmpDesign:
         "MON": dev(W_LSN * out_ratio, L_OUT_N), "MOP": dev(W_LSP * out_ratio, L_OUT_P),
     }
     currents = {"ref_x2": 2 * I_REF, "stage1": i1, "booster_tail": i_tail_a, "gmb": I_B, "stage2": i2,
-                "output": i_out, "replicas": I_VRA + I_REP, "rm_loop": i_v}
+                "output": i_out, "replicas": i_vra + I_REP, "rm_loop": i_v}
     gm = {"gm1": gm1, "gm2": gm2, "gma": gma, "gmb": gmb, "gmB": gmB, "gmv": gmv}
     est = {"A0_dB": 20 * math.log10(a0), "f_zg_Hz": w_zg / (2 * math.pi), "f_pg_Hz": w_pg / (2 * math.pi),
            "f_p2_Hz": w_p2 / (2 * math.pi), "f_pA_hf_Hz": w_pA_hf / (2 * math.pi),

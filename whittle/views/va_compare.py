@@ -89,7 +89,8 @@ def measure(duts: dict[str, Dut], workdir: Path, cls=(0.1e-9, 0.3e-9, 1e-9), vdd
             r = next(it)
             if r.returncode != 0 or "settle_rise" not in r.results:
                 raise RuntimeError(f"step bench on {name} failed, see {r.workdir}/{r.name}.out:\n{r.log[-2000:]}")
-            entry["steps"].append({"cl": st[0], "vlo": st[1], "step_v": st[2] - st[1], **r.results})
+            entry["steps"].append({"cl": st[0], "vlo": st[1], "step_v": st[2] - st[1], "tedge": st[3],
+                                   "tstep": st[4], **r.results})
             entry["wall_s"] += r.wall_s
         out[name] = entry
     return out
@@ -129,7 +130,8 @@ def as_amp_bench(entry: dict) -> dict:
     """A measure() entry in the form whittle.views.veriloga.amp_measurements reads."""
     return {"loop_gain": entry["loop"], "idd_a": entry["idd"],
             "steps": [{"cl": s["cl"], "vlo": s.get("vlo", 0.6 - s["step_v"] / 2), "step_v": s["step_v"],
-                       **{k: s[k] for k in ("slew_rise", "slew_fall", "settle_rise", "settle_fall")}}
+                       **{k: s[k] for k in ("slew_rise", "slew_fall", "settle_rise", "settle_fall", "tedge", "tstep")
+                          if k in s}}
                       for s in entry["steps"]]}
 
 
@@ -161,17 +163,32 @@ def twoport_measure(dut: Dut, workdir: Path, cl_a: float, cl_b: float, vdd=1.2, 
     return d[:, 0], out[0], out[1]
 
 
-def compare_variant(variant, outdir: Path, workdir: Path, meas: dict | None = None) -> tuple[list[dict], bool]:
-    """Model (build/<v>/amp.osdi) against the transistor netlist (whittle.netlist.amp.build_amp) on the
-    loads and steps of the amplifier bench results (build/<v>/amp_bench, or `meas` in that form)."""
+def own_bench_measurements(variant, workdir: Path) -> tuple[dict, dict]:
+    """This harness's own benches on the transistor netlist, in the amp_bench form (for when the
+    amplifier bench results are not there): loop gain at the class's CL min / geometric mean / max and
+    a 0.1 V step (0.55 -> 0.65 V) into CL max and CL min. Returns (amp_bench-form dict, raw entry)."""
+    cmin, cmax = variant.cl_min, variant.cl_max
+    tedge_max = 100e-6 * max(1.0, cmax / 1e-9)
+    r = measure({"netlist": netlist_dut_for(variant, workdir)}, Path(workdir) / "own", cls=(cmin, (cmin * cmax) ** 0.5, cmax),
+                steps=[(cmax, 0.55, 0.65, tedge_max, tedge_max / 2000), (cmin, 0.55, 0.65, 60e-6, 30e-9)])["netlist"]
+    return as_amp_bench(r), r
+
+
+def compare_variant(variant, outdir: Path, workdir: Path, meas: dict | None = None,
+                    netlist_entry: dict | None = None) -> tuple[list[dict], bool]:
+    """Model (outdir/amp.osdi) against the transistor netlist (whittle.netlist.amp.build_amp) on the
+    loads and steps of the amplifier bench results (outdir/amp_bench, or `meas` in that form).
+    netlist_entry: a measure() entry of the netlist on exactly those benches, if already run."""
     from whittle.views import veriloga as va
     outdir, workdir = Path(outdir), Path(workdir)
-    meas = meas or va.amp_measurements(outdir)
+    meas = meas or va.amp_measurements(outdir, variant)
     osdi = outdir / "amp.osdi"
     if not osdi.exists():
         raise FileNotFoundError(f"{osdi} missing: run `make va` first")
     cls = [q["cl"] for q in meas["loop_gain"]]
     steps = [va.step_args(q) for q in meas["steps"]]
-    r = measure({"model": model_dut(osdi, va.module_name("amp", variant.name)),
-                 "netlist": netlist_dut_for(variant, workdir)}, workdir, cls=cls, steps=steps)
-    return compare(r["model"], r["netlist"])
+    duts = {"model": model_dut(osdi, va.module_name("amp", variant.name))}
+    if netlist_entry is None:
+        duts["netlist"] = netlist_dut_for(variant, workdir)
+    r = measure(duts, workdir, cls=cls, steps=steps)
+    return compare(r["model"], netlist_entry or r["netlist"])

@@ -45,7 +45,8 @@ AMP_PARAMS = {
     "fpo":  ("Hz", "output impedance corner"),
     "vdlr": ("V", "input-stage saturation, rising (sets the internal slew)"),
     "vdlf": ("V", "input-stage saturation, falling"),
-    "nalim": ("V", "booster state limit (sets windup and recovery after slewing)"),
+    "nalimr": ("V", "booster state upper limit (windup and recovery after a rising step)"),
+    "nalimf": ("V", "booster state lower limit, magnitude (after a falling step)"),
     "isrc": ("A", "largest sourced output current"),
     "isnk": ("A", "largest sunk output current"),
     "vol":  ("V", "output swing: lowest output above VSS"),
@@ -210,12 +211,66 @@ def _load_jsons(folder: Path) -> dict:
 REQUIRED_AMP_KEYS = ("loop_gain", "steps", "idd_a")
 
 
-def amp_measurements(outdir: Path) -> dict:
-    """The amplifier numbers the model needs, from build/<v>/amp_bench/*.json (typical corner; the
-    files' top-level dicts are merged):
+def from_amp_suite(doc: dict, variant=None) -> dict:
+    """The amplifier bench suite's results.json (whittle.benches.amp: raw[corner][bench]['results'])
+    in the form the model needs, typical corner: loop gain over the class's loads, the 1 % settling
+    steps (0.1 V around VDD/2, 40 us windows), supply current, output swing, noise."""
+    from whittle.benches import amp as bench
+    typ = doc.get("raw", {}).get("typ", {})
+    out = {}
+    lg = typ.get("loopgain", {}).get("results", {})
+    loads = sorted({float(k.split("_", 1)[1][:-1]) * {"n": 1e-9, "p": 1e-12}[k[-1]]
+                    for k in lg if k.startswith("ugb_") and k[-1] in "np"})
+    if variant is not None:
+        loads = [c for c in loads if bench._in_class(variant, c)]
+    pts = []
+    for c in loads:
+        k = bench.spice_num(c)
+        if all(math.isfinite(lg.get(f"{n}_{k}", math.nan)) for n in ("ugb", "pm")):
+            pts.append({"cl": c, "a0_db": lg.get(f"a0_{k}", math.nan), "ugb_hz": lg[f"ugb_{k}"],
+                        "pm_deg": lg[f"pm_{k}"]})
+    if pts:
+        out["loop_gain"] = pts
+    steps = []
+    for name, entry in typ.items():
+        if not name.startswith("tran_"):
+            continue
+        k = name.split("_", 1)[1]
+        r = entry["results"]
+        c = float(k[:-1]) * {"n": 1e-9, "p": 1e-12}[k[-1]]
+        vals = {"settle_rise": r.get(f"set_rise_{k}"), "settle_fall": r.get(f"set_fall_{k}"),
+                "slew_rise": r.get(f"sr_rise_{k}"), "slew_fall": r.get(f"sr_fall_{k}")}
+        if all(v is not None and math.isfinite(v) for v in vals.values()):
+            vcm = 0.6
+            steps.append({"cl": c, "vlo": vcm - bench.STEP / 2, "step_v": bench.STEP,
+                          "tedge": bench.SETTLE_WINDOW / 2, **vals})
+    if steps:
+        out["steps"] = steps
+    sup = typ.get("supply", {}).get("results", {})
+    if "idd_op" in sup:
+        out["idd_a"] = sup["idd_op"]
+    rng = typ.get("range", {}).get("results", {})
+    if "swing_lo" in rng and "swing_hi" in rng:
+        out["swing"] = {"low_v": max(rng["swing_lo"], 0.0), "high_v": max(1.2 - rng["swing_hi"], 0.0)}
+    dc = typ.get("dc", {}).get("results", {})
+    if "noise_10k" in dc:
+        # density en^2 (1 + fnc/f): fnc from the 1 kHz / 10 kHz ratio (capped where 1/f dominates both)
+        fnc = 0.0
+        if "noise_1k" in dc and dc["noise_1k"] > dc["noise_10k"]:
+            r2 = min((dc["noise_1k"] / dc["noise_10k"]) ** 2, 9.5)
+            fnc = 1e3 * (r2 - 1) / (1 - r2 / 10)
+        out["noise_corner_hz"] = fnc
+        out["noise_v_per_rthz"] = dc["noise_10k"] / math.sqrt(1 + fnc / 1e4)
+    return out
+
+
+def amp_measurements(outdir: Path, variant=None) -> dict:
+    """The amplifier numbers the model needs, from build/<v>/amp_bench/*.json (typical corner). The
+    amplifier suite's results.json is read through from_amp_suite; any other JSON there may give the
+    keys directly (top-level dicts merged):
         loop_gain: [{cl [F], a0_db, ugb_hz, pm_deg}, ...]     unity feedback; sets the fitted CL range
-        steps: [{cl [F], vlo [V], step_v [V], slew_rise, slew_fall [V/s, 20-80 %],
-                 settle_rise, settle_fall [s, 1 %]}, ...]     unity-gain buffer step into cl
+        steps: [{cl [F], vlo [V], step_v [V], slew_rise, slew_fall [V/s],
+                 settle_rise, settle_fall [s, 1 %], tedge [s, optional]}, ...]   buffer step into cl
         idd_a [A]
         optional: swing {low_v, high_v} (output headroom to VSS / VDD), noise_v_per_rthz,
                   noise_corner_hz, cin_f
@@ -226,17 +281,20 @@ def amp_measurements(outdir: Path) -> dict:
                       "whittle.benches.amp.run_amp_benches writes them)")
     flat = {}
     for d in _load_jsons(folder).values():
-        if isinstance(d, dict):
+        if isinstance(d, dict) and "raw" in d and "measurements" in d:
+            flat.update(from_amp_suite(d, variant))
+        elif isinstance(d, dict):
             flat.update(d)
     missing = [k for k in REQUIRED_AMP_KEYS if k not in flat]
     if missing:
-        raise VaError(f"{folder}: bench results lack {', '.join(missing)} (have: {', '.join(sorted(flat))})")
+        raise VaError(f"{folder}: bench results lack {', '.join(missing)} at the typical corner "
+                      f"(have: {', '.join(sorted(flat)) or 'nothing usable'})")
     return flat
 
 
 def channel_measurements(outdir: Path) -> dict:
-    """mux_ron (per input if the mux block lists ron_per_input) and esd_cap from build/<v>/signoff.json
-    (typical corner)."""
+    """mux_ron (per input if the mux block lists ron_per_input, kOhm) and esd_cap from
+    build/<v>/signoff.json (typical corner), in Ohm and F."""
     path = Path(outdir) / "signoff.json"
     if not path.exists():
         raise VaError(f"no {path}: the channel model needs the mux and ESD bench results (make sim)")
@@ -248,7 +306,10 @@ def channel_measurements(outdir: Path) -> dict:
         if not vals:
             raise VaError(f"{path}: no typical-corner value of {block}/{row}")
         return vals[0]
-    return {"ron": typ_value("mux", "mux_ron"), "ron_per_input": doc["blocks"]["mux"].get("ron_per_input"),
+    # spec-table units: mux_ron in kOhm, esd_cap in pF
+    per_input = doc["blocks"]["mux"].get("ron_per_input")
+    return {"ron": typ_value("mux", "mux_ron") * 1e3,
+            "ron_per_input": [r * 1e3 for r in per_input] if per_input else None,
             "cesd": typ_value("esd", "esd_cap") * 1e-12}
 
 
@@ -257,23 +318,24 @@ def large_signal_guess(meas: dict) -> dict:
     steps = sorted(meas["steps"], key=lambda q: q["cl"])
     swing = meas.get("swing") or SWING_DEFAULT
     return {"isrc": steps[-1]["slew_rise"] * steps[-1]["cl"], "isnk": steps[-1]["slew_fall"] * steps[-1]["cl"],
-            "vdlr": 0.05, "vdlf": 0.05, "nalim": 1.2, "vol": swing["low_v"], "voh": swing["high_v"], "idd": meas["idd_a"],
+            "vdlr": 0.05, "vdlf": 0.05, "nalimr": 1.2, "nalimf": 1.2, "vol": swing["low_v"], "voh": swing["high_v"], "idd": meas["idd_a"],
             "en": meas.get("noise_v_per_rthz", 0.0), "fnc": meas.get("noise_corner_hz", 0.0),
             "cin": meas.get("cin_f", 0.0)}
 
 
 def step_args(q: dict) -> tuple:
-    """(cl, vlo, vhi, tedge, tstep) for the step bench from a measured step record."""
-    tedge = max(2.0 * max(q["settle_rise"], q["settle_fall"]), 5e-6)
+    """(cl, vlo, vhi, tedge, tstep) for the step bench from a measured step record: the record's own
+    edge time if it has one, else twice the longer settling time (at least 5 us)."""
+    tedge = q.get("tedge") or max(2.0 * max(q["settle_rise"], q["settle_fall"]), 5e-6)
     vlo = q.get("vlo", 0.6 - q["step_v"] / 2)
-    return (q["cl"], vlo, vlo + q["step_v"], tedge, tedge / 2000)
+    return (q["cl"], vlo, vlo + q["step_v"], tedge, q.get("tstep") or tedge / 2000)
 
 
-LARGE_SIGNAL_KEYS = ("isrc", "isnk", "vdlr", "vdlf", "nalim")
+LARGE_SIGNAL_KEYS = ("isrc", "isnk", "vdlr", "vdlf", "nalimr", "nalimf")
 
 
-def calibrate_large_signal(p: dict, meas: dict, workdir: Path, module: str, evals: int = 60) -> tuple[dict, dict]:
-    """Fit isrc, isnk, vdlr, vdlf, nalim so that the model's step responses reproduce the measured
+def calibrate_large_signal(p: dict, meas: dict, workdir: Path, module: str, evals: int = 150) -> tuple[dict, dict]:
+    """Fit LARGE_SIGNAL_KEYS so that the model's step responses reproduce the measured
     1 % settling times (weight 1) and 20-80 % slew rates (weight 1/4), in log ratio, by Nelder-Mead on
     ngspice runs of the model (compiled once; values go in as .model overrides).
     Returns (parameters, report)."""
@@ -357,11 +419,11 @@ def amp_core(p: dict, inp: str, inn: str, out: str) -> tuple[str, list[str]]:
         '        I(nn) <+ flicker_noise(en * en * fnc, 1.0, "amp_flicker");',
         f"        vd = V({inp}, {inn}) + vos + V(nn);",
         "        span = V(vdd, vss);",
-        "        // input stage saturates (sets the internal slew); booster pole fb; state inside +-nalim",
+        "        // input stage saturates (sets the internal slew); booster pole fb; state inside -nalimf..nalimr",
         "        vdc = clamp(vd, -vdlf, vdlr, 0.05 * min(vdlr, vdlf));",
         "        I(na) <+ V(na) - a0 * vdc;",
         "        I(na) <+ ddt(V(na)) / (2 * `M_PI * fb);",
-        "        I(na) <+ 1e6 * (softplus(V(na) - nalim, 0.01) - softplus(-nalim - V(na), 0.01));",
+        "        I(na) <+ 1e6 * (softplus(V(na) - nalimr, 0.01) - softplus(-nalimf - V(na), 0.01));",
         "        // H(s): direct term plus sections, all driven by V(na)",
         "        vy = d * V(na);",
     ]
@@ -472,7 +534,8 @@ def write_models(variant, outdir: Path, amp_p: dict, ch_p: dict | None, source: 
 
 def fit_amp(variant, outdir: Path, meas: dict, workdir: Path) -> tuple[dict, dict]:
     """All amplifier model parameters: small signal from the two-port bench on the transistor netlist
-    (loads = the lightest and heaviest of the bench's loop-gain loads), large signal from the bench."""
+    (loads = the lightest and heaviest of the bench's loop-gain loads); large signal fitted to the
+    netlist's steps at the bench's step conditions (report['steps_used'], the comparison's targets)."""
     from whittle.views import va_compare as vc
     cls = sorted(q["cl"] for q in meas["loop_gain"])
     if len(cls) < 2 or cls[0] == cls[-1]:
@@ -481,7 +544,18 @@ def fit_amp(variant, outdir: Path, meas: dict, workdir: Path) -> tuple[dict, dic
     f, t_a, t_b = vc.twoport_measure(vc.netlist_dut_for(variant, workdir), workdir / "twoport", cls[0], cls[-1])
     p, report = fit_small_signal(f, t_a, t_b, cls[0], cls[-1], fmax=10 * ugb_max)
     p.update(large_signal_guess(meas))
-    p, report["large_signal"] = calibrate_large_signal(p, meas, workdir / "cal", module_name("amp", variant.name))
+    # the step targets: the netlist on this harness's step bench (the one the comparison uses), at the
+    # amplifier bench's step conditions, with windows long enough for the slower edge to settle
+    conds = []
+    for q in meas["steps"]:
+        vlo = q.get("vlo", 0.6 - q["step_v"] / 2)
+        tedge = max(2.0 * max(q["settle_rise"], q["settle_fall"]), 2.0 * (q.get("tedge") or 0.0), 5e-6)
+        conds.append((q["cl"], vlo, vlo + q["step_v"], tedge, tedge / 2000))
+    steps_used = vc.measure({"netlist": vc.netlist_dut_for(variant, workdir)}, workdir / "steps", cls=(),
+                            steps=conds)["netlist"]["steps"]
+    report["steps_used"] = steps_used
+    p, report["large_signal"] = calibrate_large_signal(p, {**meas, "steps": steps_used}, workdir / "cal",
+                                                       module_name("amp", variant.name))
     report["loop_gain_check"] = [
         {"cl": q["cl"], "ugb_bench": q["ugb_hz"], "pm_bench": q["pm_deg"],
          **dict(zip(("ugb_model", "pm_model"), ugb_pm(p, q["cl"])))} for q in meas["loop_gain"]]
@@ -490,10 +564,13 @@ def fit_amp(variant, outdir: Path, meas: dict, workdir: Path) -> tuple[dict, dic
 
 def run(variant, outdir) -> int:
     """make va: build/<v>/amp.va, channel.va and their .osdi; parameters from this variant's benches
-    (amp_bench/*.json, signoff.json) and the two-port bench on the amplifier netlist."""
+    (amp_bench/*.json, signoff.json) and the two-port bench on the amplifier netlist; then the model is
+    compared with the transistor netlist on the same benches (build/<v>/va_compare.json). Non-zero when
+    inputs are missing or the model misses a tolerance."""
+    from whittle.views import va_compare as vc
     outdir = Path(outdir)
     try:
-        meas = amp_measurements(outdir)
+        meas = amp_measurements(outdir, variant)
         ch = channel_measurements(outdir)
         amp_p, report = fit_amp(variant, outdir, meas, outdir / "va_fit")
         ch_p = {**CHANNEL_DEFAULTS, **{k: v for k, v in ch.items() if v is not None}}
@@ -502,9 +579,15 @@ def run(variant, outdir) -> int:
     except VaError as exc:
         print(f"whittle va: {exc}", file=sys.stderr)
         return 1
-    (outdir / "va_fit.json").write_text(json.dumps({"params": amp_p, "fit": report}, indent=1))
-    print(f"  A(s) fit: order {report['order']}, max rel. error {report['gain_fit_max_rel_err']:.3f}")
-    for q in report["loop_gain_check"]:
-        print(f"  CL={q['cl'] * 1e9:g} nF: UGB bench {q['ugb_bench'] / 1e3:.1f} kHz model {q['ugb_model'] / 1e3:.1f}"
-              f" kHz, PM bench {q['pm_bench']:.1f} model {q['pm_model']:.1f} deg")
+    (outdir / "va_fit.json").write_text(json.dumps({"params": amp_p, "fit": report}, indent=1, default=float))
+    print(f"  A(s) fit: order {report['order']}, max rel. error {report['gain_fit_max_rel_err']:.3f}; "
+          f"rob {amp_p['rob'] / 1e3:.1f} kOhm")
+    rows, ok = vc.compare_variant(variant, outdir, outdir / "va_fit" / "compare",
+                                  meas={**meas, "steps": report["steps_used"]})
+    (outdir / "va_compare.json").write_text(json.dumps({"ok": ok, "rows": rows}, indent=1, default=float))
+    print("  model vs transistor netlist (typical corner):")
+    print("\n".join("    " + line for line in vc.format_rows(rows).splitlines()))
+    if not ok:
+        print("whittle va: the model misses a tolerance (rows marked NO above)", file=sys.stderr)
+        return 1
     return 0

@@ -1,0 +1,210 @@
+"""The amplifier's bench suite: every amp spec row at every corner of spec.corner_set(full), as
+parallel ngspice processes. The DUT is a subcircuit `amp` (pins INP INN OUT VDD VSS) included from a
+file, so the same benches run on the schematic netlist or, later, on an extracted one
+(netlist_text=..., view="extracted").
+
+Benches (templates in benches/):
+  amp_loopgain.sp  Tian loop gain in unity-gain feedback over CL (class min/2 .. 2*class max, 7/decade)
+                   -> PM, GM, UGB; the same template on Cf-scaled DUTs gives the CL x Cf grid (typ)
+  amp_dc.sp        open-loop gain (loop closed at DC), CMRR at DC / 1 kHz / 100 kHz, PSRR VDD/VSS,
+                   input-referred noise (1 kHz, 10 kHz spot; integrated NOISE_BAND)
+  amp_tran.sp      1 % settling of a 0.1 V step, rising and falling, slew rate (1 nF; + class ends in full)
+  amp_supply.sp    supply current incl. bias, and after a supply ramp from 0 V (start-up)
+  amp_mc.sp        offset, local-mismatch Monte Carlo, fixed seed (typ; 30 runs full, 10 in CI)
+  amp_range.sp     input common-mode range and output swing
+Outputs under <outdir>/amp_bench/: results.json (raw numbers), pm_over_cl.csv, cf_grid.csv."""
+from __future__ import annotations
+
+import csv
+import json
+import math
+import time
+from pathlib import Path
+
+from whittle.signoff.check import check
+from whittle.signoff.report import set_block
+from whittle.sim.ngspice import corner_libs, fill, run_many
+from whittle.spec import load_spec
+
+CL_PER_DECADE = 7
+MC_SEED = 20260101
+MC_RUNS = {True: 30, False: 10}
+CF_GRID = {True: (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3), False: (0.7, 1.0, 1.3)}
+NOISE_BAND = (1.0, 1e5)          # Hz, integration band of the input-referred noise
+STEP = 0.1                       # V, settling step
+SETTLE_WINDOW = 40e-6            # s per edge
+RANGE_TOL = 0.01                 # V, error allowed in the ICMR / swing benches
+ALL_BENCHES = ("loopgain", "cfgrid", "dc", "tran", "supply", "mc", "range")
+
+
+def spice_num(x: float) -> str:
+    """1e-9 -> '1n' style string (also the RESULT-name suffix the benches echo)."""
+    for suf, sc in (("n", 1e-9), ("p", 1e-12)):
+        v = x / sc
+        if 1 <= v < 1000 or suf == "p":
+            return f"{v:.4g}{suf}"
+    return f"{x:g}"
+
+
+def cl_sweep(variant) -> list:
+    """CL from half the class minimum to twice the class maximum, CL_PER_DECADE per decade,
+    plus the class ends and 1 nF exactly."""
+    lo, hi = variant.cl_min / 2, variant.cl_max * 2
+    n = math.ceil(math.log10(hi / lo) * CL_PER_DECADE)
+    pts = [lo * (hi / lo) ** (k / n) for k in range(n + 1)] + [variant.cl_min, variant.cl_max, 1e-9]
+    return sorted({float(f"{p:.3g}") for p in pts})
+
+
+def _cl_key(x: float) -> str:
+    return spice_num(x)
+
+
+def _in_class(variant, cl: float) -> bool:
+    return variant.cl_min * (1 - 1e-6) <= cl <= variant.cl_max * (1 + 1e-6)
+
+
+def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic", netlist_text=None,
+                    benches=ALL_BENCHES, quiet=False) -> dict:
+    """Run the amp benches for one variant; returns {'rc', 'measurements', 'results', 'pm_table',
+    'cf_grid', 'wall_s'}. rc is the checker's verdict (0: every row measured here passes)."""
+    from whittle.netlist.amp import build_amp
+    from whittle.sizing.amp import input_cm, size_amp
+
+    spec = load_spec()
+    work = Path(outdir) / "amp_bench"
+    work.mkdir(parents=True, exist_ok=True)
+    if netlist_text is None:
+        circuit = circuit or build_amp(variant)
+        netlist_text = circuit.sim_spice()
+    dut = work / "dut_amp.spice"
+    dut.write_text(netlist_text)
+    corners = spec.corner_set(full)
+    cls = cl_sweep(variant)
+    cl_list = " ".join(_cl_key(c) for c in cls)
+    ppd = 50 if full else 20
+
+    decks, meta = [], []
+
+    def add(kind, corner, deck, name, **info):
+        decks.append((deck, work / corner.name / name, name))
+        meta.append(dict(kind=kind, corner=corner.name, **info))
+
+    for c in corners:
+        libs = corner_libs(c.mos, c.cap, c.res)
+        vcm = input_cm(c.vdd)
+        common = dict(libs=libs, temp=c.temp, dut=dut, vdd=c.vdd, vcm=vcm)
+        if "loopgain" in benches:
+            add("loopgain", c, fill("amp_loopgain.sp", cl_list=cl_list, ppd=ppd, fstart=10, **common),
+                "loopgain")
+        if "dc" in benches:
+            i1k = round(10 * math.log10(1e3 / NOISE_BAND[0]))
+            add("dc", c, fill("amp_dc.sp", cl="1n", nf_lo=NOISE_BAND[0], nf_hi=NOISE_BAND[1], i1k=i1k,
+                              i10k=i1k + 10, **common), "dc")
+        if "tran" in benches:
+            tcls = sorted({1e-9, variant.cl_min, variant.cl_max}) if full else [1e-9]
+            lo, hi = vcm - STEP / 2, vcm + STEP / 2
+            t1, th = 2e-6, SETTLE_WINDOW
+            t2 = t1 + th + 20e-9
+            for tc in tcls:
+                add("tran", c, fill("amp_tran.sp", cl_list=_cl_key(tc), vlo=lo, vhi=hi, t1=t1, t2=t2,
+                                    thalf=th, tstop=t2 + th, tstep="20n", v10=lo + 0.1 * STEP,
+                                    v90=lo + 0.9 * STEP, **{k: v for k, v in common.items() if k != "vcm"}),
+                    f"tran_{_cl_key(tc)}")
+        if "supply" in benches:
+            add("supply", c, fill("amp_supply.sp", cl="1n", tramp="10u", tstep="50n", tstop="150u", **common),
+                "supply")
+        if "range" in benches:
+            add("range", c, fill("amp_range.sp", tol=RANGE_TOL, **common), "range")
+        if c.is_typical and "mc" in benches:
+            add("mc", c, fill("amp_mc.sp", seed=MC_SEED, nruns=MC_RUNS[bool(full)],
+                              **dict(common, libs=corner_libs(c.mos + "_mismatch", c.cap, c.res))), "mc")
+        if c.is_typical and "cfgrid" in benches and circuit is not None:
+            d0 = size_amp(variant)
+            ccls = [x for x in cls if _in_class(variant, x)]
+            for sc in CF_GRID[bool(full)]:
+                grid_dut = work / f"dut_amp_cf{int(round(sc * 100))}.spice"
+                grid_dut.write_text(build_amp(variant, size_amp(variant, CF=d0.caps["Cf"] * sc)).sim_spice())
+                add("cfgrid", c, fill("amp_loopgain.sp", cl_list=" ".join(_cl_key(x) for x in ccls), ppd=ppd,
+                                      fstart=10, **dict(common, dut=grid_dut)), f"cfgrid_{int(round(sc * 100))}",
+                    cf_scale=sc)
+
+    t0 = time.time()
+    results = run_many(decks, progress="" if quiet else f"amp {variant.name}")
+    wall = {}
+    raw = {}
+    for r, m in zip(results, meta):
+        wall[f"amp_{m['kind']}"] = round(wall.get(f"amp_{m['kind']}", 0.0) + r.wall_s, 2)
+        raw.setdefault(m["corner"], {})[r.name] = {"results": r.results, "rc": r.returncode, **m}
+
+    meas, pm_rows, grid_rows = [], [], []
+    for c in corners:
+        rc_ = raw.get(c.name, {})
+        if "loopgain" in rc_:
+            R = rc_["loopgain"]["results"]
+            worst = (math.inf, None)
+            for x in cls:
+                k = _cl_key(x)
+                pm, ugb, gmar = R.get(f"pm_{k}", math.nan), R.get(f"ugb_{k}", math.nan), R.get(f"gm_{k}", math.nan)
+                pm_rows.append({"corner": c.name, "CL_F": x, "in_class": _in_class(variant, x), "pm_deg": pm,
+                                "ugb_Hz": ugb, "gm_dB": gmar})
+                if _in_class(variant, x) and not (pm >= worst[0]):
+                    worst = (pm, x)
+            pmv = worst[0] if worst[1] is not None and not math.isinf(worst[0]) else math.nan
+            meas.append(("phase_margin", c.name, pmv, f"worst at CL={_cl_key(worst[1]) if worst[1] else '?'}F"))
+            meas.append(("ugb_1nF", c.name, R.get("ugb_1n", math.nan) / 1e6))
+        if "dc" in rc_:
+            R = rc_["dc"]["results"]
+            meas.append(("dc_gain", c.name, R.get("a0_db", math.nan)))
+            meas.append(("cmrr_dc", c.name, R.get("cmrr_dc_db", math.nan)))
+        if "tran_1n" in rc_:
+            R = rc_["tran_1n"]["results"]
+            r_, f_ = R.get("set_rise_1n", math.nan), R.get("set_fall_1n", math.nan)
+            val = max(r_, f_) * 1e6 if r_ == r_ and f_ == f_ else math.nan
+            meas.append(("settling_1pct", c.name, val,
+                         f"rise {r_ * 1e6:.3g} us, fall {f_ * 1e6:.3g} us"))
+        if "supply" in rc_:
+            R = rc_["supply"]["results"]
+            meas.append(("amp_current", c.name, R.get("idd_op", math.nan) * 1e6,
+                         f"after a 0->VDD ramp: {R.get('idd_ramp', math.nan) * 1e6:.3g} uA, "
+                         f"out {R.get('vout_ramp', math.nan):.3f} V"))
+        if "mc" in rc_:
+            R = rc_["mc"]["results"]
+            vos = [R[k] for k in sorted(R, key=lambda s: int(s.split("_")[1])) if k.startswith("vos_")]
+            if len(vos) >= 2:
+                mu = sum(vos) / len(vos)
+                sd = math.sqrt(sum((v - mu) ** 2 for v in vos) / (len(vos) - 1))
+                meas.append(("offset_3sigma", c.name, 3 * sd * 1e3,
+                             f"{len(vos)} runs, seed {MC_SEED}, mean {mu * 1e3:.3g} mV"))
+            else:
+                meas.append(("offset_3sigma", c.name, math.nan, "MC produced no runs"))
+        for name, entry in rc_.items():
+            if entry["kind"] == "cfgrid":
+                R = entry["results"]
+                for x in cls:
+                    if _in_class(variant, x):
+                        k = _cl_key(x)
+                        grid_rows.append({"cf_scale": entry["cf_scale"], "CL_F": x,
+                                          "pm_deg": R.get(f"pm_{k}", math.nan), "gm_dB": R.get(f"gm_{k}", math.nan),
+                                          "ugb_Hz": R.get(f"ugb_{k}", math.nan)})
+    if circuit is not None and any(c.is_typical for c in corners) and "loopgain" in benches:
+        meas.append(("comp_cap", "typ", circuit.comp_cap() * 1e12, "Cm + Cf counted from the netlist"))
+
+    (work / "results.json").write_text(json.dumps({"variant": variant.name, "view": view, "full": bool(full),
+                                                   "raw": raw, "measurements": meas}, indent=1, default=str))
+    if pm_rows:
+        with open(work / "pm_over_cl.csv", "w", newline="") as f:
+            w = csv.DictWriter(f, fieldnames=list(pm_rows[0]))
+            w.writeheader()
+            w.writerows(pm_rows)
+    if grid_rows:
+        grid_rows.sort(key=lambda r: (r["CL_F"], r["cf_scale"]))
+        with open(work / "cf_grid.csv", "w", newline="") as f:
+            w = csv.DictWriter(f, fieldnames=list(grid_rows[0]))
+            w.writeheader()
+            w.writerows(grid_rows)
+    wall["amp_suite_cpu_total"] = round(sum(r.wall_s for r in results), 2)
+    wall["amp_suite_wall"] = round(time.time() - t0, 2)
+    set_block(variant, "amp", bench_wall_s=wall)
+    rc = check(variant, "amp", view, meas, quiet=quiet)
+    return {"rc": rc, "measurements": meas, "results": raw, "pm_table": pm_rows, "cf_grid": grid_rows,
+            "wall_s": wall}

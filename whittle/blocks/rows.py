@@ -1,0 +1,296 @@
+"""Two-row placer and channel router for small flat blocks (mux, ESD cell).
+
+Floor plan (y up):   ntap tie row (VDD) + pmos row (one NWell)          <- "p" row
+                     routing channel: one Metal4 track per net segment
+                     nmos row + ptap tie row (VSS)                       <- "n" row
+Devices are placed in columns; a column holds at most one item per row. Every routed pin of an
+item gets its own vertical Metal3 wire in the gap right of its column (x unique over the block),
+reached by a Metal2 stub at the pin's height (Via1 on Metal1 pins); the vertical runs into the
+channel and drops a Via3 on its net's Metal4 track. Tracks are packed left-edge (nets whose
+spans do not overlap share a lane). Stubs are Metal2 and verticals Metal3, so neither can touch a
+device's own Metal1 or another pin's wiring; the only rule the placer has to keep is that pin
+heights inside one item are >= STUB_SEP apart (true for whittle.layout.mos devices).
+Sources tied to the row's rail (nmos S = VSS, pmos S = VDD) are jumpered to the tie row on Metal1.
+A rail that also has routed pins (e.g. a tied-off clamp's gate) gets one column at the row end
+dropping from the tie row to its track."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from whittle.layout.cell import Pin, Primitive, draw, label_net, place
+from whittle.layout.layers import box, rule, snap, via_rules
+from whittle.layout.mos import NW_NTAP, NW_PACT, TAP_H, tie_row
+from whittle.layout.route import via_array, via_stack
+
+WV = 380            # vertical (Metal3) and track (Metal4) width: the Via2/Via3 landing pad side
+PITCH = 600         # vertical / track pitch: WV + Mn.b (0.21) with margin
+STUB_H = 290        # Metal2 stub: Via1 + 2 x V1.c1
+STUB_SEP = STUB_H + 210
+GAP0 = 450          # item right edge to its first vertical centre
+COL_GAP = 600       # last vertical centre to the next column's items
+TIE_Y = -980        # tie row bottom, in the mos primitives' frame (their S bus is -500..-200)
+TIE_TOP = TIE_Y + TAP_H
+OTHER_CLEAR = 1200  # non-MOS items keep this from the tie row (pSD / EXTBlock / NWell spacings)
+
+
+@dataclass
+class Item:
+    """One primitive to place: nets maps its pin names to block nets (None = not routed here),
+    jumper lists pins tied to the row rail on Metal1 (MOS sources), raise_to_clear lifts non-MOS
+    items clear of the tie row."""
+    prim: Primitive
+    nets: dict
+    jumper: tuple = ()
+    mos: bool = True
+    extra_pins: list = field(default_factory=list)   # Pins in the prim's frame (e.g. a guard ring)
+
+
+@dataclass
+class Vertical:
+    net: str
+    x: int
+    y: int          # where it leaves its pin (stub height)
+    row: str        # 'n' (goes up to its track) or 'p' (goes down)
+
+
+class RowBlock:
+    def __init__(self, top: db.Cell, rails=("VSS", "VDD")):
+        self.top = top
+        self.ly = top.layout()
+        self.columns: list = []          # [(n_item | None, p_item | None)]
+        self.rail_n, self.rail_p = rails
+        self.verticals: list = []
+        self.pin_labels: dict = {}       # net -> (metal, box) where its block pin label goes
+
+    def column(self, n_item: Item | None = None, p_item: Item | None = None):
+        self.columns.append((n_item, p_item))
+
+    # -- placement ----------------------------------------------------------------------------
+    def _place_item(self, it: Item, x: int, y_row: int) -> tuple:
+        """Place it with its bbox left at x; returns (placed pins to route, right edge)."""
+        bb = it.prim.cell.bbox()
+        dy = 0
+        if not it.mos:
+            dy = max(0, TIE_TOP + OTHER_CLEAR - bb.bottom)
+        ox, oy = x - bb.left, y_row + dy
+        pins = place(self.top, it.prim, ox, oy)
+        t = db.Trans(ox, oy)
+        routed = []
+        for p in list(pins.values()) + [q.moved(t) for q in it.extra_pins]:
+            net = it.nets.get(p.net)
+            if net is None:
+                continue
+            if p.net in it.jumper:
+                self._jumper(p, y_row)
+                continue
+            routed.append(Pin(net, p.metal, p.box))
+        return routed, bb.right + ox
+
+    def _jumper(self, p: Pin, y_row: int):
+        draw(self.top, "Metal1", box(p.box.left, y_row + TIE_TOP - 10, p.box.right, p.box.bottom + 10))
+
+    def _stub(self, p: Pin, xv: int, row: str) -> int:
+        """Metal2 from pin p to the vertical at xv; returns the stub's y."""
+        b = p.box
+        yc = snap(b.center().y, up=False)
+        h = STUB_H // 2
+        if p.metal == "Metal1":
+            v = via_rules("Via1")["size"]
+            vx = b.right - v // 2 - rule("V1_c1") - 5
+            vx = max(vx, b.left + v // 2 + rule("V1_c1"))
+            draw(self.top, "Via1", box(vx - v // 2, yc - v // 2, vx + v // 2, yc + v // 2))
+            x0 = vx - v // 2 - rule("V1_c1")
+        elif p.metal == "Metal2":
+            x0 = b.right - 10
+        else:
+            raise ValueError(f"pin {p.net} on {p.metal}: stubs start on Metal1/Metal2")
+        v2 = via_rules("Via2")["size"]
+        draw(self.top, "Metal2", box(x0, yc - h, xv + v2 // 2 + rule("Vn_c1"), yc + h))
+        draw(self.top, "Via2", box(xv - v2 // 2, yc - v2 // 2, xv + v2 // 2, yc + v2 // 2))
+        return yc
+
+    def build(self, y_n: int = 0, lane_order=None):
+        """Place and route everything. Returns the channel (y0, y1)."""
+        placed = []   # (row, pins, vertical xs)
+        x = 0
+        n_items = [c[0] for c in self.columns if c[0]]
+        nmos_top = max(i.prim.cell.bbox().top + (0 if i.mos else max(0, TIE_TOP + OTHER_CLEAR -
+                       i.prim.cell.bbox().bottom)) for i in n_items) if n_items else 0
+        self._placed_p = []
+        col_rows = []
+        for n_it, p_it in self.columns:
+            right = x
+            got = []
+            for row, it in (("n", n_it), ("p", p_it)):
+                if it is None:
+                    continue
+                got.append((row, it))
+            col_rows.append((x, got))
+            for row, it in got:
+                right = max(right, x + it.prim.cell.bbox().width())
+            nv = 0
+            for row, it in got:
+                nv += sum(1 for k, v in it.nets.items() if v is not None and k not in it.jumper)
+            x = right + GAP0 + max(0, nv - 1) * PITCH + COL_GAP
+        self._cols = col_rows
+        self.x_end = x
+        # the n row sits at y_n; the p row goes above the channel once the lanes are known, so
+        # place the n row now, collect its verticals, then size the channel.
+        pend = []
+        for (x0, got) in col_rows:
+            right = max([x0 + it.prim.cell.bbox().width() for _, it in got] + [x0])
+            xv = right + GAP0
+            for row, it in got:
+                pend.append((row, it, x0, xv))
+                xv += PITCH * sum(1 for k, v in it.nets.items() if v is not None and k not in it.jumper)
+        self._pend = pend
+        self.y_n = y_n
+        self.nmos_top = y_n + nmos_top
+
+    def finish(self, lane_first=(), pin_nets=()):
+        top = self.top
+        y_n = self.y_n
+        # n row first
+        n_verts = []
+        for row, it, x0, xv in self._pend:
+            if row != "n":
+                continue
+            pins, _ = self._place_item(it, x0, y_n)
+            for p in pins:
+                yc = self._stub(p, xv, "n")
+                n_verts.append(Vertical(p.net, xv, yc, "n"))
+                xv += PITCH
+        p_specs = [(it, x0, xv) for row, it, x0, xv in self._pend if row == "p"]
+        # p row pins: their nets are known before placement (for lane assignment)
+        p_nets = []
+        for it, x0, xv in p_specs:
+            bb = it.prim.cell.bbox()
+            for p in it.prim.pins + it.extra_pins:
+                net = it.nets.get(p.net)
+                if net is not None and p.net not in it.jumper:
+                    p_nets.append((net, xv))
+                    xv += PITCH
+        # rail columns at the end
+        x_end = self.x_end
+        rails = []
+        for rail, row in ((self.rail_n, "n"), (self.rail_p, "p")):
+            used = [v for v in n_verts if v.net == rail] + [(n, x) for n, x in p_nets if n == rail]
+            if used:
+                rails.append((rail, row, x_end))
+                x_end += PITCH
+        self.row_x1 = x_end + 200
+        # lanes: left-edge packing of net spans
+        spans = {}
+        for v in n_verts:
+            spans.setdefault(v.net, []).append(v.x)
+        for n, x in p_nets:
+            spans.setdefault(n, []).append(x)
+        for rail, row, xr in rails:
+            spans.setdefault(rail, []).append(xr)
+        for n in pin_nets:
+            spans.setdefault(n, [])
+        seg = {}
+        for n, xs in spans.items():
+            if not xs:
+                raise ValueError(f"net {n} has no pin to route")
+            a, b = min(xs) - WV // 2, max(xs) + WV // 2
+            if b - a < 1000:
+                b = a + 1000
+            seg[n] = (a, b)
+        order = sorted(seg, key=lambda n: (n not in lane_first, seg[n][0]))
+        lanes = []   # list of [right edge]
+        lane_of = {}
+        for n in order:
+            a, b = seg[n]
+            for i, r in enumerate(lanes):
+                if n not in lane_first and a >= r + PITCH:
+                    lanes[i] = b
+                    lane_of[n] = i
+                    break
+            else:
+                lanes.append(b)
+                lane_of[n] = len(lanes) - 1
+        y_ch0 = snap(self.nmos_top + 700)
+        lane_y = {n: y_ch0 + WV // 2 + i * PITCH for n, i in lane_of.items()}
+        y_ch1 = y_ch0 + len(lanes) * PITCH
+        self.lane_y = lane_y
+        for n, (a, b) in seg.items():
+            y = lane_y[n]
+            draw(top, "Metal4", box(a, y - WV // 2, b, y + WV // 2))
+            self.pin_labels.setdefault(n, ("Metal4", box(a, y - WV // 2, b, y + WV // 2)))
+        # p row: its lowest shapes (tie row bottom, NWell) clear the channel
+        p_items = [it for it, _, _ in p_specs]
+        low = min([TIE_Y - NW_NTAP] + [it.prim.cell.bbox().bottom for it in p_items]) if p_items else TIE_Y
+        y_p = snap(y_ch1 + 700 - low)
+        p_verts = []
+        for it, x0, xv in p_specs:
+            pins, _ = self._place_item(it, x0, y_p)
+            for p in pins:
+                yc = self._stub(p, xv, "p")
+                p_verts.append(Vertical(p.net, xv, yc, "p"))
+                xv += PITCH
+        v3 = via_rules("Via3")["size"]
+        for v in n_verts + p_verts:
+            yl = lane_y[v.net]
+            lo, hi = (min(v.y, yl), max(v.y, yl))
+            draw(top, "Metal3", box(v.x - WV // 2, lo - WV // 2, v.x + WV // 2, hi + WV // 2))
+            draw(top, "Via3", box(v.x - v3 // 2, yl - v3 // 2, v.x + v3 // 2, yl + v3 // 2))
+        # tie rows, rail columns
+        x1 = self.row_x1
+        pins: list = []
+        tn = tie_row(top, pins, "ptap", 0, x1, y_n + TIE_Y, self.rail_n, label=False)
+        self.pin_labels[self.rail_n] = ("Metal1", tn.box)
+        tp = None
+        if p_items:
+            tp = tie_row(top, pins, "ntap", 0, x1, y_p + TIE_Y, self.rail_p, label=False)
+            self.pin_labels[self.rail_p] = ("Metal1", tp.box)
+            top_p = max(it.prim.cell.bbox().top for it in p_items) + y_p
+            draw(top, "NWell", box(-NW_PACT, y_p + TIE_Y - NW_NTAP, x1 + NW_NTAP, top_p + NW_PACT))
+        for rail, row, xr in rails:
+            tb = tn.box if row == "n" else tp.box
+            yc = tb.center().y
+            via_stack(top, xr, yc, "Metal1", "Metal3")
+            yl = lane_y[rail]
+            lo, hi = min(yc, yl), max(yc, yl)
+            draw(top, "Metal3", box(xr - WV // 2, lo - WV // 2, xr + WV // 2, hi + WV // 2))
+            draw(top, "Via3", box(xr - v3 // 2, yl - v3 // 2, xr + v3 // 2, yl + v3 // 2))
+        self.y_p = y_p
+        return y_ch0, y_ch1
+
+    def label_pins(self, nets):
+        for n in nets:
+            m, b = self.pin_labels[n]
+            label_net(self.top, n, m, b)
+
+
+def flatten(circuit, prefix: str = "", nets: dict | None = None) -> list:
+    """[(path, kind, nodes, params)] of every primitive device, sub-circuits expanded; internal
+    nets of an instance are named <instance>/<net>."""
+    nets = nets or {p: p for p in circuit.pins}
+    out = []
+    for d in circuit.devices:
+        nodes = tuple(nets.get(n, f"{prefix}{n}") for n in d.nodes)
+        if d.kind == "sub":
+            sub_nets = dict(zip(d.sub.pins, nodes))
+            out += flatten(d.sub, f"{prefix}{d.name}/", sub_nets)
+        else:
+            out.append((prefix + d.name, d.kind, nodes, dict(d.params)))
+    return out
+
+
+def write_top(top: db.Cell, gds_path) -> "Path":
+    """Write only `top` (the primitives were flattened into it) to gds_path."""
+    from pathlib import Path
+    ly = top.layout()
+    for c in [c for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
+        if not c.is_top() or c.child_cells():
+            continue
+    opt = db.SaveLayoutOptions()
+    opt.select_this_cell(top.cell_index())
+    opt.format = "GDS2"
+    gds_path = Path(gds_path)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(gds_path), opt)
+    return gds_path

@@ -18,9 +18,20 @@ kit's LVS reads as a name). Generators take `labels=True`; `place(..., flatten=T
 | `cap.cmim(w, l)` | PLUS (TopMetal1 plate), MINUS (Metal5 plate) | side 1.64..28.8 (TM1.a, Slt.c) |
 | `cap.cmim_array(w, l, pattern, nets={}, bottom="BOT")` | one TopMetal1 bar per top net (left of array), `bottom` on Metal5 | pattern = row strings, e.g. `cap.common_centroid(4, dummies=True)` -> DDDDDD/DABBAD/DBAABD/DDDDDD; map 'D' to `bottom` to short dummies (then they are not in the Circuit: extraction drops shorted caps); unit l must hold one 2 um TopMetal2 stripe per group in the row (l >= 4*groups-2) |
 | `res.rppd(w, l, segments=1, tie=True)` | A, B (Metal1 head pads), BULK (ptap row) | segments>1 = folded: n series bodies joined by Metal1; the Circuit has n rppd (internal nets N1..) |
-| `mos.tie_row(cell, pins, "ptap"|"ntap", x0, x1, y0, net)` | net (Metal1) | a body-tie strip one contact high |
+| `mos.tie_row(cell, pins, "ptap"|"ntap", x0, x1, y0, net)` | net (Metal1) | a body-tie strip one contact high (ptap keeps pSD.k) |
+| `pairs.matched_row(kind, w_unit, l, "DABBAD", nets={"A": ("GA","DA"), ...})` | gate nets (Metal2 tracks above), drain nets (Metal3 tracks over the Activ), S (Metal1 bus), B | a letter = one unit of 2 fingers sharing a drain; all units share S/B; two letters may share a gate net (mirror); 'D' = dummy units, ends only, tied G=D=S; default nets GA/DA, GB/DB |
+| `pairs.matched_rows(kind, w_unit, l, ["DABBAD","DBAABD"], nets)` | as above, on the bottom row | rows stacked, each net joined on a Metal4 strap left of the rows |
+| `pairs.common_centroid_pair(kind, w_unit, l, units=2, nets=None, dummies=True)` | GA DA GB DB S B | 2-D ABBA/BAAB; each device W = 4*units*w_unit |
+| `pairs.interdigitated_pair(kind, w_unit, l, units=2, nets=None, dummies=True)` | same | one row ABAB.. |
+| `guard.guard_ring("ptap"|"ntap", w, h, net=None, open_side=None)` | net on the bottom bar (Metal1) | inner opening w x h at (0,0); open_side 'bottom'/'right'/'top'/'left'; ntap draws its NWell |
+| `guard.draw_ring(cell, pins, kind, inner_box_dbu, net, open_side)` | | draw a ring around any box in your own cell; `guard.RING_GAP` (0.5 um) is a safe gap to devices |
+| `guard.ringed(prim_built_with_tap=False, "ptap"|"ntap", net="B")` | prim's pins + ring = body | device(s) inside a ring that is their tie (pmos: one NWell under both) |
+| `diode.diode_stripes("dantenna"|"dpantenna", w, l, n=1)` | stripes' net on a Metal1 bar above, ties' net on a bar below: dantenna C above / A below; dpantenna A above / C below | n stripes w x l with a tie stripe on each side, Recog.diode 99/31 on each; Circuit: n diodes (A = w*l, P = 2(w+l)) |
 
-(pairs, guard rings and diode stripes: see the sections added below when they land.)
+`prim.substrate` names the pin that is tied to the p-substrate (nmos/pair B, rppd BULK, dantenna A,
+ptap ring net): in a chip these are all one net, so the block netlist must give them one name.
+Limits: MOS finger width >= 0.30 um (one contact), w/ng on the 5 nm grid; cmim unit side 1.64..28.8 um;
+rppd w >= 0.5, l >= 0.5.
 
 ## Building a block
 ```python
@@ -43,6 +54,12 @@ pads on every metal between (returns the top pad); `wire(cell, "Metal3", [(x, y)
 point inside the pin box as fractions of its size. Stacks and wires are legal by themselves;
 keeping them clear of other nets (min_space(metal)) is the caller's job: a stack leaves a pad on
 every metal between pin and route layer. `via_array(cell, "Via2", box)` fills a box with cuts.
+
+## Sweep, batch checks, area table
+`whittle.layout.sweep.build(dir)` makes every sweep cell under one top `sweep_all` (one DRC run),
+`sweep.batch_netlist(made, top, path)` one hierarchical netlist (one deep LVS run compares each cell
+against its .subckt; the top gets a named stub on every pin so the subcircuit pins survive).
+`python -m whittle.layout.area_table [docs/area-table.md]` regenerates the table against the kit PCells.
 
 ## Rendering
 `python -m whittle.layout.render X.gds X.png [--top T]` or `render.render_cell(cell, png)` — kit colours.
