@@ -182,8 +182,11 @@ def test_inverter_device_terminals(inverter):
     assert ext.r("OUT", "OUT", dev["1"].terminals["mim_top"]) > 0.9 * CO.rs("Metal1") * (w_len - 1) / w_w
     # OUT carries at least its 40 um wire's plain area + fringe to substrate
     assert ext.nets["OUT"].c_ground > 0.9 * c_plain("Metal1", w_len, w_w)
-    # the extracted subcircuit has the schematic name and pins
+    # the extracted subcircuit has the schematic name and pins; every device terminal node is in the text
+    assert N.schematic_pins(f["lvs"], "inv_cap") == ["IN", "OUT", "VDD", "VSS"]
     assert ".subckt inv_cap IN OUT VDD VSS" in text
+    for dv in ext.devices:
+        assert all(node in text for node in dv.terminals.values())
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("klayout") is None, reason="tools missing")

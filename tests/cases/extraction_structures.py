@@ -67,11 +67,9 @@ def serpentine(outdir, name="serp_m2", layer="Metal2", legs=6, leg=50.0, width=0
             d.box(layer, x, i * pitch, x + width, (i + 1) * pitch + width)
     d.pin(layer, "A", 0, 0, PIN, width)
     yl = (legs - 1) * pitch
-    xl = 0 if (legs - 1) % 2 == 1 else leg - PIN
-    xe = leg - PIN if (legs - 1) % 2 == 0 else 0
+    xe = leg - PIN if (legs - 1) % 2 == 0 else 0     # the last leg ends where its link is not
     d.pin(layer, "B", xe, yl, xe + PIN, yl + width)
-    return d.write(outdir), name, dict(layer=layer, legs=legs, leg=leg, width=width, space=space, pin=PIN,
-                                       end_at_right=((legs - 1) % 2 == 0), unused=xl)
+    return d.write(outdir), name, dict(layer=layer, legs=legs, leg=leg, width=width, space=space, pin=PIN)
 
 
 def plate(outdir, name="plate_m2", layer="Metal2", size=20.0):

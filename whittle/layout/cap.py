@@ -14,7 +14,7 @@ import klayout.db as db
 
 from whittle.layout.cell import Primitive, add_pin, draw
 from whittle.layout.layers import box, new_layout, rule, snap, um2dbu, via_rules
-from whittle.layout.route import via_array, via_stack
+from whittle.layout.route import via_array
 from whittle.netlist.circuit import Circuit
 
 MIM_M5 = rule("Mim_c")        # Metal5 enclosure of MIM

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from whittle.layout.cell import Primitive, add_pin, draw
 from whittle.layout.layers import CNT, CNT_PITCH, RULES, box, contact_row, new_layout, rule, snap, um2dbu
-from whittle.layout.mos import CNT_ENC_ACT, M1_SPACE, NW_NTAP, NW_PACT, PSD_ACT, PSD_TAP, TAP_H
+from whittle.layout.mos import CNT_ENC_ACT, NW_NTAP, NW_PACT, PSD_ACT, PSD_TAP, TAP_H
 from whittle.netlist.circuit import Circuit
 
 GAP = 400     # diode Activ to tie Activ: pSD.d (0.18) + pSD.c1, pSD.c + pSD.d1, Act.b, with margin

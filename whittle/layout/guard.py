@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from whittle.layout.cell import Primitive, add_pin, draw, label_net, place
+from whittle.layout.cell import Primitive, draw, label_net, place
 from whittle.layout.layers import CNT, CNT_PITCH, box, contact_row, new_layout, rule, snap, um2dbu
 from whittle.layout.mos import CNT_ENC_ACT, NW_NTAP, PSD_TAP, TAP_H
 from whittle.netlist.circuit import Circuit

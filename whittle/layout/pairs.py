@@ -19,7 +19,7 @@ import klayout.db as db
 
 from whittle.layout.cell import Primitive, add_pin, draw
 from whittle.layout.layers import CNT, CNT_PITCH, RULES, box, contact_row, new_layout, rule, snap, um2dbu, via_rules
-from whittle.layout.mos import (CNT_ENC_ACT, CNT_ENC_POLY, CNT_GATE, GATE_ENDCAP, M1_ENDCAP, M1_SPACE, NW_NTAP,
+from whittle.layout.mos import (CNT_ENC_ACT, CNT_GATE, GATE_ENDCAP, M1_ENDCAP, M1_SPACE, NW_NTAP,
                                 NW_PACT, PSD_ACT, PSD_GATE, SD_END, SD_MID, STRIP_W, TAP_H, tie_row)
 from whittle.layout.route import pad_size, via_stack
 from whittle.netlist.circuit import Circuit

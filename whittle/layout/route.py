@@ -10,7 +10,7 @@ import math
 import klayout.db as db
 
 from whittle.layout.cell import Pin, draw
-from whittle.layout.layers import (METALS, RULES, VIA_ABOVE, box, metal, min_area, min_space, min_width,
+from whittle.layout.layers import (METALS, VIA_ABOVE, box, metal, min_area, min_space, min_width,
                                    rule, snap, via_rules)
 
 __all__ = ["via_array", "via_stack", "pad_size", "wire", "connect", "min_width", "min_space", "via_rules"]

@@ -44,7 +44,7 @@ The external nodes are:
 * one node per substrate or well tap (each tap's contacts). A bulk terminal connects to the nearest tap of its net.
 
 The mesh is reduced exactly onto the external nodes (Schur complement: a dense solve up to 2500 internal nodes,
-otherwise Jacobi-preconditioned CG). The result is a resistor between every pair of external nodes of the net.
+otherwise Jacobi-preconditioned CG, checked against the dense solve in the tests). The result is a resistor between every pair of external nodes of the net.
 
 ## Capacitance
 The coefficients are those of the magic extract tech, nominal variant:
@@ -71,7 +71,12 @@ The coefficients are those of the magic extract tech, nominal variant:
 * Poly-resistor heads and their contacts appear as wiring R. The rppd model may already count part of that as
   end resistance.
 * Series or parallel devices that the LVS deck combines are written as the combined device.
-* Large merged nets take time. A cmim array with 1536 Vmim cuts has a Metal5 bottom plate of 43 k mesh cells,
-  and extracting it took about a minute. Blocks of channel size take minutes.
+* The mesh of a polygon gets grid lines at each of its cuts only when it holds at most 32 of them. A larger
+  array (a cmim's Vmim field) only bounds its area, and each cut then joins the cell under its centre. The
+  spreading resistance inside via arrays is therefore approximate.
+* Against klayout-pex and magic (extraction-peer.md), R, area C and fringe C of the simple structures agree
+  within a few per cent. On the inverter cell our C to the n-well net (VDD) is higher than in both peers. A
+  likely cause, not verified: the peers model diffusion, and P+ diffusion in the well then carries part of that
+  C; we do not model diffusion.
 * The extracted netlist has the devices as laid out, flat (names `X<path>_<letter><name>`). Their parameters are
   the layout's, which LVS held equal to the schematic's (ng is not compared; every finger is its own device).
