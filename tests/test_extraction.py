@@ -182,6 +182,9 @@ def test_inverter_device_terminals(inverter):
     assert ext.r("OUT", "OUT", dev["1"].terminals["mim_top"]) > 0.9 * CO.rs("Metal1") * (w_len - 1) / w_w
     # OUT carries at least its 40 um wire's plain area + fringe to substrate
     assert ext.nets["OUT"].c_ground > 0.9 * c_plain("Metal1", w_len, w_w)
+    # the cmim's own plates (TopMetal1 over Metal5 inside MIM, 6 x 6 um) are the device's, not a parasitic
+    plates = 36 * CO.overlap_cap[("TopMetal1", "Metal5")].value * AF
+    assert ext.coupling_between("OUT", "VSS") < 0.5 * plates
     # the extracted subcircuit has the schematic name and pins; every device terminal node is in the text
     assert N.schematic_pins(f["lvs"], "inv_cap") == ["IN", "OUT", "VDD", "VSS"]
     assert ".subckt inv_cap IN OUT VDD VSS" in text

@@ -38,7 +38,14 @@ def test_sweep_drc_clean(tmp_path):
     assert not off, off[:5]
     r = run_drc(gds, top, tmp_path / "drc")
     assert "DRC_RUN_FAILED" not in r.per_rule, r.log
-    assert r.total == 0, f"sweep DRC: {r.summary()}"
+    if r.total:   # say which sweep cells the markers fall in
+        from whittle.signoff.drc import markers
+        cells = {}
+        topc = ly.cell(top)
+        for inst in topc.each_inst():
+            cells[inst.cell.name] = inst.dbbox()
+        where = sorted({(rule, n) for rule, b in markers(r.report) for n, cb in cells.items() if cb.overlaps(b) or cb.contains(b.center())})
+        pytest.fail(f"sweep DRC: {r.summary()}; in {where[:20]}")
 
 
 def test_sweep_lvs_match(tmp_path):

@@ -16,7 +16,7 @@ from whittle.blocks import esd as esd_layout
 from whittle.blocks import mux as mux_layout
 from whittle.netlist.esd import build_esd
 from whittle.netlist.mux import build_mux
-from whittle.signoff.drc import run_drc_many
+from whittle.signoff.drc import run_drc, run_drc_many
 from whittle.signoff.guard_rule import check as guard_check
 from whittle.signoff.guard_rule import main as guard_main
 from whittle.signoff.lvs import run_lvs_many
@@ -97,6 +97,10 @@ def _build_and_sign_off(d: Path) -> dict:
         drc_f = ex.submit(run_drc_many, [(mux_batch, "muxes", d / "drc_mux"), (esd_batch, "esds", d / "drc_esd")])
         lvs_f = ex.submit(run_lvs_many, [j for _, j in lvs_jobs])
         drc, lvs = drc_f.result(), lvs_f.result()
+    # the kit's klayout run now and then dies with SIGSEGV under load (DRC_RUN_FAILED, no report):
+    # run such a batch once more; violations are never retried
+    jobs = [(mux_batch, "muxes", d / "drc_mux"), (esd_batch, "esds", d / "drc_esd")]
+    drc = [run_drc(*j) if "DRC_RUN_FAILED" in r.per_rule else r for j, r in zip(jobs, drc)]
     return {"cells": {k: str(v) for k, v in cells.items()},
             "drc": {k: {"total": r.total, "summary": r.summary()} for k, r in zip(("mux", "esd"), drc)},
             "lvs": {k: {"match": r.match, "report": r.report} for (k, _), r in zip(lvs_jobs, lvs)}}

@@ -37,7 +37,8 @@ def _um(x: float) -> float:
 def ringed_stripes(ly, kind: str, w: float, l: float, n: int, ring: bool, open_side: str | None = None) -> tuple:
     """n diode stripes (whittle.layout.diode) inside a closed guard ring of the right type
     (dantenna: ptap ring in the substrate; dpantenna: ntap ring in the stripes' NWell).
-    Returns (Primitive, ring Pin (right bar, Metal1) or None)."""
+    Returns (Primitive, ring Pin (right bar, Metal1) or None). (Turning the stripes to lie
+    horizontally was tried: same area for the standard class, 4 % more for the light one.)"""
     prim = diode_stripes(kind, w, l, n, ly=ly, labels=False)
     if not ring:
         return prim, None
@@ -49,10 +50,9 @@ def ringed_stripes(ly, kind: str, w: float, l: float, n: int, ring: bool, open_s
     act = draw_ring(cell, [], rkind, inner, "RING", open_side=open_side, labels=False)
     if rkind == "ntap":   # one well under the stripes and the ring
         draw_shape(cell, "NWell", act.bbox().enlarged(NW_NTAP, NW_NTAP))
-    right_bar = box(inner.right, inner.bottom, inner.right + TAP_H, inner.top)
-    # Via1 / stub at mid-height of the right bar: clear of the inner pin bars' stubs
+    # Via1 / stub at mid-height of the right bar: clear of the inner pin bars' stubs (top, bottom)
     yc = snap(inner.center().y, up=False)
-    ring_pin = Pin("RING", "Metal1", box(right_bar.left, yc - 150, right_bar.right, yc + 150))
+    ring_pin = Pin("RING", "Metal1", box(inner.right, yc - 150, inner.right + TAP_H, yc + 150))
     return Primitive(cell, prim.circuit, pins, ly), ring_pin
 
 
@@ -111,12 +111,9 @@ def draw(variant, circuit: Circuit, gds_path, no_guard_ring: bool = False, open_
         raise ValueError("rppd bulk: the substrate under it is VSS")
     res = rppd(_um(p["w"]), _um(p["l"]), tie=False, ly=ly, labels=False)
     res_item = Item(res, {"A": ra, "B": rbn}, mos=False)
-    rb.column(items["nmos"], items["pmos"])
-    for it in diode_cols:
-        rb.column(it)
-    rb.column(res_item)
-    rb.build()
-    rb.finish(lane_first=("PAD",))
+    # the pmos clamp is about twice the nmos clamp's width: the stripes and the rppd sit under it
+    rb.column([items["nmos"]] + diode_cols + [res_item], [items["pmos"]])
+    rb.route(lane_first=("PAD",))
     # PAD: TopMetal2 square on the middle of its track
     a, b = _track_span(top, rb, "PAD")
     pad_pin(top, snap((a + b) / 2, up=False), rb.lane_y["PAD"])

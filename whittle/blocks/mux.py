@@ -70,11 +70,10 @@ def draw(variant, circuit, gds_path, drop_device: str | None = None, short_nets=
         ps = [mos_item(ly, "pmos", n, p, "VDD") for _, n, p in g["pmos"]]
         for j in range(max(len(ns), len(ps))):
             rb.column(ns[j] if j < len(ns) else None, ps[j] if j < len(ps) else None)
-    rb.build()
     pins = list(circuit.pins)
     sig = [p for p in pins if p not in ("VDD", "VSS")]
     lane_first = [p for p in sig if p.startswith("SEL") or p == "OUT"]
-    rb.finish(lane_first=lane_first, pin_nets=())
+    rb.route(lane_first=lane_first)
     rb.label_pins([p for p in pins if p in rb.pin_labels])
     add_boundary(top, 300)
     return write_top(top, gds_path)

@@ -28,10 +28,11 @@ WV = 380            # vertical (Metal3) and track (Metal4) width: the Via2/Via3 
 PITCH = 600         # vertical / track pitch: WV + Mn.b (0.21) with margin
 STUB_H = 290        # Metal2 stub: Via1 + 2 x V1.c1
 STUB_SEP = STUB_H + 210
-GAP0 = 450          # item right edge to its first vertical centre
-COL_GAP = 600       # last vertical centre to the next column's items
+GAP0 = 350          # item right edge to its first vertical centre
+COL_GAP = 450       # last vertical centre to the next column's items
 TIE_Y = -980        # tie row bottom, in the mos primitives' frame (their S bus is -500..-200)
 TIE_TOP = TIE_Y + TAP_H
+GRID_STEP = 5
 OTHER_CLEAR = 1200  # non-MOS items keep this from the tie row (pSD / EXTBlock / NWell spacings)
 
 
@@ -59,22 +60,73 @@ class RowBlock:
     def __init__(self, top: db.Cell, rails=("VSS", "VDD")):
         self.top = top
         self.ly = top.layout()
-        self.columns: list = []          # [(n_item | None, p_item | None)]
+        self.columns: list = []          # [(n items, p items)]
         self.rail_n, self.rail_p = rails
-        self.verticals: list = []
         self.pin_labels: dict = {}       # net -> (metal, box) where its block pin label goes
 
-    def column(self, n_item: Item | None = None, p_item: Item | None = None):
-        self.columns.append((n_item, p_item))
+    def column(self, n_items=None, p_items=None):
+        """A column: items of the n row and of the p row, each row placed left to right. A column
+        of one n and one p item shares one vertical per net between them (e.g. an inverter's
+        input and output); otherwise every item gets its own verticals, the p row's kept clear
+        of the n row's."""
+        as_list = lambda v: [] if v is None else (list(v) if isinstance(v, (list, tuple)) else [v])
+        self.columns.append((as_list(n_items), as_list(p_items)))
+
+    @staticmethod
+    def _nets(it: Item) -> list:
+        """Distinct routed nets of an item, in pin order (primitive pins, then extra pins)."""
+        out = []
+        for p in it.prim.pins + it.extra_pins:
+            net = it.nets.get(p.net)
+            if net is not None and p.net not in it.jumper and net not in out:
+                out.append(net)
+        return out
+
+    @staticmethod
+    def _dy(it: Item) -> int:
+        return 0 if it.mos else max(0, TIE_TOP + OTHER_CLEAR - it.prim.cell.bbox().bottom)
 
     # -- placement ----------------------------------------------------------------------------
-    def _place_item(self, it: Item, x: int, y_row: int) -> tuple:
-        """Place it with its bbox left at x; returns (placed pins to route, right edge)."""
+    def _plan(self):
+        """x of every item and of every vertical: [(row, item, x_left, {net: x_vertical})]."""
+        plan, x = [], 0
+        for n_list, p_list in self.columns:
+            if len(n_list) == 1 and len(p_list) == 1:
+                n_it, p_it = n_list[0], p_list[0]
+                right = x + max(n_it.prim.cell.bbox().width(), p_it.prim.cell.bbox().width())
+                slots, xv = {}, right + GAP0
+                for net in self._nets(n_it) + self._nets(p_it):
+                    if net not in slots:
+                        slots[net] = xv
+                        xv += PITCH
+                plan.append(("n", n_it, x, {k: slots[k] for k in self._nets(n_it)}))
+                plan.append(("p", p_it, x, {k: slots[k] for k in self._nets(p_it)}))
+                x = xv - PITCH + COL_GAP
+                continue
+            ends, taken = [x], []
+            for row, items in (("n", n_list), ("p", p_list)):
+                xr = x
+                for it in items:
+                    xv = xr + it.prim.cell.bbox().width() + GAP0
+                    slots = {}
+                    for net in self._nets(it):
+                        while any(abs(xv - t) < PITCH for t in taken if row == "p"):
+                            xv += GRID_STEP
+                        slots[net] = xv
+                        xv += PITCH
+                    if row == "n":
+                        taken += list(slots.values())
+                    plan.append((row, it, xr, slots))
+                    xr = xv - PITCH + COL_GAP if slots else xr + it.prim.cell.bbox().width() + COL_GAP
+                ends.append(xr)
+            x = max(ends)
+        self.x_end = x
+        return plan
+
+    def _place_item(self, it: Item, x: int, y_row: int) -> list:
+        """Place it with its bbox left at x; returns the placed pins to route (block nets)."""
         bb = it.prim.cell.bbox()
-        dy = 0
-        if not it.mos:
-            dy = max(0, TIE_TOP + OTHER_CLEAR - bb.bottom)
-        ox, oy = x - bb.left, y_row + dy
+        ox, oy = x - bb.left, y_row + self._dy(it)
         pins = place(self.top, it.prim, ox, oy)
         t = db.Trans(ox, oy)
         routed = []
@@ -86,12 +138,12 @@ class RowBlock:
                 self._jumper(p, y_row)
                 continue
             routed.append(Pin(net, p.metal, p.box))
-        return routed, bb.right + ox
+        return routed
 
     def _jumper(self, p: Pin, y_row: int):
         draw(self.top, "Metal1", box(p.box.left, y_row + TIE_TOP - 10, p.box.right, p.box.bottom + 10))
 
-    def _stub(self, p: Pin, xv: int, row: str) -> int:
+    def _stub(self, p: Pin, xv: int) -> int:
         """Metal2 from pin p to the vertical at xv; returns the stub's y."""
         b = p.box
         yc = snap(b.center().y, up=False)
@@ -111,97 +163,39 @@ class RowBlock:
         draw(self.top, "Via2", box(xv - v2 // 2, yc - v2 // 2, xv + v2 // 2, yc + v2 // 2))
         return yc
 
-    def build(self, y_n: int = 0, lane_order=None):
-        """Place and route everything. Returns the channel (y0, y1)."""
-        placed = []   # (row, pins, vertical xs)
-        x = 0
-        n_items = [c[0] for c in self.columns if c[0]]
-        nmos_top = max(i.prim.cell.bbox().top + (0 if i.mos else max(0, TIE_TOP + OTHER_CLEAR -
-                       i.prim.cell.bbox().bottom)) for i in n_items) if n_items else 0
-        self._placed_p = []
-        col_rows = []
-        for n_it, p_it in self.columns:
-            right = x
-            got = []
-            for row, it in (("n", n_it), ("p", p_it)):
-                if it is None:
-                    continue
-                got.append((row, it))
-            col_rows.append((x, got))
-            for row, it in got:
-                right = max(right, x + it.prim.cell.bbox().width())
-            nv = 0
-            for row, it in got:
-                nv += sum(1 for k, v in it.nets.items() if v is not None and k not in it.jumper)
-            x = right + GAP0 + max(0, nv - 1) * PITCH + COL_GAP
-        self._cols = col_rows
-        self.x_end = x
-        # the n row sits at y_n; the p row goes above the channel once the lanes are known, so
-        # place the n row now, collect its verticals, then size the channel.
-        pend = []
-        for (x0, got) in col_rows:
-            right = max([x0 + it.prim.cell.bbox().width() for _, it in got] + [x0])
-            xv = right + GAP0
-            for row, it in got:
-                pend.append((row, it, x0, xv))
-                xv += PITCH * sum(1 for k, v in it.nets.items() if v is not None and k not in it.jumper)
-        self._pend = pend
-        self.y_n = y_n
-        self.nmos_top = y_n + nmos_top
-
-    def finish(self, lane_first=(), pin_nets=()):
+    def route(self, y_n: int = 0, lane_first=()):
+        """Place both rows, route every net through the channel. Returns the channel (y0, y1)."""
         top = self.top
-        y_n = self.y_n
-        # n row first
-        n_verts = []
-        for row, it, x0, xv in self._pend:
-            if row != "n":
-                continue
-            pins, _ = self._place_item(it, x0, y_n)
-            for p in pins:
-                yc = self._stub(p, xv, "n")
-                n_verts.append(Vertical(p.net, xv, yc, "n"))
-                xv += PITCH
-        p_specs = [(it, x0, xv) for row, it, x0, xv in self._pend if row == "p"]
-        # p row pins: their nets are known before placement (for lane assignment)
-        p_nets = []
-        for it, x0, xv in p_specs:
-            bb = it.prim.cell.bbox()
-            for p in it.prim.pins + it.extra_pins:
-                net = it.nets.get(p.net)
-                if net is not None and p.net not in it.jumper:
-                    p_nets.append((net, xv))
-                    xv += PITCH
-        # rail columns at the end
-        x_end = self.x_end
+        plan = self._plan()
+        n_plan = [e for e in plan if e[0] == "n"]
+        p_plan = [e for e in plan if e[0] == "p"]
+        nmos_top = max([it.prim.cell.bbox().top + self._dy(it) for _, it, _, _ in n_plan] + [0]) + y_n
+        verts = []   # (net, x, y)
+        for _, it, x0, slots in n_plan:
+            for p in self._place_item(it, x0, y_n):
+                verts.append((p.net, slots[p.net], self._stub(p, slots[p.net])))
+        # rail columns at the end, for rails that also have routed pins
+        x_end = self.x_end - COL_GAP + PITCH    # one pitch after the last column's verticals
         rails = []
+        all_nets = {n for _, _, _, sl in plan for n in sl}
         for rail, row in ((self.rail_n, "n"), (self.rail_p, "p")):
-            used = [v for v in n_verts if v.net == rail] + [(n, x) for n, x in p_nets if n == rail]
-            if used:
+            if rail in all_nets:
                 rails.append((rail, row, x_end))
                 x_end += PITCH
         self.row_x1 = x_end + 200
         # lanes: left-edge packing of net spans
         spans = {}
-        for v in n_verts:
-            spans.setdefault(v.net, []).append(v.x)
-        for n, x in p_nets:
-            spans.setdefault(n, []).append(x)
+        for _, _, _, sl in plan:
+            for n, xv in sl.items():
+                spans.setdefault(n, []).append(xv)
         for rail, row, xr in rails:
-            spans.setdefault(rail, []).append(xr)
-        for n in pin_nets:
-            spans.setdefault(n, [])
+            spans[rail].append(xr)
         seg = {}
         for n, xs in spans.items():
-            if not xs:
-                raise ValueError(f"net {n} has no pin to route")
             a, b = min(xs) - WV // 2, max(xs) + WV // 2
-            if b - a < 1000:
-                b = a + 1000
-            seg[n] = (a, b)
+            seg[n] = (a, max(b, a + 1000))
         order = sorted(seg, key=lambda n: (n not in lane_first, seg[n][0]))
-        lanes = []   # list of [right edge]
-        lane_of = {}
+        lanes, lane_of = [], {}
         for n in order:
             a, b = seg[n]
             for i, r in enumerate(lanes):
@@ -212,32 +206,33 @@ class RowBlock:
             else:
                 lanes.append(b)
                 lane_of[n] = len(lanes) - 1
-        y_ch0 = snap(self.nmos_top + 700)
+        y_ch0 = snap(nmos_top + 700)
         lane_y = {n: y_ch0 + WV // 2 + i * PITCH for n, i in lane_of.items()}
         y_ch1 = y_ch0 + len(lanes) * PITCH
         self.lane_y = lane_y
         for n, (a, b) in seg.items():
             y = lane_y[n]
-            draw(top, "Metal4", box(a, y - WV // 2, b, y + WV // 2))
-            self.pin_labels.setdefault(n, ("Metal4", box(a, y - WV // 2, b, y + WV // 2)))
+            tb = box(a, y - WV // 2, b, y + WV // 2)
+            draw(top, "Metal4", tb)
+            self.pin_labels[n] = ("Metal4", tb)
         # p row: its lowest shapes (tie row bottom, NWell) clear the channel
-        p_items = [it for it, _, _ in p_specs]
-        low = min([TIE_Y - NW_NTAP] + [it.prim.cell.bbox().bottom for it in p_items]) if p_items else TIE_Y
+        p_items = [it for _, it, _, _ in p_plan]
+        low = min([TIE_Y - NW_NTAP] + [it.prim.cell.bbox().bottom + self._dy(it) for it in p_items])
         y_p = snap(y_ch1 + 700 - low)
-        p_verts = []
-        for it, x0, xv in p_specs:
-            pins, _ = self._place_item(it, x0, y_p)
-            for p in pins:
-                yc = self._stub(p, xv, "p")
-                p_verts.append(Vertical(p.net, xv, yc, "p"))
-                xv += PITCH
+        for _, it, x0, slots in p_plan:
+            for p in self._place_item(it, x0, y_p):
+                verts.append((p.net, slots[p.net], self._stub(p, slots[p.net])))
+        # one Metal3 vertical per (net, x) over all its stubs and its lane, one Via3 on the lane
         v3 = via_rules("Via3")["size"]
-        for v in n_verts + p_verts:
-            yl = lane_y[v.net]
-            lo, hi = (min(v.y, yl), max(v.y, yl))
-            draw(top, "Metal3", box(v.x - WV // 2, lo - WV // 2, v.x + WV // 2, hi + WV // 2))
-            draw(top, "Via3", box(v.x - v3 // 2, yl - v3 // 2, v.x + v3 // 2, yl + v3 // 2))
-        # tie rows, rail columns
+        cols = {}
+        for net, xv, y in verts:
+            cols.setdefault((net, xv), []).append(y)
+        for (net, xv), ys in cols.items():
+            yl = lane_y[net]
+            lo, hi = min(ys + [yl]), max(ys + [yl])
+            draw(top, "Metal3", box(xv - WV // 2, lo - WV // 2, xv + WV // 2, hi + WV // 2))
+            draw(top, "Via3", box(xv - v3 // 2, yl - v3 // 2, xv + v3 // 2, yl + v3 // 2))
+        # tie rows, the p row's NWell, rail columns
         x1 = self.row_x1
         pins: list = []
         tn = tie_row(top, pins, "ptap", 0, x1, y_n + TIE_Y, self.rail_n, label=False)
@@ -246,7 +241,7 @@ class RowBlock:
         if p_items:
             tp = tie_row(top, pins, "ntap", 0, x1, y_p + TIE_Y, self.rail_p, label=False)
             self.pin_labels[self.rail_p] = ("Metal1", tp.box)
-            top_p = max(it.prim.cell.bbox().top for it in p_items) + y_p
+            top_p = max(it.prim.cell.bbox().top + self._dy(it) for it in p_items) + y_p
             draw(top, "NWell", box(-NW_PACT, y_p + TIE_Y - NW_NTAP, x1 + NW_NTAP, top_p + NW_PACT))
         for rail, row, xr in rails:
             tb = tn.box if row == "n" else tp.box

@@ -51,6 +51,7 @@ VMIM_NOTE = ("Vmim: the kit gives no resistance; the TopVia1 value (same 0.42 um
              "and TopMetal1) is used")
 GDS_PIN, GDS_TEXT = 2, 25
 ACTIV_GDS, MIM_GDS, NWELL_GDS, PSD_GDS = 1, 36, 31, 14
+DIFF_LAYER, DIFF_MAGIC = "ActivSD", "alldifflvnonfet"   # diffusion outside gates: a C-only conductor
 
 
 @dataclass(frozen=True)
@@ -143,6 +144,9 @@ def _parse_magic(path: Path, co: Coefficients):
                                            Coeff(float(f[4]), "um", f"{src}: {line}"))
         elif kw == "defaultoverlap" and f[1] in by_magic and f[3] in by_magic:
             co.overlap_cap[(by_magic[f[1]], by_magic[f[3]])] = Coeff(float(f[5]), "aF/um2", f"{src}: {line}")
+        elif kw == "defaultoverlap" and f[1] in by_magic and f[3] == DIFF_MAGIC:
+            # source/drain and tap diffusion (low-voltage, not under a gate) is a conductor of its net for C
+            co.overlap_cap[(by_magic[f[1]], DIFF_LAYER)] = Coeff(float(f[5]), "aF/um2", f"{src}: {line}")
 
 
 def _parse_lef(path: Path, co: Coefficients):

@@ -241,6 +241,8 @@ class _Layout:
         # n-wells are conductors of their tie net (through the n+ taps): caps over a well go to that net
         self.nwell = region(K.NWELL_GDS).merged()
         self.ntap = (self.activ & self.nwell) - region(K.PSD_GDS)
+        # diffusion outside gates (S/D, taps, diode areas) belongs to the net of its contacts; only for C
+        self.activ_sd = self.activ - region(K.CONDUCTORS["GatPoly"][0])
         self.activ_polys = list(self.activ.each())
         self.pins = {name: region(g, K.GDS_PIN) for name, (g, _, _) in K.CONDUCTORS.items()}
         self.texts = {name: texts(g) for name, (g, _, _) in K.CONDUCTORS.items() if name != "GatPoly"}
@@ -257,12 +259,14 @@ class _Layout:
             l2n.connect(lay[cut], lay[lo])
             l2n.connect(lay[cut], lay[hi])
         l2n.connect(lay["Vmim"], lay["TopMetal1"])
-        for name, r in (("NWell", self.nwell), ("ntap", self.ntap)):
+        for name, r in (("NWell", self.nwell), ("ntap", self.ntap), (K.DIFF_LAYER, self.activ_sd)):
             l2n.register(r, name)
             lay[name] = r
         l2n.connect(lay["NWell"])
         l2n.connect(lay["NWell"], lay["ntap"])
         l2n.connect(lay["ntap"], lay["Cont"])
+        l2n.connect(lay[K.DIFF_LAYER])
+        l2n.connect(lay[K.DIFF_LAYER], lay["Cont"])
         self.text_layers = {}
         for name, (g, _, _) in K.CONDUCTORS.items():
             li = ly.find_layer(g, K.GDS_TEXT)
@@ -282,7 +286,7 @@ class _Layout:
                 nm = f"n{k}" if not nm else f"{nm}_{k}"
             # merged per conductor layer: one mesh per connected piece (the extractor returns fragments)
             shapes = {name: l2n.shapes_of_net(net, lay[name], True) for name in lay}
-            for name in list(self.cond) + ["NWell"]:
+            for name in list(self.cond) + ["NWell", K.DIFF_LAYER]:
                 shapes[name] = shapes[name].merged()
             if all(r.is_empty() for r in shapes.values()):
                 continue
@@ -723,7 +727,8 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
         add_ground(nm, ln, box, val_af)
 
     all_layer = {ln: L.cond[ln] for ln in layers}
-    bboxes = {nm: {ln: L.nets[nm][ln].bbox() for ln in layers} for nm in names}
+    all_layer[K.DIFF_LAYER] = L.activ_sd
+    bboxes = {nm: {ln: L.nets[nm][ln].bbox() for ln in layers + [K.DIFF_LAYER]} for nm in names}
     for k, ln in enumerate(layers):
         area_c = co.area_cap[ln].value
         perim_c = co.fringe_cap[ln].value
@@ -741,8 +746,7 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                 edges = A.edges()
             # area: walk down the stack
             remaining = A_par
-            for j in range(k - 1, -1, -1):
-                lo = layers[j]
+            for lo in layers[:k][::-1] + [K.DIFF_LAYER]:
                 ov = remaining & all_layer[lo]
                 if ov.is_empty():
                     continue

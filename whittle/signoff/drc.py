@@ -56,6 +56,22 @@ def count_lyrdb(path) -> dict:
     return out
 
 
+def markers(report) -> list:
+    """[(rule, DBox in um)] of every violation in a .lyrdb (to say where a failure is)."""
+    r = rdb.ReportDatabase("")
+    r.load(str(report))
+    out = []
+    for it in r.each_item():
+        name = r.category_by_id(it.category_id()).name()
+        for v in it.each_value():
+            for test, get in ((v.is_box, v.box), (v.is_polygon, v.polygon), (v.is_edge_pair, v.edge_pair),
+                              (v.is_edge, v.edge)):
+                if test():
+                    out.append((name, get().bbox()))
+                    break
+    return out
+
+
 def top_cell_of(gds) -> str:
     ly = db.Layout()
     ly.read(str(gds))

@@ -334,7 +334,7 @@ def step_args(q: dict) -> tuple:
 LARGE_SIGNAL_KEYS = ("isrc", "isnk", "vdlr", "vdlf", "nalimr", "nalimf")
 
 
-def calibrate_large_signal(p: dict, meas: dict, workdir: Path, module: str, evals: int = 150) -> tuple[dict, dict]:
+def calibrate_large_signal(p: dict, meas: dict, workdir: Path, module: str, evals: int = 250) -> tuple[dict, dict]:
     """Fit LARGE_SIGNAL_KEYS so that the model's step responses reproduce the measured
     1 % settling times (weight 1) and 20-80 % slew rates (weight 1/4), in log ratio, by Nelder-Mead on
     ngspice runs of the model (compiled once; values go in as .model overrides).
@@ -363,7 +363,7 @@ def calibrate_large_signal(p: dict, meas: dict, workdir: Path, module: str, eval
             return 1e6
         c = 0.0
         for q, g in zip(steps, got):
-            for k, wgt in (("settle_rise", 1.0), ("settle_fall", 1.0), ("slew_rise", 0.25), ("slew_fall", 0.25)):
+            for k, wgt in (("settle_rise", 1.0), ("settle_fall", 1.0), ("slew_rise", 0.1), ("slew_fall", 0.1)):
                 if not (g.get(k, float("nan")) > 0):
                     return 1e6
                 c += wgt * math.log(g[k] / q[k]) ** 2

@@ -61,27 +61,34 @@ Distance cut-off (coupling and fringe shielding): 8 um, `libs.tech/magic/ihp-sg1
 
 | upper | lower | value | source |
 |---|---|---|---|
+| Metal1 | ActivSD | 58.168 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm1 metal1 alldifflvnonfet active 58.168` |
 | Metal1 | GatPoly | 78.653 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm1 metal1 allpoly active 78.653` |
+| Metal2 | ActivSD | 22.916 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm2 metal2 alldifflvnonfet active 22.916` |
 | Metal2 | GatPoly | 25.537 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm2 metal2 allpoly active 25.537` |
 | Metal2 | Metal1 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm2 metal2 allm1 metal1 67.225` |
+| Metal3 | ActivSD | 13.887 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm3 metal3 alldifflvnonfet active 13.887` |
 | Metal3 | GatPoly | 14.808 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm3 metal3 allpoly active 14.808` |
 | Metal3 | Metal1 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm3 metal3 allm1 metal1 23.122` |
 | Metal3 | Metal2 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm3 metal3 allm2 metal2 67.225` |
+| Metal4 | ActivSD | 9.962 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 alldifflvnonfet active 9.962` |
 | Metal4 | GatPoly | 10.427 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 allpoly active 10.427` |
 | Metal4 | Metal1 | 13.962 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 allm1 metal1 13.962` |
 | Metal4 | Metal2 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 allm2 metal2 23.122` |
 | Metal4 | Metal3 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm4 metal4 allm3 metal3 67.225` |
+| Metal5 | ActivSD | 7.766 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 alldifflvnonfet active 7.766` |
 | Metal5 | GatPoly | 8.046 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allpoly active 8.046` |
 | Metal5 | Metal1 | 10 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allm1 metal1 10.000` |
 | Metal5 | Metal2 | 13.962 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allm2 metal2 13.962` |
 | Metal5 | Metal3 | 23.122 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allm3 metal3 23.122` |
 | Metal5 | Metal4 | 67.225 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm5 metal5 allm4 metal4 67.225` |
+| TopMetal1 | ActivSD | 6.036 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 alldifflvnonfet active 6.036` |
 | TopMetal1 | GatPoly | 6.204 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allpoly active 6.204` |
 | TopMetal1 | Metal1 | 7.304 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm1 metal1 7.304` |
 | TopMetal1 | Metal2 | 9.214 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm2 metal2 9.214` |
 | TopMetal1 | Metal3 | 12.475 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm3 metal3 12.475` |
 | TopMetal1 | Metal4 | 19.309 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm4 metal4 19.309` |
 | TopMetal1 | Metal5 | 42.708 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm6 metal6 allm5 metal5 42.708` |
+| TopMetal2 | ActivSD | 3.357 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 alldifflvnonfet active 3.357` |
 | TopMetal2 | GatPoly | 3.408 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allpoly active 3.408` |
 | TopMetal2 | Metal1 | 3.716 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allm1 metal1 3.716` |
 | TopMetal2 | Metal2 | 4.154 | `libs.tech/magic/ihp-sg13g2-extract.tech: defaultoverlap allm7 metal7 allm2 metal2 4.154` |
