@@ -1,6 +1,7 @@
 * amp bench (5): supply current including the bias generator, unity-gain buffer at the input common
 * mode; then a supply ramp from 0 V (start-up path): current and output after the ramp.
-* Echoes RESULT idd_op (A), idd_ramp (A, at the end of the ramp run), vout_ramp (V), vout_op (V).
+* Echoes RESULT idd_op (A), idd_ramp (A, at the end of the ramp run), vout_ramp (V), vout_op (V),
+* vout_pp_ramp (V, peak-peak output over the last {{tlast}} s: a large-signal limit cycle shows here).
 {{libs}}
 .temp {{temp}}
 .include {{dut}}
@@ -21,6 +22,8 @@ echo RESULT vout_op $&vout_op
 tran {{tstep}} {{tstop}} uic
 meas tran idd_ramp find i(Vdd) at={{tstop}}
 meas tran vout_ramp find v(out) at={{tstop}}
+meas tran vout_pp pp v(out) from={{tfrom}} to={{tstop}}
+echo RESULT vout_pp_ramp $&vout_pp
 let idd_r = -idd_ramp
 echo RESULT idd_ramp $&idd_r
 echo RESULT vout_ramp $&vout_ramp

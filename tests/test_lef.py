@@ -76,3 +76,19 @@ def test_run_writes_block_lef(tmp_path):
     lef_testcell.draw(tmp_path / "amp.gds")
     assert lef.run(None, tmp_path) == 0
     assert (tmp_path / "amp.lef").read_text().startswith("VERSION 5.8")
+
+
+@pytest.mark.parametrize("block", ["esd", "mux"])
+def test_real_block_lef_reads_back(block, tmp_path):
+    """The project's own block layout (whittle.blocks) through `make lef`'s path: every pin reads back."""
+    from whittle.blocks.build import draw_block
+    from whittle.spec import load_variant
+    v = load_variant(Path(__file__).resolve().parent.parent / "variants/lowcap_mux4.yaml")
+    gds = draw_block(block, v, tmp_path)
+    out = lef.write_lef(gds, block, None, tmp_path / f"{block}.lef")
+    assert lef.compare_pins(gds, block, out) == []
+    _, pins, _ = lef.read_back_pins(out)
+    expected = {"esd": {"PAD", "CORE", "VDD", "VSS"},
+                "mux": {f"IN{i}" for i in range(v.mux_inputs)} | {f"SEL{b}" for b in range(v.sel_bits)}
+                | {"OUT", "VDD", "VSS"}}[block]
+    assert set(pins) == expected

@@ -111,7 +111,8 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
                                     v90=lo + 0.9 * STEP, **{k: v for k, v in common.items() if k != "vcm"}),
                     f"tran_{_cl_key(tc)}")
         if "supply" in benches:
-            add("supply", c, fill("amp_supply.sp", cl="1n", tramp="10u", tstep="50n", tstop="150u", **common),
+            add("supply", c, fill("amp_supply.sp", cl="1n", tramp="10u", tstep="50n", tstop="150u", tfrom="130u",
+                                       tlast="20u", **common),
                 "supply")
         if "range" in benches:
             add("range", c, fill("amp_range.sp", tol=RANGE_TOL, **common), "range")
@@ -164,9 +165,13 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
                          f"rise {r_ * 1e6:.3g} us, fall {f_ * 1e6:.3g} us"))
         if "supply" in rc_:
             R = rc_["supply"]["results"]
-            meas.append(("amp_current", c.name, R.get("idd_op", math.nan) * 1e6,
-                         f"after a 0->VDD ramp: {R.get('idd_ramp', math.nan) * 1e6:.3g} uA, "
-                         f"out {R.get('vout_ramp', math.nan):.3f} V"))
+            # the worse of the operating point and the state reached after a supply ramp (a large-
+            # signal limit cycle after power-up draws class-B current the op point does not show)
+            i_op, i_ramp = R.get("idd_op", math.nan), R.get("idd_ramp", math.nan)
+            meas.append(("amp_current", c.name, max(i_op, i_ramp) * 1e6,
+                         f"op {i_op * 1e6:.3g} uA; after a 0->VDD ramp: {i_ramp * 1e6:.3g} uA, "
+                         f"out {R.get('vout_ramp', math.nan):.3f} V, "
+                         f"{R.get('vout_pp_ramp', math.nan) * 1e3:.3g} mVpp"))
         if "mc" in rc_:
             R = rc_["mc"]["results"]
             vos = [R[k] for k in sorted(R, key=lambda s: int(s.split("_")[1])) if k.startswith("vos_")]

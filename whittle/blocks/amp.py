@@ -39,13 +39,15 @@ from whittle.netlist.circuit import Circuit
 
 PITCH = 600          # stub and track pitch: a 0.38 landing pad + 0.21 space, on the 5 nm grid
 PAD = 380            # Metal2..4 landing pad of a single-cut stack (min area 0.144 um2)
-STUB_W = 200         # stub width (Metal2/Metal4 minimum)
-TRACK_W = 200
+STUB_W = PAD         # stub as wide as its pads: no notches
+TRACK_W = PAD
 GAP = 1000           # between device cells: room for a source escape stack and its stub
 ESC = 450            # gate escape: stack centre below/above the gate bar edge
 ZONE = 1100          # escape zone between a row edge and the track band
 RAIL_W = 2000        # VDD / VSS rail width (Metal1)
 RAIL_GAP = 400       # rail to the tie rows it does not own
+MIN_SLOT = 3 * PITCH    # a cell narrower than this gets a wider slot: room for its G, D stubs
+TIE_SPACE = 600
 MAX_FINGER = 2500    # fold wide devices into fingers of at most this width (nm)
 
 # placement order by role (left to right); matched groups are kept adjacent
@@ -114,13 +116,13 @@ def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=
         dev_psd = box(0, y0, ax, y1).enlarged(PSD_ACT, PSD_ACT) + box(0, 0, ax, wf).enlarged(PSD_ACT, PSD_GATE)
         tap_y = min(tap_y, dev_psd.bottom - rule("pSD_d") - TAP_H)
         paint(cell, "pSD", dev_psd)
-    tie_row(cell, pins, "ptap" if kind == "nmos" else "ntap", 0, ax, tap_y, "B", False)
     if kind == "pmos":
-        nw = box(0, y0, ax, y1).enlarged(NW_PACT, NW_PACT) + box(0, tap_y, ax, tap_y + TAP_H).enlarged(NW_NTAP, NW_NTAP)
-        paint(cell, "NWell", nw)
+        paint(cell, "NWell", box(0, y0, ax, y1).enlarged(NW_PACT, NW_PACT))
     c = Circuit(name, ["D", "G", "S", "B"])
     c.add("M1", kind, ("D", "G", "S", "B"), w=w * 1e-6, l=l * 1e-6, ng=ng)
-    return Primitive(cell, c, pins, ly)
+    pr = Primitive(cell, c, pins, ly)
+    _add_tie(pr, kind)
+    return pr
 
 
 def device_prim(d, ly, scale=1.0) -> Primitive:
@@ -134,13 +136,26 @@ def device_prim(d, ly, scale=1.0) -> Primitive:
     name = f"dev_{d.name}"
     if wf0 < 300:
         return narrow_mos(d.kind, wtot / 1000, lum, p.get("ng", 1) * m, name, ly)
-    ng = max(p.get("ng", 1) * m, math.ceil(wtot / MAX_FINGER))
-    while (wtot % (5 * ng)) or wtot // ng < 300:
-        ng += 1 if wtot // ng >= 300 else -1
-        if ng < 1:
-            ng = 1
-            break
-    return mos(d.kind, wtot / 1000, lum, ng, name=name, ly=ly, labels=False)
+    ng0 = max(p.get("ng", 1) * m, math.ceil(wtot / MAX_FINGER))
+    ng = next((k for k in range(ng0, ng0 + 40) if wtot % (5 * k) == 0 and wtot // k >= 300), None)
+    if ng is None:
+        ng = next(k for k in range(ng0, 0, -1) if wtot % (5 * k) == 0)
+    pr = mos(d.kind, wtot / 1000, lum, ng, name=name, ly=ly, labels=False, tap=False)
+    _add_tie(pr, d.kind)
+    return pr
+
+
+def _add_tie(pr, kind):
+    """Body tie TIE_SPACE below the source bus (the wide-line spacing M1.e/M1.f of long buses)."""
+    sb = pr.pin("S").box
+    bb = pr.cell.bbox()
+    ty = sb.bottom - TIE_SPACE - TAP_H
+    tie_row(pr.cell, pr.pins, "ptap" if kind == "nmos" else "ntap", bb.left if kind == "nmos" else sb.left,
+            sb.right, ty, "B", False)
+    if kind == "pmos":
+        nw = db.Region(pr.cell.begin_shapes_rec(pr.ly.layer(31, 0))).bbox()
+        t = box(sb.left, ty, sb.right, ty + TAP_H).enlarged(NW_NTAP, NW_NTAP)
+        paint(pr.cell, "NWell", nw + t)
 
 
 # --------------------------------------------------------------------------------------------
@@ -155,11 +170,13 @@ class Obstacles:
     def add(self, metal, b, net):
         self.shapes.setdefault(metal, []).append((b, net))
 
-    def free(self, metal, b, net, space=None):
+    def free(self, metal, b, net, space=None, own=None):
         sp = space if space is not None else (180 if metal == "Metal1" else 210)
         g = b.enlarged(sp, sp)
         for o, n in self.shapes.get(metal, []):
-            if n != net and g.overlaps(o):
+            if n == own or not g.overlaps(o):
+                continue
+            if n != net or not b.touches(o):   # same net: touch (merge) or keep the space
                 return False
         return True
 
@@ -237,7 +254,7 @@ class Router:
         self.obs = Obstacles()
         self.stubs = []
 
-    def stub(self, net, side, m_pin, y_pin, cand, extra_fn=None, key="", metal=None):
+    def stub(self, net, side, m_pin, y_pin, cand, extra_fn=None, key="", metal=None, own=None):
         """Claim a vertical stub at the first free x in cand: pads of the stack at the pin, the
         stub over the whole band (it is trimmed to its track later), and any escape shapes."""
         metal = metal or ("Metal2" if side == "bot" else "Metal4")
@@ -247,12 +264,21 @@ class Router:
             pads = _pads(x, y_pin, m_pin, metal)
             sb = box(x - PAD // 2, min(y_pin, y_far) - PAD // 2, x + PAD // 2, max(y_pin, y_far) + PAD // 2)
             checks = list(pads.items()) + [(metal, sb)] + extra
-            if all(self.obs.free(m, b, net) for m, b in checks):
+            if all(self.obs.free(m, b, net, own=own) for m, b in checks):
                 for m, b in checks:
                     self.obs.add(m, b, net)
                 s = Stub(net, x, y_pin, side, metal, m_pin, extra, key)
                 self.stubs.append(s)
                 return s
+        import os
+        if os.environ.get("AMP_DEBUG"):
+            for x in cand[:3]:
+                extra = extra_fn(x) if extra_fn else []
+                pads = _pads(x, y_pin, m_pin, metal)
+                sb = box(x - PAD // 2, min(y_pin, y_far) - PAD // 2, x + PAD // 2, max(y_pin, y_far) + PAD // 2)
+                for m, b in list(pads.items()) + [(metal, sb)] + extra:
+                    g = b.enlarged(210, 210)
+                    print(x, m, b, [(o, n) for o, n in self.obs.shapes.get(m, []) if n != net and g.overlaps(o)][:3])
         raise RuntimeError(f"amp layout: no legal stub position for {key} (net {net})")
 
 
@@ -269,8 +295,10 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
         pr = prims[d.name]
         bb = pr.cell.bbox()
         dx, dy = x - bb.left, -pr.pin("B").box.bottom
-        placed[d.name] = (place(top, pr, dx, dy), "bot", d, bb.moved(dx, dy))
-        x = bb.right + dx + GAP
+        slot = bb.moved(dx, dy)
+        slot = db.Box(slot.left, slot.bottom, max(slot.right, slot.left + MIN_SLOT), slot.top)
+        placed[d.name] = (place(top, pr, dx, dy), "bot", d, slot)
+        x = slot.right + GAP
         n_top = max(n_top, bb.top + dy)
     n_right = x - GAP
     band_h = band_tracks * PITCH
@@ -283,9 +311,9 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
         pr = prims[d.name]
         bb = pr.cell.bbox()
         dx, dy = x - bb.left, p_bot + bb.top
-        placed[d.name] = (place(top, pr, dx, dy, mirror=True), "top", d,
-                          db.Box(dx + bb.left, dy - bb.top, dx + bb.right, dy - bb.bottom))
-        x = bb.right + dx + GAP
+        slot = db.Box(dx + bb.left, dy - bb.top, max(dx + bb.right, dx + bb.left + MIN_SLOT), dy - bb.bottom)
+        placed[d.name] = (place(top, pr, dx, dy, mirror=True), "top", d, slot)
+        x = slot.right + GAP
     p_right = x - GAP
     # one NWell over each run of neighbouring VDD-body PMOS (NW.b between separate wells)
     run = []
@@ -319,15 +347,25 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
         cell_key = f"cell:{name}"
         obs.shapes["Metal1"] = [(b, n) for b, n in obs.shapes["Metal1"] if n != cell_key]
 
-        def g_extra(xx, y_from=y_from, yc=yc):
-            return [("Metal1", box(xx - 150, min(y_from, yc), xx + 150, max(y_from, yc)))]
-        cand = _grid(g.left + 150, g.right - 150) if g.width() > 300 else [g.center().x]
+        def g_extra(xx, y_from=y_from, yc=yc, g=g):
+            out = [("Metal1", box(xx - 150, min(y_from, yc), xx + 150, max(y_from, yc)))]
+            if not (g.left + 150 <= xx <= g.right - 150):
+                out.append(("Metal1", box(min(g.left, xx - 150), g.bottom, max(g.right, xx + 150), g.top)))
+            return out
+        cand = sorted(_grid(bb.left + 150, bb.right - 150))
         R.stub(net, side, "Metal1", yc, cand, g_extra, f"{name}.G")
         obs.add("Metal1", bb, cell_key)
     # drains: stack on the Metal2 strap
     for name, (pins, side, d, bb) in placed.items():
         dp = pins["D"].box
-        R.stub(d.nodes[0], side, "Metal2", dp.center().y, _grid(dp.left + 190, dp.right - 190), None, f"{name}.D")
+
+        def d_extra(xx, dp=dp):
+            if dp.left + 190 <= xx <= dp.right - 190:
+                return []
+            return [("Metal2", box(min(dp.left, xx - 190), dp.bottom, max(dp.right, xx + 190), dp.top))]
+        cand = _grid(dp.left + 190, dp.right - 190)
+        cand += [xx for xx in _grid(bb.left + 190, bb.right - 190) if xx not in cand]
+        R.stub(d.nodes[0], side, "Metal2", dp.center().y, cand, d_extra, f"{name}.D", own=f"cell:{name}")
     # sources: S == B is bridged to the tie; a body on the row rail is bridged to the rail
     for name, (pins, side, d, bb) in placed.items():
         dn, gn, sn, bn = d.nodes
@@ -343,7 +381,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
 
         def s_extra(xx, s=s, ys=ys):
             return [("Metal1", box(s.right - 10, ys - 150, xx + 150, ys + 150))]
-        R.stub(sn, side, "Metal1", ys, [xe, xe + 100, xe + 200], s_extra, f"{name}.S")
+        R.stub(sn, side, "Metal1", ys, [xe, xe + 100, xe + 200], s_extra, f"{name}.S", own=f"cell:{name}")
     # ---- rails (Metal1), stubs from them down/up to the band on Metal4
     ties_n = [pins["B"].box for pins, side, d, bb in placed.values() if side == "bot"]
     ties_p = [pins["B"].box for pins, side, d, bb in placed.values() if side == "top"]
@@ -542,3 +580,27 @@ def draw(variant, circuit: Circuit, gds_path, **faults) -> Path:
     opt.select_this_cell(st["top"].cell_index())
     st["ly"].write(str(gds_path), opt)
     return gds_path
+
+
+# --------------------------------------------------------------------------------------------
+def peer_area_um2(circuit: Circuit) -> float:
+    """Sum of the bounding boxes of the kit's SG13_dev PCells for the same devices (m times each):
+    the area peer of this layout (no routing, no ties, no rails in the peer)."""
+    from whittle.layout.area_table import kit_areas, peers
+    reqs = peers(circuit)
+    devs = [d for d in circuit.devices if d.kind in ("nmos", "pmos", "cmim", "rppd", "dantenna", "dpantenna")]
+    sizes = kit_areas(reqs)
+    return sum(w * h * d.params.get("m", 1) for d, (w, h) in zip(devs, sizes))
+
+
+def record(variant, outdir) -> float:
+    """Record the amp's boundary area as spec row amp_area and its kit-PCell peer area in
+    build/<v>/signoff.json (after `gds`). Returns the area (um2)."""
+    from whittle.blocks.build import boundary_area_um2
+    from whittle.netlist.amp import build_amp
+    from whittle.signoff.check import check
+    from whittle.signoff.report import set_block
+    area = boundary_area_um2(Path(outdir) / "amp.gds", "amp")
+    set_block(variant, "amp", peer_area_um2=round(peer_area_um2(build_amp(variant)), 1))
+    check(variant, "amp", "schematic", [("amp_area", "typ", area)], replace_view=False)
+    return area

@@ -5,8 +5,8 @@ Columns, left to right: the select inverters (INVB<j>, INVT<j>), then per input 
 so every per-input net stays local and only SEL literals and OUT run the whole channel
 (placement and routing: whittle.blocks.rows). nmos bodies on the ptap row (VSS), pmos in one NWell
 on the ntap row (VDD), as the Circuit says.
-Fault switches (tests): drop_device=<flat device path> leaves one device out of the layout
-(LVS must see it); short_nets=(a, b) merges two nets' tracks (LVS must see it)."""
+Fault switch (tests): drop_device=<flat device path, e.g. "MN0" or "NAND1/MP0"> leaves that
+device out of the layout (LVS must see it)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -46,15 +46,12 @@ def group_columns(devs):
     return order, groups
 
 
-def draw(variant, circuit, gds_path, drop_device: str | None = None, short_nets=None, **faults) -> Path:
+def draw(variant, circuit, gds_path, drop_device: str | None = None, **faults) -> Path:
     if faults:
         raise TypeError(f"mux.draw: unknown fault switches {sorted(faults)}")
     ly = new_layout()
     top = ly.create_cell("mux")
     devs = [d for d in flatten(circuit) if d[0] != drop_device]
-    if short_nets:
-        a, b = short_nets
-        devs = [(p, k, tuple(a if n == b else n for n in nodes), prm) for p, k, nodes, prm in devs]
     order, groups = group_columns(devs)
     # decoder inverters first, then per input: NAND, INVE, switch
     n_in = variant.mux_inputs

@@ -38,9 +38,9 @@ OTHER_CLEAR = 1200  # non-MOS items keep this from the tie row (pSD / EXTBlock /
 
 @dataclass
 class Item:
-    """One primitive to place: nets maps its pin names to block nets (None = not routed here),
-    jumper lists pins tied to the row rail on Metal1 (MOS sources), raise_to_clear lifts non-MOS
-    items clear of the tie row."""
+    """One primitive to place: nets maps its pin names to block nets (pins left out or None are
+    not routed), jumper lists pins tied to the row rail on Metal1 (MOS sources); non-MOS items
+    (mos=False) are lifted OTHER_CLEAR above the tie row; extra_pins are routed like pins."""
     prim: Primitive
     nets: dict
     jumper: tuple = ()
@@ -279,9 +279,6 @@ def write_top(top: db.Cell, gds_path) -> "Path":
     """Write only `top` (the primitives were flattened into it) to gds_path."""
     from pathlib import Path
     ly = top.layout()
-    for c in [c for c in ly.each_cell() if c.cell_index() != top.cell_index()]:
-        if not c.is_top() or c.child_cells():
-            continue
     opt = db.SaveLayoutOptions()
     opt.select_this_cell(top.cell_index())
     opt.format = "GDS2"

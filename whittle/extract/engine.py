@@ -14,8 +14,9 @@ Model (all coefficients from whittle.extract.coefficients, i.e. the kit's files)
   shape sits at s < sidehalo in front of it (h = eps_ox / areacap, the layer's height implied by the kit's area
   coefficient); facing edges of different nets on the same layer at s < sidehalo -> k*L/(s+offset), the full
   coefficient per facing pair (magic <= 8.3.678 convention, the one installed here). Gate poly over Activ and the
-  TopMetal1/Metal5 overlap inside MIM are the devices' own and not counted. Sideoverlap (edge to a lower layer)
-  and diffusion are not modelled.
+  TopMetal1/Metal5 overlap inside MIM are the devices' own and not counted. Diffusion outside gates is the lowest
+  overlap level (net of its contacts); over an n-well, the substrate share goes to the well's net. Sideoverlap
+  (edge to a lower layer) is not modelled.
 * Each capacitance is placed where it occurs (the mesh cells it lies on) and moved onto the external nodes with
   the mesh's own voltage-division weights, so a cap near a device lands on that device's node.
 
@@ -56,6 +57,7 @@ class DeviceRec:
     regions: dict        # terminal name -> db.Region (dbu, top coordinates)
     hint_nets: dict      # terminal name -> LVS net name (top-level name when the net reaches the top)
     order: list          # terminal names in the model's node order
+    net_keys: dict = field(default_factory=dict)   # terminal name -> identity of its LVS net (same key = same net)
 
 
 @dataclass
@@ -319,7 +321,7 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
         for d in circuit.each_device():
             cls = d.device_class()
             nm = prefix + (dev_names.get(d.id()) or f"L{d.id()}")
-            regions, hints = {}, {}
+            regions, hints, keys = {}, {}, {}
             for tdef in cls.terminal_definitions():
                 tn = tdef.name
                 net = d.net_for_terminal(tdef.id())
@@ -329,6 +331,8 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
                     hints[tn] = netmap[net.cluster_id]
                 else:   # a net inside a sub-circuit that is no pin of it has no top-level name
                     hints[tn] = net.name if not prefix else None
+                if net is not None:
+                    keys[tn] = hints[tn] or f"{prefix}#{net.cluster_id}"
                 r = db.Region()
                 if net is not None:
                     for tref in net.each_terminal():
@@ -342,7 +346,7 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
                 order = ["D", "G", "S", "B"]
             elif cls.name == "cap_cmim":
                 order = ["mim_top", "mim_btm"]
-            out.append(DeviceRec(nm, cls.name, params, {}, regions, hints, order))
+            out.append(DeviceRec(nm, cls.name, params, {}, regions, hints, order, keys))
         for sc in circuit.each_subcircuit():
             sub = sc.circuit_ref()
             sub_map = {}
@@ -413,6 +417,8 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
     term_links = {nm: [] for nm in L.nets}      # net -> (node, kind, payload)
     used_conts = {nm: set() for nm in L.nets}
     bulk_links = []
+    pending = []      # (device, terminal, hint, node, candidates)
+    diff_index = [(b, nm) for nm, boxes in diff_conts.items() for b in boxes]
     for dev in devices:
         for tn in dev.order:
             reg = dev.regions.get(tn, db.Region())
@@ -424,40 +430,61 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
             if reg.is_empty():     # e.g. the inner ends of series devices the LVS deck combined into one
                 bulk_links.append((dev, tn, hint, "first"))
                 continue
+            rb = reg.bbox()
             cands = []
-            for nm, sh in L.nets.items():
-                if dev.model == "cap_cmim" and tn == "mim_btm":
-                    kind, hit = "short", [("Metal5", sh["Metal5"] & reg)]
-                    ok = not hit[0][1].is_empty()
-                elif dev.model == "cap_cmim":
-                    kind, hit = "cut", [("Vmim", p.bbox()) for p in sh["Vmim"].interacting(reg).each()]
-                    ok = bool(hit)
-                else:
-                    boxes = [b for b in diff_conts[nm] if not reg.interacting(db.Region(b)).is_empty()]
-                    if boxes:
-                        kind, hit, ok = "cut", [("ContActiv", b) for b in boxes], True
+            if dev.model == "cap_cmim":
+                for nm, sh in L.nets.items():
+                    if tn == "mim_btm":
+                        if sh["Metal5"].bbox().overlaps(rb) and not (sh["Metal5"] & reg).is_empty():
+                            cands.append((nm, "short", [("Metal5", sh["Metal5"] & reg)], 0))
                     else:
-                        # the lowest conductor over the terminal is the one it belongs to (gate poly under
-                        # a metal strap that crosses the channel)
-                        hits = [(ln, sh[ln] & reg) for ln in layers if not (sh[ln] & reg).is_empty()][:1]
-                        kind, hit, ok = "short", hits, bool(hits)
-                if ok:
-                    cands.append((nm, kind, hit))
-            if not cands:
-                warnings.append(f"device {dev.name} terminal {tn}: no conductor of any net reaches it")
-                dev.terminals[tn] = _safe(hint or node)
-                continue
-            pick = next((c for c in cands if c[0] == hint), cands[0])
-            if len(cands) > 1 and pick[0] != hint:
-                warnings.append(f"device {dev.name} terminal {tn}: ambiguous ({[c[0] for c in cands]}), took {pick[0]}")
-            nm, kind, hit = pick
-            node = f"{_safe(nm)}__{_safe(dev.name)}_{tn}"
-            dev.terminals[tn] = node
-            term_links[nm].append((node, kind, hit))
-            if kind == "cut":
-                for ln, b in hit:
-                    if ln == "ContActiv":
-                        used_conts[nm].add((b.left, b.bottom, b.right, b.top))
+                        hit = [("Vmim", p.bbox()) for p in sh["Vmim"].interacting(reg).each()] \
+                            if sh["Vmim"].bbox().overlaps(rb) else []
+                        if hit:
+                            cands.append((nm, "cut", hit, 0))
+            else:
+                by_net = {}
+                for b, nm in diff_index:
+                    if b.overlaps(rb) and not reg.interacting(db.Region(b)).is_empty():
+                        by_net.setdefault(nm, []).append(("ContActiv", b))
+                for nm, hit in by_net.items():
+                    cands.append((nm, "cut", hit, 0))
+                if not cands:
+                    for nm, sh in L.nets.items():
+                        # the lowest conductor of a net over the terminal is the one that could reach it
+                        for li, ln in enumerate(layers):
+                            if sh[ln].bbox().overlaps(rb):
+                                part = sh[ln] & reg
+                                if not part.is_empty():
+                                    cands.append((nm, "short", [(ln, part)], 1 + li))
+                                    break
+            pending.append((dev, tn, hint, node, cands))
+
+    # one pass for the terminals with a single candidate; their LVS nets then decide the ambiguous ones
+    mapped = {}
+    for dev, tn, hint, node, cands in pending:
+        if len(cands) == 1 and dev.net_keys.get(tn):
+            mapped.setdefault(dev.net_keys[tn], set()).add(cands[0][0])
+    for dev, tn, hint, node, cands in pending:
+        if not cands:
+            warnings.append(f"device {dev.name} terminal {tn}: no conductor of any net reaches it")
+            dev.terminals[tn] = _safe(hint or node)
+            continue
+        known = mapped.get(dev.net_keys.get(tn), set())
+        pick = next((c for c in cands if c[0] == hint), None) or next((c for c in cands if c[0] in known), None)
+        if pick is None:
+            pick = min(cands, key=lambda c: c[3])      # a contact first, else the lowest conductor
+            if len(cands) > 1:
+                warnings.append(f"device {dev.name} terminal {tn}: ambiguous ({[c[0] for c in cands]}), "
+                                f"took {pick[0]}")
+        nm, kind, hit, _ = pick
+        node = f"{_safe(nm)}__{_safe(dev.name)}_{tn}"
+        dev.terminals[tn] = node
+        term_links[nm].append((node, kind, hit))
+        if kind == "cut":
+            for ln, b in hit:
+                if ln == "ContActiv":
+                    used_conts[nm].add((b.left, b.bottom, b.right, b.top))
 
     # ---- per net: mesh, R reduction --------------------------------------------------------------------
     keep = set(nets) if nets else set(L.nets)

@@ -66,8 +66,8 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     m("MALO_B", "pmos", ("la2", "DA", VDD, VDD), "booster_load")
     m("MALO_T", "pmos", ("G1", "DA", "la2", VDD), "booster_load")
     m("MAT", "nmos", ("ta", "nb", VSS, VSS), "booster_tail")
-    # gmb: G1 drives MB_T; MB_B (a PMOS source on pb) caps its current at I_GMB_MAX during slewing,
-    # so node A is not driven far from rest (it sits in triode at rest)
+    # gmb: G1 drives MB_T; MB_B (a PMOS source on pb) caps its current at GMB_LIMIT x rest during
+    # slewing, so node A is not driven far from rest (it sits in triode at rest)
     m("MB_B", "pmos", ("b1", "pb", VDD, VDD), "booster_gmb_limit")
     m("MB_T", "pmos", ("A", "G1", "b1", VDD), "booster_gmb")
     m("MBS_B", "nmos", ("bs", "nb", VSS, VSS), "booster_sink")

@@ -67,7 +67,7 @@ W_LSP = 6e-6
 W_BP_BOT, L_BP_BOT, W_BP_TOP, L_BP_TOP = 2e-6, 8e-6, 8e-6, 2e-6
 W_BL, L_BL_BOT, L_BL_TOP = 2e-6, 8e-6, 1e-6
 L_GMB = 0.5e-6
-GMB_LIMIT = 3          # current limit of the gmb stage / its rest current (slew of node A)
+GMB_LIMIT = 3          # current cap of the gmb stage / its rest current (slew of node A)
 # main first stage
 W_M1, L_M1_BOT, L_M1_TOP = 2e-6, 2e-6, 0.5e-6
 W_M1L = 2e-6

@@ -139,8 +139,6 @@ def write_lef(gds: str | Path, topcell: str | None, pin_dirs: dict | None, out: 
     for pname in sorted(pins):
         direction, use = (pin_dirs or {}).get(pname) or pin_direction(pname)
         lines += [f"  PIN {pname}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use in ("POWER", "GROUND"):
-            lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for lname, reg in pins[pname].items():
             lines.append(f"      LAYER {lname} ;")

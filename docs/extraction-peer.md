@@ -10,28 +10,28 @@ as we do (kpex from its own copy), so this checks the implementation, not the co
 |---|---|---|---|---|---|---|---|
 | wire_m1 | R A-B (ohm) | 10.97 | 10.97 | — | +0.0% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | wire_m1 | C A-substrate (fF) | 11.5 | 11.5 | 11.5 | -0.0% | -0.0% |  |
-| wire_m1 | wall time (s) | 0.008669 | 10.84 | 0.3107 | -99.9% | -97.2% | kpex includes its own LVS run (2 runs: RC and CC) |
+| wire_m1 | wall time (s) | 0.008236 | 8.197 | 0.2842 | -99.9% | -97.1% | kpex includes its own LVS run (2 runs: RC and CC) |
 | plate_m2 | R P-Q (ohm) | 0.08668 | 0.08668 | — | +0.0% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | plate_m2 | C P-substrate (fF) | 10.06 | 10.06 | 10.06 | +0.0% | +0.0% |  |
-| plate_m2 | wall time (s) | 0.003542 | 10.44 | 0.4519 | -100.0% | -99.2% | kpex includes its own LVS run (2 runs: RC and CC) |
+| plate_m2 | wall time (s) | 0.002774 | 9.041 | 0.2883 | -100.0% | -99.0% | kpex includes its own LVS run (2 runs: RC and CC) |
 | pair_m1 | R A1-B1 (ohm) | 18.22 | 18.22 | — | +0.0% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | pair_m1 | C A1-substrate (fF) | 2.883 | 2.822 | 2.789 | +2.2% | +3.4% |  |
 | pair_m1 | R A2-B2 (ohm) | 18.22 | 18.22 | — | +0.0% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | pair_m1 | C A2-substrate (fF) | 2.883 | 2.822 | 2.789 | +2.2% | +3.4% |  |
 | pair_m1 | C A1-A2 coupling (fF) | 5.913 | 2.956 | 5.747 | +100.0% | +2.9% | ours/2 = 2.956: kpex counts half the sidewall coefficient, magic 8.3.629 the full one with its offset rounded |
-| pair_m1 | wall time (s) | 0.004067 | 10.77 | 0.3727 | -100.0% | -98.9% | kpex includes its own LVS run (2 runs: RC and CC) |
+| pair_m1 | wall time (s) | 0.005435 | 8.775 | 0.3119 | -99.9% | -98.3% | kpex includes its own LVS run (2 runs: RC and CC) |
 | serp_m2 | R A-B (ohm) | 53.58 | 53.91 | — | -0.6% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | serp_m2 | C A-substrate (fF) | 11.9 | 11.65 | 10.63 | +2.1% | +11.9% |  |
-| serp_m2 | wall time (s) | 0.008114 | 12.28 | 0.2606 | -99.9% | -96.9% | kpex includes its own LVS run (2 runs: RC and CC) |
+| serp_m2 | wall time (s) | 0.008525 | 9.218 | 0.2681 | -99.9% | -96.8% | kpex includes its own LVS run (2 runs: RC and CC) |
 | vchain | R A-B (ohm) | 90.2 | 89.95 | — | +0.3% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | vchain | C A-substrate (fF) | 4.649 | 4.543 | 4.53 | +2.3% | +2.6% |  |
-| vchain | wall time (s) | 0.01989 | 11.3 | 0.2822 | -99.8% | -93.0% | kpex includes its own LVS run (2 runs: RC and CC) |
+| vchain | wall time (s) | 0.01193 | 10.06 | 0.2546 | -99.9% | -95.3% | kpex includes its own LVS run (2 runs: RC and CC) |
 | inv_cap | C IN-(VSS+substrate) (fF) | 0.3358 | 0.5057 | 0.5988 | -33.6% | -43.9% |  |
-| inv_cap | C OUT-(VSS+substrate) (fF) | 5.459 | 60.68 | 5.845 | -91.0% | -6.6% | kpex counts the cmim's MIM plates as a parasitic (no cmim device in its deck) |
+| inv_cap | C OUT-(VSS+substrate) (fF) | 5.455 | 60.68 | 5.845 | -91.0% | -6.7% | kpex counts the cmim's MIM plates as a parasitic (no cmim device in its deck) |
 | inv_cap | C VDD-(VSS+substrate) (fF) | 0.3913 | 0.4779 | 0.456 | -18.1% | -14.2% |  |
-| inv_cap | C IN total (fF) | 0.997 | 0.9562 | 1.122 | +4.3% | -11.2% |  |
-| inv_cap | C OUT total (fF) | 5.806 | 60.97 | 6.196 | -90.5% | -6.3% | kpex includes the cmim's MIM plate capacitance |
-| inv_cap | C VDD total (fF) | 1.086 | 0.8862 | 0.8995 | +22.5% | +20.7% |  |
+| inv_cap | C IN total (fF) | 0.9987 | 0.9562 | 1.122 | +4.4% | -11.0% |  |
+| inv_cap | C OUT total (fF) | 5.795 | 60.97 | 6.196 | -90.5% | -6.5% | kpex includes the cmim's MIM plate capacitance |
+| inv_cap | C VDD total (fF) | 1.08 | 0.8862 | 0.8995 | +21.9% | +20.1% |  |
 | inv_cap | C IN-OUT coupling (fF) | 0.1567 | 0.1658 | 0.2158 | -5.4% | -27.4% |  |
-| inv_cap | C IN-VDD coupling (fF) | 0.5045 | 0.2847 | 0.3079 | +77.2% | +63.8% |  |
-| inv_cap | C OUT-VDD coupling (fF) | 0.1901 | 0.1236 | 0.1355 | +53.8% | +40.2% |  |
+| inv_cap | C IN-VDD coupling (fF) | 0.5062 | 0.2847 | 0.3079 | +77.8% | +64.4% |  |
+| inv_cap | C OUT-VDD coupling (fF) | 0.1829 | 0.1236 | 0.1355 | +48.0% | +35.0% |  |

@@ -60,12 +60,15 @@ The coefficients are those of the magic extract tech, nominal variant:
   facing pair, which is the convention of the magic installed here (8.3.629). klayout-pex and magic ≥ 8.3.679
   count half of it. A 2-D field solve (notes/peer-extraction.md) lies between the two.
 * **N-wells:** area and fringe over an n-well go to the well's net, with the same coefficient.
+* **Diffusion:** diffusion outside the gates (S/D, taps) belongs to the net of its contacts. It is the lowest
+  level of the overlap walk, with the kit's `alldifflvnonfet` overlap coefficients. Its own junction capacitance
+  belongs to the device models (AS/AD/PS/PD).
 * **Placement:** every capacitance is placed on the mesh cells where it occurs. It is then moved onto the
   external nodes with the mesh's own voltage-division weights.
 
 ## Limits (known, not hidden)
-* Sideoverlap (edge-to-lower-layer fringe) is not modelled. Caps to diffusion are not modelled either: Metal1
-  over Activ counts as over substrate.
+* Sideoverlap (edge-to-lower-layer fringe) is not modelled: every edge's fringe goes to what lies under its
+  midpoint (substrate or well).
 * The substrate and the wells are not resistive. Each tap is its own node, and the caps "to substrate" all go to
   one tap node of `VSS`.
 * Poly-resistor heads and their contacts appear as wiring R. The rppd model may already count part of that as
@@ -75,8 +78,9 @@ The coefficients are those of the magic extract tech, nominal variant:
   array (a cmim's Vmim field) only bounds its area, and each cut then joins the cell under its centre. The
   spreading resistance inside via arrays is therefore approximate.
 * Against klayout-pex and magic (extraction-peer.md), R, area C and fringe C of the simple structures agree
-  within a few per cent. On the inverter cell our C to the n-well net (VDD) is higher than in both peers. A
-  likely cause, not verified: the peers model diffusion, and P+ diffusion in the well then carries part of that
-  C; we do not model diffusion.
+  within a few per cent. On the inverter cell our C to the n-well net (VDD) is higher than in both peers
+  (the IN–VDD row). The likely cause, not verified: we give each edge over a well the full perimeter coefficient
+  to the well, while magic splits an edge's fringe between the conductors actually beside and below it
+  (sideoverlap).
 * The extracted netlist has the devices as laid out, flat (names `X<path>_<letter><name>`). Their parameters are
   the layout's, which LVS held equal to the schematic's (ng is not compared; every finger is its own device).

@@ -75,7 +75,7 @@ A Thevenin two-port, which is also how the transistor amplifier behaves (see the
 3. **Large signal.** The netlist's step responses are measured at the bench's step conditions, on this
    harness's step bench (`benches/amp_step_settle.sp`) with windows long enough for the slower edge. Then
    `isrc isnk vdlr vdlf nalimr nalimf` are fitted so that the model reproduces these 1 % settling times
-   (weight 1) and 20–80 % slew rates (weight ¼). The fit is Nelder–Mead on ngspice runs of the compiled
+   (weight 1) and 20–80 % slew rates (weight 1/10). The fit is Nelder–Mead on ngspice runs of the compiled
    model.
 
 ### Comparison harness (`whittle/views/va_compare.py`)
