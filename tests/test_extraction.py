@@ -257,3 +257,21 @@ def test_sparse_and_dense_reduction_agree():
         E.DENSE_MAX = old
     assert np.abs(g1 - g2).max() < 1e-8 * np.abs(g1).max()
     assert np.abs(w1 - w2).max() < 1e-8
+
+
+@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
+def test_combined_devices_are_split_at_their_places(tmp_path):
+    """The kit LVS combines the two parallel diodes into one device (m=2); the extraction splits it back, each
+    part on its own cathode node: the far one sits behind the extra 20 um of 0.3 um Metal1."""
+    from whittle.extract.flow import extract_block
+    gds, top, f = S.diode_pair(tmp_path)
+    (tmp_path / "dp.spice").write_text(f["lvs"])
+    ext, text, lvs = extract_block(gds, tmp_path / "dp.spice", top, tmp_path)
+    assert lvs.match, lvs.report
+    assert len(ext.devices) == 2 and all(d.params["m"] == 1 for d in ext.devices)
+    nodes = [d.terminals["C"] for d in ext.devices]
+    assert len(set(nodes)) == 2
+    near, far = sorted(ext.r("C", "C", n) for n in nodes)
+    assert near > CO.rv("ContActiv") / 4                     # four contacts in parallel, plus wire
+    assert (far - near) == pytest.approx(CO.rs("Metal1") * f["gap"] / 0.3, rel=0.15)
+    assert text.count(" dantenna ") == 2

@@ -231,3 +231,26 @@ def inverter_pair(outdir, name="inv_pair", dy=15.0):
     lvs = f["lvs"] + "\n".join([f".subckt {name} IN OUT1 OUT2 VDD VSS",
                                 f"X1 IN OUT1 VDD VSS {sub}", f"X2 IN OUT2 VDD VSS {sub}", ".ends", ""])
     return d.write(outdir), name, dict(lvs=lvs)
+
+
+def diode_pair(outdir, name="diode_pair", gap=20.0):
+    """Two 2 x 2 um dantenna diodes on one cathode net C, `gap` um apart along a Metal1 wire from pin C; a
+    substrate tap labelled VSS. The kit LVS combines them into one device with m=2."""
+    d = Drawing(name)
+    for k in range(2):
+        x0 = k * gap
+        d.box("Activ", x0, 0, x0 + 2, 2)
+        d.ly.layer(99, 31)
+        d.top.shapes(d.ly.layer(99, 31)).insert(db.DBox(x0, 0, x0 + 2, 2))
+        for cx in (0.5, 1.5):
+            for cy in (0.5, 1.5):
+                d.box("Cont", x0 + cx - 0.08, cy - 0.08, x0 + cx + 0.08, cy + 0.08)
+        d.box("Metal1", x0 + 0.2, 0.2, x0 + 1.8, 1.8)
+    d.box("Metal1", -3.0, 0.85, gap + 1.0, 1.15)          # the cathode wire
+    d.pin("Metal1", "C", -3.0, 0.85, -2.7, 1.15)
+    _tap(d, 1.0, -3.0, p_tap=True)
+    d.box("Metal1", 0.87, -3.13, 4.0, -2.87)
+    d.pin("Metal1", "VSS", 3.7, -3.13, 4.0, -2.87)
+    lvs = "\n".join([f".subckt {name} C VSS", "D1 VSS C dantenna A=4p P=8u", "D2 VSS C dantenna A=4p P=8u",
+                     ".ends", ""])
+    return d.write(outdir), name, dict(lvs=lvs, gap=gap)

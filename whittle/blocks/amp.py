@@ -42,13 +42,15 @@ PAD = 380            # Metal2..4 landing pad of a single-cut stack (min area 0.1
 STUB_W = PAD         # stub as wide as its pads: no notches
 TRACK_W = PAD
 GAP = 1000           # between device cells: room for a source escape stack and its stub
+FOLD = True          # four device rows (two per kind) around the one channel
+SMALL_GAP = 400      # after a cell whose source is on the row rail (no escape) and between same-well cells
 ESC = 450            # gate escape: stack centre below/above the gate bar edge
 ZONE = 1100          # escape zone between a row edge and the track band
-RAIL_W = 2000        # VDD / VSS rail width (Metal1)
+RAIL_W = 1000        # VDD / VSS rail width (Metal1)
 RAIL_GAP = 400       # rail to the tie rows it does not own
 MIN_SLOT = 3 * PITCH    # a cell narrower than this gets a wider slot: room for its G, D stubs
 TIE_SPACE = 600
-MAX_FINGER = 2500    # fold wide devices into fingers of at most this width (nm)
+MAX_FINGER = {"nmos": 4000, "pmos": 4000}
 
 # placement order by role (left to right); matched groups are kept adjacent
 NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "replica_m2", "replica_rf", "clamp_a",
@@ -125,10 +127,73 @@ def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=
     return pr
 
 
+def chain_prim(kind: str, w: float, l: float, n: int, name: str, ly) -> Primitive:
+    """n equal MOS in series (each drain on the previous source, one gate net, one body) drawn as a
+    serpentine: n horizontal Activ strips of width w under ONE gate poly of length l, joined at
+    alternate ends by Activ bends (the inner nodes are plain diffusion, no contacts). The strips
+    stack at the Activ pitch, so a chain of long, narrow devices takes a few um of height instead
+    of n cells side by side. Pins as mos.mos: D (first drain, Metal2 strap on the top strip),
+    G (Metal1 bar above), S (last source, Metal1 bus below), B (tie row)."""
+    wd, lg = um2dbu(w), um2dbu(l)
+    ext = rule("Act_c") + wd                   # strip end past the gate: Act.c, then the bend
+    pitch = wd + rule("Act_b")
+    cell = ly.create_cell(name)
+    pins = []
+    xa0, xa1 = -ext, lg + ext
+    top_strip = (n - 1) * pitch
+    for i in range(n):
+        paint(cell, "Activ", box(xa0, i * pitch, xa1, i * pitch + wd))
+        if i < n - 1:                           # bend to the next strip: right after even strips
+            bx = xa1 - wd if i % 2 == 0 else xa0
+            paint(cell, "Activ", box(bx, i * pitch, bx + wd, (i + 1) * pitch + wd))
+    # contacted ends: strip 0 (source end, pad flush with the strip top) and strip n-1 (drain end)
+    padw = 300
+    x_end_top = xa0 if (n - 1) % 2 == 1 or n == 1 else xa1
+    if n == 1:
+        x_end_top = xa1
+    s_pad = box(xa0 - padw // 2, wd - padw, xa0 + padw // 2, wd)
+    d_pad = box(x_end_top - padw // 2, top_strip, x_end_top + padw // 2, top_strip + padw)
+    for pb in (s_pad, d_pad):
+        paint(cell, "Activ", pb)
+        _cuts(cell, pb.left, pb.bottom, pb.right, pb.top, CNT_ENC_ACT)
+        paint(cell, "Metal1", pb)
+    # gate: one poly over every strip, contacted bar above
+    g_bot = top_strip + padw + M1_SPACE
+    paint(cell, "GatPoly", box(0, -GATE_ENDCAP, lg, g_bot))
+    paint(cell, "GatPoly", box(0, g_bot, lg, g_bot + 300))
+    _cuts(cell, 0, g_bot, lg, g_bot + 300, 70)
+    add_pin(cell, pins, "G", "Metal1", box(0, g_bot, lg, g_bot + 300), False)
+    # drain: Via1 on its pad, Metal2 strap
+    v = via_rules("Via1")
+    dc = d_pad.center()
+    h = v["size"] // 2
+    paint(cell, "Via1", box(dc.x - h, dc.y - h, dc.x + h, dc.y + h))
+    add_pin(cell, pins, "D", "Metal2", box(dc.x - 250, dc.y - 145, dc.x + 250, dc.y + 145), False)
+    # source: pad down to a bus below everything
+    bus_top = min(s_pad.bottom, -GATE_ENDCAP) - M1_SPACE
+    paint(cell, "Metal1", box(s_pad.left, bus_top, s_pad.right, s_pad.top))
+    add_pin(cell, pins, "S", "Metal1", box(s_pad.left, bus_top - 300, xa1, bus_top), False)
+    act = box(s_pad.left, s_pad.bottom, max(xa1, d_pad.right), d_pad.top)
+    if kind == "pmos":
+        paint(cell, "pSD", act.enlarged(PSD_ACT, PSD_GATE))
+        paint(cell, "NWell", act.enlarged(NW_PACT, NW_PACT))
+    c = Circuit(name, ["D", "G", "S", "B"])
+    for i in range(n):
+        nd = "D" if i == 0 else f"N{i}"
+        ns = "S" if i == n - 1 else f"N{i + 1}"
+        c.add(f"M{i + 1}", kind, (nd, "G", ns, "B"), w=w * 1e-6, l=l * 1e-6, ng=1)
+    pr = Primitive(cell, c, pins, ly)
+    _add_tie(pr, kind)
+    return pr
+
+
 def device_prim(d, ly, scale=1.0) -> Primitive:
     """The drawn MOS for Circuit device d: total width w*m over enough fingers that none is
     wider than MAX_FINGER (LVS compares W*m and L; ng is free)."""
     p = d.params
+    if p.get("chain"):
+        return chain_prim(d.kind, round(p["w"] * 1e9 * scale / 5) * 5 / 1000, p["l"] * 1e6, p["chain"],
+                          f"dev_{d.name}", ly)
     m = p.get("m", 1)
     wtot = round(p["w"] * 1e9 * m * scale / 5) * 5          # nm
     lum = p["l"] * 1e6
@@ -136,8 +201,8 @@ def device_prim(d, ly, scale=1.0) -> Primitive:
     name = f"dev_{d.name}"
     if wf0 < 300:
         return narrow_mos(d.kind, wtot / 1000, lum, p.get("ng", 1) * m, name, ly)
-    ng0 = max(p.get("ng", 1) * m, math.ceil(wtot / MAX_FINGER))
-    ng = next((k for k in range(ng0, ng0 + 40) if wtot % (5 * k) == 0 and wtot // k >= 300), None)
+    ng0 = max(p.get("ng", 1) * m, math.ceil(wtot / MAX_FINGER[d.kind]))
+    ng = _fingers(wtot, p.get("ng", 1) * m, d.kind)
     if ng is None:
         ng = next(k for k in range(ng0, 0, -1) if wtot % (5 * k) == 0)
     pr = mos(d.kind, wtot / 1000, lum, ng, name=name, ly=ly, labels=False, tap=False)
@@ -206,15 +271,87 @@ class Stub:
         self.net, self.x, self.y_pin, self.side, self.metal, self.m_pin = net, x, y_pin, side, metal, m_pin
         self.extra = extra or []    # (metal, box) drawn with the stub (escape strips)
         self.key = key
+        self.y_turn = None          # set: Metal4 from the pin to y_turn, then Metal2 to the track
 
 
 # --------------------------------------------------------------------------------------------
+def _fingers(wtot, ng_min, kind):
+    """Finger count for a total width wtot (nm): equal fingers on the 5 nm grid, none wider
+    than MAX_FINGER; None if no such count exists (a prime-ish width)."""
+    ng0 = max(ng_min, math.ceil(wtot / MAX_FINGER[kind]))
+    return next((k for k in range(ng0, ng0 + 40) if wtot % (5 * k) == 0 and wtot // k >= 300), None)
+
+
+def _series_chains(circuit, min_len=3):
+    """Runs of >= min_len MOS of one role, kind, W, L, gate and body, m = 1, each source being the
+    next one's drain and that node used by nothing else: drawn as one serpentine (chain_prim)."""
+    use = {}
+    for d in circuit.devices:
+        for nd in d.nodes:
+            use[nd] = use.get(nd, 0) + 1
+    key = lambda d: (d.role, d.kind, d.params["w"], d.params["l"], d.nodes[1], d.nodes[3])
+    mos = [d for d in circuit.devices if d.kind in ("nmos", "pmos") and d.params.get("m", 1) == 1
+           and d.params.get("ng", 1) == 1]
+    by_drain = {}
+    for d in mos:
+        by_drain.setdefault((key(d), d.nodes[0]), []).append(d)
+    nxt = {}
+    for d in mos:
+        s = d.nodes[2]
+        cand = by_drain.get((key(d), s), [])
+        if len(cand) == 1 and use[s] == 2 and s not in circuit.pins and cand[0] is not d:
+            nxt[d.name] = cand[0]
+    heads = set(nxt) - {d.name for d in nxt.values()}
+    chains, in_chain = [], set()
+    byname = {d.name: d for d in mos}
+    for h in sorted(heads):
+        ch = [byname[h]]
+        while ch[-1].name in nxt and len(ch) < 64:
+            ch.append(nxt[ch[-1].name])
+        if len(ch) >= min_len:
+            chains.append(ch)
+            in_chain |= {d.name for d in ch}
+    return chains, in_chain
+
+
+def layout_devices(circuit):
+    """The MOS devices as drawn: a device whose total width cannot be cut into equal fingers of
+    at most MAX_FINGER is drawn as two parallel parts (n-1 equal fingers + one narrower finger);
+    LVS combines parallel devices of equal L, so W adds up. Names of parts: <name>_p0, _p1."""
+    from dataclasses import replace
+    out = []
+    chains, in_chain = _series_chains(circuit)
+    for ch in chains:
+        a, z = ch[0], ch[-1]
+        out.append(replace(a, name=f"{a.name}_{z.name}", nodes=(a.nodes[0], a.nodes[1], z.nodes[2], a.nodes[3]),
+                           params=dict(a.params, chain=len(ch))))
+    for d in circuit.devices:
+        if d.name in in_chain:
+            continue
+        if d.kind not in ("nmos", "pmos"):
+            continue
+        p = d.params
+        m = p.get("m", 1)
+        wtot = round(p["w"] * 1e9 * m / 5) * 5
+        wf0 = round(p["w"] * 1e9 / 5) * 5
+        mf = MAX_FINGER[d.kind]
+        if wf0 < 300 or wtot <= mf or _fingers(wtot, p.get("ng", 1) * m, d.kind):
+            out.append(d)
+            continue
+        n = math.ceil(wtot / mf)
+        wa = math.ceil(wtot / n / 5) * 5
+        wb = wtot - (n - 1) * wa
+        for i, (w, ng) in enumerate(((wa * (n - 1), n - 1), (wb, 1))):
+            out.append(replace(d, name=f"{d.name}_p{i}", params=dict(p, w=w * 1e-9, m=1, ng=ng)))
+    return out
+
+
 def _rows(circuit):
     """(nmos devices, pmos devices) in placement order by role; unknown roles go to the end.
     Matched quads (composite-cascode pairs / loads: roles *pair, *load with 4 devices) are placed
     mirror-symmetric T B | B T so both halves see the same surroundings."""
     def order(kind, roles):
-        devs = [d for d in circuit.devices if d.kind == kind]
+        devs = [d for d in layout_devices(circuit) if d.kind == kind]
         rank = {r: i for i, r in enumerate(roles)}
         return sorted(devs, key=lambda d: rank.get(d.role, len(roles)))
 
@@ -253,26 +390,49 @@ class Router:
         self.ly, self.top, self.yb0, self.yb1 = ly, top, yb0, yb1
         self.obs = Obstacles()
         self.stubs = []
+        self.y_turn = None
+        self.cols = []          # (x, net) of every stub: their vias on a shared track must not crowd
+
+    def _apart(self, x, net):
+        """Two stubs of one net land on the same track: at one x (vias coincide) or a pitch apart."""
+        return all(xx == x or abs(xx - x) >= PITCH for xx, n in self.cols if n == net)
 
     def stub(self, net, side, m_pin, y_pin, cand, extra_fn=None, key="", metal=None, own=None):
         """Claim a vertical stub at the first free x in cand: pads of the stack at the pin, the
-        stub over the whole band (it is trimmed to its track later), and any escape shapes."""
+        stub over the whole band (it is trimmed to its track later), and any escape shapes.
+        Inner rows: Metal2 up from 'bot', Metal4 down from 'top'. Outer rows cross the inner row
+        on Metal4; from 'bot2' the stub preferably turns to Metal2 in the zone below the band
+        (y_turn), so that Metal4 columns in the band stay free for the PMOS rows."""
         metal = metal or ("Metal2" if side == "bot" else "Metal4")
-        y_far = self.yb1 if side == "bot" else self.yb0
-        for x in cand:
-            extra = extra_fn(x) if extra_fn else []
-            pads = _pads(x, y_pin, m_pin, metal)
-            sb = box(x - PAD // 2, min(y_pin, y_far) - PAD // 2, x + PAD // 2, max(y_pin, y_far) + PAD // 2)
-            checks = list(pads.items()) + [(metal, sb)] + extra
-            if all(self.obs.free(m, b, net, own=own) for m, b in checks):
-                for m, b in checks:
-                    self.obs.add(m, b, net)
-                s = Stub(net, x, y_pin, side, metal, m_pin, extra, key)
-                self.stubs.append(s)
-                return s
+        y_far = self.yb1 if side in ("bot", "bot2") else self.yb0
+        forms = [(metal, None)]
+        if side == "bot2" and self.y_turn is not None and metal == "Metal4":
+            forms.insert(0, ("Metal4", self.y_turn))
+        if side == "bot" and metal == "Metal2" and self.y_turn is not None:
+            forms.append(("Metal4", None))      # crowded inner row: cross the band on Metal4
+        for metal_, y_turn in forms:
+            for x in cand:
+                extra = extra_fn(x) if extra_fn else []
+                pads = _pads(x, y_pin, m_pin, metal_)
+                if y_turn is None:
+                    sb = [(metal_, box(x - PAD // 2, min(y_pin, y_far) - PAD // 2, x + PAD // 2,
+                                       max(y_pin, y_far) + PAD // 2))]
+                else:
+                    sb = [(metal_, box(x - PAD // 2, y_pin - PAD // 2, x + PAD // 2, y_turn + PAD // 2)),
+                          ("Metal2", box(x - PAD // 2, y_turn - PAD // 2, x + PAD // 2, y_far + PAD // 2))]
+                    sb += list(_pads(x, y_turn, "Metal2", metal_).items())
+                checks = list(pads.items()) + sb + extra
+                if all(self.obs.free(m, b, net, own=own) for m, b in checks) and self._apart(x, net):
+                    for m, b in checks:
+                        self.obs.add(m, b, net)
+                    s = Stub(net, x, y_pin, side, metal_, m_pin, extra, key)
+                    s.y_turn = y_turn
+                    self.stubs.append(s)
+                    self.cols.append((x, net))
+                    return s
         import os
         if os.environ.get("AMP_DEBUG"):
-            for x in cand[:3]:
+            for x in cand[:int(os.environ.get("AMP_DEBUG_N", "3"))]:
                 extra = extra_fn(x) if extra_fn else []
                 pads = _pads(x, y_pin, m_pin, metal)
                 sb = box(x - PAD // 2, min(y_pin, y_far) - PAD // 2, x + PAD // 2, max(y_pin, y_far) + PAD // 2)
@@ -282,67 +442,135 @@ class Router:
         raise RuntimeError(f"amp layout: no legal stub position for {key} (net {net})")
 
 
+def _split(row, width):
+    """Cut a row in two at the role boundary (or inside a role group that is not a matched
+    pair/load/mirror) that best balances the widths; returns (first, second)."""
+    best = None
+    for k in range(1, len(row)):
+        a, b = row[k - 1], row[k]
+        if a.role == b.role and a.role.endswith(("pair", "load", "mirror")):
+            continue
+        if a.name.rsplit("_p", 1)[0] == b.name.rsplit("_p", 1)[0]:
+            continue
+        cost = max(width(row[:k]), width(row[k:]))
+        if best is None or cost < best[0]:
+            best = (cost, k)
+    if best is None:
+        return [], row
+    return row[:best[1]], row[best[1]:]
+
+
+def _gap_after(d, row, rail):
+    """Space after device d in its row: GAP when its source needs an escape stack (source not on
+    the row rail) or a separate NWell sits on either side, SMALL_GAP otherwise."""
+    i = row.index(d)
+    if d.nodes[2] != rail or d.nodes[3] != rail:
+        return GAP
+    if i + 1 < len(row) and row[i + 1].nodes[3] != rail:
+        return GAP
+    return SMALL_GAP
+
+
 def _layout(circuit, band_tracks, faults, rb_min_seg):
     ly = new_layout()
     top = ly.create_cell("amp")
     nm, pm = _rows(circuit)
     miss = faults.get("missize")
-    prims = {d.name: device_prim(d, ly, 0.5 if d.name == miss else 1.0) for d in nm + pm}
+    prims = {d.name: device_prim(d, ly, 0.5 if miss in (d.name, d.name.rsplit("_p", 1)[0]) else 1.0)
+             for d in nm + pm}
     placed = {}
-    # ---- NMOS row: tie rows aligned with their bottom at y = 0
-    x, n_top = 0, 0
-    for d in nm:
-        pr = prims[d.name]
-        bb = pr.cell.bbox()
-        dx, dy = x - bb.left, -pr.pin("B").box.bottom
-        slot = bb.moved(dx, dy)
-        slot = db.Box(slot.left, slot.bottom, max(slot.right, slot.left + MIN_SLOT), slot.top)
-        placed[d.name] = (place(top, pr, dx, dy), "bot", d, slot)
-        x = slot.right + GAP
-        n_top = max(n_top, bb.top + dy)
-    n_right = x - GAP
+    nwl = ly.layer(31, 0)
+
+    def width(row, rail):
+        return sum(max(prims[d.name].cell.bbox().width(), MIN_SLOT) + _gap_after(d, row, rail) for d in row)
+
+    def put_row(row, side, rail, y_ref):
+        """Place a row left to right. side: 'bot' (gates up, tie bottoms at y_ref), 'top' (mirrored,
+        gate-side edges at y_ref), 'bot2' (mirrored, tie tops at y_ref), 'top2' (tie bottoms at y_ref)."""
+        x = 0
+        for d in row:
+            pr = prims[d.name]
+            bb = pr.cell.bbox()
+            mirror = side in ("top", "bot2")
+            b = pr.pin("B").box
+            dy = {"bot": y_ref - b.bottom, "top2": y_ref - b.bottom, "top": y_ref + bb.top,
+                  "bot2": y_ref + b.top}[side]
+            dx = x - bb.left
+            cb = db.Box(dx + bb.left, dy - bb.top, dx + bb.right, dy - bb.bottom) if mirror else bb.moved(dx, dy)
+            slot = db.Box(cb.left, cb.bottom, max(cb.right, cb.left + MIN_SLOT), cb.top)
+            placed[d.name] = (place(top, pr, dx, dy, mirror=mirror), side, d, slot)
+            x = slot.right + _gap_after(d, row, rail)
+        if rail != "VDD":
+            return
+        # one NWell over each run of neighbouring VDD-body PMOS (NW.b between separate wells)
+        run = []
+        for d in row + [None]:
+            if d is not None and d.nodes[3] == "VDD":
+                run.append(d.name)
+                continue
+            if len(run) > 1:
+                reg = db.Region()
+                for nmn in run:
+                    reg += db.Region(top.begin_shapes_rec(nwl)) & db.Region(placed[nmn][3])
+                top.shapes(nwl).insert(reg.bbox())
+            run = []
+
+    # ---- rows: with FOLD each kind is split into an inner row (next to the channel) and an outer
+    # row beyond a shared rail (ties of both rows face the rail), halving the block width
+    n_out, n_in = _split(nm, lambda r: width(r, "VSS")) if FOLD else ([], nm)
+    p_in, p_out = _split(pm, lambda r: width(r, "VDD")) if FOLD else (pm, [])
+    p_in, p_out = p_out, p_in
+    if not p_in:
+        p_in, p_out = p_out, p_in
+    put_row(n_in, "bot", "VSS", 0)
+    n_top = max(v[3].top for v in placed.values())
+    vss_top = -RAIL_GAP
+    if n_out:
+        put_row(n_out, "bot2", "VSS", vss_top - RAIL_W - RAIL_GAP)
+    n_right = max(b[3].right for b in placed.values())
     band_h = band_tracks * PITCH
     yb0 = n_top + ZONE
     yb1 = yb0 + band_h
     p_bot = yb1 + ZONE
-    # ---- PMOS row mirrored (y -> -y), channel-side edges aligned at p_bot
-    x = 0
-    for d in pm:
-        pr = prims[d.name]
-        bb = pr.cell.bbox()
-        dx, dy = x - bb.left, p_bot + bb.top
-        slot = db.Box(dx + bb.left, dy - bb.top, max(dx + bb.right, dx + bb.left + MIN_SLOT), dy - bb.bottom)
-        placed[d.name] = (place(top, pr, dx, dy, mirror=True), "top", d, slot)
-        x = slot.right + GAP
-    p_right = x - GAP
-    # one NWell over each run of neighbouring VDD-body PMOS (NW.b between separate wells)
-    run = []
-    nwl = ly.layer(31, 0)
-    for d in pm + [None]:
-        if d is not None and d.nodes[3] == "VDD":
-            run.append(d.name)
-            continue
-        if len(run) > 1:
-            reg = db.Region()
-            for nmn in run:
-                reg += db.Region(top.begin_shapes_rec(nwl)) & db.Region(placed[nmn][3])
-            top.shapes(nwl).insert(reg.bbox())
-        run = []
+    put_row(p_in, "top", "VDD", p_bot)
+    vdd_bot = max(v[0]["B"].box.top for v in placed.values() if v[1] == "top") + RAIL_GAP
+    if p_out:
+        put_row(p_out, "top2", "VDD", vdd_bot + RAIL_W + RAIL_GAP)
+    p_right = max(b[3].right for b in placed.values() if b[1] in ("top", "top2"))
+    lo_edge = min(v[3].bottom for v in placed.values())
+    hi_edge = max(v[3].top for v in placed.values())
 
     R = Router(ly, top, yb0, yb1)
+    R.y_turn = n_top + ESC if n_out else None     # with the gate escape stacks, clear of the band
     obs = R.obs
-    rail = {"bot": "VSS", "top": "VDD"}
+    rail = {"bot": "VSS", "top": "VDD", "bot2": "VSS", "top2": "VDD"}
     for name, (pins, side, d, bb) in placed.items():
         nets = dict(zip(("D", "G", "S", "B"), d.nodes))
         for t, p in pins.items():
             obs.add(p.metal, p.box, nets[t])
         obs.add("Metal1", bb, f"cell:{name}")
     bridges = []
+    # sources first (their escape has few candidates): S == B is bridged to the tie; a body on the row rail is bridged to the rail
+    for name, (pins, side, d, bb) in placed.items():
+        dn, gn, sn, bn = d.nodes
+        s, b = pins["S"].box, pins["B"].box
+        if sn == bn:
+            bridges.append(box(s.left, min(s.bottom, b.bottom), s.right, max(s.top, b.top)))
+        if bn != rail[side] and sn != bn:
+            raise ValueError(f"{name}: body {bn} is neither its source nor the row rail")
+        if sn == rail[side] and bn == rail[side]:
+            continue
+        ys = s.center().y
+        xe = bb.right + 400
+
+        def s_extra(xx, s=s, ys=ys):
+            return [("Metal1", box(s.right - 10, ys - 150, xx + 150, ys + 150))]
+        R.stub(sn, side, "Metal1", ys, [xe, xe + 100, xe + 200], s_extra, f"{name}.S", own=f"cell:{name}")
     # gates: escape strip from the bar to a stack in the zone next to the band
     for name, (pins, side, d, bb) in placed.items():
         g = pins["G"].box
-        yc = n_top + ESC if side == "bot" else p_bot - ESC
-        y_from = g.top if side == "bot" else g.bottom
+        yc = {"bot": n_top + ESC, "top": p_bot - ESC, "bot2": lo_edge - ESC, "top2": hi_edge + ESC}[side]
+        y_from = g.top if side in ("bot", "top2") else g.bottom
         net = d.nodes[1]
         cell_key = f"cell:{name}"
         obs.shapes["Metal1"] = [(b, n) for b, n in obs.shapes["Metal1"] if n != cell_key]
@@ -366,27 +594,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
         cand = _grid(dp.left + 190, dp.right - 190)
         cand += [xx for xx in _grid(bb.left + 190, bb.right - 190) if xx not in cand]
         R.stub(d.nodes[0], side, "Metal2", dp.center().y, cand, d_extra, f"{name}.D", own=f"cell:{name}")
-    # sources: S == B is bridged to the tie; a body on the row rail is bridged to the rail
-    for name, (pins, side, d, bb) in placed.items():
-        dn, gn, sn, bn = d.nodes
-        s, b = pins["S"].box, pins["B"].box
-        if sn == bn:
-            bridges.append(box(s.left, min(s.bottom, b.bottom), s.right, max(s.top, b.top)))
-        if bn != rail[side] and sn != bn:
-            raise ValueError(f"{name}: body {bn} is neither its source nor the row rail")
-        if sn == rail[side] and bn == rail[side]:
-            continue
-        ys = s.center().y
-        xe = bb.right + 400
-
-        def s_extra(xx, s=s, ys=ys):
-            return [("Metal1", box(s.right - 10, ys - 150, xx + 150, ys + 150))]
-        R.stub(sn, side, "Metal1", ys, [xe, xe + 100, xe + 200], s_extra, f"{name}.S", own=f"cell:{name}")
     # ---- rails (Metal1), stubs from them down/up to the band on Metal4
-    ties_n = [pins["B"].box for pins, side, d, bb in placed.values() if side == "bot"]
-    ties_p = [pins["B"].box for pins, side, d, bb in placed.values() if side == "top"]
-    vss_top = min(t.bottom for t in ties_n) - RAIL_GAP
-    vdd_bot = max(t.top for t in ties_p) + RAIL_GAP
     routed = {s.net for s in R.stubs}
     x_left = -1500
     stub_right = max(s.x for s in R.stubs)
@@ -436,7 +644,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
     cx = 1500
     def m4_col_free(xx, net):
         sb = box(xx - PAD // 2, yb0 - 400, xx + PAD // 2, yb1 + 400)
-        return obs.free("Metal4", sb, net)
+        return obs.free("Metal4", sb, net) and R._apart(xx, net)
     for d in sorted(caps, key=lambda c: -c.params["w"]):
         wd, ld = um2dbu(d.params["w"] * 1e6), um2dbu(d.params["l"] * 1e6)
         pn, mn = d.nodes
@@ -452,6 +660,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
                 raise RuntimeError(f"amp layout: no place for {d.name}")
         for xx, net in ((xp, pn), (xm, mn)):
             obs.add("Metal4", box(xx - PAD // 2, yb0 - 400, xx + PAD // 2, yb1 + 400), net)
+            R.cols.append((xx, net))
         cap_plan.append((d, mim_l, wd, ld, xp, xm))
         cx = mim_l + wd + 1640 + 100
     # ---- tracks: left-edge packing of the nets' x spans
@@ -467,13 +676,19 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
     for p in ("INP", "INN"):
         span(p, x_left)
     right_edge = max(x_right_res, cx)
+    import os
+    if os.environ.get("AMP_DEBUG"):
+        print("n_right", n_right, "p_right", p_right, "stub_right", stub_right, "x_r", x_r, "x_right_res", x_right_res, "cx", cx, "used", max(_pack_tracks({k: (a - PAD // 2, b + PAD // 2) for k, (a, b) in spans.items()}).values()) + 1)
     span("OUT", right_edge)
     if faults.get("short_out_vdd"):
         span("VDD", right_edge)
     spans = {k: (a - PAD // 2, b + PAD // 2) for k, (a, b) in spans.items()}
     tidx = _pack_tracks(spans)
     used = max(tidx.values()) + 1
+    rail_box = {"VSS": box(x_left, vss_top - RAIL_W, right_edge, vss_top),
+                "VDD": box(x_left, vdd_bot, right_edge, vdd_bot + RAIL_W)}
     return dict(ly=ly, top=top, R=R, placed=placed, bridges=bridges, rails=(vss_top, vdd_bot), spans=spans,
+                rail_box=rail_box,
                 tidx=tidx, used=used, rb_stubs=rb_stubs, cap_plan=cap_plan, x_left=x_left,
                 right_edge=right_edge, yb0=yb0, yb1=yb1, rb_top=rb_top, band_tracks=band_tracks)
 
@@ -503,21 +718,27 @@ def _render(st, faults):
         paint(top, "Metal1", b)
     for name, (pins, side, d, bb) in st["placed"].items():
         b = pins["B"].box
-        if side == "bot" and d.nodes[3] == "VSS":
-            paint(top, "Metal1", box(b.left, vss_top - 10, b.right, b.top))
-        if side == "top" and d.nodes[3] == "VDD":
-            paint(top, "Metal1", box(b.left, b.bottom, b.right, vdd_bot + 10))
+        r = st["rail_box"]["VSS" if side.startswith("bot") else "VDD"]
+        if d.nodes[3] == ("VSS" if side.startswith("bot") else "VDD"):
+            paint(top, "Metal1", box(b.left, min(b.bottom, r.top - 10), b.right, max(b.top, r.bottom + 10)))
     opened = faults.get("open_net")
     for s in R.stubs + st["rb_stubs"]:
         for m, b in s.extra:
             paint(top, m, b)
         via_stack(top, s.x, s.y_pin, s.m_pin, s.metal)
         yt = ty[s.net]
-        wire(top, s.metal, [(s.x, s.y_pin), (s.x, yt)], STUB_W)
+        last = s.metal
+        if s.y_turn is not None:
+            wire(top, s.metal, [(s.x, s.y_pin), (s.x, s.y_turn)], STUB_W)
+            via_stack(top, s.x, s.y_turn, s.metal, "Metal2")
+            wire(top, "Metal2", [(s.x, s.y_turn), (s.x, yt)], STUB_W)
+            last = "Metal2"
+        else:
+            wire(top, s.metal, [(s.x, s.y_pin), (s.x, yt)], STUB_W)
         if opened == s.net:
             opened = None          # this one stub floats above its track: the net is cut
             continue
-        via_stack(top, s.x, yt, s.metal, "Metal3")
+        via_stack(top, s.x, yt, last, "Metal3")
     for net, (x0, x1) in st["spans"].items():
         wire(top, "Metal3", [(x0 + PAD // 2, ty[net]), (x1 - PAD // 2, ty[net])], TRACK_W)
     # caps
@@ -534,8 +755,7 @@ def _render(st, faults):
         paint(top, "TopMetal1", bar)
     # rails across the whole block
     x0, x1 = st["x_left"], st["right_edge"]
-    vss = box(x0, vss_top - RAIL_W, x1, vss_top)
-    vdd = box(x0, vdd_bot, x1, vdd_bot + RAIL_W)
+    vss, vdd = st["rail_box"]["VSS"], st["rail_box"]["VDD"]
     paint(top, "Metal1", vss)
     paint(top, "Metal1", vdd)
     label_net(top, "VSS", "Metal1", box(x0, vss.bottom, x0 + 1000, vss.top))
@@ -602,5 +822,5 @@ def record(variant, outdir) -> float:
     from whittle.signoff.report import set_block
     area = boundary_area_um2(Path(outdir) / "amp.gds", "amp")
     set_block(variant, "amp", peer_area_um2=round(peer_area_um2(build_amp(variant)), 1))
-    check(variant, "amp", "schematic", [("amp_area", "typ", area)], replace_view=False)
+    check(variant, "amp", "extracted", [("amp_area", "typ", area)], replace_view=False)  # a layout figure
     return area

@@ -51,6 +51,9 @@ def run(variant, outdir) -> int:
         gds = draw_block(block, variant, outdir)
         area = boundary_area_um2(gds, block)
         set_block(variant, block, area_um2=round(area, 2))
+        record = getattr(importlib.import_module(mod), "record", None)
+        if record is not None:           # optional per-block hook: spec rows measured on the layout
+            record(variant, outdir)
         from whittle.layout.render import render
         render(gds, Path(outdir) / f"{block}.png", topcell=block)
         print(f"  {block}: {gds} ({area:.0f} um2)")

@@ -296,9 +296,30 @@ class _Layout:
 
 
 # ---------------------------------------------------------------------------------------------------------
-def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
+def _itrans(t, dbu) -> db.ICplxTrans:
+    """A micron-unit DCplxTrans as a database-unit ICplxTrans."""
+    return db.ICplxTrans(t.mag, t.angle, t.is_mirror(), db.Vector(round(t.disp.x / dbu), round(t.disp.y / dbu)))
+
+
+def _split_params(model: str, params: dict, n: int):
+    """Parameters of one of n equal parts of a combined device, or None when that is not defined."""
+    p = dict(params)
+    if "m" in p and abs(p["m"] - n) < 1e-9:        # parallel copies counted by m (diodes, cmim)
+        p["m"] = 1
+        return p
+    if model.startswith("sg13_") and "W" in p:     # MOS fingers: W and the diffusion sums are shared
+        for k in ("W", "AS", "AD", "PS", "PD"):
+            if k in p:
+                p[k] = p[k] / n
+        return p
+    return None
+
+
+def _devices_from_lvsdb(lvsdb: Path, top: str, warnings: list | None = None) -> list:
+    warnings = [] if warnings is None else warnings
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
+    ly = lvs.internal_layout()
     nl = lvs.netlist()
     xref = lvs.xref()
     dbu = lvs.internal_layout().dbu
@@ -320,6 +341,7 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
                     sc_names[sp.first().id()] = sp.second().name
         for d in circuit.each_device():
             cls = d.device_class()
+            prim = {}
             nm = prefix + (dev_names.get(d.id()) or f"L{d.id()}")
             regions, hints, keys = {}, {}, {}
             for tdef in cls.terminal_definitions():
@@ -333,12 +355,16 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
                     hints[tn] = net.name if not prefix else None
                 if net is not None:
                     keys[tn] = hints[tn] or f"{prefix}#{net.cluster_id}"
-                r = db.Region()
+                per_layer = {}
                 if net is not None:
                     for tref in net.each_terminal():
                         if tref.device().id() == d.id() and tref.terminal_id() == tdef.id():
-                            for _, reg in lvs.shapes_of_terminal(tref, trans).items():
-                                r += reg
+                            for li, reg in lvs.shapes_of_terminal(tref, trans).items():
+                                per_layer[li] = per_layer.get(li, db.Region()) + reg
+                prim[tdef.id()] = per_layer
+                r = db.Region()
+                for reg in per_layer.values():
+                    r += reg
                 regions[tn] = r.merged()
             params = {p.name: d.parameter(p.name) for p in cls.parameter_definitions()}
             order = [t.name for t in cls.terminal_definitions()]
@@ -346,7 +372,42 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
                 order = ["D", "G", "S", "B"]
             elif cls.name == "cap_cmim":
                 order = ["mim_top", "mim_btm"]
-            out.append(DeviceRec(nm, cls.name, params, {}, regions, hints, order, keys))
+            abstracts = list(d.each_combined_abstract())
+            if not abstracts:
+                out.append(DeviceRec(nm, cls.name, params, {}, regions, hints, order, keys))
+                continue
+            # a device the LVS deck combined (fingers, parallel diodes): one instance per physical part, each
+            # with its own terminal geometry, so each part's terminals sit where they are in the layout
+            n = len(abstracts) + 1
+            split = _split_params(cls.name, params, n)
+            if split is None:
+                warnings.append(f"device {nm}: {n} combined parts kept as one (parameters cannot be split)")
+                out.append(DeviceRec(nm, cls.name, params, {}, regions, hints, order, keys))
+                continue
+            t_dev = _itrans(d.trans, dbu)
+            to_local = (trans * t_dev).inverted()
+            for k in range(n):
+                if k == 0:
+                    regs = regions
+                else:
+                    ref = abstracts[k - 1]
+                    cell = ly.cell(ref.device_abstract.cell_index())
+                    place = trans * t_dev * _itrans(ref.trans, dbu)
+                    regs = {}
+                    for tdef in cls.terminal_definitions():
+                        other = [r.other_terminal_id for r in d.each_reconnected_terminal_for(tdef.id())
+                                 if r.device_index == k]
+                        t_abs = other[0] if other else tdef.id()
+                        r = db.Region()
+                        for li, reg in prim.get(t_abs, {}).items():
+                            cand = [sh.polygon for sh in cell.shapes(li).each() if sh.is_polygon() or sh.is_box()]
+                            for poly in reg.transformed(to_local).each():
+                                c = poly.bbox().center()
+                                if cand:
+                                    best = min(cand, key=lambda q: q.bbox().center().sq_distance(c))
+                                    r.insert(best.transformed(place))
+                        regs[tdef.name] = r.merged()
+                out.append(DeviceRec(f"{nm}_f{k}", cls.name, dict(split), {}, regs, hints, order, keys))
         for sc in circuit.each_subcircuit():
             sub = sc.circuit_ref()
             sub_map = {}
@@ -358,9 +419,7 @@ def _devices_from_lvsdb(lvsdb: Path, top: str) -> list:
                     if outer_name:
                         sub_map[inner.cluster_id] = outer_name
             sname = sc_names.get(sc.id()) or f"X{sc.id()}"
-            t = sc.trans           # micron units -> database units
-            it = db.ICplxTrans(t.mag, t.angle, t.is_mirror(), db.Vector(round(t.disp.x / dbu), round(t.disp.y / dbu)))
-            walk(sub, trans * it, prefix + sname + ".", sub_map)
+            walk(sub, trans * _itrans(sc.trans, dbu), prefix + sname + ".", sub_map)
 
     topc = nl.circuit_by_name(top)
     if topc is None:
@@ -406,7 +465,7 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
     halo = int(round(halo_um / dbu))
     max_cell = max_cell_um / dbu
     warnings = []
-    devices = _devices_from_lvsdb(Path(lvsdb), top) if lvsdb else []
+    devices = _devices_from_lvsdb(Path(lvsdb), top, warnings) if lvsdb else []
     layers = list(K.CONDUCTORS)
 
     # ---- which net each device terminal attaches to, and how --------------------------------------------
@@ -824,6 +883,10 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
     # bulk / well-side terminals: the net's tie node (its tap contacts), else its first node
     for dev, tn, hint, how in bulk_links:
         rc = results.get(hint) if hint else None
+        if rc is None:      # an unnamed LVS net: the layout net its other (unambiguous) terminals landed on
+            known = mapped.get(dev.net_keys.get(tn), set())
+            if len(known) == 1:
+                rc = results.get(next(iter(known)))
         if rc is None:
             dev.terminals[tn] = _safe(hint or f"{dev.name}_{tn}")
             warnings.append(f"device {dev.name} terminal {tn}: net {hint} not found in the layout nets")
@@ -838,7 +901,7 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
     return Extraction(top, results, couplings, devices, halo_um, warnings)
 
 
-DENSE_MAX = 2500      # internal mesh nodes up to which the reduction is a dense solve; above, sparse CG
+DENSE_MAX = 6000      # internal mesh nodes up to which the reduction is a dense solve (~0.3 GB); above, CG
 
 
 def _reduce(N, n_ext, ia, ib, gv):

@@ -46,7 +46,10 @@ def _device_line(dev) -> str:
     elif dev.model == "cap_cmim":
         par = f"w={_u(p['w'])} l={_u(p['l'])} m={int(p.get('m', 1) or 1)}"
     elif letter == "R":
-        par = f"w={_u(p['w'])} l={_u(p['l'])} b={int(p.get('b', 0))} ps={_u(p.get('ps', 0.18))} m={int(p.get('m', 1) or 1)}"
+        # postsim=1: the kit model then leaves out the head/contact resistance and head caps that this
+        # extraction adds as wiring (resistors_mod.lib: rz - rqrc/w, a0/p0 terms)
+        par = (f"w={_u(p['w'])} l={_u(p['l'])} b={int(p.get('b', 0))} ps={_u(p.get('ps', 0.18))} "
+               f"m={int(p.get('m', 1) or 1)} postsim=1")
     elif letter == "D":
         # the LVS deck gives area and perimeter; the model takes w and l: the rectangle with that A and P
         a, per = p["A"], p["P"]

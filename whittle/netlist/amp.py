@@ -4,7 +4,7 @@ current comes from the on-chip beta multiplier with its start-up diodes."""
 from __future__ import annotations
 
 from whittle.netlist.circuit import Circuit
-from whittle.sizing.amp import N_RX, N_START, size_amp
+from whittle.sizing.amp import size_amp
 
 PINS = ["INP", "INN", "OUT", "VDD", "VSS"]
 
@@ -36,8 +36,9 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     m("MSN", "nmos", ("pb", "S", "nb", VSS), "bias_startup")
     m("MSK", "nmos", ("S", "nb", VSS, VSS), "bias_startup")
     prev = "pb"
-    for k in range(1, N_START + 1):
-        nxt = "nb" if k == N_START else f"su{k}"
+    n_start = sum(1 for k in s if k.startswith("MST"))
+    for k in range(1, n_start + 1):
+        nxt = "nb" if k == n_start else f"su{k}"
         m(f"MST{k}", "nmos", (prev, prev, nxt, VSS), "bias_startup")
         prev = nxt
     # --- main first stage: composite-cascode NMOS pair into a PMOS mirror, so X is a high-impedance
@@ -50,8 +51,9 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     m("M1L_D", "pmos", ("DM", "DM", VDD, VDD), "main_load")
     m("M1L_O", "pmos", ("X", "DM", VDD, VDD), "main_load")
     prev = "X"
-    for k in range(1, N_RX + 1):
-        nxt = "DM" if k == N_RX else f"rx{k}"
+    n_rx = sum(1 for k in s if k.startswith("MRX"))
+    for k in range(1, n_rx + 1):
+        nxt = "DM" if k == n_rx else f"rx{k}"
         m(f"MRX{k}", "pmos", (prev, VSS, nxt, VDD), "main_dc_resistor")
         prev = nxt
     m("M1T", "nmos", ("t1", "nb", VSS, VSS), "main_tail")

@@ -27,7 +27,7 @@ class Dut:
 
 
 def model_dut(osdi: Path, module: str, vos: float = 0.0, overrides: dict | None = None) -> Dut:
-    over = " ".join(f"{k}={v:.6g}" for k, v in (overrides or {}).items())
+    over = " ".join(f"{k}={v:.9g}" for k, v in (overrides or {}).items())
     return Dut(include=f".model amp_va {module} {over}".rstrip(),
                instance=f"Namp inp inn out vdd vss amp_va vos={vos:.6g}",
                pre_osdi=f"pre_osdi {Path(osdi).resolve()}", libs="")
@@ -96,22 +96,33 @@ def measure(duts: dict[str, Dut], workdir: Path, cls=(0.1e-9, 0.3e-9, 1e-9), vdd
     return out
 
 
+def settles_in_spec(settle_s: float) -> bool:
+    """Whether a measured 1 % settling time meets the spec table's settling_1pct limit (typ)."""
+    from whittle.spec import load_spec
+    return bool(settle_s == settle_s and load_spec().row("settling_1pct").passes(settle_s * 1e6, "typ"))
+
+
 def compare(model: dict, netlist: dict) -> tuple[list[dict], bool]:
-    """Rows {figure, cl, netlist, model, diff, tol, ok} of model vs transistor netlist, and all-ok."""
+    """Rows {figure, cl, netlist, model, diff, tol, ok, held} of model vs transistor netlist, and all-ok.
+    Every UGB and PM row is held to its tolerance. A settling row is held to it when the netlist itself
+    settles within the spec's settling_1pct limit; a netlist edge that does not (large-signal ringing or
+    a slow recovery, which the behavioural model does not claim to reproduce) is still listed, with
+    held = False, and does not decide ok."""
     rows = []
     for m, t in zip(model["loop"], netlist["loop"]):
         du = m["ugb_hz"] / t["ugb_hz"] - 1
         rows.append({"figure": "ugb_hz", "cl": t["cl"], "netlist": t["ugb_hz"], "model": m["ugb_hz"],
-                     "diff": du, "tol": TOL_UGB_REL, "ok": abs(du) <= TOL_UGB_REL})
+                     "diff": du, "tol": TOL_UGB_REL, "ok": abs(du) <= TOL_UGB_REL, "held": True})
         dp = m["pm_deg"] - t["pm_deg"]
         rows.append({"figure": "pm_deg", "cl": t["cl"], "netlist": t["pm_deg"], "model": m["pm_deg"],
-                     "diff": dp, "tol": TOL_PM_DEG, "ok": abs(dp) <= TOL_PM_DEG})
+                     "diff": dp, "tol": TOL_PM_DEG, "ok": abs(dp) <= TOL_PM_DEG, "held": True})
     for m, t in zip(model["steps"], netlist["steps"]):
         for edge in ("settle_rise", "settle_fall"):
             d = m[edge] / t[edge] - 1
             rows.append({"figure": edge, "cl": t["cl"], "netlist": t[edge], "model": m[edge], "diff": d,
-                         "tol": TOL_SETTLE_REL, "ok": abs(d) <= TOL_SETTLE_REL})
-    ok = bool(rows) and all(r["ok"] and math.isfinite(r["diff"]) for r in rows)
+                         "tol": TOL_SETTLE_REL, "ok": abs(d) <= TOL_SETTLE_REL,
+                         "held": settles_in_spec(t[edge])})
+    ok = bool(rows) and all(r["ok"] and math.isfinite(r["diff"]) for r in rows if r["held"])
     return rows, ok
 
 
@@ -121,8 +132,11 @@ def format_rows(rows: list[dict]) -> str:
         rel = r["figure"] != "pm_deg"
         d = f"{100 * r['diff']:+.1f}%" if rel else f"{r['diff']:+.1f}"
         t = f"{100 * r['tol']:.0f}%" if rel else f"{r['tol']:.0f}"
+        verdict = "yes" if r["ok"] else "NO"
+        if not r.get("held", True):
+            verdict += " (not held: the netlist misses settling_1pct)"
         lines.append(f"{r['figure']:12s} {r['cl'] * 1e9:7.3g}n {r['netlist']:11.4g} {r['model']:11.4g} "
-                     f"{d:>8s} {t:>6s}  {'yes' if r['ok'] else 'NO'}")
+                     f"{d:>8s} {t:>6s}  {verdict}")
     return "\n".join(lines)
 
 

@@ -336,7 +336,8 @@ LARGE_SIGNAL_KEYS = ("isrc", "isnk", "vdlr", "vdlf", "nalimr", "nalimf")
 
 def calibrate_large_signal(p: dict, meas: dict, workdir: Path, module: str, evals: int = 250) -> tuple[dict, dict]:
     """Fit LARGE_SIGNAL_KEYS so that the model's step responses reproduce the measured
-    1 % settling times (weight 1) and 20-80 % slew rates (weight 1/4), in log ratio, by Nelder-Mead on
+    1 % settling times (weight 1; 0.1 for an edge the netlist does not settle within the spec's
+    settling_1pct limit) and 20-80 % slew rates (weight 0.1), in log ratio, by Nelder-Mead on
     ngspice runs of the model (compiled once; values go in as .model overrides).
     Returns (parameters, report)."""
     from whittle.views import va_compare as vc
@@ -366,6 +367,8 @@ def calibrate_large_signal(p: dict, meas: dict, workdir: Path, module: str, eval
             for k, wgt in (("settle_rise", 1.0), ("settle_fall", 1.0), ("slew_rise", 0.1), ("slew_fall", 0.1)):
                 if not (g.get(k, float("nan")) > 0):
                     return 1e6
+                if k.startswith("settle") and not vc.settles_in_spec(q[k]):
+                    wgt = 0.1      # an edge the netlist itself does not settle in spec: fitted loosely
                 c += wgt * math.log(g[k] / q[k]) ** 2
         return c
     x0 = np.log([p[k] for k in LARGE_SIGNAL_KEYS])
@@ -439,8 +442,10 @@ def amp_core(p: dict, inp: str, inn: str, out: str) -> tuple[str, list[str]]:
                   f"        I(nh{k}b) <+ ddt(V(nh{k}b)) / {w} - V(na) + V(nh{k}a) + V(nh{k}b) / h{k}_q;",
                   f"        vy = vy + h{k}_c0 * V(nh{k}a) + h{k}_c1 * V(nh{k}b);"]
     L += [
-        "        // output: swing clamp, current-limited source through rob to node no, then R2 || L to the pin",
-        "        vx = clamp(0.5 * (V(vdd) + V(vss)) + vy, V(vss) + vol, V(vdd) - voh, 0.005);",
+        "        // output: current-limited source through rob to node no, then R2 || L to the pin. The drive",
+        "        // saturates a little beyond the current limits (so the full isrc/isnk is reachable at any",
+        "        // output level); the swing limits vol/voh act on the output node itself.",
+        "        vx = clamp(0.5 * (V(vdd) + V(vss)) + vy, V(no) - 3 * isnk * rob, V(no) + 3 * isrc * rob, 0.005);",
         "        ilin = (vx - V(no)) / rob;",
         "        if (ilin >= 0)",
         "            iout = isrc * tanh(ilin / isrc);",
@@ -453,6 +458,7 @@ def amp_core(p: dict, inp: str, inn: str, out: str) -> tuple[str, list[str]]:
         "        r2 = rob * max(kzo - 1, 1e-3);",
         f"        I(no, {out}) <+ (V(no, {out}) + V(nl)) / r2;",
         f"        I(nl) <+ ddt(V(nl)) / (2 * `M_PI * fpo) - V(no, {out});",
+        f"        I({out}, vss) <+ 100 / rob * (softplus(V({out}) - V(vdd) + voh, 0.005) - softplus(V(vss) + vol - V({out}), 0.005));",
         "        I(vdd, vss) <+ idd;",
         f"        I({inp}, {inn}) <+ cin * ddt(V({inp}, {inn}));",
     ]

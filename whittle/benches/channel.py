@@ -1,0 +1,180 @@
+"""The channel bench: mux input -> amp (unity-gain buffer) -> ESD cell -> PAD into the class's CL
+range (CL at PAD), at every corner of spec.corner_set(full), as parallel ngspice processes.
+
+Benches (templates in benches/):
+  channel_step.sp  0.1 V step on the selected mux input (SEL pins driven by ideal DC sources),
+                   up and back down; 1 % (1 mV) settling at PAD of each edge, rising overshoot
+  channel_loop.sp  phase margin of the amp's loop as it sits in the channel: a bench-only copy of
+                   the channel netlist (`open_loop_copy`) brings the amp's INN out as its own pin
+                   and CORE out as another; the loop is broken at the INN gate (1 GH closes it at
+                   DC, 1 F injects AC), T = -v(CORE)/v(INN), PM = 180 + phase(T) at |T| = 1
+These are channel figures, not spec-table rows: they go to signoff.json as
+set_block(variant, "channel", bench={...}) and are printed; the checker is not called.
+Outputs under <outdir>/channel_bench/: results.json, one run folder per corner and bench."""
+from __future__ import annotations
+
+import json
+import re
+import time
+from pathlib import Path
+
+from whittle.signoff.report import set_block
+from whittle.sim.ngspice import corner_libs, fill, run_many
+from whittle.spec import load_spec
+
+STEP = 0.1                 # V
+SETTLE_WINDOW = 40e-6      # s per edge
+T1 = 2e-6                  # s, rising edge
+
+
+def spice_num(x: float) -> str:
+    for suf, sc in (("n", 1e-9), ("p", 1e-12)):
+        v = x / sc
+        if 1 <= v < 1000 or suf == "p":
+            return f"{v:.4g}{suf}"
+    return f"{x:g}"
+
+
+def cl_points(variant, full: bool) -> list:
+    """Class ends, 1 nF if inside the class, and (full) the geometric mean."""
+    pts = {variant.cl_min, variant.cl_max}
+    if variant.cl_min <= 1e-9 <= variant.cl_max:
+        pts.add(1e-9)
+    if full:
+        pts.add(float(f"{variant.cl_geomean:.3g}"))
+    return sorted(pts)
+
+
+def selected_input(variant) -> int:
+    """The input the benches route through: the last one (farthest from the mux's OUT escape
+    is not known here; the last exercises every SEL bit set to 1 for a power-of-two mux)."""
+    return variant.mux_inputs - 1
+
+
+def open_loop_copy(netlist_text: str) -> str:
+    """The same netlist plus a subcircuit `channel_openloop` = channel with two more pins
+    (the CORE net itself, amp INN) whose amp instance has its INN on the new pin instead of CORE."""
+    m = re.search(r"^\.subckt\s+channel\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError("netlist has no .subckt channel")
+    pins, body = m.group(1).split(), m.group(2)
+    lines, done = [], False
+    for ln in body.splitlines():
+        toks = ln.split()
+        if toks and not done and toks[0].upper().startswith("X"):
+            model_at = next((i for i, t in enumerate(toks) if "=" in t), len(toks)) - 1
+            if toks[model_at] == "amp":
+                inp, inn, out = toks[1:4]
+                if inn != out:
+                    raise ValueError(f"amp instance not in unity gain: {ln}")
+                core = out
+                toks[2] = "INN_OPEN"
+                ln = " ".join(toks)
+                done = True
+        lines.append(ln)
+    if not done:
+        raise ValueError("no amp instance in .subckt channel")
+    return (netlist_text + f"\n.subckt channel_openloop {' '.join(pins)} {core} INN_OPEN\n"
+            + "\n".join(lines).strip() + "\n.ends\n")
+
+
+def _sources(variant, sel: int, vdd: float, vcm: float, step: bool, t2: float, thalf: float) -> tuple:
+    ins = []
+    for i in range(variant.mux_inputs):
+        if i == sel and step:
+            ins.append(f"Vin{i} IN{i} 0 pulse({vcm - STEP / 2} {vcm + STEP / 2} {T1} 20n 20n {thalf} 1)")
+        elif i == sel:
+            ins.append(f"Vin{i} IN{i} 0 dc {vcm}")
+        else:   # unselected inputs sit 0.1 V away from the selected level: a leaking switch shows
+            ins.append(f"Vin{i} IN{i} 0 dc {vcm - STEP}")
+    sels = [f"Vsel{j} SEL{j} 0 dc {vdd if (sel >> j) & 1 else 0}" for j in range(variant.sel_bits)]
+    return "\n".join(ins), "\n".join(sels)
+
+
+def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_text=None, quiet=False) -> dict:
+    from whittle.netlist.channel import build_channel
+    from whittle.sizing.amp import input_cm
+
+    spec = load_spec()
+    work = Path(outdir) / "channel_bench"
+    work.mkdir(parents=True, exist_ok=True)
+    if netlist_text is None:
+        netlist_text = build_channel(variant).sim_spice()
+    dut = work / "dut_channel.spice"
+    dut.write_text(open_loop_copy(netlist_text))
+    corners = spec.corner_set(full)
+    cls = cl_points(variant, full)
+    cl_list = " ".join(spice_num(c) for c in cls)
+    sel = selected_input(variant)
+    nodes = " ".join([f"IN{i}" for i in range(variant.mux_inputs)] + [f"SEL{j}" for j in range(variant.sel_bits)]
+                     + ["PAD", "VDD", "VSS"])
+    t2 = T1 + SETTLE_WINDOW + 20e-9
+    decks, meta = [], []
+    for c in corners:
+        vcm = input_cm(c.vdd)
+        common = dict(libs=corner_libs(c.mos, c.cap, c.res), temp=c.temp, dut=dut, vdd=c.vdd, dut_nodes=nodes,
+                      cl_list=cl_list)
+        ins, sels = _sources(variant, sel, c.vdd, vcm, True, t2, SETTLE_WINDOW)
+        decks.append((fill("channel_step.sp", in_sources=ins, sel_sources=sels, t1=T1, t2=t2,
+                           tstop=t2 + SETTLE_WINDOW, tstep="20n", **common), work / c.name / "step", "step"))
+        meta.append((c.name, "step"))
+        ins, sels = _sources(variant, sel, c.vdd, vcm, False, t2, SETTLE_WINDOW)
+        decks.append((fill("channel_loop.sp", in_sources=ins, sel_sources=sels, ppd=50 if full else 20,
+                           fstart=10, **common), work / c.name / "loop", "loop"))
+        meta.append((c.name, "loop"))
+    t0 = time.time()
+    results = run_many(decks, progress=f"{variant.name} channel")
+    wall = {"channel_suite_wall": round(time.time() - t0, 2),
+            "channel_suite_cpu_total": round(sum(r.wall_s for r in results), 2)}
+    raw = {}
+    for (corner, kind), r in zip(meta, results):
+        raw.setdefault(corner, {}).update({k: v for k, v in r.results.items()})
+        wall[f"channel_{kind}_{corner}"] = round(r.wall_s, 2)
+    figures = {}
+    for corner, res in raw.items():
+        for cl in cls:
+            k = spice_num(cl)
+            figures.setdefault(corner, {})[k] = {
+                "settle_rise_us": _us(res.get(f"set_rise_{k}")), "settle_fall_us": _us(res.get(f"set_fall_{k}")),
+                "overshoot_rise_pct": _pct(res.get(f"ovs_rise_{k}")),
+                "pm_deg": _round(res.get(f"pm_{k}"), 1), "ugf_kHz": _round(_div(res.get(f"ugf_{k}"), 1e3), 1),
+                "t0_dB": _round(res.get(f"t0_{k}"), 1)}
+    bench = {"view": view, "selected_input": f"IN{sel}", "step_V": STEP,
+             "pm_method": "loop broken at the amp INN gate in a bench-only copy of the channel netlist "
+                          "(1 GH DC closure, 1 F AC injection); PM = 180 + phase(-v(CORE)/v(INN)) at |T| = 1",
+             "settle_method": "last 1 mV (1 % of 0.1 V) crossing at PAD after each edge, 40 us window",
+             "figures": figures}
+    (work / "results.json").write_text(json.dumps({"variant": variant.name, "full": bool(full), "raw": raw,
+                                                   "bench": bench}, indent=1, default=str))
+    set_block(variant, "channel", bench=bench, bench_wall_s=wall)
+    failed = [f"{corner}/{k}" for corner, d in figures.items() for k, f in d.items()
+              if any(v is None for v in (f["settle_rise_us"], f["settle_fall_us"], f["pm_deg"]))]
+    if not quiet:
+        print(f"  channel {variant.name} (IN{sel} -> PAD, {view}):")
+        for corner, d in figures.items():
+            for k, f in d.items():
+                print(f"    {corner:12s} CL={k:6s} settle rise {f['settle_rise_us']} us, fall {f['settle_fall_us']} us,"
+                      f" overshoot {f['overshoot_rise_pct']} %, PM {f['pm_deg']} deg, UGF {f['ugf_kHz']} kHz")
+        if failed:
+            print(f"    not measured (no settling in the window / no unity crossing): {failed}")
+    return {"rc": 1 if failed else 0, "figures": figures, "results": raw, "wall_s": wall, "bench": bench}
+
+
+def _ok(v):
+    return v is not None and v == v and abs(v) != float("inf")
+
+
+def _round(v, n):
+    return round(v, n) if _ok(v) else None
+
+
+def _div(v, d):
+    return v / d if _ok(v) else None
+
+
+def _us(v):
+    return round(v * 1e6, 3) if _ok(v) else None
+
+
+def _pct(v):
+    return round(v * 100, 2) if _ok(v) else None

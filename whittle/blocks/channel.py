@@ -1,0 +1,281 @@
+"""Layout of the output channel (whittle.netlist.channel): the mux, amplifier and ESD cells drawn by
+their own generators, kept as subcells named mux / amp / esd (deep LVS compares each against its
+.subckt), placed in one row and wired in klayout.db.
+
+Floor plan (x right, y up; every block's bbox bottom at y = 0):
+
+    IN*/SEL* Metal5 pins on the top edge          TopMetal2 CORE return above the row
+    VDD bus (Metal1) above the row
+    [ mux ] left gap [ amp ] right gap [ esd  (PAD TopMetal2) ]
+    SRC / CORE Metal5 runs just under the blocks
+    VSS bus (Metal1) under the row
+
+Supplies: every block's VDD/VSS rail pin is extended on Metal1 into a gap beside it and taken by
+a Metal1 strap to the bus (the straps never cross: VSS goes down, VDD up).
+SRC: mux OUT (Metal4 track) -> Metal5 down under the mux -> left gap -> Metal4 into amp INP.
+CORE: amp OUT escapes out of the amp on its own metal -> via stack to TopMetal2 -> over the
+amp to the left gap -> Metal3 into amp INN; and from the same stack on Metal5 under the esd
+up into esd CORE. Signal routes use Metal3..TopMetal2 only inside gaps or over cells where the
+cell has no shape on that metal (checked: `_check_clear` raises rather than drawing a short).
+
+draw(variant, circuit, gds_path, **faults): fault switches for the tests:
+  open_net="SRC" | "CORE"   leave that route out (LVS must fail)"""
+from __future__ import annotations
+
+import importlib
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from whittle.layout.cell import Pin, add_boundary, draw as paint, label_net
+from whittle.layout.layers import L, METALS, PIN_DT, TEXT_DT, box, metal, min_space, new_layout, snap
+from whittle.layout.route import pad_size, via_stack, wire
+
+BLOCKS = ("mux", "amp", "esd")
+GAP_L = 8000          # mux | amp: supply straps of both blocks, SRC riser, CORE drop
+GAP_R = 6000          # amp | esd: CORE stack, esd supply straps
+STRAP_W = 1000        # Metal1 supply straps in the gaps
+STRAP_OFF = 600       # strap edge to the block bbox
+BUS_W = 2000          # VDD / VSS buses (Metal1)
+RUN_W = 500           # Metal5 runs under the blocks
+TM_W = 2000           # TopMetal2 CORE return
+HALO = 600            # keep-out around a signal shape to any foreign shape of the same metal
+
+
+def _um(v):
+    return v / 1000.0
+
+
+def block_pins(cell: db.Cell) -> dict:
+    """{net: [Pin]} from the top-level x/25 labels of a block cell (pin box = the x/2 shape under
+    the label, else the drawn metal under it)."""
+    ly = cell.layout()
+    out = {}
+    for name, (ln, _) in L.items():
+        if name not in METALS:
+            continue
+        tl = ly.find_layer(ln, TEXT_DT)
+        if tl is None:
+            continue
+        pl = ly.find_layer(ln, PIN_DT)
+        dl = ly.find_layer(ln, 0)
+        for s in cell.shapes(tl).each():
+            if not s.is_text():
+                continue
+            p = s.text.trans.disp
+            pt = db.Point(p.x, p.y)
+            found = None
+            for lay in (pl, dl):
+                if lay is None:
+                    continue
+                for sh in cell.shapes(lay).each_overlapping(db.Box(pt, pt)):
+                    found = sh.bbox()
+                    break
+                if found:
+                    break
+            if found is None:
+                raise ValueError(f"{cell.name}: label {s.text.string} has no pin shape under it")
+            out.setdefault(s.text.string, []).append(Pin(s.text.string, name, found))
+    return out
+
+
+def _draw_block(block, variant, sub_circuit, workdir: Path) -> Path:
+    mod = importlib.import_module(f"whittle.blocks.{block}")
+    return mod.draw(variant, sub_circuit, workdir / f"{block}.gds")
+
+
+def _import_cell(ly: db.Layout, gds: Path, name: str) -> db.Cell:
+    """Copy the top cell `name` of gds (with its hierarchy) into ly, keeping the name."""
+    src = db.Layout()
+    src.read(str(gds))
+    cell = src.cell(name)
+    if cell is None:
+        raise ValueError(f"{gds}: no top cell {name}")
+    if ly.has_cell(name):
+        raise ValueError(f"channel: cell name {name} already used")
+    dst = ly.create_cell(name)
+    dst.copy_tree(cell)
+    return dst
+
+
+class Router:
+    """Draws into the channel top cell and checks each signal shape against the blocks' own
+    shapes on the same metal (foreign shapes closer than HALO are an error, not a silent short)."""
+
+    def __init__(self, top: db.Cell):
+        self.top = top
+        self.ly = top.layout()
+        self.obstacles = {m: db.Region() for m in METALS}
+
+    def add_block(self, inst: db.Instance, own_pins: dict):
+        for m in METALS:
+            lay = self.ly.find_layer(*L[m])
+            if lay is None:
+                continue
+            r = db.Region(inst.cell.begin_shapes_rec(lay)).transformed(inst.trans)
+            self.obstacles[m] += r.merged()
+
+    def check(self, m: str, shape, allow: db.Box | None = None, what: str = ""):
+        m = metal(m)
+        reg = db.Region(shape) if not isinstance(shape, db.Region) else shape
+        near = self.obstacles[m].interacting(reg.sized(min_space(m) - 1))
+        if allow is not None:
+            near = near.not_interacting(db.Region(allow))
+        if not near.is_empty():
+            raise ValueError(f"channel: {what} on {m} runs into a block shape at {near.bbox().to_dtype(0.001)}")
+
+    def wire(self, m, pts, w, allow=None, what=""):
+        poly = wire(self.top, m, pts, w)
+        self.check(m, poly, allow, what)
+        return poly
+
+    def stack(self, x, y, m_from, m_to, allow=None, what="", w=0, h=0):
+        """via stack; checks every metal strictly between pin and route layer (and the ends
+        unless they sit on `allow`)."""
+        a, b = METALS.index(metal(m_from)), METALS.index(metal(m_to))
+        top_pad = via_stack(self.top, x, y, m_from, m_to, w, h)
+        for i in range(min(a, b), max(a, b) + 1):
+            m = METALS[i]
+            s = pad_size(m, None, None)
+            pb = box(x - s // 2, y - s // 2, x + s // 2, y + s // 2)
+            self.check(m, pb, allow, what)
+        return top_pad
+
+
+def _pin(pins, block, net):
+    ps = pins[block].get(net)
+    if not ps:
+        raise ValueError(f"channel: block {block} has no pin {net}")
+    return max(ps, key=lambda p: p.box.width() * p.box.height())
+
+
+def _escape(pin: Pin, bb: db.Box, out: int = 1000) -> tuple:
+    """From a pin near the block edge, a point `out` beyond the nearest bbox edge (the wire runs
+    on the pin's own metal perpendicular to that edge)."""
+    c = pin.box.center()
+    d = {"left": c.x - bb.left, "right": bb.right - c.x, "bottom": c.y - bb.bottom, "top": bb.top - c.y}
+    side = min(d, key=d.get)
+    x, y = c.x, c.y
+    if side == "left":
+        x = bb.left - out
+    elif side == "right":
+        x = bb.right + out
+    elif side == "bottom":
+        y = bb.bottom - out
+    else:
+        y = bb.top + out
+    return side, (c.x, c.y), (x, y)
+
+
+def draw(variant, circuit, gds_path, open_net: str | None = None, **faults) -> Path:
+    if faults:
+        raise TypeError(f"channel.draw: unknown fault switches {sorted(faults)}")
+    subs = {d.sub.name: d.sub for d in circuit.devices if d.kind == "sub"}
+    missing = [b for b in BLOCKS if b not in subs]
+    if missing:
+        raise ValueError(f"channel circuit has no instance of {missing}")
+    gds_path = Path(gds_path)
+    ly = new_layout()
+    top = ly.create_cell("channel")
+    with tempfile.TemporaryDirectory(prefix="channel_") as tmp:
+        cells = {b: _import_cell(ly, _draw_block(b, variant, subs[b], Path(tmp)), b) for b in BLOCKS}
+
+    # ---- placement: one row, bottoms at y = 0
+    bbs, insts, x = {}, {}, 0
+    for b, gap in zip(BLOCKS, (GAP_L, GAP_R, 0)):
+        cb = cells[b].bbox()
+        t = db.Trans(x - cb.left, -cb.bottom)
+        insts[b] = top.insert(db.CellInstArray(cells[b].cell_index(), t))
+        bbs[b] = cb.transformed(t)
+        x = bbs[b].right + gap
+    pins = {b: {n: [p.moved(insts[b].trans) for p in ps] for n, ps in block_pins(cells[b]).items()}
+            for b in BLOCKS}
+    R = Router(top)
+    for b in BLOCKS:
+        R.add_block(insts[b], pins[b])
+    y_top = max(bb.top for bb in bbs.values())
+    x_end = bbs["esd"].right
+    # ---- supplies: rail pin -> Metal1 stub into the gap -> strap -> bus
+    vss_y = -1000 - RUN_W - 1500 - BUS_W // 2          # below the Metal5 runs
+    vdd_y = y_top + 1000 + BUS_W // 2
+    wire(top, "Metal1", [(0, vss_y), (x_end, vss_y)], BUS_W)
+    wire(top, "Metal1", [(0, vdd_y), (x_end, vdd_y)], BUS_W)
+    for b, side in (("mux", "right"), ("amp", "left"), ("esd", "left")):
+        bb = bbs[b]
+        xs = bb.right + STRAP_OFF + STRAP_W // 2 if side == "right" else bb.left - STRAP_OFF - STRAP_W // 2
+        for net, ybus in (("VSS", vss_y), ("VDD", vdd_y)):
+            p = _pin(pins, b, net)
+            if metal(p.metal) != "Metal1":
+                raise ValueError(f"channel: {b} {net} pin on {p.metal}, expected a Metal1 rail")
+            yc = p.box.center().y
+            ws = snap(min(p.box.height(), 2000), up=False)
+            x_from = p.box.right if side == "right" else p.box.left
+            if abs(x_from - (bb.right if side == "right" else bb.left)) > 1000:
+                raise ValueError(f"channel: {b} {net} pin is not at its {side} edge")
+            wire(top, "Metal1", [(x_from, yc), (xs, yc)], ws)
+            wire(top, "Metal1", [(xs, yc), (xs, ybus)], STRAP_W)
+
+    # ---- SRC: mux OUT -> Metal5 under the mux -> left gap riser -> Metal4 -> amp INP
+    run_y = -1000 - RUN_W // 2
+    out = _pin(pins, "mux", "OUT")
+    inp = _pin(pins, "amp", "INP")
+    inn = _pin(pins, "amp", "INN")
+    others = [p for n, ps in pins["mux"].items() if n.startswith(("IN", "SEL")) for p in ps]
+    xs_clear = [p.box.center().x for p in others]
+    cands = sorted(range(snap(out.box.left + 500), snap(out.box.right - 500), 100),
+                   key=lambda v: -min([abs(v - c) for c in xs_clear] or [1e9]))
+    x_o = cands[0] if cands else out.box.center().x
+    y_o = out.box.center().y
+    x_s = bbs["mux"].right + 3000
+    x_c = bbs["mux"].right + 5600
+    if open_net != "SRC":
+        R.stack(x_o, y_o, out.metal, "Metal5", allow=out.box, what="SRC at mux OUT")
+        R.wire("Metal5", [(x_o, y_o), (x_o, run_y), (x_s, run_y), (x_s, inp.box.center().y)], RUN_W, what="SRC run")
+        R.stack(x_s, inp.box.center().y, "Metal5", "Metal4", what="SRC riser")
+        xi, yi = inp.box.center().x, inp.box.center().y
+        R.wire("Metal4", [(x_s, yi), (xi, yi)], pad_size("Metal4", "Via3", "Via4"), allow=inp.box, what="SRC into INP")
+        if metal(inp.metal) != "Metal4":
+            via_stack(top, xi, yi, "Metal4", inp.metal)
+
+    # ---- CORE: amp OUT -> stack to TopMetal2 -> over the row -> left gap -> Metal3 -> amp INN;
+    #      and Metal5 under the esd up into esd CORE
+    aout = _pin(pins, "amp", "OUT")
+    core = _pin(pins, "esd", "CORE")
+    side, p0, p1 = _escape(aout, bbs["amp"], out=2000)
+    if open_net != "CORE":
+        wire(top, aout.metal, [p0, p1], pad_size(aout.metal, None, None))
+        R.stack(p1[0], p1[1], aout.metal, "TopMetal2", what="CORE stack at amp OUT")
+        tm_y = y_top + 1000 + BUS_W + 2000
+        y_inn = inn.box.center().y
+        dy = 2000 if y_inn < inp.box.center().y else -2000
+        y_drop = y_inn - dy        # away from the INP wire
+        R.wire("TopMetal2", [p1, (p1[0], tm_y), (x_c, tm_y), (x_c, y_drop)], TM_W, what="CORE return")
+        R.stack(x_c, y_drop, "TopMetal2", "Metal3", what="CORE drop at INN")
+        w3 = pad_size("Metal3", "Via2", "Via3")
+        R.wire("Metal3", [(x_c, y_drop), (x_c, y_inn), (inn.box.center().x, y_inn)], w3, allow=inn.box,
+               what="CORE into INN")
+        if metal(inn.metal) != "Metal3":
+            via_stack(top, inn.box.center().x, y_inn, "Metal3", inn.metal)
+        xc, yc = core.box.center().x, core.box.center().y
+        R.wire("Metal5", [p1, (p1[0], run_y), (xc, run_y), (xc, yc)], RUN_W, what="CORE run to esd")
+        R.stack(xc, yc, "Metal5", core.metal, allow=core.box, what="CORE at esd")
+
+    # ---- channel pins: IN*/SEL* up to the top edge on Metal5, PAD on the esd's TopMetal2 pad
+    pin_top = y_top + 1000 + BUS_W + 2000 + TM_W + 1500
+    for name in [p for p in circuit.pins if p.startswith(("IN", "SEL"))]:
+        p = _pin(pins, "mux", name)
+        xp, yp = p.box.center().x, p.box.center().y
+        R.stack(xp, yp, p.metal, "Metal5", allow=p.box, what=f"{name} at mux")
+        R.wire("Metal5", [(xp, yp), (xp, pin_top)], RUN_W, what=f"{name} riser")
+        label_net(top, name, "Metal5", box(xp - RUN_W // 2, pin_top - 1000, xp + RUN_W // 2, pin_top))
+    pad = _pin(pins, "esd", "PAD")
+    if metal(pad.metal) not in ("TopMetal1", "TopMetal2"):
+        raise ValueError(f"channel: esd PAD on {pad.metal}, expected a top metal")
+    label_net(top, "PAD", pad.metal, pad.box)
+    label_net(top, "VDD", "Metal1", box(0, vdd_y - BUS_W // 2, 2000, vdd_y + BUS_W // 2))
+    label_net(top, "VSS", "Metal1", box(0, vss_y - BUS_W // 2, 2000, vss_y + BUS_W // 2))
+    add_boundary(top, 0)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(gds_path))
+    return gds_path

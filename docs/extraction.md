@@ -73,7 +73,12 @@ The coefficients are those of the magic extract tech, nominal variant:
   one tap node of `VSS`.
 * Poly-resistor heads and their contacts appear as wiring R. The rppd model may already count part of that as
   end resistance.
-* Series or parallel devices that the LVS deck combines are written as the combined device.
+* Devices that the LVS deck combined are split back into their parts, each at its own place with its own
+  terminals. This covers MOS fingers (W, AS, AD, PS and PD shared equally) and parallel diodes and cmims (m).
+  Other combinations, such as series rppd chains, stay one device, with a warning. Where two fingers share a
+  diffusion, each finger gets the shared contacts' resistance on its own.
+* rppd lines carry `postsim=1`. The kit model then leaves out the head/contact resistance and head capacitance
+  that this extraction draws as wiring.
 * The mesh of a polygon gets grid lines at each of its cuts only when it holds at most 32 of them. A larger
   array (a cmim's Vmim field) only bounds its area, and each cut then joins the cell under its centre. The
   spreading resistance inside via arrays is therefore approximate.
@@ -82,5 +87,5 @@ The coefficients are those of the magic extract tech, nominal variant:
   (the IN–VDD row). The likely cause, not verified: we give each edge over a well the full perimeter coefficient
   to the well, while magic splits an edge's fringe between the conductors actually beside and below it
   (sideoverlap).
-* The extracted netlist has the devices as laid out, flat (names `X<path>_<letter><name>`). Their parameters are
-  the layout's, which LVS held equal to the schematic's (ng is not compared; every finger is its own device).
+* The extracted netlist has the devices as laid out, flat. Names are `X<path>_<letter><name>[_f<k>]`, where k is
+  the finger or part. Their parameters are the layout's, which LVS held equal to the schematic's.
