@@ -6,6 +6,7 @@ for their own reasons; a mux with one switch left out fails LVS.
 All DRC (two batch GDS: muxes, ESD cells) and LVS runs go out in parallel, once per session."""
 import fcntl
 import json
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -54,7 +55,9 @@ def batch(cells: dict, path: Path, top: str) -> Path:
 def signoff(tmp_path_factory):
     """Built and signed off once per session, even under xdist: the first worker does the work
     under a file lock, the others read its result file."""
-    root = tmp_path_factory.getbasetemp().parent
+    root = tmp_path_factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):   # workers' basetemps share this session's parent
+        root = root.parent
     d = root / "mux_esd_layout"
     done = d / "result.json"
     with open(root / "mux_esd_layout.lock", "w") as lock:

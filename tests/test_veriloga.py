@@ -39,6 +39,7 @@ def model_runs(models, tmp_path_factory):
         "plain": vc.model_dut(osdi, mod),
         "offset": vc.model_dut(osdi, mod, vos=3e-3),
         "slew": vc.model_dut(osdi, mod, overrides={**fast_internal, "isrc": 10e-6, "isnk": 7.5e-6}),
+        "rob_fault": vc.model_dut(osdi, mod, overrides={"rob": 1.5 * HAND["rob"]}),
     }, tmp_path_factory.mktemp("runs"), cls=CLS, steps=[(1e-9, 0.4, 0.8, 100e-6, 50e-9)])
 
 
@@ -123,9 +124,19 @@ def test_twoport_bench_and_fit_on_the_model(models, tmp_path):
 def test_compare_catches_a_model_difference(model_runs):
     rows, ok = vc.compare(model_runs["plain"], model_runs["plain"])
     assert ok and len(rows) == 2 * len(CLS) + 2
-    rows, ok = vc.compare(model_runs["slew"], model_runs["plain"])
+    # planted fault: rob 1.5x moves the load pole, so UGB drops ~1/3 at the heavy loads
+    rows, ok = vc.compare(model_runs["rob_fault"], model_runs["plain"])
     assert not ok
-    assert any(r["figure"] == "settle_rise" and not r["ok"] for r in rows)
+    assert any(r["figure"] == "ugb_hz" and not r["ok"] for r in rows)
+    # a settling difference is caught where the reference settles within settling_1pct (20 us) ...
+    slow, plain = dict(model_runs["slew"]), dict(model_runs["plain"])
+    fast_ref = {**plain, "steps": [{**plain["steps"][0], "settle_rise": 10e-6, "settle_fall": 10e-6}]}
+    rows, ok = vc.compare({**slow, "loop": plain["loop"]}, fast_ref)
+    assert not ok and any(r["figure"] == "settle_rise" and r["held"] and not r["ok"] for r in rows)
+    # ... and listed but not held where the reference itself misses it
+    slow_ref = {**plain, "steps": [{**plain["steps"][0], "settle_rise": 60e-6, "settle_fall": 60e-6}]}
+    rows, ok = vc.compare({**slow, "loop": plain["loop"]}, slow_ref)
+    assert ok and all(not r["held"] for r in rows if r["figure"].startswith("settle"))
 
 
 def test_missing_bench_results_fail_clearly(tmp_path, capsys):

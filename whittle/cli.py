@@ -72,14 +72,23 @@ def main(argv=None) -> int:
         print(f"{path}: ok ({variant.name}: {variant.load_class}, {variant.mux_inputs}-input mux, "
               f"ESD {variant.esd_class})")
         return 0
-    steps = BUILD_STEPS if target == "build" else [target]
-    worst = 0
-    for step in steps:
+    if target != "build":
+        return run_target(target, variant)
+    # `make`: every step in order. A step whose checks find failing spec rows (rc 1) does not stop
+    # the build: the views and the datasheet still get written and show the failures. A step that
+    # could not produce its output (rc other than 0/1) makes the build fail.
+    broken, spec_fail = [], []
+    for i, step in enumerate(BUILD_STEPS, 1):
+        print(f"[build {i}/{len(BUILD_STEPS)}] {variant.name}: {step}", flush=True)
         rc = run_target(step, variant)
-        if rc:
-            worst = worst or rc
-            if target != "build":
-                return rc
-            print(f"whittle: step {step} failed (rc={rc}); continuing so later views show what exists",
-                  file=sys.stderr)
-    return worst
+        if rc == 1:
+            spec_fail.append(step)
+        elif rc:
+            broken.append(f"{step} (rc={rc})")
+    if spec_fail:
+        print(f"whittle: {variant.name}: checks failed in {', '.join(spec_fail)}; see build/{variant.name}/"
+              f"signoff.json and datasheet.md", file=sys.stderr)
+    if broken:
+        print(f"whittle: {variant.name}: steps that produced no output: {', '.join(broken)}", file=sys.stderr)
+        return 4
+    return 0

@@ -96,7 +96,7 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
     from whittle.sizing.amp import input_cm
 
     spec = load_spec()
-    work = Path(outdir) / "channel_bench"
+    work = Path(outdir).resolve() / "channel_bench"
     work.mkdir(parents=True, exist_ok=True)
     if netlist_text is None:
         netlist_text = build_channel(variant).sim_spice()
@@ -126,6 +126,9 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
     results = run_many(decks, progress=f"{variant.name} channel")
     wall = {"channel_suite_wall": round(time.time() - t0, 2),
             "channel_suite_cpu_total": round(sum(r.wall_s for r in results), 2)}
+    broken = [f"{c}/{k}" for (c, k), r in zip(meta, results) if r.returncode != 0 or not r.results]
+    if broken:
+        raise RuntimeError(f"channel bench: ngspice failed for {broken}; logs under {work}")
     raw = {}
     for (corner, kind), r in zip(meta, results):
         raw.setdefault(corner, {}).update({k: v for k, v in r.results.items()})

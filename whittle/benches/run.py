@@ -10,7 +10,8 @@ from whittle.signoff.report import set_block
 
 SUITES = [("amp", "whittle.benches.amp", "run_amp_benches"),
           ("mux", "whittle.benches.mux", "run_mux_benches"),
-          ("esd", "whittle.benches.esd", "run_esd_benches")]
+          ("esd", "whittle.benches.esd", "run_esd_benches"),
+          ("channel", "whittle.benches.channel", "run_channel_benches")]
 
 
 def full_requested() -> bool:

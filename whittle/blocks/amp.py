@@ -49,7 +49,8 @@ ZONE = 1100          # escape zone between a row edge and the track band
 RAIL_W = 1000        # VDD / VSS rail width (Metal1)
 RAIL_GAP = 400       # rail to the tie rows it does not own
 MIN_SLOT = 3 * PITCH    # a cell narrower than this gets a wider slot: room for its G, D stubs
-TIE_SPACE = 600
+TIE_SPACE = 300
+RB_GAP = 200         # poly space between RB bodies under one shared SalBlock (Gat.b 0.18)
 MAX_FINGER = {"nmos": 4000, "pmos": 4000}
 
 # placement order by role (left to right); matched groups are kept adjacent
@@ -236,7 +237,7 @@ class Obstacles:
         self.shapes.setdefault(metal, []).append((b, net))
 
     def free(self, metal, b, net, space=None, own=None):
-        sp = space if space is not None else (180 if metal == "Metal1" else 210)
+        sp = space if space is not None else (180 if metal == "Metal1" else 240)   # Mn.e: wide, long runs
         g = b.enlarged(sp, sp)
         for o, n in self.shapes.get(metal, []):
             if n == own or not g.overlaps(o):
@@ -385,17 +386,19 @@ def _grid(x0, x1, step=100):
     return sorted(xs, key=lambda v: abs(v - c))
 
 
+class StubError(RuntimeError):
+    def __init__(self, msg, key):
+        super().__init__(msg)
+        self.key = key
+
+
 class Router:
     def __init__(self, ly, top, yb0, yb1):
         self.ly, self.top, self.yb0, self.yb1 = ly, top, yb0, yb1
         self.obs = Obstacles()
         self.stubs = []
         self.y_turn = None
-        self.cols = []          # (x, net) of every stub: their vias on a shared track must not crowd
-
-    def _apart(self, x, net):
-        """Two stubs of one net land on the same track: at one x (vias coincide) or a pitch apart."""
-        return all(xx == x or abs(xx - x) >= PITCH for xx, n in self.cols if n == net)
+        self.pin_vias = []      # (x, y, net) of the pin-end stacks: same-net stacks must not crowd
 
     def stub(self, net, side, m_pin, y_pin, cand, extra_fn=None, key="", metal=None, own=None):
         """Claim a vertical stub at the first free x in cand: pads of the stack at the pin, the
@@ -422,13 +425,14 @@ class Router:
                           ("Metal2", box(x - PAD // 2, y_turn - PAD // 2, x + PAD // 2, y_far + PAD // 2))]
                     sb += list(_pads(x, y_turn, "Metal2", metal_).items())
                 checks = list(pads.items()) + sb + extra
-                if all(self.obs.free(m, b, net, own=own) for m, b in checks) and self._apart(x, net):
+                crowded = any(n == net and yy == y_pin and 0 < abs(xx - x) < PITCH for xx, yy, n in self.pin_vias)
+                if not crowded and all(self.obs.free(m, b, net, own=own) for m, b in checks):
+                    self.pin_vias.append((x, y_pin, net))
                     for m, b in checks:
                         self.obs.add(m, b, net)
                     s = Stub(net, x, y_pin, side, metal_, m_pin, extra, key)
                     s.y_turn = y_turn
                     self.stubs.append(s)
-                    self.cols.append((x, net))
                     return s
         import os
         if os.environ.get("AMP_DEBUG"):
@@ -439,25 +443,91 @@ class Router:
                 for m, b in list(pads.items()) + [(metal, sb)] + extra:
                     g = b.enlarged(210, 210)
                     print(x, m, b, [(o, n) for o, n in self.obs.shapes.get(m, []) if n != net and g.overlaps(o)][:3])
-        raise RuntimeError(f"amp layout: no legal stub position for {key} (net {net})")
+        raise StubError(f"amp layout: no legal stub position for {key} (net {net})", key)
 
 
-def _split(row, width):
-    """Cut a row in two at the role boundary (or inside a role group that is not a matched
-    pair/load/mirror) that best balances the widths; returns (first, second)."""
-    best = None
-    for k in range(1, len(row)):
-        a, b = row[k - 1], row[k]
-        if a.role == b.role and a.role.endswith(("pair", "load", "mirror")):
-            continue
-        if a.name.rsplit("_p", 1)[0] == b.name.rsplit("_p", 1)[0]:
-            continue
-        cost = max(width(row[:k]), width(row[k:]))
-        if best is None or cost < best[0]:
-            best = (cost, k)
-    if best is None:
+def _split(row, width, inner_roles=("main_pair", "main_load")):
+    """Share a row's role groups (runs of one role, kept whole: matched devices stay together)
+    between an outer and an inner row so that the wider of the two is as narrow as possible;
+    each keeps the placement order. Returns (outer, inner); the inner row holds inner_roles."""
+    groups = []
+    for d in row:
+        if groups and groups[-1][-1].role == d.role:
+            groups[-1].append(d)
+        else:
+            groups.append([d])
+    if len(groups) < 2:
         return [], row
-    return row[:best[1]], row[best[1]:]
+    w = [width(g) for g in groups]
+    total = sum(w)
+    best = None
+    for mask in range(1, 2 ** (len(groups) - 1)):     # group 0 stays in the first half: no mirror twins
+        wa = sum(w[i] for i in range(len(groups)) if mask >> i & 1)
+        cost = max(wa, total - wa)
+        if best is None or cost < best[0]:
+            best = (cost, mask)
+    a = [d for i, g in enumerate(groups) if best[1] >> i & 1 for d in g]
+    b = [d for i, g in enumerate(groups) if not best[1] >> i & 1 for d in g]
+    if any(d.role in inner_roles for d in a):
+        a, b = b, a
+    return a, b
+
+
+RB_TERM = 400        # RB A head pad to its first terminal column
+
+
+def _rb_right(obs, rbs, rows_right, yb0, yb1):
+    """x of the RB bodies' right ends: as far left as the two Metal2 terminal columns (right of
+    the heads, up through the band) find room between the rows' own Metal2 stubs, so that the
+    resistor does not widen the block."""
+    from whittle.layout.res import SAL_CNT, M1_ENDCAP
+    if not rbs:
+        return rows_right
+    head = SAL_CNT + CNT + M1_ENDCAP + RB_TERM
+    for x_r in range(snap(rows_right - head - PITCH - PAD), rows_right + 1300, 100):
+        cols = [x_r + head, x_r + head + PITCH]
+        if all(obs.free("Metal2", box(xx - PAD // 2, yb0, xx + PAD // 2, yb1), d.nodes[k])
+               for d in rbs for k, xx in enumerate(cols)):
+            return x_r
+    return rows_right + 1200
+
+
+def _rb_bodies(cell, wd, lens, x_r, y0, pitch):
+    """Series rppd bodies, horizontal, stacked at `pitch` from y0, right ends at x_r (A heads at the
+    right, B heads at the left). Unlike res.rppd's folded cell, neighbouring bodies share one
+    SalBlock (each body keeps it exactly Rppd.c from its own head contacts), so the pitch is the
+    poly space instead of Sal.b + 2 Sal.c (the last body, if of another length, stands apart). Returns [{"A": Pin, "B": Pin}] (Metal1 head pads)."""
+    from whittle.layout.cell import Pin
+    from whittle.layout.layers import CNT_PITCH, contact_row
+    from whittle.layout.res import SAL_CNT, SAL_EXT, PSD_ENC, EXT_ENC, HEAD, M1_ENDCAP, CNT_ENC_POLY
+    sal = db.Region()
+    polys = db.Region()
+    segs = []
+    cy = contact_row(wd, CNT, CNT_PITCH, CNT_ENC_POLY)
+    from whittle.layout.res import SEG_GAP
+    for i, ln in enumerate(lens):
+        y = y0 + i * pitch
+        if i and ln != lens[0]:     # a body of another length keeps its own SalBlock (Sal.d, Sal.b)
+            y = y0 + (i - 1) * pitch + wd + SEG_GAP
+        xl = x_r - ln
+        polys.insert(box(xl - HEAD, y, x_r + HEAD, y + wd))
+        paint(cell, "GatPoly", box(xl - HEAD, y, x_r + HEAD, y + wd))
+        paint(cell, "PolyRes", box(xl, y, x_r, y + wd))
+        sal.insert(box(xl, y - SAL_EXT, x_r, y + wd + SAL_EXT))
+        pins = {}
+        for t, xc in (("A", x_r + SAL_CNT), ("B", xl - SAL_CNT - CNT)):
+            for c in cy:
+                paint(cell, "Cont", box(xc, y + c - CNT // 2, xc + CNT, y + c + CNT // 2))
+            pb = box(xc - M1_ENDCAP, y, xc + CNT + M1_ENDCAP, y + wd)
+            paint(cell, "Metal1", pb)
+            pins[t] = Pin(t, "Metal1", pb)
+        segs.append(pins)
+    for p in sal.merged().each():
+        cell.shapes(cell.layout().layer(28, 0)).insert(p)
+    body = polys.bbox()
+    paint(cell, "pSD", body.enlarged(PSD_ENC, PSD_ENC))
+    paint(cell, "EXTBlock", body.enlarged(EXT_ENC, EXT_ENC))
+    return segs
 
 
 def _gap_after(d, row, rail):
@@ -471,7 +541,9 @@ def _gap_after(d, row, rail):
     return SMALL_GAP
 
 
-def _layout(circuit, band_tracks, faults, rb_min_seg):
+def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
+    """widen: {device: extra slot width (nm)} where an earlier attempt found no stub position."""
+    widen = widen or {}
     ly = new_layout()
     top = ly.create_cell("amp")
     nm, pm = _rows(circuit)
@@ -482,7 +554,8 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
     nwl = ly.layer(31, 0)
 
     def width(row, rail):
-        return sum(max(prims[d.name].cell.bbox().width(), MIN_SLOT) + _gap_after(d, row, rail) for d in row)
+        return sum(max(prims[d.name].cell.bbox().width(), MIN_SLOT) + widen.get(d.name, 0) + _gap_after(d, row, rail)
+                   for d in row)
 
     def put_row(row, side, rail, y_ref):
         """Place a row left to right. side: 'bot' (gates up, tie bottoms at y_ref), 'top' (mirrored,
@@ -497,7 +570,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
                   "bot2": y_ref + b.top}[side]
             dx = x - bb.left
             cb = db.Box(dx + bb.left, dy - bb.top, dx + bb.right, dy - bb.bottom) if mirror else bb.moved(dx, dy)
-            slot = db.Box(cb.left, cb.bottom, max(cb.right, cb.left + MIN_SLOT), cb.top)
+            slot = db.Box(cb.left, cb.bottom, max(cb.right, cb.left + MIN_SLOT) + widen.get(d.name, 0), cb.top)
             placed[d.name] = (place(top, pr, dx, dy, mirror=mirror), side, d, slot)
             x = slot.right + _gap_after(d, row, rail)
         if rail != "VDD":
@@ -518,10 +591,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
     # ---- rows: with FOLD each kind is split into an inner row (next to the channel) and an outer
     # row beyond a shared rail (ties of both rows face the rail), halving the block width
     n_out, n_in = _split(nm, lambda r: width(r, "VSS")) if FOLD else ([], nm)
-    p_in, p_out = _split(pm, lambda r: width(r, "VDD")) if FOLD else (pm, [])
-    p_in, p_out = p_out, p_in
-    if not p_in:
-        p_in, p_out = p_out, p_in
+    p_out, p_in = _split(pm, lambda r: width(r, "VDD")) if FOLD else ([], pm)
     put_row(n_in, "bot", "VSS", 0)
     n_top = max(v[3].top for v in placed.values())
     vss_top = -RAIL_GAP
@@ -564,8 +634,12 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
         xe = bb.right + 400
 
         def s_extra(xx, s=s, ys=ys):
+            if xx < s.left:      # escape to the left of the cell
+                return [("Metal1", box(xx - 150, ys - 150, s.left + 10, ys + 150))]
             return [("Metal1", box(s.right - 10, ys - 150, xx + 150, ys + 150))]
-        R.stub(sn, side, "Metal1", ys, [xe, xe + 100, xe + 200], s_extra, f"{name}.S", own=f"cell:{name}")
+        xl = bb.left - 400
+        R.stub(sn, side, "Metal1", ys, [xe, xe + 100, xe + 200, xl, xl - 100, xl - 200], s_extra, f"{name}.S",
+               own=f"cell:{name}")
     # gates: escape strip from the bar to a stack in the zone next to the band
     for name, (pins, side, d, bb) in placed.items():
         g = pins["G"].box
@@ -596,42 +670,37 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
         R.stub(d.nodes[0], side, "Metal2", dp.center().y, cand, d_extra, f"{name}.D", own=f"cell:{name}")
     # ---- rails (Metal1), stubs from them down/up to the band on Metal4
     routed = {s.net for s in R.stubs}
-    x_left = -1500
+    x_left = min(-800, min(s.x for s in R.stubs) - 600)
     stub_right = max(s.x for s in R.stubs)
     # ---- RB: the folded poly resistor under the band, its terminals at the right end
     rbs = [d for d in circuit.devices if d.kind == "rppd"]
     res_info = []
     y_cursor = yb0 + 300
-    x_r = max(n_right, p_right, stub_right) + 1200
+    x_r = _rb_right(obs, rbs, max(n_right, p_right, stub_right), yb0, yb1)
     for d in rbs:
         wd = d.params["w"] * 1e6
         ltot = round(d.params["l"] * 1e9)
-        rpitch = um2dbu(wd) + SEG_GAP
+        rpitch = um2dbu(wd) + RB_GAP
         n = max(rb_min_seg, 2)
         n += n % 2
         base = snap(ltot / n)
         lens = [base] * (n - 1) + [ltot - base * (n - 1)]
-        segs = []
-        for i, lseg in enumerate(lens):
-            pr = rppd(wd, lseg / 1000, 1, tie=False, name=f"{d.name}_seg{i}", ly=ly)
-            a = pr.pin("A").box         # (0,-410;500,-150): after rot 90, x in [150, 410]
-            yy = y_cursor + i * rpitch
-            segs.append(place(top, pr, x_r - a.top - (a.top - a.bottom), yy, rot=1))
-        # joints: seg i to i+1 at B (left) for even i, at A (right) for odd i
+        segs = _rb_bodies(top, um2dbu(wd), lens, x_r, y_cursor, rpitch)        # joints: seg i to i+1 at B (left) for even i, at A (right) for odd i
         for i in range(n - 1):
             t = "B" if i % 2 == 0 else "A"
             paint(top, "Metal1", segs[i][t].box + segs[i + 1][t].box)
         res_info.append((d, segs, d.nodes[0], d.nodes[1]))
-        y_cursor += n * rpitch + 600
+        y_cursor = max(sg["A"].box.top for sg in segs) + 600
     rb_top = y_cursor
     # RB terminals: Metal2 verticals at the right end (no other Metal2 there)
     rb_stubs = []
     for d, segs, na, nb in res_info:
         a, b = segs[0]["A"].box, segs[-1]["A"].box
-        xa = a.right + 400
+        xa = a.right + RB_TERM
         xb = xa + PITCH
         for k, (net, pb, xx) in enumerate(((na, a, xa), (nb, b, xb))):
             paint(top, "Metal1", box(pb.left, pb.bottom, xx + 150, pb.top))
+            obs.add("Metal2", box(xx - PAD // 2, pb.center().y - PAD // 2, xx + PAD // 2, yb1), net)
             rb_stubs.append(Stub(net, xx, pb.center().y, "rb", "Metal2", "Metal1", [], f"{d.name}.{k}"))
     x_right_res = max([s.x for s in rb_stubs] + [x_r]) + 1000
     # rail stubs
@@ -644,7 +713,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
     cx = 1500
     def m4_col_free(xx, net):
         sb = box(xx - PAD // 2, yb0 - 400, xx + PAD // 2, yb1 + 400)
-        return obs.free("Metal4", sb, net) and R._apart(xx, net)
+        return obs.free("Metal4", sb, net)
     for d in sorted(caps, key=lambda c: -c.params["w"]):
         wd, ld = um2dbu(d.params["w"] * 1e6), um2dbu(d.params["l"] * 1e6)
         pn, mn = d.nodes
@@ -660,7 +729,6 @@ def _layout(circuit, band_tracks, faults, rb_min_seg):
                 raise RuntimeError(f"amp layout: no place for {d.name}")
         for xx, net in ((xp, pn), (xm, mn)):
             obs.add("Metal4", box(xx - PAD // 2, yb0 - 400, xx + PAD // 2, yb1 + 400), net)
-            R.cols.append((xx, net))
         cap_plan.append((d, mim_l, wd, ld, xp, xm))
         cx = mim_l + wd + 1640 + 100
     # ---- tracks: left-edge packing of the nets' x spans
@@ -722,6 +790,19 @@ def _render(st, faults):
         if d.nodes[3] == ("VSS" if side.startswith("bot") else "VDD"):
             paint(top, "Metal1", box(b.left, min(b.bottom, r.top - 10), b.right, max(b.top, r.bottom + 10)))
     opened = faults.get("open_net")
+    # same-net stubs may overlap (one merged column); where two of them reach one track (or one
+    # turn height) closer than a via pitch, the first via serves both: no crowded or merged cuts
+    vias = []
+
+    def shared_via(x, y, m_a, m_b, net):
+        for xx, yy, a, b, n in vias:
+            if n == net and yy == y and (a, b) == (m_a, m_b) and xx != x and abs(xx - x) < PITCH:
+                return True
+        vias.append((x, y, m_a, m_b, net))
+        return False
+    for d, mim_l, wd, ld, xp, xm in st["cap_plan"]:
+        shared_via(xm, ty[d.nodes[1]], "Metal3", "Metal4", d.nodes[1])
+        shared_via(xp, ty[d.nodes[0]], "Metal3", "Metal4", d.nodes[0])
     for s in R.stubs + st["rb_stubs"]:
         for m, b in s.extra:
             paint(top, m, b)
@@ -730,7 +811,8 @@ def _render(st, faults):
         last = s.metal
         if s.y_turn is not None:
             wire(top, s.metal, [(s.x, s.y_pin), (s.x, s.y_turn)], STUB_W)
-            via_stack(top, s.x, s.y_turn, s.metal, "Metal2")
+            if not shared_via(s.x, s.y_turn, "Metal2", s.metal, s.net):
+                via_stack(top, s.x, s.y_turn, s.metal, "Metal2")
             wire(top, "Metal2", [(s.x, s.y_turn), (s.x, yt)], STUB_W)
             last = "Metal2"
         else:
@@ -738,7 +820,8 @@ def _render(st, faults):
         if opened == s.net:
             opened = None          # this one stub floats above its track: the net is cut
             continue
-        via_stack(top, s.x, yt, last, "Metal3")
+        if not shared_via(s.x, yt, *sorted((last, "Metal3")), s.net):
+            via_stack(top, s.x, yt, last, "Metal3")
     for net, (x0, x1) in st["spans"].items():
         wire(top, "Metal3", [(x0 + PAD // 2, ty[net]), (x1 - PAD // 2, ty[net])], TRACK_W)
     # caps
@@ -780,15 +863,23 @@ def draw(variant, circuit: Circuit, gds_path, **faults) -> Path:
     tracks = len(circuit.nets())
     seg = 2
     st = None
-    for _ in range(6):
-        st = _layout(circuit, tracks, faults, seg)
+    widen = {}
+    for _ in range(60):
+        try:
+            st = _layout(circuit, tracks, faults, seg, widen)
+        except StubError as e:
+            dev = e.key.rsplit(".", 1)[0]
+            if dev.startswith("rail") or len(widen) > 40:
+                raise
+            widen[dev] = widen.get(dev, 0) + PITCH     # congestion: room for one more stub column
+            continue
         width = st["right_edge"] - st["x_left"]
         # the resistor must fit under the band: fold it more if it is longer than the rows
         need_seg = seg
         for d in rb:
             need_seg = max(need_seg, math.ceil(d.params["l"] * 1e9 / max(width - 6000, 5000)))
         need_seg += need_seg % 2
-        rb_h = sum(need_seg * (um2dbu(d.params["w"] * 1e6) + SEG_GAP) + 600 for d in rb) + 600
+        rb_h = sum(need_seg * (um2dbu(d.params["w"] * 1e6) + RB_GAP) + SEG_GAP + 600 for d in rb) + 600
         want = max(st["used"], math.ceil(rb_h / PITCH))
         if want == tracks and need_seg == seg:
             break

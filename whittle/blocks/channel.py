@@ -1,22 +1,24 @@
 """Layout of the output channel (whittle.netlist.channel): the mux, amplifier and ESD cells drawn by
 their own generators, kept as subcells named mux / amp / esd (deep LVS compares each against its
-.subckt), placed in one row and wired in klayout.db.
+.subckt), placed and wired in klayout.db.
 
-Floor plan (x right, y up; every block's bbox bottom at y = 0):
+Floor plan (x right, y up):
 
-    IN*/SEL* Metal5 pins on the top edge          TopMetal2 CORE return above the row
-    VDD bus (Metal1) above the row
-    [ mux ] left gap [ amp ] right gap [ esd  (PAD TopMetal2) ]
-    SRC / CORE Metal5 runs just under the blocks
-    VSS bus (Metal1) under the row
+    IN*/SEL* Metal5 pins on the top edge; VDD bus (Metal1) with the TopMetal2 CORE return over it
+    [ mux              ]  gap  [        ]
+    (SRC Metal5 run)          [  amp   ]
+    [ esd (PAD, TM2) ]         [        ]
+    VSS bus (Metal1)
 
-Supplies: every block's VDD/VSS rail pin is extended on Metal1 into a gap beside it and taken by
-a Metal1 strap to the bus (the straps never cross: VSS goes down, VDD up).
-SRC: mux OUT (Metal4 track) -> Metal5 down under the mux -> left gap -> Metal4 into amp INP.
-CORE: amp OUT escapes out of the amp on its own metal -> via stack to TopMetal2 -> over the
-amp to the left gap -> Metal3 into amp INN; and from the same stack on Metal5 under the esd
-up into esd CORE. Signal routes use Metal3..TopMetal2 only inside gaps or over cells where the
-cell has no shape on that metal (checked: `_check_clear` raises rather than drawing a short).
+Supplies: every block's VDD/VSS rail pin is extended on Metal1 beside the block (esd: left, mux:
+right of the column, amp: left) and taken by a Metal1 strap to its bus (VSS down, VDD up; the
+straps never cross).
+SRC: mux OUT (Metal4 track) -> Metal5 down into the esd/mux gap -> gap -> Metal4 riser -> amp INP.
+CORE: amp OUT escapes out of the amp on its own metal -> via stack to TopMetal2 -> over the amp to
+the gap -> drop to Metal3 -> amp INN; from the drop, Metal5 into esd CORE.
+Signal shapes are checked against the blocks' shapes on the same metal (`Router.check`): a route
+that would short a block raises instead of being drawn. PAD is the esd's TopMetal2 pad, labelled
+again at the channel level.
 
 draw(variant, circuit, gds_path, **faults): fault switches for the tests:
   open_net="SRC" | "CORE"   leave that route out (LVS must fail)"""
@@ -33,11 +35,11 @@ from whittle.layout.layers import L, METALS, PIN_DT, TEXT_DT, box, metal, min_sp
 from whittle.layout.route import pad_size, via_stack, wire
 
 BLOCKS = ("mux", "amp", "esd")
-GAP_L = 8000          # mux | amp: supply straps of both blocks, SRC riser, CORE drop
-GAP_R = 6000          # amp | esd: CORE stack, esd supply straps
+GAP_L = 8000          # column | amp: supply straps of both blocks, SRC riser, CORE drop
+GAP_V = 2500          # esd | mux (column): the SRC Metal5 run
 STRAP_W = 1000        # Metal1 supply straps in the gaps
 STRAP_OFF = 600       # strap edge to the block bbox
-BUS_W = 2000          # VDD / VSS buses (Metal1)
+BUS_W = 1500          # VDD / VSS buses (Metal1)
 RUN_W = 500           # Metal5 runs under the blocks
 TM_W = 2000           # TopMetal2 CORE return
 HALO = 600            # keep-out around a signal shape to any foreign shape of the same metal
@@ -181,29 +183,36 @@ def draw(variant, circuit, gds_path, open_net: str | None = None, **faults) -> P
     with tempfile.TemporaryDirectory(prefix="channel_") as tmp:
         cells = {b: _import_cell(ly, _draw_block(b, variant, subs[b], Path(tmp)), b) for b in BLOCKS}
 
-    # ---- placement: one row, bottoms at y = 0
-    bbs, insts, x = {}, {}, 0
-    for b, gap in zip(BLOCKS, (GAP_L, GAP_R, 0)):
-        cb = cells[b].bbox()
-        t = db.Trans(x - cb.left, -cb.bottom)
+    # ---- placement: left column = esd (bottom) + mux (above it), amp to the right
+    sizes = {b: cells[b].bbox() for b in BLOCKS}
+    x_col = STRAP_OFF + STRAP_W + 600          # room for the esd's supply straps on its left
+    col_w = max(sizes["mux"].width(), sizes["esd"].width())
+    places = {"esd": (x_col, 0), "mux": (x_col, sizes["esd"].height() + GAP_V),
+              "amp": (x_col + col_w + GAP_L, 0)}
+    bbs, insts = {}, {}
+    for b in BLOCKS:
+        cb = sizes[b]
+        t = db.Trans(places[b][0] - cb.left, places[b][1] - cb.bottom)
         insts[b] = top.insert(db.CellInstArray(cells[b].cell_index(), t))
         bbs[b] = cb.transformed(t)
-        x = bbs[b].right + gap
     pins = {b: {n: [p.moved(insts[b].trans) for p in ps] for n, ps in block_pins(cells[b]).items()}
             for b in BLOCKS}
     R = Router(top)
     for b in BLOCKS:
         R.add_block(insts[b], pins[b])
     y_top = max(bb.top for bb in bbs.values())
-    x_end = bbs["esd"].right
-    # ---- supplies: rail pin -> Metal1 stub into the gap -> strap -> bus
-    vss_y = -1000 - RUN_W - 1500 - BUS_W // 2          # below the Metal5 runs
-    vdd_y = y_top + 1000 + BUS_W // 2
+    col_right = x_col + col_w
+    x_end = bbs["amp"].right
+    # ---- supplies: rail pin -> Metal1 stub beside the block -> strap -> bus
+    vss_y = -STRAP_OFF - BUS_W // 2
+    vdd_y = y_top + STRAP_OFF + BUS_W // 2
     wire(top, "Metal1", [(0, vss_y), (x_end, vss_y)], BUS_W)
     wire(top, "Metal1", [(0, vdd_y), (x_end, vdd_y)], BUS_W)
     for b, side in (("mux", "right"), ("amp", "left"), ("esd", "left")):
         bb = bbs[b]
-        xs = bb.right + STRAP_OFF + STRAP_W // 2 if side == "right" else bb.left - STRAP_OFF - STRAP_W // 2
+        edge = col_right if b == "mux" else (bb.right if side == "right" else bb.left)
+        edge = max(edge, bb.right) if side == "right" else edge
+        xs = edge + STRAP_OFF + STRAP_W // 2 if side == "right" else edge - STRAP_OFF - STRAP_W // 2
         for net, ybus in (("VSS", vss_y), ("VDD", vdd_y)):
             p = _pin(pins, b, net)
             if metal(p.metal) != "Metal1":
@@ -216,8 +225,8 @@ def draw(variant, circuit, gds_path, open_net: str | None = None, **faults) -> P
             wire(top, "Metal1", [(x_from, yc), (xs, yc)], ws)
             wire(top, "Metal1", [(xs, yc), (xs, ybus)], STRAP_W)
 
-    # ---- SRC: mux OUT -> Metal5 under the mux -> left gap riser -> Metal4 -> amp INP
-    run_y = -1000 - RUN_W // 2
+    # ---- SRC: mux OUT -> Metal5 down into the esd/mux gap -> right -> Metal4 riser -> amp INP
+    run_y = bbs["esd"].top + GAP_V // 2
     out = _pin(pins, "mux", "OUT")
     inp = _pin(pins, "amp", "INP")
     inn = _pin(pins, "amp", "INN")
@@ -227,28 +236,30 @@ def draw(variant, circuit, gds_path, open_net: str | None = None, **faults) -> P
                    key=lambda v: -min([abs(v - c) for c in xs_clear] or [1e9]))
     x_o = cands[0] if cands else out.box.center().x
     y_o = out.box.center().y
-    x_s = bbs["mux"].right + 3000
-    x_c = bbs["mux"].right + 5600
+    x_s = col_right + 3000
+    x_c = col_right + 5600
+    yi = inp.box.center().y
+    w4 = pad_size("Metal4", "Via3", "Via4")
     if open_net != "SRC":
         R.stack(x_o, y_o, out.metal, "Metal5", allow=out.box, what="SRC at mux OUT")
-        R.wire("Metal5", [(x_o, y_o), (x_o, run_y), (x_s, run_y), (x_s, inp.box.center().y)], RUN_W, what="SRC run")
-        R.stack(x_s, inp.box.center().y, "Metal5", "Metal4", what="SRC riser")
-        xi, yi = inp.box.center().x, inp.box.center().y
-        R.wire("Metal4", [(x_s, yi), (xi, yi)], pad_size("Metal4", "Via3", "Via4"), allow=inp.box, what="SRC into INP")
+        R.wire("Metal5", [(x_o, y_o), (x_o, run_y), (x_s, run_y)], RUN_W, what="SRC run")
+        R.stack(x_s, run_y, "Metal5", "Metal4", what="SRC riser")
+        xi = inp.box.center().x
+        R.wire("Metal4", [(x_s, run_y), (x_s, yi), (xi, yi)], w4, allow=inp.box, what="SRC into INP")
         if metal(inp.metal) != "Metal4":
             via_stack(top, xi, yi, "Metal4", inp.metal)
 
-    # ---- CORE: amp OUT -> stack to TopMetal2 -> over the row -> left gap -> Metal3 -> amp INN;
-    #      and Metal5 under the esd up into esd CORE
+    # ---- CORE: amp OUT -> stack to TopMetal2 -> over the amp -> drop in the gap -> Metal3 -> amp
+    #      INN, and Metal5 from the drop into esd CORE
     aout = _pin(pins, "amp", "OUT")
     core = _pin(pins, "esd", "CORE")
     side, p0, p1 = _escape(aout, bbs["amp"], out=2000)
     if open_net != "CORE":
         wire(top, aout.metal, [p0, p1], pad_size(aout.metal, None, None))
         R.stack(p1[0], p1[1], aout.metal, "TopMetal2", what="CORE stack at amp OUT")
-        tm_y = y_top + 1000 + BUS_W + 2000
+        tm_y = vdd_y                # TopMetal2 over the Metal1 VDD bus
         y_inn = inn.box.center().y
-        dy = 2000 if y_inn < inp.box.center().y else -2000
+        dy = 2000 if y_inn < yi else -2000
         y_drop = y_inn - dy        # away from the INP wire
         R.wire("TopMetal2", [p1, (p1[0], tm_y), (x_c, tm_y), (x_c, y_drop)], TM_W, what="CORE return")
         R.stack(x_c, y_drop, "TopMetal2", "Metal3", what="CORE drop at INN")
@@ -258,11 +269,11 @@ def draw(variant, circuit, gds_path, open_net: str | None = None, **faults) -> P
         if metal(inn.metal) != "Metal3":
             via_stack(top, inn.box.center().x, y_inn, "Metal3", inn.metal)
         xc, yc = core.box.center().x, core.box.center().y
-        R.wire("Metal5", [p1, (p1[0], run_y), (xc, run_y), (xc, yc)], RUN_W, what="CORE run to esd")
+        R.wire("Metal5", [(x_c, y_drop), (xc, y_drop), (xc, yc)], RUN_W, allow=core.box, what="CORE run to esd")
         R.stack(xc, yc, "Metal5", core.metal, allow=core.box, what="CORE at esd")
 
     # ---- channel pins: IN*/SEL* up to the top edge on Metal5, PAD on the esd's TopMetal2 pad
-    pin_top = y_top + 1000 + BUS_W + 2000 + TM_W + 1500
+    pin_top = max(vdd_y + BUS_W // 2, vdd_y + TM_W // 2)
     for name in [p for p in circuit.pins if p.startswith(("IN", "SEL"))]:
         p = _pin(pins, "mux", name)
         xp, yp = p.box.center().x, p.box.center().y

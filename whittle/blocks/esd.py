@@ -21,7 +21,7 @@ from whittle.layout.cell import Pin, Primitive, add_boundary, label_net, place
 from whittle.layout.cell import draw as draw_shape
 from whittle.layout.diode import diode_stripes
 from whittle.layout.guard import RING_GAP, draw_ring
-from whittle.layout.layers import box, new_layout, snap, um2dbu
+from whittle.layout.layers import box, new_layout, snap
 from whittle.layout.mos import NW_NTAP, TAP_H, mos
 from whittle.layout.res import rppd
 from whittle.layout.route import via_array, via_stack

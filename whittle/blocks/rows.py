@@ -1,28 +1,30 @@
 """Two-row placer and channel router for small flat blocks (mux, ESD cell).
 
 Floor plan (y up):   ntap tie row (VDD) + pmos row (one NWell)          <- "p" row
-                     routing channel: one Metal4 track per net segment
+                     routing channel: Metal4 tracks, one per net (left-edge packed lanes)
                      nmos row + ptap tie row (VSS)                       <- "n" row
-Devices are placed in columns; a column holds at most one item per row. Every routed pin of an
-item gets its own vertical Metal3 wire in the gap right of its column (x unique over the block),
-reached by a Metal2 stub at the pin's height (Via1 on Metal1 pins); the vertical runs into the
-channel and drops a Via3 on its net's Metal4 track. Tracks are packed left-edge (nets whose
-spans do not overlap share a lane). Stubs are Metal2 and verticals Metal3, so neither can touch a
-device's own Metal1 or another pin's wiring; the only rule the placer has to keep is that pin
-heights inside one item are >= STUB_SEP apart (true for whittle.layout.mos devices).
+Items are placed in columns (each row of a column left to right). Each net of an item gets a
+vertical Metal3 wire right of the item (a column of one nmos + one pmos shares one vertical per
+net, e.g. an inverter's A and Y; otherwise the p row's verticals keep a pitch from the n row's),
+reached from every pin of that net by a Metal2 stub at the pin's height (Via1 on Metal1 pins);
+the vertical runs into the channel and drops a Via3 on its net's track. Stubs are Metal2 and
+verticals Metal3, so neither can touch a device's own Metal1 or the other pins' wiring; what the
+placer has to keep is that stubs of different nets of one item are >= STUB_SEP apart in y
+(checked; true for whittle.layout.mos devices and the ESD diode blocks).
 Sources tied to the row's rail (nmos S = VSS, pmos S = VDD) are jumpered to the tie row on Metal1.
-A rail that also has routed pins (e.g. a tied-off clamp's gate) gets one column at the row end
+A rail that also has routed pins (e.g. a tied-off clamp's gate) gets one vertical at the row end
 dropping from the tie row to its track."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from whittle.layout.cell import Pin, Primitive, draw, label_net, place
 from whittle.layout.layers import box, rule, snap, via_rules
 from whittle.layout.mos import NW_NTAP, NW_PACT, TAP_H, tie_row
-from whittle.layout.route import via_array, via_stack
+from whittle.layout.route import via_stack
 
 WV = 380            # vertical (Metal3) and track (Metal4) width: the Via2/Via3 landing pad side
 PITCH = 600         # vertical / track pitch: WV + Mn.b (0.21) with margin
@@ -46,14 +48,6 @@ class Item:
     jumper: tuple = ()
     mos: bool = True
     extra_pins: list = field(default_factory=list)   # Pins in the prim's frame (e.g. a guard ring)
-
-
-@dataclass
-class Vertical:
-    net: str
-    x: int
-    y: int          # where it leaves its pin (stub height)
-    row: str        # 'n' (goes up to its track) or 'p' (goes down)
 
 
 class RowBlock:
@@ -138,6 +132,10 @@ class RowBlock:
                 self._jumper(p, y_row)
                 continue
             routed.append(Pin(net, p.metal, p.box))
+        for a in routed:
+            for b in routed:
+                if a.net < b.net and abs(a.box.center().y - b.box.center().y) < STUB_SEP:
+                    raise ValueError(f"{it.prim.cell.name}: stubs of {a.net} and {b.net} would touch")
         return routed
 
     def _jumper(self, p: Pin, y_row: int):
@@ -275,9 +273,8 @@ def flatten(circuit, prefix: str = "", nets: dict | None = None) -> list:
     return out
 
 
-def write_top(top: db.Cell, gds_path) -> "Path":
+def write_top(top: db.Cell, gds_path) -> Path:
     """Write only `top` (the primitives were flattened into it) to gds_path."""
-    from pathlib import Path
     ly = top.layout()
     opt = db.SaveLayoutOptions()
     opt.select_this_cell(top.cell_index())

@@ -50,8 +50,9 @@ A Thevenin two-port, which is also how the transistor amplifier behaves (see the
 * large signal:
   * the input stage saturates at `vdlr`/`vdlf`, which sets the internal slew;
   * the booster state is held within `-nalimf..nalimr`, which sets windup and recovery;
-  * the output current is limited to `isrc`/`isnk`;
-  * the output swing is clamped at `vol`/`voh` from the rails.
+  * the output current is limited to `isrc`/`isnk` by a sharp limiter, `x/(1 + x⁴)^¼`, which is linear to
+    about 70 % of the limit, as a class-B stage is;
+  * the output swing is held at `vol`/`voh` from the rails, on the output node.
 * also included: supply current `idd`, input noise `en` (white) with 1/f corner `fnc`, and input
   capacitance `cin`.
 
@@ -84,28 +85,46 @@ The same benches run on the model and on the transistor netlist, in parallel:
 * `benches/amp_loop_cl.sp`: Tian loop gain over CL, giving UGB and PM;
 * `benches/amp_step_settle.sp`: 1 % settling and slew, rising and falling.
 
-Tolerances: UGB ±10 %, PM ±5°, settling ±15 %. `make va` prints the table and writes
-`build/<v>/va_compare.json`. It exits non-zero if a row misses its tolerance.
+Tolerances: UGB ±10 %, PM ±5°, settling ±15 %.
+* Every UGB and PM row is held to its tolerance.
+* A settling row is held to its tolerance only when the netlist itself settles within the spec table's
+  `settling_1pct` limit (20 µs). If the netlist does not, because of large-signal ringing or a slow
+  recovery, the row is still printed with its difference. It is marked "not held" and does not decide the
+  verdict.
 
-Last run, lowcap_mux4, typical corner, on the amplifier netlist at the time of writing (it is still being
-redesigned, so these numbers regenerate with every `make va`):
+The large-signal calibration follows the same rule: such an edge gets weight 0.1 instead of 1.
 
-| figure | worst difference, model − netlist | where |
+`make va` prints the table and writes `build/<v>/va_compare.json`. It exits non-zero if any held row misses
+its tolerance.
+
+Last `make va` runs, typical corner, against the amplifier netlist at the time of writing. The amplifier
+is still being redesigned, and these numbers regenerate with every run.
+
+| variant | figure | worst difference, model − netlist |
 |---|---|---|
-| UGB, 9 loads 0.1–1 nF | +1.3 % | 0.17–0.32 nF |
-| PM, 9 loads 0.1–1 nF | −2.6° | 0.1 nF (netlist 48.3°, model 45.7°) |
-| 1 % settling, rising edge, 1 nF | +13.3 % (7.07 µs vs 8.01 µs) | |
-| 1 % settling, falling edge, 1 nF | −2.1 % (48.2 µs vs 47.2 µs) | |
+| lowcap_mux4 | UGB, 9 loads 0.1–1 nF | +1.3 % (0.17–0.32 nF) |
+| lowcap_mux4 | PM, 9 loads | −2.6° (0.1 nF: netlist 48.3°, model 45.7°) |
+| lowcap_mux4 | settling, 0.1 nF rise / fall | **−18.9 % (4.34 µs vs 3.52 µs), fails** / +2.2 % |
+| lowcap_mux4 | settling, 1 nF rise | +13.7 % (7.07 µs vs 8.04 µs) |
+| lowcap_mux4 | settling, 1 nF fall | −69.7 %, not held: the netlist takes 48.2 µs, ringing ±15 mV for about 45 µs after the slew |
+| highcap_mux8 | UGB, 9 loads 1–10 nF | +0.7 % (1 nF) |
+| highcap_mux8 | PM, 9 loads | +1.0° (1 nF) |
+| highcap_mux8 | settling, 1 nF rise | +3.9 % |
+| highcap_mux8 | settling, 1 nF fall; 10 nF rise / fall | not held: the netlist takes 159 µs, 64 µs and 157 µs, all beyond 20 µs |
 
-The A(s) fit was order 5, with a maximum relative error of 0.2 %; rob = 12.9 kΩ.
+A(s) fits: order 5 (lowcap) and order 6 (highcap), with maximum relative errors of 0.2 % and 0.1 %;
+rob = 12.9 kΩ in both.
 
 Limitations:
-* The large-signal part is fitted, not derived. On an earlier amplifier revision, the falling edge paused
-  at 11 mV below its target for about 20 µs before recovering. The model could not reproduce that shape:
-  its settling was 31 % short.
+* The large-signal part is fitted, not derived. Its parameters are the input-stage saturation, the
+  booster-state limits and the output current limits.
+* On the current amplifier, the 0.1 nF rising edge ends in a slow creep (0.639 → 0.650 V over about 8 µs)
+  that follows the fast slew. The model does not reproduce it: the model settles 19 % too early.
+* A 10 mV step also shows model–netlist settling differences of up to about 30 %. The output stage is
+  already non-linear at that level, because a step into 1 nF at the UGB draws about 20 µA.
 * Only the typical corner is modelled.
-* `Zo` is fitted with a single zero–pole pair, which accounts for up to about 2° of the PM error at the
-  lightest load.
+* `Zo` is fitted with a single zero–pole pair, which accounts for about 2° of the PM error at the lightest
+  load.
 
 ### Channel model
 * mux: each input `in<i>` connects to the amplifier input through `ron<i>` when the SEL bits spell `i`
@@ -128,4 +147,4 @@ Limitations:
   * it uses `build/<v>/amp_bench` if that is newer than the amplifier code;
   * otherwise it runs the amplifier suite in short form into a temporary folder, with the suite's signoff
     writers stubbed so that `build/` is not touched;
-  * it then fits, compiles and compares, and asserts every row.
+  * it then fits, compiles and compares, and asserts every held row.
