@@ -13,7 +13,7 @@ VARIANT ?=
 FULL    ?= 0
 export WHITTLE_FULL := $(FULL)
 
-.PHONY: all test setup clean sizing netlist sim gds drc lvs pex lef va datasheet signoff build check-variant
+.PHONY: all test setup clean sizing netlist sim gds drc lvs guard_rule pex lef va datasheet signoff build check-variant
 
 all: $(STAMP)
 	@for v in $(VARIANTS); do echo "== building $$v"; $(PY) -m whittle build $$v || exit 1; done
@@ -39,7 +39,7 @@ check-variant:
 	@test -n "$(VARIANT)" || { echo "set VARIANT=variants/NAME.yaml (one of: $(VARIANTS))"; exit 2; }
 
 # Per-variant targets: make VARIANT=variants/NAME.yaml <target>
-sizing netlist sim gds drc lvs pex lef va datasheet signoff build: $(STAMP) check-variant
+sizing netlist sim gds drc lvs guard_rule pex lef va datasheet signoff build: $(STAMP) check-variant
 	$(PY) -m whittle $@ $(VARIANT)
 
 clean:

@@ -20,6 +20,7 @@ TARGETS = {
     "gds":       "whittle.blocks.build:run",
     "drc":       "whittle.signoff.flow:run_drc",
     "lvs":       "whittle.signoff.flow:run_lvs",
+    "guard_rule": "whittle.signoff.guard_rule:run",
     "pex":       "whittle.extract.flow:run",
     "lef":       "whittle.views.lef:run",
     "va":        "whittle.views.veriloga:run",
@@ -27,7 +28,7 @@ TARGETS = {
     "signoff":   "whittle.signoff.report:run",
 }
 # `build` (what `make` does per variant): the steps in order.
-BUILD_STEPS = ["sizing", "netlist", "sim", "gds", "drc", "lvs", "pex", "lef", "va", "signoff", "datasheet"]
+BUILD_STEPS = ["sizing", "netlist", "sim", "gds", "drc", "lvs", "guard_rule", "pex", "lef", "va", "signoff", "datasheet"]
 
 
 def resolve(target):

@@ -82,7 +82,8 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     # a diode drop of A, so Cf still holds A's local loop while slewing
     if "MRFD1" in s:
         m("MRFD1", "nmos", ("F", "F", "A", VSS), "booster_rf_bypass")
-        m("MRFD2", "nmos", ("A", "A", "F", VSS), "booster_rf_bypass")
+        if "MRFD2" in s:
+            m("MRFD2", "nmos", ("A", "A", "F", VSS), "booster_rf_bypass")
     # replicas: VRA copies V_A (M2's gate voltage at its current density) for the Rm loop and the clamp
     m("MVRAS", "pmos", ("VRA", "pb", VDD, VDD), "replica_source")
     m("MVRA", "nmos", ("VRA", "VRA", VSS, VSS), "replica_m2")

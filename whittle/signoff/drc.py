@@ -82,7 +82,16 @@ def top_cell_of(gds) -> str:
 
 
 def run_drc(gds, topcell: str | None = None, run_dir=None, antenna: bool = True) -> DrcResult:
-    """Run the full kit deck (density aside) on one cell; count violations per rule."""
+    """Run the full kit deck (density aside) on one cell; count violations per rule. The kit's
+    klayout process has been seen to crash (SIGSEGV) under load: a run that produced no report is
+    tried once more; violations are never retried."""
+    r = _run_drc_once(gds, topcell, run_dir, antenna)
+    if "DRC_RUN_FAILED" in r.per_rule:
+        r = _run_drc_once(gds, topcell, run_dir, antenna)
+    return r
+
+
+def _run_drc_once(gds, topcell, run_dir, antenna) -> DrcResult:
     gds = Path(gds).resolve()
     topcell = topcell or top_cell_of(gds)
     run_dir = Path(run_dir or gds.parent / f"drc_{topcell}").resolve()

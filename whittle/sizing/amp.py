@@ -85,6 +85,7 @@ L_RF = 2e-6
 W_RF = 0.15e-6
 # Rf bypass diodes (0: none)
 W_RFD, L_RFD = 0.0, 1e-6
+RFD_BOTH = 0
 
 
 # estimate-only factors, measured at the operating point (op gm/gds of the composite devices)
@@ -272,7 +273,8 @@ def size_amp(variant, **overrides) -> AmpDesign:
         "MREPS": dev(I_REP / p_dens, L_PMIR), "MVRAS": dev(i_vra / p_dens, L_PMIR),
         "MVRA": dev(W_VRA, L_M2),
         "MCLA": dev(W_CLAMP, L_CLAMP),
-        **({"MRFD1": dev(W_RFD, L_RFD), "MRFD2": dev(W_RFD, L_RFD)} if W_RFD > 0 else {}),
+        **({"MRFD1": dev(W_RFD, L_RFD)} if W_RFD > 0 else {}),
+        **({"MRFD2": dev(W_RFD, L_RFD)} if W_RFD > 0 and RFD_BOTH else {}),
         # Rm loop
         "MV1": dev(W_VP, L_VP), "MV2": dev(W_VP, L_VP), "MVLD": dev(W_VN, L_VN), "MVLO": dev(W_VN, L_VN),
         "MVT": dev(0.15e-6, L_VTAIL),
