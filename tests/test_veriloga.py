@@ -3,7 +3,6 @@ offset, slew limits, supply current), the channel model selects the input its SE
 loop fit recovers a known loop, the model-vs-netlist comparison catches a planted difference, and the
 extraction fails clearly without bench results. Parameters: tests/cases/va_params_hand.json."""
 import json
-import math
 from pathlib import Path
 
 import numpy as np

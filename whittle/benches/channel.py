@@ -138,14 +138,16 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
         for cl in cls:
             k = spice_num(cl)
             figures.setdefault(corner, {})[k] = {
-                "settle_rise_us": _us(res.get(f"set_rise_{k}")), "settle_fall_us": _us(res.get(f"set_fall_{k}")),
+                "settle_rise_us": _settled(res.get(f"set_rise_{k}")),
+                "settle_fall_us": _settled(res.get(f"set_fall_{k}")),
                 "overshoot_rise_pct": _pct(res.get(f"ovs_rise_{k}")),
                 "pm_deg": _round(res.get(f"pm_{k}"), 1), "ugf_kHz": _round(_div(res.get(f"ugf_{k}"), 1e3), 1),
                 "t0_dB": _round(res.get(f"t0_{k}"), 1)}
     bench = {"view": view, "selected_input": f"IN{sel}", "step_V": STEP,
              "pm_method": "loop broken at the amp INN gate in a bench-only copy of the channel netlist "
                           "(1 GH DC closure, 1 F AC injection); PM = 180 + phase(-v(CORE)/v(INN)) at |T| = 1",
-             "settle_method": "last 1 mV (1 % of 0.1 V) crossing at PAD after each edge, 40 us window",
+             "settle_method": "last 1 mV (1 % of 0.1 V) crossing at PAD after each edge, 40 us window; "
+                             "null = not settled inside the window",
              "figures": figures}
     (work / "results.json").write_text(json.dumps({"variant": variant.name, "full": bool(full), "raw": raw,
                                                    "bench": bench}, indent=1, default=str))
@@ -159,7 +161,7 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
                 print(f"    {corner:12s} CL={k:6s} settle rise {f['settle_rise_us']} us, fall {f['settle_fall_us']} us,"
                       f" overshoot {f['overshoot_rise_pct']} %, PM {f['pm_deg']} deg, UGF {f['ugf_kHz']} kHz")
         if failed:
-            print(f"    not measured (no settling in the window / no unity crossing): {failed}")
+            print(f"    not settled inside the {SETTLE_WINDOW * 1e6:.0f} us window, or no unity crossing: {failed}")
     return {"rc": 1 if failed else 0, "figures": figures, "results": raw, "wall_s": wall, "bench": bench}
 
 
@@ -173,6 +175,12 @@ def _round(v, n):
 
 def _div(v, d):
     return v / d if _ok(v) else None
+
+
+def _settled(v):
+    """Settling time in us, None when the output is still outside the band at the window's end
+    (the last crossing then sits at the window end, which is no settling time)."""
+    return _us(v) if _ok(v) and v < SETTLE_WINDOW - 1e-6 else None
 
 
 def _us(v):

@@ -51,7 +51,7 @@ RAIL_GAP = 400       # rail to the tie rows it does not own
 MIN_SLOT = 3 * PITCH    # a cell narrower than this gets a wider slot: room for its G, D stubs
 TIE_SPACE = 300
 RB_GAP = 200         # poly space between RB bodies under one shared SalBlock (Gat.b 0.18)
-MAX_FINGER = {"nmos": 4000, "pmos": 4000}
+MAX_FINGER = {"nmos": 3500, "pmos": 3000}
 
 # placement order by role (left to right); matched groups are kept adjacent
 NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "replica_m2", "replica_rf", "clamp_a",
