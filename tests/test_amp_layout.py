@@ -74,9 +74,28 @@ def test_amp_area_measured(runs, variant):
     assert 1000 < area < 20000
 
 
-@pytest.mark.xfail(strict=True, reason="amp_area spec row fails: the one-channel floorplan is ~7300 um2 "
-                   "against the 3000 um2 limit (reported to the lead)")
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_amp_area_within_spec(runs, variant):
     area = boundary_area_um2(runs["cases"][variant][0], "amp")
-    assert load_spec().row("amp_area").passes(area, "typ")
+    assert load_spec().row("amp_area").passes(area, "typ"), area
+
+
+def test_gds_flow_records_amp_area(tmp_path, monkeypatch):
+    """`gds` calls the block's record hook: amp_area (the drawn boundary) and the kit-PCell peer
+    area land in signoff.json."""
+    import json
+
+    import whittle.blocks.build as build
+    from whittle.signoff import report
+    monkeypatch.setattr(report, "BUILD", tmp_path)
+    monkeypatch.setattr(build, "LAYOUTS", {"amp": "whittle.blocks.amp:draw"})
+    v = load_variant(ROOT / "variants" / f"{VARIANTS[0]}.yaml")
+    out = tmp_path / v.name
+    out.mkdir()
+    build.run(v, out)
+    blk = json.loads(report.path_for(v.name).read_text())["blocks"]["amp"]
+    rows = [e for e in blk["spec"] if e["row"] == "amp_area"]
+    assert len(rows) == 1
+    assert rows[0]["value"] == pytest.approx(boundary_area_um2(out / "amp.gds", "amp"))
+    assert rows[0]["value"] == pytest.approx(blk["area_um2"], abs=0.01)
+    assert 1000 < blk["peer_area_um2"] < rows[0]["value"]

@@ -1,6 +1,7 @@
 """The channel (mux + amp + ESD cell as subcells mux/amp/esd, routed) of lowcap_mux4: the kit's
 DRC (density aside) finds nothing, deep LVS matches the whole channel against
-circuit.lvs_spice() (no black box), a channel with its SRC route left out fails LVS, and the
+circuit.lvs_spice() (no black box) in both floor plans, a channel with its SRC route left out
+fails LVS, and the
 channel bench (selected mux input -> PAD) runs and settles at typ at 1 nF.
 DRC, both LVS runs and the bench go out in parallel, once per session (file lock under xdist)."""
 import fcntl
@@ -28,21 +29,35 @@ def _signoff(d):
     spice.write_text(circuit.lvs_spice())
     gds = channel_layout.draw(var, circuit, d / "channel.gds")
     bad = channel_layout.draw(var, circuit, d / "open_src" / "channel.gds", open_net="SRC")
+    # the floor plan 'auto' does not pick for this variant is checked too
+    auto = channel_layout.floor_plan({b: _cell_bbox(gds, b) for b in ("mux", "amp", "esd")})["name"]
+    other = "column" if auto == "shelf" else "shelf"
+    alt = channel_layout.draw(var, circuit, d / other / "channel.gds", floor=other)
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell("channel")
-    with ThreadPoolExecutor(4) as ex:
+    with ThreadPoolExecutor(6) as ex:
         f_drc = ex.submit(run_drc, gds, "channel", d / "drc")
+        f_drc_alt = ex.submit(run_drc, alt, "channel", d / "drc_alt")
+        f_lvs_alt = ex.submit(run_lvs, alt, spice, "channel", d / "lvs_alt")
         f_lvs = ex.submit(run_lvs, gds, spice, "channel", d / "lvs")
         f_bad = ex.submit(run_lvs, bad, spice, "channel", d / "lvs_bad")
         f_bench = ex.submit(run_channel_benches, var, d / "bench", False, "schematic", None, True)
         drc, lvs, lvs_bad, bench = f_drc.result(), f_lvs.result(), f_bad.result(), f_bench.result()
+        drc_alt, lvs_alt = f_drc_alt.result(), f_lvs_alt.result()
     return {"drc_total": drc.total, "drc_per_rule": drc.per_rule, "lvs": lvs.match, "lvs_report": lvs.report[:3000],
-            "lvs_bad": lvs_bad.match, "cells": sorted(c.name for c in ly.each_cell()),
+            "lvs_bad": lvs_bad.match, "alt": other, "drc_alt": drc_alt.per_rule, "drc_alt_total": drc_alt.total,
+            "lvs_alt": lvs_alt.match, "cells": sorted(c.name for c in ly.each_cell()),
             "children": sorted(ly.cell(i.cell_index).name for i in top.each_inst()),
             "pins": sorted({s.text.string for li in ly.layer_indexes() if ly.get_info(li).datatype == 25
                             for s in top.shapes(li).each() if s.is_text()}),
             "figures": bench["figures"], "rc": bench["rc"]}
+
+
+def _cell_bbox(gds, name):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly.cell(name).bbox()
 
 
 @pytest.fixture(scope="session")
@@ -69,6 +84,11 @@ def test_channel_drc_clean(result):
 
 def test_channel_lvs_match(result):
     assert result["lvs"], result["lvs_report"]
+
+
+def test_other_floor_plan_drc_clean_and_lvs_match(result):
+    assert result["drc_alt_total"] == 0, (result["alt"], result["drc_alt"])
+    assert result["lvs_alt"], result["alt"]
 
 
 def test_channel_lvs_sees_open_src(result):

@@ -23,7 +23,7 @@ from whittle.sim.ngspice import corner_libs, fill, run_many
 from whittle.spec import load_spec
 
 STEP = 0.1                 # V
-SETTLE_WINDOW = 40e-6      # s per edge
+SETTLE_WINDOW = 40e-6      # s per edge at CL <= 1 nF; longer for bigger classes (settle_window)
 T1 = 2e-6                  # s, rising edge
 
 
@@ -33,6 +33,12 @@ def spice_num(x: float) -> str:
         if 1 <= v < 1000 or suf == "p":
             return f"{v:.4g}{suf}"
     return f"{x:g}"
+
+
+def settle_window(variant) -> float:
+    """Window per edge: 40 us up to a 1 nF class maximum, growing with sqrt(cl_max) above it
+    (126 us for 10 nF), so a slow large-CL edge still gets a number instead of 'not settled'."""
+    return round(SETTLE_WINDOW * max(1.0, (variant.cl_max / 1e-9) ** 0.5), 6)
 
 
 def cl_points(variant, full: bool) -> list:
@@ -46,8 +52,8 @@ def cl_points(variant, full: bool) -> list:
 
 
 def selected_input(variant) -> int:
-    """The input the benches route through: the last one (farthest from the mux's OUT escape
-    is not known here; the last exercises every SEL bit set to 1 for a power-of-two mux)."""
+    """The input the benches route through: the last one, so every SEL bit is driven high (the
+    default all-zero code would leave the decoder's other state untested)."""
     return variant.mux_inputs - 1
 
 
@@ -108,17 +114,18 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
     sel = selected_input(variant)
     nodes = " ".join([f"IN{i}" for i in range(variant.mux_inputs)] + [f"SEL{j}" for j in range(variant.sel_bits)]
                      + ["PAD", "VDD", "VSS"])
-    t2 = T1 + SETTLE_WINDOW + 20e-9
+    window = settle_window(variant)
+    t2 = T1 + window + 20e-9
     decks, meta = [], []
     for c in corners:
         vcm = input_cm(c.vdd)
         common = dict(libs=corner_libs(c.mos, c.cap, c.res), temp=c.temp, dut=dut, vdd=c.vdd, dut_nodes=nodes,
                       cl_list=cl_list)
-        ins, sels = _sources(variant, sel, c.vdd, vcm, True, t2, SETTLE_WINDOW)
+        ins, sels = _sources(variant, sel, c.vdd, vcm, True, t2, window)
         decks.append((fill("channel_step.sp", in_sources=ins, sel_sources=sels, t1=T1, t2=t2,
-                           tstop=t2 + SETTLE_WINDOW, tstep="20n", **common), work / c.name / "step", "step"))
+                           tstop=t2 + window, tstep=f"{window / 2000:.3g}", **common), work / c.name / "step", "step"))
         meta.append((c.name, "step"))
-        ins, sels = _sources(variant, sel, c.vdd, vcm, False, t2, SETTLE_WINDOW)
+        ins, sels = _sources(variant, sel, c.vdd, vcm, False, t2, window)
         decks.append((fill("channel_loop.sp", in_sources=ins, sel_sources=sels, ppd=50 if full else 20,
                            fstart=10, **common), work / c.name / "loop", "loop"))
         meta.append((c.name, "loop"))
@@ -138,15 +145,16 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
         for cl in cls:
             k = spice_num(cl)
             figures.setdefault(corner, {})[k] = {
-                "settle_rise_us": _settled(res.get(f"set_rise_{k}")),
-                "settle_fall_us": _settled(res.get(f"set_fall_{k}")),
+                "settle_rise_us": _settled(res.get(f"set_rise_{k}"), window),
+                "settle_fall_us": _settled(res.get(f"set_fall_{k}"), window),
                 "overshoot_rise_pct": _pct(res.get(f"ovs_rise_{k}")),
                 "pm_deg": _round(res.get(f"pm_{k}"), 1), "ugf_kHz": _round(_div(res.get(f"ugf_{k}"), 1e3), 1),
                 "t0_dB": _round(res.get(f"t0_{k}"), 1)}
-    bench = {"view": view, "selected_input": f"IN{sel}", "step_V": STEP,
+    bench = {"view": view, "settle_window_us": round(window * 1e6, 1), "selected_input": f"IN{sel}", "step_V": STEP,
              "pm_method": "loop broken at the amp INN gate in a bench-only copy of the channel netlist "
                           "(1 GH DC closure, 1 F AC injection); PM = 180 + phase(-v(CORE)/v(INN)) at |T| = 1",
-             "settle_method": "last 1 mV (1 % of 0.1 V) crossing at PAD after each edge, 40 us window; "
+             "settle_method": "last 1 mV (1 % of 0.1 V) crossing at PAD after each edge, "
+                             f"{window * 1e6:.0f} us window per edge; "
                              "null = not settled inside the window",
              "figures": figures}
     (work / "results.json").write_text(json.dumps({"variant": variant.name, "full": bool(full), "raw": raw,
@@ -161,7 +169,7 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
                 print(f"    {corner:12s} CL={k:6s} settle rise {f['settle_rise_us']} us, fall {f['settle_fall_us']} us,"
                       f" overshoot {f['overshoot_rise_pct']} %, PM {f['pm_deg']} deg, UGF {f['ugf_kHz']} kHz")
         if failed:
-            print(f"    not settled inside the {SETTLE_WINDOW * 1e6:.0f} us window, or no unity crossing: {failed}")
+            print(f"    not settled inside the {window * 1e6:.0f} us window, or no unity crossing: {failed}")
     return {"rc": 1 if failed else 0, "figures": figures, "results": raw, "wall_s": wall, "bench": bench}
 
 
@@ -177,10 +185,10 @@ def _div(v, d):
     return v / d if _ok(v) else None
 
 
-def _settled(v):
+def _settled(v, window):
     """Settling time in us, None when the output is still outside the band at the window's end
-    (the last crossing then sits at the window end, which is no settling time)."""
-    return _us(v) if _ok(v) and v < SETTLE_WINDOW - 1e-6 else None
+    (the last crossing then sits at the window end: no settling time; the last 5 % count as the end)."""
+    return _us(v) if _ok(v) and v < 0.95 * window else None
 
 
 def _us(v):

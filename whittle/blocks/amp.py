@@ -1,18 +1,27 @@
 """The amplifier layout, generated from its Circuit (devices, nets, sizes, roles).
 
-Floor plan (y up):
-    VDD rail (Metal1, pins VDD)            ntap rows of the PMOS bridged up to it
-    PMOS row (mirrored: taps up, gate bars down toward the channel)
+Floor plan (y up), four device rows around one routing channel (FOLD = True):
+    outer PMOS row (taps down to the VDD rail, gate bars up; gate escapes along the top edge)
+    VDD rail (Metal1, pin VDD), shared by the ntap rows of both PMOS rows
+    inner PMOS row (mirrored: taps up, gate bars down toward the channel)
     channel: one Metal3 track per net (nets with disjoint spans share a track); the bias resistor RB
-             lies folded under the tracks; the cmim caps CF and CM sit above everything (Metal5/TM1)
-    NMOS row (taps down, gate bars up toward the channel)
-    VSS rail (Metal1, pin VSS)
-Every device pin reaches the channel by one vertical stub: Metal4 from the PMOS row, Metal2 from
-the NMOS row (the two never meet, so a top and a bottom stub may share an x); a stub lands with a
-via on its net's track. Stub positions are chosen greedily against every shape already drawn
-(per metal, with the kit spacing), so any netlist the designer hands over routes without edits.
+             lies folded under the tracks; the cmim caps sit over the channel (Metal5/TM1)
+    inner NMOS row (taps down, gate bars up toward the channel)
+    VSS rail (Metal1, pin VSS), shared by the ptap rows of both NMOS rows
+    outer NMOS row (mirrored: taps up, gate bars down; gate escapes along the bottom edge)
+Each kind's devices are shared between its two rows by role groups (matched devices stay
+together) so that the wider row is as narrow as possible (_split).
+Every device pin reaches the channel by one vertical stub: Metal2 from the inner NMOS row, Metal4
+from both PMOS rows; the outer NMOS row crosses the inner one on Metal4 and turns to Metal2 just
+below the channel where it can (else Metal4 through the channel). A stub lands with a via on its
+net's track. Stub positions are chosen greedily against every shape already drawn (per metal, with
+the kit spacing); a device whose stubs find no room gets a wider slot and the plan is redrawn, so
+any netlist the designer hands over routes without edits.
+Compact device forms: a run of equal series MOS (one gate, one body, private inner nodes, e.g. the
+MRX chain) is one serpentine under one gate (chain_prim); a width that cannot be cut into equal
+fingers is drawn as two parallel parts (layout_devices); RB's bodies share one SalBlock.
 Matched devices (input pairs, loads, mirrors) are placed side by side, mirror-symmetric about
-their pair centre. Pins: INP, INN on Metal3 at the left edge, OUT on Metal2 at the bottom edge,
+their pair centre. Pins: INP, INN on Metal3 at the left edge, OUT on Metal3 at the right edge,
 VDD/VSS on the rails.
 
 draw(variant, circuit, gds_path, **faults): faults are planted-fault switches for the tests:
@@ -40,18 +49,20 @@ from whittle.netlist.circuit import Circuit
 PITCH = 600          # stub and track pitch: a 0.38 landing pad + 0.21 space, on the 5 nm grid
 PAD = 380            # Metal2..4 landing pad of a single-cut stack (min area 0.144 um2)
 STUB_W = PAD         # stub as wide as its pads: no notches
-TRACK_W = PAD
+TRACK_W = 200        # Metal3 track (Mn.a); its via pads are flat bars along it, so tracks sit closer
+TRACK_PITCH = 500    # track pad 0.29 high + Mn.b to the next track's pad at the same x
+TRACK_PAD = (500, 290)   # Metal3 pad of a track via: 0.19 cut + 0.05 on every side, Mn.d area
 GAP = 1000           # between device cells: room for a source escape stack and its stub
 FOLD = True          # four device rows (two per kind) around the one channel
 SMALL_GAP = 400      # after a cell whose source is on the row rail (no escape) and between same-well cells
 ESC = 450            # gate escape: stack centre below/above the gate bar edge
-ZONE = 900          # escape zone between a row edge and the track band
-RAIL_W = 1000        # VDD / VSS rail width (Metal1)
-RAIL_GAP = 400       # rail to the tie rows it does not own
+ZONE = 1100          # escape zone between a row edge and the track band
+RAIL_W = 600        # VDD / VSS rail width (Metal1)
+RAIL_GAP = 250       # rail to the tie rows it does not own
 MIN_SLOT = 3 * PITCH    # a cell narrower than this gets a wider slot: room for its G, D stubs
 TIE_SPACE = 300
 RB_GAP = 200         # poly space between RB bodies under one shared SalBlock (Gat.b 0.18)
-MAX_FINGER = {"nmos": 3500, "pmos": 3000}
+MAX_FINGER = {"nmos": 4500, "pmos": 3000}
 
 # placement order by role (left to right); matched groups are kept adjacent
 NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "replica_m2", "replica_rf", "clamp_a",
@@ -417,6 +428,8 @@ class Router:
             for x in cand:
                 extra = extra_fn(x) if extra_fn else []
                 pads = _pads(x, y_pin, m_pin, metal_)
+                if key.startswith("rail."):
+                    pads.pop(m_pin)          # the pin-metal pad lies inside the rail itself
                 if y_turn is None:
                     sb = [(metal_, box(x - PAD // 2, min(y_pin, y_far) - PAD // 2, x + PAD // 2,
                                        max(y_pin, y_far) + PAD // 2))]
@@ -598,7 +611,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
     if n_out:
         put_row(n_out, "bot2", "VSS", vss_top - RAIL_W - RAIL_GAP)
     n_right = max(b[3].right for b in placed.values())
-    band_h = band_tracks * PITCH
+    band_h = band_tracks * TRACK_PITCH
     yb0 = n_top + ZONE
     yb1 = yb0 + band_h
     p_bot = yb1 + ZONE
@@ -750,7 +763,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
     span("OUT", right_edge)
     if faults.get("short_out_vdd"):
         span("VDD", right_edge)
-    spans = {k: (a - PAD // 2, b + PAD // 2) for k, (a, b) in spans.items()}
+    spans = {k: (a - TRACK_PAD[0] // 2, b + TRACK_PAD[0] // 2) for k, (a, b) in spans.items()}
     tidx = _pack_tracks(spans)
     used = max(tidx.values()) + 1
     rail_box = {"VSS": box(x_left, vss_top - RAIL_W, right_edge, vss_top),
@@ -780,7 +793,7 @@ def _pack_tracks(spans):
 def _render(st, faults):
     top, R = st["top"], st["R"]
     yb0 = st["yb0"]
-    ty = {net: yb0 + PITCH // 2 + i * PITCH for net, i in st["tidx"].items()}
+    ty = {net: yb0 + TRACK_PITCH // 2 + i * TRACK_PITCH for net, i in st["tidx"].items()}
     vss_top, vdd_bot = st["rails"]
     for b in st["bridges"]:
         paint(top, "Metal1", b)
@@ -793,6 +806,17 @@ def _render(st, faults):
     # same-net stubs may overlap (one merged column); where two of them reach one track (or one
     # turn height) closer than a via pitch, the first via serves both: no crowded or merged cuts
     vias = []
+    m3_pads = {}
+
+    def track_via(x, y, metal, net):
+        """A stub (Metal2 below or Metal4 above) onto its Metal3 track: one cut, a square pad on
+        the stub metal and a flat Metal3 bar along the track (gathered per net and track)."""
+        cut = "Via2" if metal == "Metal2" else "Via3"
+        h = via_rules(cut)["size"] // 2
+        paint(top, metal, box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2))
+        paint(top, cut, box(x - h, y - h, x + h, y + h))
+        pw, ph = TRACK_PAD
+        m3_pads.setdefault((net, y), db.Region()).insert(box(x - pw // 2, y - ph // 2, x + pw // 2, y + ph // 2))
 
     def shared_via(x, y, m_a, m_b, net):
         for xx, yy, a, b, n in vias:
@@ -821,9 +845,10 @@ def _render(st, faults):
             opened = None          # this one stub floats above its track: the net is cut
             continue
         if not shared_via(s.x, yt, *sorted((last, "Metal3")), s.net):
-            via_stack(top, s.x, yt, last, "Metal3")
+            track_via(s.x, yt, last, s.net)
     for net, (x0, x1) in st["spans"].items():
-        wire(top, "Metal3", [(x0 + PAD // 2, ty[net]), (x1 - PAD // 2, ty[net])], TRACK_W)
+        hw = TRACK_PAD[0] // 2
+        wire(top, "Metal3", [(x0 + hw, ty[net]), (x1 - hw, ty[net])], TRACK_W)
     # caps
     for d, mim_l, wd, ld, xp, xm in st["cap_plan"]:
         pn, mn = d.nodes
@@ -832,10 +857,16 @@ def _render(st, faults):
         y0 = snap(yc - ld / 2, up=False)
         pr = cmim(d.params["w"] * 1e6, d.params["l"] * 1e6, name=f"cap_{d.name}", ly=st["ly"], labels=False)
         place(top, pr, mim_l, y0)
-        via_stack(top, xm, ty[mn], "Metal3", "Metal5")
-        via_stack(top, xp, ty[pn], "Metal3", "TopMetal1")
+        track_via(xm, ty[mn], "Metal4", mn)
+        via_stack(top, xm, ty[mn], "Metal4", "Metal5")
+        track_via(xp, ty[pn], "Metal4", pn)
+        via_stack(top, xp, ty[pn], "Metal4", "TopMetal1")
         bar = box(xp - 820, min(y0, ty[pn] - 820), mim_l + 10, max(y0 + ld, ty[pn] + 820))
         paint(top, "TopMetal1", bar)
+    # track pads: same-net pads on one track closer than a space are joined (no notches)
+    for reg in m3_pads.values():
+        for pg in reg.merged().sized(150, 0, 2).sized(-150, 0, 2).each():
+            top.shapes(top.layout().layer(30, 0)).insert(pg)
     # rails across the whole block
     x0, x1 = st["x_left"], st["right_edge"]
     vss, vdd = st["rail_box"]["VSS"], st["rail_box"]["VDD"]
@@ -862,8 +893,11 @@ def draw(variant, circuit: Circuit, gds_path, **faults) -> Path:
     rb = [d for d in circuit.devices if d.kind == "rppd"]
     tracks = len(circuit.nets())
     seg = 2
-    st = None
+    st = legal = None
     widen = {}
+
+    def rb_height(n):
+        return sum(n * (um2dbu(d.params["w"] * 1e6) + RB_GAP) + SEG_GAP + 600 for d in rb) + 600
     for _ in range(60):
         try:
             st = _layout(circuit, tracks, faults, seg, widen)
@@ -879,11 +913,15 @@ def draw(variant, circuit: Circuit, gds_path, **faults) -> Path:
         for d in rb:
             need_seg = max(need_seg, math.ceil(d.params["l"] * 1e9 / max(width - 6000, 5000)))
         need_seg += need_seg % 2
-        rb_h = sum(need_seg * (um2dbu(d.params["w"] * 1e6) + RB_GAP) + SEG_GAP + 600 for d in rb) + 600
-        want = max(st["used"], math.ceil(rb_h / PITCH))
+        if need_seg == seg and st["used"] <= tracks and rb_height(seg) <= tracks * TRACK_PITCH:
+            legal = st                    # every track and the resistor fit this band
+        want = max(st["used"], math.ceil(rb_height(need_seg) / TRACK_PITCH))
         if want == tracks and need_seg == seg:
             break
         tracks, seg = want, need_seg
+    if legal is None:
+        raise RuntimeError("amp layout: no floor plan where the tracks and RB fit the band")
+    st = legal
     _render(st, faults)
     gds_path = Path(gds_path)
     gds_path.parent.mkdir(parents=True, exist_ok=True)

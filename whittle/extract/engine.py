@@ -850,18 +850,27 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                 for p in part.each():
                     for b in _boxes(p):
                         to_substrate(nm, ln, b, b.area() * dbu * dbu * area_c)
-            # fringe, with same-layer shielding
+            # fringe, with same-layer shielding: the shielded part of an edge keeps (2/pi) atan(s/h) of it
+            pos = []
             for part in (edges.outside_part(L.nwell), edges.inside_part(L.nwell)):
                 for e in part.each():
-                    to_substrate(nm, ln, _edge_box(e), e.length() * dbu * perim_c)
+                    pos.append((_edge_box(e), e.length() * dbu * perim_c))
             others = all_layer[ln] - A
             shielded = [(ep.first, ep.distance()) for ep in
                         A.separation_check(others, halo, False, db.Metrics.Projection).each()]
             for ep in A.space_check(halo, False, db.Metrics.Projection).each():   # same-net neighbours
                 shielded += [(ep.first, ep.distance()), (ep.second, ep.distance())]
+            neg = []
             for e1, dist_dbu in shielded:
                 frac = _fringe_fraction(dist_dbu * dbu, h_um)
-                to_substrate(nm, ln, _edge_box(e1), -e1.length() * dbu * perim_c * (1 - frac))
+                for seg in (db.Edges([e1]) & edges).each():   # only where the edge carries fringe at all
+                    neg.append((_edge_box(seg), -seg.length() * dbu * perim_c * (1 - frac)))
+            tot_pos, tot_neg = sum(v for _, v in pos), -sum(v for _, v in neg)
+            scale = min(1.0, tot_pos / tot_neg) if tot_neg > 0 else 1.0   # overlapping neighbours: never below 0
+            for b, v in pos:
+                to_substrate(nm, ln, b, v)
+            for b, v in neg:
+                to_substrate(nm, ln, b, v * scale)
             # sidewall coupling to other nets (each pair once: from the lower-ordered net)
             for nb in names:
                 if nb <= nm or L.nets[nb][ln].is_empty():
@@ -897,6 +906,13 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
         dev.terminals[tn] = t or rc.nodes[0]
     for nm in names:
         rc = results[nm]
+        # shielding corrections and the fringe they correct can land on different nodes (or on the well
+        # rather than the substrate): a node never keeps a negative C to substrate
+        clipped = sum(-c for c in rc.cap_ground.values() if c < 0)
+        if clipped > 0:
+            rc.cap_ground = {k: max(c, 0.0) for k, c in rc.cap_ground.items()}
+            if clipped > 1e-18:
+                rc.warnings.append(f"{clipped * 1e18:.3g} aF of negative node C to substrate clipped")
         warnings += [f"net {nm}: {w}" for w in rc.warnings]
     return Extraction(top, results, couplings, devices, halo_um, warnings)
 

@@ -16,7 +16,7 @@ from whittle.extract.engine import Extraction, _safe
 
 LETTER = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M",
           "cap_cmim": "C", "rppd": "R", "rsil": "R", "rhigh": "R", "dantenna": "D", "dpantenna": "D"}
-MIN_CAP = 1e-20     # F: smaller caps (0.01 aF) are dropped from the netlist, their sum is reported
+MIN_CAP = 1e-19     # F: smaller caps (0.1 aF) are dropped from the netlist, their sum is reported
 
 
 def schematic_pins(spice_text: str, name: str) -> list:
@@ -98,7 +98,7 @@ def extracted_spice(ext: Extraction, pins: list, subckt: str | None = None, subs
         for node, c in rc.cap_ground.items():
             if node == gnd:
                 continue
-            if abs(c) < MIN_CAP:
+            if c < MIN_CAP:
                 dropped += abs(c)
                 continue
             k_c += 1
@@ -107,6 +107,9 @@ def extracted_spice(ext: Extraction, pins: list, subckt: str | None = None, subs
     float_nodes = {n for nm in floating for n in ext.nets[nm].nodes}
     for (a, b), c in sorted(ext.couplings.items()):
         if a in float_nodes or b in float_nodes:
+            continue
+        if c < MIN_CAP:        # tiny, or a negative remainder of the shielding corrections
+            dropped += abs(c)
             continue
         if abs(c) < MIN_CAP:
             dropped += abs(c)

@@ -76,14 +76,13 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     m("MBS_T", "nmos", ("A", "nb", "bs", VSS), "booster_sink")
     c.add("CF", "cmim", ("G1", "F"), role="comp_cf", **s["CF"])
     m("MRF", "nmos", ("A", "VGRF", "F", VSS), "booster_rf")
-    # large-signal bypass of Rf: anti-parallel diodes F <-> A, off at rest (|V_F - V_A| ~ 0). Rf alone
-    # passes only nA once |V_F - V_A| exceeds a few Vt, which cut the Cf Miller loop during large
-    # excursions and let A bang between the rails (a power-up limit cycle); the diodes keep F within
-    # a diode drop of A, so Cf still holds A's local loop while slewing
-    if "MRFD1" in s:
-        m("MRFD1", "nmos", ("F", "F", "A", VSS), "booster_rf_bypass")
-        if "MRFD2" in s:
-            m("MRFD2", "nmos", ("A", "A", "F", VSS), "booster_rf_bypass")
+    # large-signal bypass of Rf: a diode F -> A, off at rest (V_F = V_A). MRF's gate is referenced to
+    # A, so with F above A it saturates at ~Vt/Rf (nA): after power-up F sat hundreds of mV above A,
+    # the Cf Miller loop was cut and A banged between the rails (a 25-115 mVpp limit cycle at 1 nF).
+    # The diode keeps F within a diode drop of A, so Cf keeps holding A's local loop while slewing.
+    # (F below A needs no diode: MRF's Vgs then grows with V_A - V_F.) Long and narrow: its leakage
+    # at 85 C shunts Rf and costs heavy-load phase margin.
+    m("MRFD", "nmos", ("F", "F", "A", VSS), "booster_rf_bypass")
     # replicas: VRA copies V_A (M2's gate voltage at its current density) for the Rm loop and the clamp
     m("MVRAS", "pmos", ("VRA", "pb", VDD, VDD), "replica_source")
     m("MVRA", "nmos", ("VRA", "VRA", VSS, VSS), "replica_m2")

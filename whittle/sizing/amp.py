@@ -83,9 +83,7 @@ W_CLAMP, L_CLAMP = 1e-6, 0.5e-6
 # Rf
 L_RF = 2e-6
 W_RF = 0.15e-6
-# Rf bypass diodes (0: none)
-W_RFD, L_RFD = 0.0, 1e-6
-RFD_BOTH = 0
+W_RFD, L_RFD = 0.15e-6, 10e-6   # Rf bypass diode F -> A (see whittle.netlist.amp)
 
 
 # estimate-only factors, measured at the operating point (op gm/gds of the composite devices)
@@ -269,12 +267,10 @@ def size_amp(variant, **overrides) -> AmpDesign:
         # composite sink: the top device (S_SINK_TOP x the bottom's W/L) multiplies the sink's ro
         "MBS_B": dev(I_B / n_dens, L_NMIR), "MBS_T": dev(I_B / n_dens * S_SINK_TOP * L_SINK_TOP / L_NMIR, L_SINK_TOP),
         "CF": {"w": _grid(math.sqrt(Cf / 1.5e-3)), "l": _grid(math.sqrt(Cf / 1.5e-3)), "m": 1},
-        "MRF": dev(w_rf, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep),
+        "MRF": dev(w_rf, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep), "MRFD": dev(W_RFD, L_RFD),
         "MREPS": dev(I_REP / p_dens, L_PMIR), "MVRAS": dev(i_vra / p_dens, L_PMIR),
         "MVRA": dev(W_VRA, L_M2),
         "MCLA": dev(W_CLAMP, L_CLAMP),
-        **({"MRFD1": dev(W_RFD, L_RFD)} if W_RFD > 0 else {}),
-        **({"MRFD2": dev(W_RFD, L_RFD)} if W_RFD > 0 and RFD_BOTH else {}),
         # Rm loop
         "MV1": dev(W_VP, L_VP), "MV2": dev(W_VP, L_VP), "MVLD": dev(W_VN, L_VN), "MVLO": dev(W_VN, L_VN),
         "MVT": dev(0.15e-6, L_VTAIL),
