@@ -1,9 +1,8 @@
 """The channel (mux + amp + ESD cell as subcells mux/amp/esd, routed) of lowcap_mux4: the kit's
 DRC (density aside) finds nothing, deep LVS matches the whole channel against
 circuit.lvs_spice() (no black box) in both floor plans, a channel with its SRC route left out
-fails LVS, and the
-channel bench (selected mux input -> PAD) runs and settles at typ at 1 nF.
-DRC, both LVS runs and the bench go out in parallel, once per session (file lock under xdist)."""
+fails LVS, and the channel bench (selected mux input -> PAD) runs and settles within 20 us at typ
+at 1 nF. DRC, LVS and the bench go out in parallel, once per session (file lock under xdist)."""
 import fcntl
 import json
 from concurrent.futures import ThreadPoolExecutor
@@ -110,8 +109,6 @@ def test_channel_bench_rises_within_limit_at_typ_1nF(result):
     assert f["pm_deg"] is not None and 30 < f["pm_deg"] < 120, f
 
 
-@pytest.mark.xfail(strict=True, reason="the amp's falling edge settles in ~23-32 us at typ/1 nF "
-                   "(amp bench settling_1pct row fails the same way); remove when the amp is fixed")
 def test_channel_bench_falls_within_limit_at_typ_1nF(result):
     f = result["figures"]["typ"]["1n"]
     assert f["settle_fall_us"] is not None and f["settle_fall_us"] < SETTLE_LIMIT_US, f

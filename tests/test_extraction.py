@@ -230,6 +230,12 @@ def test_hierarchical_cell(tmp_path):
         assert dev[f"{k}.P1"].terminals["G"].startswith("IN__")
     assert dev["1.N1"].terminals["B"] != dev["2.N1"].terminals["B"]
     assert ".subckt inv_pair IN OUT1 OUT2 VDD VSS" in text
+    # the written (pruned) resistor network keeps the exact effective resistances to 1 %
+    from whittle.extract.peer import r_between
+    for net in ("IN", "VSS", "VDD"):
+        rc = ext.nets[net]
+        for a, b in rc.r_between:
+            assert r_between(rc.resistors, a, b) == pytest.approx(rc.r_between[(a, b)], rel=0.01)
     # the far instance sits behind more wire than the near one... both behind the Metal3 column and its vias
     assert ext.r("IN", "IN", dev["2.N1"].terminals["G"]) > ext.r("IN", "IN", dev["1.N1"].terminals["G"])
 

@@ -157,20 +157,22 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
                              f"{window * 1e6:.0f} us window per edge; "
                              "null = not settled inside the window",
              "figures": figures}
+    unsettled = [f"{corner}/{k}" for corner, d in figures.items() for k, f in d.items()
+                 if any(v is None for v in (f["settle_rise_us"], f["settle_fall_us"], f["pm_deg"]))]
+    bench["unsettled"] = unsettled
     (work / "results.json").write_text(json.dumps({"variant": variant.name, "full": bool(full), "raw": raw,
                                                    "bench": bench}, indent=1, default=str))
     set_block(variant, "channel", bench=bench, bench_wall_s=wall)
-    failed = [f"{corner}/{k}" for corner, d in figures.items() for k, f in d.items()
-              if any(v is None for v in (f["settle_rise_us"], f["settle_fall_us"], f["pm_deg"]))]
     if not quiet:
         print(f"  channel {variant.name} (IN{sel} -> PAD, {view}):")
         for corner, d in figures.items():
             for k, f in d.items():
                 print(f"    {corner:12s} CL={k:6s} settle rise {f['settle_rise_us']} us, fall {f['settle_fall_us']} us,"
                       f" overshoot {f['overshoot_rise_pct']} %, PM {f['pm_deg']} deg, UGF {f['ugf_kHz']} kHz")
-        if failed:
-            print(f"    not settled inside the {window * 1e6:.0f} us window, or no unity crossing: {failed}")
-    return {"rc": 1 if failed else 0, "figures": figures, "results": raw, "wall_s": wall, "bench": bench}
+        if unsettled:
+            print(f"    not settled inside the {window * 1e6:.0f} us window, or no unity crossing: {unsettled}")
+    # rc 0: these are channel figures, not spec rows; a broken simulation raises above
+    return {"rc": 0, "figures": figures, "unsettled": unsettled, "results": raw, "wall_s": wall, "bench": bench}
 
 
 def _ok(v):

@@ -26,7 +26,7 @@ VDD/VSS on the rails.
 
 draw(variant, circuit, gds_path, **faults): faults are planted-fault switches for the tests:
   short_out_vdd=True   OUT track tied to the VDD track (LVS must fail)
-  open_net="X"         one stub of net X left without its via on the track (LVS must fail)
+  open_net="X"         the first stub of net X left out (that pin floats; LVS must fail)
   missize="MON"        that device drawn at half its width (LVS must fail)
   spacing_cut=True     one Metal3 shape 0.10 um from a track (DRC M3.b must fire)"""
 from __future__ import annotations
@@ -42,7 +42,7 @@ from whittle.layout.layers import (CNT, box, new_layout, rule, snap, um2dbu, via
 from whittle.layout.mos import (CNT_ENC_ACT, GATE_ENDCAP, M1_SPACE, NW_NTAP, NW_PACT, PSD_ACT, PSD_GATE,
                                 TAP_H, _cuts, mos, tie_row)
 from whittle.layout.cap import cmim
-from whittle.layout.res import rppd, SEG_GAP
+from whittle.layout.res import SEG_GAP
 from whittle.layout.route import pad_size, via_stack, wire
 from whittle.netlist.circuit import Circuit
 
@@ -54,7 +54,8 @@ TRACK_PITCH = 500    # track pad 0.29 high + Mn.b to the next track's pad at the
 TRACK_PAD = (500, 290)   # Metal3 pad of a track via: 0.19 cut + 0.05 on every side, Mn.d area
 GAP = 1000           # between device cells: room for a source escape stack and its stub
 FOLD = True          # four device rows (two per kind) around the one channel
-SMALL_GAP = 400      # after a cell whose source is on the row rail (no escape) and between same-well cells
+SMALL_GAP = 400
+REACH = 400          # a gate or drain stub may stand this far beside its cell (its bar / strap extended)      # after a cell whose source is on the row rail (no escape) and between same-well cells
 ESC = 450            # gate escape: stack centre below/above the gate bar edge
 ZONE = 1100          # escape zone between a row edge and the track band
 RAIL_W = 600        # VDD / VSS rail width (Metal1)
@@ -62,7 +63,7 @@ RAIL_GAP = 250       # rail to the tie rows it does not own
 MIN_SLOT = 3 * PITCH    # a cell narrower than this gets a wider slot: room for its G, D stubs
 TIE_SPACE = 300
 RB_GAP = 200         # poly space between RB bodies under one shared SalBlock (Gat.b 0.18)
-MAX_FINGER = {"nmos": 4500, "pmos": 3000}
+MAX_FINGER = {"nmos": 4000, "pmos": 3000}
 
 # placement order by role (left to right); matched groups are kept adjacent
 NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "replica_m2", "replica_rf", "clamp_a",
@@ -668,6 +669,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
                 out.append(("Metal1", box(min(g.left, xx - 150), g.bottom, max(g.right, xx + 150), g.top)))
             return out
         cand = sorted(_grid(bb.left + 150, bb.right - 150))
+        cand += [xx for xx in _grid(bb.left - REACH, bb.right + REACH) if xx not in cand]   # into the gaps
         R.stub(net, side, "Metal1", yc, cand, g_extra, f"{name}.G")
         obs.add("Metal1", bb, cell_key)
     # drains: stack on the Metal2 strap
@@ -680,6 +682,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
             return [("Metal2", box(min(dp.left, xx - 190), dp.bottom, max(dp.right, xx + 190), dp.top))]
         cand = _grid(dp.left + 190, dp.right - 190)
         cand += [xx for xx in _grid(bb.left + 190, bb.right - 190) if xx not in cand]
+        cand += [xx for xx in _grid(bb.left - REACH, bb.right + REACH) if xx not in cand]
         R.stub(d.nodes[0], side, "Metal2", dp.center().y, cand, d_extra, f"{name}.D", own=f"cell:{name}")
     # ---- rails (Metal1), stubs from them down/up to the band on Metal4
     routed = {s.net for s in R.stubs}
@@ -757,9 +760,6 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
     for p in ("INP", "INN"):
         span(p, x_left)
     right_edge = max(x_right_res, cx)
-    import os
-    if os.environ.get("AMP_DEBUG"):
-        print("n_right", n_right, "p_right", p_right, "stub_right", stub_right, "x_r", x_r, "x_right_res", x_right_res, "cx", cx, "used", max(_pack_tracks({k: (a - PAD // 2, b + PAD // 2) for k, (a, b) in spans.items()}).values()) + 1)
     span("OUT", right_edge)
     if faults.get("short_out_vdd"):
         span("VDD", right_edge)
@@ -828,6 +828,9 @@ def _render(st, faults):
         shared_via(xm, ty[d.nodes[1]], "Metal3", "Metal4", d.nodes[1])
         shared_via(xp, ty[d.nodes[0]], "Metal3", "Metal4", d.nodes[0])
     for s in R.stubs + st["rb_stubs"]:
+        if opened == s.net:
+            opened = None          # this pin's stub is not drawn at all: the pin floats, the net is cut
+            continue
         for m, b in s.extra:
             paint(top, m, b)
         via_stack(top, s.x, s.y_pin, s.m_pin, s.metal)
@@ -841,9 +844,6 @@ def _render(st, faults):
             last = "Metal2"
         else:
             wire(top, s.metal, [(s.x, s.y_pin), (s.x, yt)], STUB_W)
-        if opened == s.net:
-            opened = None          # this one stub floats above its track: the net is cut
-            continue
         if not shared_via(s.x, yt, *sorted((last, "Metal3")), s.net):
             track_via(s.x, yt, last, s.net)
     for net, (x0, x1) in st["spans"].items():

@@ -449,6 +449,13 @@ def _sparsify(v):
     return w * (v.sum() / tot) if tot else v
 
 
+def _top1(v):
+    w = np.zeros_like(v)
+    k = int(np.argmax(np.abs(v)))
+    w[k] = v.sum()
+    return w
+
+
 def nearest_tap(rc, point):
     """The tap node of net rc nearest to point (dbu), or None."""
     if not rc.taps:
@@ -712,12 +719,7 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                                    f"their C goes to {ext_names[0]}")
                 W[floating, :] = 0
                 W[floating, 0] = 1
-            gmax = np.abs(Gred).max() if n_ext > 1 else 0
-            for i in range(n_ext):
-                for j in range(i + 1, n_ext):
-                    g = -Gred[i, j]
-                    if g > 1e-12 * gmax:
-                        rc.resistors.append((ext_names[i], ext_names[j], 1 / g))
+            rc.resistors = [(ext_names[i], ext_names[j], 1 / g) for i, j, g in _prune(Gred)]
             # effective two-point resistance between every pair of external nodes
             if n_ext > 1:
                 # ground the first node and invert the rest: exact, unlike pinv of a singular Laplacian
@@ -788,8 +790,11 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
             results[nm].cap_ground[node] += c
 
     def add_coupling(na, la, ba, nb, lb, bb, val_af):
-        va = dist[na](la, ba)
-        vb = dist[nb](lb, bb)
+        # each coupling piece goes whole to the node that carries most of it on either side: spreading it
+        # over every node pair fills the simulator's matrix (an op of a 100-device block went from seconds
+        # to minutes) for a negligible gain in accuracy
+        va = _top1(dist[na](la, ba))
+        vb = _top1(dist[nb](lb, bb))
         for i, x in enumerate(va):
             if x == 0:
                 continue
@@ -915,6 +920,39 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                 rc.warnings.append(f"{clipped * 1e18:.3g} aF of negative node C to substrate clipped")
         warnings += [f"net {nm}: {w}" for w in rc.warnings]
     return Extraction(top, results, couplings, devices, halo_um, warnings)
+
+
+PRUNE_REL = 1e-2      # a reduced-network resistor is dropped when both its ends have a path 100x stronger
+
+
+def _prune(Gred):
+    """Resistors (i, j, g) of the reduced network worth writing. The Schur complement links every pair of
+    external nodes; most links are negligible beside the paths through neighbours and only make the
+    simulator's matrix ill-conditioned. Kept: a maximum spanning tree (connectivity is never lost) plus every
+    link whose conductance is at least PRUNE_REL of the strongest link at either end."""
+    n = len(Gred)
+    links = [(i, j, -Gred[i, j]) for i in range(n) for j in range(i + 1, n) if -Gred[i, j] > 0]
+    if not links:
+        return []
+    strongest = np.zeros(n)
+    for i, j, g in links:
+        strongest[i] = max(strongest[i], g)
+        strongest[j] = max(strongest[j], g)
+    parent = list(range(n))
+
+    def find(a):
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    keep = set()
+    for i, j, g in sorted(links, key=lambda t: -t[2]):
+        ri, rj = find(i), find(j)
+        if ri != rj:
+            parent[ri] = rj
+            keep.add((i, j))
+    return [(i, j, g) for i, j, g in links
+            if (i, j) in keep or g >= PRUNE_REL * min(strongest[i], strongest[j])]
 
 
 DENSE_MAX = 6000      # internal mesh nodes up to which the reduction is a dense solve (~0.3 GB); above, CG

@@ -1,0 +1,124 @@
+"""The two shipped variants end to end, as a user gets them from `make`: netlists, xschem views,
+benches at the CI corners, GDS, full DRC, LVS, guard-ring rule, extraction and post-layout benches,
+LEF, Verilog-A compile and comparison, sign-off and datasheet. Every measured figure is held
+against the specification table and printed beside the brief's figure."""
+import fcntl
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+import yaml
+
+from whittle import BUILD, ROOT
+from whittle.spec import load_spec, load_variant
+
+VARIANTS = ["lowcap_mux4", "highcap_mux8"]
+BLOCKS = ["amp", "mux", "esd", "channel"]
+# rows measured by benches again on the extracted netlists
+EXTRACTED_ROWS = {"amp": ["amp_current", "dc_gain", "phase_margin", "ugb_1nF", "settling_1pct", "cmrr_dc"],
+                  "mux": ["mux_ron", "mux_leak_85c"], "esd": ["esd_cap", "esd_clamp_10mA"]}
+KNOWN = yaml.safe_load((ROOT / "tests/cases/known_failures.yaml").read_text())["known_failures"] or []
+
+
+def _sources_mtime() -> float:
+    files = list((ROOT / "whittle").rglob("*.py")) + list((ROOT / "benches").glob("*.sp")) + \
+        list((ROOT / "whittle").rglob("*.yaml")) + list((ROOT / "variants").glob("*.yaml"))
+    return max(f.stat().st_mtime for f in files)
+
+
+def build_once(name: str) -> dict:
+    """Run `python -m whittle build` once per source state, shared by every xdist worker."""
+    BUILD.mkdir(exist_ok=True)
+    stamp = BUILD / f".e2e_{name}.json"
+    with open(BUILD / f".e2e_{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stamp.exists() and stamp.stat().st_mtime > _sources_mtime():
+            return json.loads(stamp.read_text())
+        t0 = time.time()
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        p = subprocess.run([sys.executable, "-m", "whittle", "build", f"variants/{name}.yaml"], cwd=ROOT,
+                           env=env, capture_output=True, text=True, timeout=3600)
+        res = {"rc": p.returncode, "wall_s": round(time.time() - t0, 1),
+               "log": (p.stdout + p.stderr)[-20000:]}
+        (BUILD / name / "e2e_build.log").write_text(p.stdout + p.stderr)
+        stamp.write_text(json.dumps(res))
+        return res
+
+
+@pytest.fixture(scope="module", params=VARIANTS)
+def built(request):
+    res = build_once(request.param)
+    doc = json.loads((BUILD / request.param / "signoff.json").read_text())
+    return request.param, res, doc
+
+
+def test_build_completes(built):
+    name, res, _ = built
+    print(f"{name}: build {res['wall_s']} s")
+    assert res["rc"] == 0, res["log"][-4000:]
+
+
+def test_views_exist(built):
+    name, _, _ = built
+    out = BUILD / name
+    for b in BLOCKS:
+        for ext in (".spice", ".sch", ".sym", ".gds", ".lef", ".png"):
+            assert (out / f"{b}{ext}").exists(), f"{b}{ext} missing"
+    for f in ("amp.va", "channel.va", "datasheet.md", "signoff.json"):
+        assert (out / f).exists(), f
+    ds = (out / "datasheet.md").read_text()
+    assert "amp_current" in ds and "| amp |" in ds
+
+
+def test_layouts_clean(built):
+    name, _, doc = built
+    for b in BLOCKS:
+        blk = doc["blocks"][b]
+        assert blk["drc_errors"] == 0, f"{b}: DRC {blk.get('drc_per_rule')}"
+        assert blk["lvs"] == "match", f"{b}: LVS {blk['lvs']}"
+        assert blk["area_um2"] and blk["area_um2"] > 0
+    assert doc["blocks"]["esd"].get("guard_ring") == "pass"
+
+
+def test_every_row_measured_in_both_views(built):
+    name, _, doc = built
+    spec = load_spec()
+    for b, blk in doc["blocks"].items():
+        rows = {(e["row"], e["view"]) for e in blk["spec"] if e["value"] is not None}
+        for r in spec.for_block(b):
+            assert (r.id, "schematic") in rows, f"{b}/{r.id}: no schematic value"
+        for rid in EXTRACTED_ROWS.get(b, []):
+            assert (rid, "extracted") in rows, f"{b}/{rid}: no extracted value"
+    corners = {e["corner"] for e in doc["blocks"]["amp"]["spec"] if e["view"] == "schematic"}
+    assert set(spec.ci_corners) <= corners
+
+
+def test_rows_hold_the_spec(built):
+    """Prints every row beside the brief; fails on a failing row not in known_failures.yaml, and on a
+    known failure that now passes."""
+    name, _, doc = built
+    fails = set()
+    print(f"\n{name}: {'block':8}{'row':16}{'view':11}{'corner':12}{'brief':>14}{'limit':>14}{'value':>11}{'margin':>10}")
+    for b, blk in doc["blocks"].items():
+        for e in sorted(blk["spec"], key=lambda e: (e["row"], e["view"], e["corner"])):
+            v = "n/a" if e["value"] is None else f"{e['value']:.4g}"
+            m = "n/a" if e["margin"] is None else f"{e['margin']:+.3g}"
+            print(f"{name}: {b:8}{e['row']:16}{e['view']:11}{e['corner']:12}{e['brief_limit']:>14}"
+                  f"{e['limit']:>14}{v:>11}{m:>10} {'PASS' if e['pass'] else 'FAIL'}")
+            if not e["pass"]:
+                fails.add((b, e["row"], e["view"]))
+    known = {(k["block"], k["row"], k["view"]) for k in KNOWN if k["variant"] == name}
+    unexpected = fails - known
+    stale = known - fails
+    assert not unexpected, f"failing rows not in tests/cases/known_failures.yaml: {sorted(unexpected)}"
+    assert not stale, f"rows listed as known failures now pass, remove them: {sorted(stale)}"
+
+
+def test_variant_records_match_outputs(built):
+    name, _, doc = built
+    v = load_variant(ROOT / f"variants/{name}.yaml")
+    assert doc["mux_inputs"] == v.mux_inputs and doc["load_class"] == v.load_class
