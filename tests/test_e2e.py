@@ -21,6 +21,7 @@ BLOCKS = ["amp", "mux", "esd", "channel"]
 # rows measured by benches again on the extracted netlists
 EXTRACTED_ROWS = {"amp": ["amp_current", "dc_gain", "phase_margin", "ugb_1nF", "settling_1pct", "cmrr_dc"],
                   "mux": ["mux_ron", "mux_leak_85c"], "esd": ["esd_cap", "esd_clamp_10mA"]}
+LAYOUT_ROWS = {"amp_area"}
 KNOWN = yaml.safe_load((ROOT / "tests/cases/known_failures.yaml").read_text())["known_failures"] or []
 
 
@@ -90,7 +91,10 @@ def test_every_row_measured_in_both_views(built):
     for b, blk in doc["blocks"].items():
         rows = {(e["row"], e["view"]) for e in blk["spec"] if e["value"] is not None}
         for r in spec.for_block(b):
-            assert (r.id, "schematic") in rows, f"{b}/{r.id}: no schematic value"
+            if r.id in LAYOUT_ROWS:   # measured on the layout itself
+                assert (r.id, "extracted") in rows, f"{b}/{r.id}: no layout value"
+            else:
+                assert (r.id, "schematic") in rows, f"{b}/{r.id}: no schematic value"
         for rid in EXTRACTED_ROWS.get(b, []):
             assert (rid, "extracted") in rows, f"{b}/{rid}: no extracted value"
     corners = {e["corner"] for e in doc["blocks"]["amp"]["spec"] if e["view"] == "schematic"}
