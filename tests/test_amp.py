@@ -21,10 +21,12 @@ from whittle.spec import load_spec, load_variant
 VARIANTS = ["lowcap_mux4", "highcap_mux8"]
 AMP_ROWS_ALL_CORNERS = ("amp_current", "dc_gain", "phase_margin", "ugb_1nF", "settling_1pct", "cmrr_dc")
 AMP_ROWS_TYP = ("comp_cap", "offset_3sigma")
-# Rows that do not yet meet the limit at every CI corner (measured; see the amp-designer report;
-# amp_current fails where a large-signal limit cycle after the supply ramp draws class-B current):
+# Rows that do not yet meet the limit at every CI corner (measured; see the amp-designer reports):
 # these are reported through pytest.xfail with their values, every other row must pass outright.
-KNOWN_OPEN = {"phase_margin", "settling_1pct", "cmrr_dc", "amp_current"}
+KNOWN_OPEN = {"phase_margin", "settling_1pct", "cmrr_dc"}
+# output peak-peak over the last 20 us of the 150 us supply-ramp run: a limit cycle gave 25-115 mV;
+# the slow drift of the Rf-Cf node at ss_lv_cold leaves ~3 mV
+RAMP_PP_MAX = 10e-3
 
 
 def variant(name):
@@ -89,6 +91,12 @@ def test_amp_rows_at_ci_corners(name, signoff_tmp):
             assert (row, c) in got and got[(row, c)] == got[(row, c)], f"{row} not measured at {c}"
     for row in AMP_ROWS_TYP:
         assert ("comp_cap" if row == "comp_cap" else row, "typ") in got
+    # no large-signal limit cycle after power-up: the output is quiet at the end of the supply-ramp
+    # run and the supply current equals the operating point's (a limit cycle drew 30-58 uA)
+    for c in corners:
+        ramp = res["results"][c]["supply"]["results"]
+        assert ramp["vout_pp_ramp"] < RAMP_PP_MAX, f"{c}: {ramp['vout_pp_ramp'] * 1e3:.3g} mVpp after the ramp"
+        assert ramp["idd_ramp"] == pytest.approx(ramp["idd_op"], rel=0.1), f"{c}: supply current after the ramp"
     doc = json.loads(report.path_for(v.name).read_text())
     failing = failing_rows(doc, "amp")
     assert res["rc"] == (1 if failing else 0)

@@ -922,14 +922,16 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
     return Extraction(top, results, couplings, devices, halo_um, warnings)
 
 
-PRUNE_REL = 1e-2      # a reduced-network resistor is dropped when both its ends have a path 100x stronger
+PRUNE_REL = 0.0       # >0 drops reduced-network links weaker than this share of the strongest at both ends
 
 
 def _prune(Gred):
     """Resistors (i, j, g) of the reduced network worth writing. The Schur complement links every pair of
     external nodes; most links are negligible beside the paths through neighbours and only make the
     simulator's matrix ill-conditioned. Kept: a maximum spanning tree (connectivity is never lost) plus every
-    link whose conductance is at least PRUNE_REL of the strongest link at either end."""
+    link whose conductance is at least PRUNE_REL of the strongest link at either end. PRUNE_REL is 0 (all kept):
+    at 1e-3 the effective R between finger nodes of the ESD cell's PAD net moved by up to 70 % (many weak
+    parallel links add up), so the exact network is written."""
     n = len(Gred)
     links = [(i, j, -Gred[i, j]) for i in range(n) for j in range(i + 1, n) if -Gred[i, j] > 0]
     if not links:

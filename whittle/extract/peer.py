@@ -3,7 +3,7 @@
 kpex needs Python >= 3.12 and its own venv (not part of `make test`):
     /root/.pyenv/versions/3.12.1/bin/python -m venv /tmp/extraction/kpexvenv
     /tmp/extraction/kpexvenv/bin/pip install klayout-pex
-    KPEX=/tmp/extraction/kpexvenv/bin/kpex .venv/bin/python -m whittle.extract.peer [outdir]
+    KPEX=/tmp/extraction/kpexvenv/bin/kpex .venv/bin/python -m whittle.extract.peer [outdir [X.gds:X.spice ...]]
 It writes docs/extraction-peer.md: per structure and net, our R / C to substrate / coupling against kpex's.
 kpex carries its own copy of the kit coefficients (same numbers as the magic extract tech), its own LVS deck,
 and counts same-layer sidewall coupling at half the coefficient (magic >= 8.3.679 convention); we count it in full
@@ -173,39 +173,44 @@ def compare(outdir: Path) -> list:
     return rows
 
 
-def inverter_rows(outdir: Path) -> list:
-    """Net-level comparison on the inverter + cmim cell (devices, several layers). Both peers use VSS as the
-    substrate node, so our C(net, substrate) + C(net, VSS) is compared with their C(net, VSS)."""
-    sys.path.insert(0, str(ROOT / "tests" / "cases"))
-    import extraction_structures as S
+def block_rows(gds: Path, lvs_spice: Path, top: str, outdir: Path, notes: dict | None = None) -> list:
+    """Net-level comparison on a cell with devices. Both peers use VSS as the substrate node, so our
+    C(net, substrate) + C(net, VSS) is compared with their C(net, VSS); then each net's total and every pair."""
     from whittle.extract.flow import extract_block
-    gds, top, f = S.inverter_cap(outdir)
-    (outdir / "inv_cap.spice").write_text(f["lvs"])
-    ext, _, _ = extract_block(gds, outdir / "inv_cap.spice", top, outdir / "inv_run")
+    notes = notes or {}
+    ext, _, _ = extract_block(gds, lvs_spice, top, outdir / f"{top}_run")
     cc = run_kpex(Path(gds), "CC", outdir)
     _, kp = kpex_caps(cc, ground=())
     mg = run_magic_cc(Path(gds), top, outdir)
     _, mp = _caps_by_net(mg.get("C", []), lambda n: n, ())
     nan = float("nan")
     rows = []
-    nets = sorted(n for n in ext.nets if n != "VSS")
+    nets = sorted(n for n in ext.nets if n != "VSS" and not n.startswith("n"))   # named nets
     for net in nets:
         mine = (ext.nets[net].c_ground + ext.coupling_between(net, "VSS")) * 1e15
         key = tuple(sorted((net, "VSS")))
         rows.append((top, f"C {net}-(VSS+substrate) (fF)", mine, kp.get(key, 0.0) * 1e15, mp.get(key, nan) * 1e15,
-                     "kpex counts the cmim's MIM plates as a parasitic (no cmim device in its deck)"
-                     if net == "OUT" else ""))
+                     notes.get(net, "")))
     for net in nets:     # total C of a net (to everything): the split differs between the tools, the sum less
         mine = (ext.nets[net].c_ground + sum(ext.coupling_between(net, o) for o in ext.nets if o != net)) * 1e15
         rows.append((top, f"C {net} total (fF)", mine, sum(c for k, c in kp.items() if net in k) * 1e15,
-                     sum(c for k, c in mp.items() if net in k) * 1e15 if mp else nan,
-                     "kpex includes the cmim's MIM plate capacitance" if net == "OUT" else ""))
+                     sum(c for k, c in mp.items() if net in k) * 1e15 if mp else nan, notes.get(net, "")))
     for i, a in enumerate(nets):
         for b in nets[i + 1:]:
             key = tuple(sorted((a, b)))
             rows.append((top, f"C {a}-{b} coupling (fF)", ext.coupling_between(a, b) * 1e15,
                          kp.get(key, 0.0) * 1e15, mp.get(key, nan) * 1e15, ""))
     return rows
+
+
+def inverter_rows(outdir: Path) -> list:
+    """The inverter + cmim test cell (devices, several layers)."""
+    sys.path.insert(0, str(ROOT / "tests" / "cases"))
+    import extraction_structures as S
+    gds, top, f = S.inverter_cap(outdir)
+    (outdir / "inv_cap.spice").write_text(f["lvs"])
+    return block_rows(gds, outdir / "inv_cap.spice", top, outdir,
+                      {"OUT": "kpex counts the cmim's MIM plates as a parasitic (no cmim device in its deck)"})
 
 
 def _pct(a, b):
@@ -218,7 +223,9 @@ def write_doc(rows, path: Path):
          "venv, see the module docstring; magic 8.3.629 with the kit's magicrc, C only). Structures:",
          "`tests/cases/extraction_structures.py`. R is between pin centres, C in fF. Same-layer coupling: we use the",
          "full sidewall coefficient (as magic 8.3.629), kpex half of it. Both peers read the same kit coefficient set",
-         "as we do (kpex from its own copy), so this checks the implementation, not the coefficients.", "",
+         "as we do (kpex from its own copy), so this checks the implementation, not the coefficients.",
+         "Rows of a block name (esd, mux, amp) come from that block's GDS as `whittle.blocks` drew it when the",
+         "script ran (given as GDS:LVS-netlist arguments); `n<k>` nets are left out, their names differ per tool.", "",
          "| cell | quantity | ours | kpex | magic | ours vs kpex | ours vs magic | note |",
          "|---|---|---|---|---|---|---|---|"]
     fmt = lambda v: f"{v:.4g}" if v == v else "—"   # noqa: E731
@@ -239,6 +246,11 @@ def main(argv=None) -> int:
         rows += inverter_rows(outdir)
     except Exception as exc:      # the LVS / device part needs klayout; keep the structure rows
         print(f"inverter comparison skipped: {exc}", file=sys.stderr)
+    # block layouts given as GDS:LVS-netlist pairs (e.g. build/<variant>/esd.gds:build/<variant>/esd.spice)
+    for pair in argv[1:]:
+        g, sp = pair.split(":")
+        from whittle.signoff.drc import top_cell_of
+        rows += block_rows(Path(g), Path(sp), top_cell_of(g), outdir)
     doc = ROOT / "docs" / "extraction-peer.md"
     write_doc(rows, doc)
     print(doc.read_text())

@@ -4,7 +4,9 @@ Topology (netlist: whittle.netlist.amp):
   bias      beta multiplier (weak inversion, PTAT: I = n*Vt*ln(K)/R, rppd R) + diode start-up path
   booster   NMOS composite-cascode pair (gma) -> PMOS composite-cascode mirror -> G1
             PMOS common source (gmb) G1 -> A, NMOS sink at A; Miller Cf (G1-F) + floating NMOS Rf (F-A)
-            whose gate comes from a replica diode stacked on a copy of V_A (VRA): Rf ~ Vt/I_rep * S_rep/S_f
+            whose gate comes from a replica diode stacked on A itself: Rf ~ Vt/I_rep * S_rep/S_f
+            plus a long diode F -> A (off at rest) so F cannot sit far above A after a large excursion
+            (Rf saturates at ~Vt/Rf that way; without the diode the amp fell into a power-up limit cycle)
   Rm        a PMOS-pair transconductor connected as a follower at A (its output drives its own input):
             Rm = 1/gmv (+ the transconductor's output resistance), a feedback loop rather than a resistor
   main      NMOS composite-cascode pair (gm1) -> PMOS mirror -> X; X AC-coupled to A through Cm; a long

@@ -5,33 +5,88 @@ venv, see the module docstring; magic 8.3.629 with the kit's magicrc, C only). S
 `tests/cases/extraction_structures.py`. R is between pin centres, C in fF. Same-layer coupling: we use the
 full sidewall coefficient (as magic 8.3.629), kpex half of it. Both peers read the same kit coefficient set
 as we do (kpex from its own copy), so this checks the implementation, not the coefficients.
+Rows of a block name (esd, mux, amp) come from that block's GDS as `whittle.blocks` drew it when the
+script ran (given as GDS:LVS-netlist arguments); `n<k>` nets are left out, their names differ per tool.
 
 | cell | quantity | ours | kpex | magic | ours vs kpex | ours vs magic | note |
 |---|---|---|---|---|---|---|---|
 | wire_m1 | R A-B (ohm) | 10.97 | 10.97 | — | +0.0% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | wire_m1 | C A-substrate (fF) | 11.5 | 11.5 | 11.5 | -0.0% | -0.0% |  |
-| wire_m1 | wall time (s) | 0.008236 | 8.197 | 0.2842 | -99.9% | -97.1% | kpex includes its own LVS run (2 runs: RC and CC) |
+| wire_m1 | wall time (s) | 0.01844 | 24.55 | 0.6833 | -99.9% | -97.3% | kpex includes its own LVS run (2 runs: RC and CC) |
 | plate_m2 | R P-Q (ohm) | 0.08668 | 0.08668 | — | +0.0% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | plate_m2 | C P-substrate (fF) | 10.06 | 10.06 | 10.06 | +0.0% | +0.0% |  |
-| plate_m2 | wall time (s) | 0.002774 | 9.041 | 0.2883 | -100.0% | -99.0% | kpex includes its own LVS run (2 runs: RC and CC) |
+| plate_m2 | wall time (s) | 0.002758 | 19.19 | 0.372 | -100.0% | -99.3% | kpex includes its own LVS run (2 runs: RC and CC) |
 | pair_m1 | R A1-B1 (ohm) | 18.22 | 18.22 | — | +0.0% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | pair_m1 | C A1-substrate (fF) | 2.883 | 2.822 | 2.789 | +2.2% | +3.4% |  |
 | pair_m1 | R A2-B2 (ohm) | 18.22 | 18.22 | — | +0.0% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | pair_m1 | C A2-substrate (fF) | 2.883 | 2.822 | 2.789 | +2.2% | +3.4% |  |
 | pair_m1 | C A1-A2 coupling (fF) | 5.913 | 2.956 | 5.747 | +100.0% | +2.9% | ours/2 = 2.956: kpex counts half the sidewall coefficient, magic 8.3.629 the full one with its offset rounded |
-| pair_m1 | wall time (s) | 0.005435 | 8.775 | 0.3119 | -99.9% | -98.3% | kpex includes its own LVS run (2 runs: RC and CC) |
+| pair_m1 | wall time (s) | 0.01026 | 20.51 | 0.3777 | -99.9% | -97.3% | kpex includes its own LVS run (2 runs: RC and CC) |
 | serp_m2 | R A-B (ohm) | 53.58 | 53.91 | — | -0.6% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | serp_m2 | C A-substrate (fF) | 11.9 | 11.65 | 10.63 | +2.1% | +11.9% |  |
-| serp_m2 | wall time (s) | 0.008525 | 9.218 | 0.2681 | -99.9% | -96.8% | kpex includes its own LVS run (2 runs: RC and CC) |
+| serp_m2 | wall time (s) | 0.007904 | 19.72 | 0.8715 | -100.0% | -99.1% | kpex includes its own LVS run (2 runs: RC and CC) |
 | vchain | R A-B (ohm) | 90.2 | 89.95 | — | +0.3% | — | magic R needs one-pin cells (notes/peer-extraction.md); not run |
 | vchain | C A-substrate (fF) | 4.649 | 4.543 | 4.53 | +2.3% | +2.6% |  |
-| vchain | wall time (s) | 0.01193 | 10.06 | 0.2546 | -99.9% | -95.3% | kpex includes its own LVS run (2 runs: RC and CC) |
+| vchain | wall time (s) | 0.03819 | 15.21 | 0.5358 | -99.7% | -92.9% | kpex includes its own LVS run (2 runs: RC and CC) |
 | inv_cap | C IN-(VSS+substrate) (fF) | 0.3358 | 0.5057 | 0.5988 | -33.6% | -43.9% |  |
 | inv_cap | C OUT-(VSS+substrate) (fF) | 5.455 | 60.68 | 5.845 | -91.0% | -6.7% | kpex counts the cmim's MIM plates as a parasitic (no cmim device in its deck) |
 | inv_cap | C VDD-(VSS+substrate) (fF) | 0.3913 | 0.4779 | 0.456 | -18.1% | -14.2% |  |
 | inv_cap | C IN total (fF) | 0.9987 | 0.9562 | 1.122 | +4.4% | -11.0% |  |
-| inv_cap | C OUT total (fF) | 5.795 | 60.97 | 6.196 | -90.5% | -6.5% | kpex includes the cmim's MIM plate capacitance |
+| inv_cap | C OUT total (fF) | 5.795 | 60.97 | 6.196 | -90.5% | -6.5% | kpex counts the cmim's MIM plates as a parasitic (no cmim device in its deck) |
 | inv_cap | C VDD total (fF) | 1.08 | 0.8862 | 0.8995 | +21.9% | +20.1% |  |
 | inv_cap | C IN-OUT coupling (fF) | 0.1567 | 0.1658 | 0.2158 | -5.4% | -27.4% |  |
 | inv_cap | C IN-VDD coupling (fF) | 0.5062 | 0.2847 | 0.3079 | +77.8% | +64.4% |  |
 | inv_cap | C OUT-VDD coupling (fF) | 0.1829 | 0.1236 | 0.1355 | +48.0% | +35.0% |  |
+| esd | C CORE-(VSS+substrate) (fF) | 4.017 | 2.679 | 3.751 | +49.9% | +7.1% |  |
+| esd | C PAD-(VSS+substrate) (fF) | 28.15 | 19.65 | 30.17 | +43.2% | -6.7% |  |
+| esd | C VDD-(VSS+substrate) (fF) | 6.329 | 7.555 | 8.423 | -16.2% | -24.9% |  |
+| esd | C CORE total (fF) | 7.207 | 4.453 | 7.094 | +61.9% | +1.6% |  |
+| esd | C PAD total (fF) | 58.8 | 40.65 | 61.95 | +44.6% | -5.1% |  |
+| esd | C VDD total (fF) | 34.36 | 27.28 | 37.62 | +26.0% | -8.7% |  |
+| esd | C CORE-PAD coupling (fF) | 2.907 | 1.524 | 2.834 | +90.7% | +2.6% |  |
+| esd | C CORE-VDD coupling (fF) | 0.2826 | 0.2488 | 0.3756 | +13.6% | -24.7% |  |
+| esd | C PAD-VDD coupling (fF) | 27.75 | 19.48 | 28.79 | +42.5% | -3.6% |  |
+| mux | C IN0-(VSS+substrate) (fF) | 0.2547 | 0.3632 | 0.3535 | -29.9% | -28.0% |  |
+| mux | C IN1-(VSS+substrate) (fF) | 0.2043 | 0.3601 | 0.333 | -43.3% | -38.7% |  |
+| mux | C IN2-(VSS+substrate) (fF) | 0.1685 | 0.3625 | 0.3348 | -53.5% | -49.7% |  |
+| mux | C IN3-(VSS+substrate) (fF) | 0.2147 | 0.4622 | 0.4556 | -53.5% | -52.9% |  |
+| mux | C OUT-(VSS+substrate) (fF) | 2.104 | 2.967 | 3.16 | -29.1% | -33.4% |  |
+| mux | C SEL0-(VSS+substrate) (fF) | 0.1841 | 0.6169 | 0.6047 | -70.2% | -69.6% |  |
+| mux | C SEL1-(VSS+substrate) (fF) | 0.1391 | 0.5433 | 0.5214 | -74.4% | -73.3% |  |
+| mux | C VDD-(VSS+substrate) (fF) | 0 | 2.861 | 2.857 | -100.0% | -100.0% |  |
+| mux | C IN0 total (fF) | 4.57 | 3.03 | 4.89 | +50.8% | -6.6% |  |
+| mux | C IN1 total (fF) | 4.605 | 3.049 | 4.956 | +51.0% | -7.1% |  |
+| mux | C IN2 total (fF) | 4.529 | 2.978 | 4.839 | +52.1% | -6.4% |  |
+| mux | C IN3 total (fF) | 3.987 | 2.718 | 4.303 | +46.7% | -7.4% |  |
+| mux | C OUT total (fF) | 29.72 | 20.17 | 33.41 | +47.4% | -11.0% |  |
+| mux | C SEL0 total (fF) | 3.721 | 2.558 | 3.992 | +45.5% | -6.8% |  |
+| mux | C SEL1 total (fF) | 3.984 | 2.754 | 4.326 | +44.7% | -7.9% |  |
+| mux | C VDD total (fF) | 16.26 | 13.4 | 13.81 | +21.3% | +17.7% |  |
+| mux | C IN0-IN1 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN0-IN2 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN0-IN3 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN0-OUT coupling (fF) | 2.454 | 1.357 | 2.508 | +80.8% | -2.1% |  |
+| mux | C IN0-SEL0 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN0-SEL1 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN0-VDD coupling (fF) | 0.245 | 0.1591 | 0.1433 | +54.0% | +70.9% |  |
+| mux | C IN1-IN2 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN1-IN3 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN1-OUT coupling (fF) | 2.454 | 1.357 | 2.508 | +80.8% | -2.2% |  |
+| mux | C IN1-SEL0 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN1-SEL1 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN1-VDD coupling (fF) | 0.2432 | 0.1484 | 0.1366 | +63.8% | +78.1% |  |
+| mux | C IN2-IN3 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN2-OUT coupling (fF) | 2.454 | 1.358 | 2.51 | +80.7% | -2.2% |  |
+| mux | C IN2-SEL0 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN2-SEL1 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN2-VDD coupling (fF) | 0.3136 | 0.1483 | 0.1365 | +111.4% | +129.7% |  |
+| mux | C IN3-OUT coupling (fF) | 2.445 | 1.34 | 2.491 | +82.4% | -1.9% |  |
+| mux | C IN3-SEL0 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN3-SEL1 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C IN3-VDD coupling (fF) | 0.3149 | 0.1389 | 0.1243 | +126.7% | +153.4% |  |
+| mux | C OUT-SEL0 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C OUT-SEL1 coupling (fF) | 0 | 0 | — | — | — |  |
+| mux | C OUT-VDD coupling (fF) | 2.067 | 1.23 | 1.567 | +68.1% | +31.9% |  |
+| mux | C SEL0-SEL1 coupling (fF) | 0 | 0.0001183 | 0 | -100.0% | — |  |
+| mux | C SEL0-VDD coupling (fF) | 0.4354 | 0.2274 | 0.219 | +91.5% | +98.8% |  |
+| mux | C SEL1-VDD coupling (fF) | 0.4226 | 0.2372 | 0.2282 | +78.1% | +85.2% |  |

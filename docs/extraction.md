@@ -64,7 +64,11 @@ The coefficients are those of the magic extract tech, nominal variant:
   level of the overlap walk, with the kit's `alldifflvnonfet` overlap coefficients. Its own junction capacitance
   belongs to the device models (AS/AD/PS/PD).
 * **Placement:** every capacitance is placed on the mesh cells where it occurs. It is then moved onto the
-  external nodes with the mesh's own voltage-division weights.
+  external nodes with the mesh's own voltage-division weights. Caps to substrate are spread over the nodes
+  that carry at least 2 % of the cap. Each coupling piece goes whole to the single node that carries most of
+  it on either side. Spreading couplings over every node pair made an op of the extracted amp take minutes.
+* Nodes never get a negative C to substrate: residues of the shielding corrections are clipped and reported
+  as warnings. Caps below 0.1 aF are dropped, and their sum is written in the netlist.
 
 ## Limits (known, not hidden)
 * Sideoverlap (edge-to-lower-layer fringe) is not modelled: every edge's fringe goes to what lies under its
@@ -83,7 +87,9 @@ The coefficients are those of the magic extract tech, nominal variant:
   array (a cmim's Vmim field) only bounds its area, and each cut then joins the cell under its centre. The
   spreading resistance inside via arrays is therefore approximate.
 * Against klayout-pex and magic (extraction-peer.md), R, area C and fringe C of the simple structures agree
-  within a few per cent. On the inverter cell our C to the n-well net (VDD) is higher than in both peers
+  within a few per cent. On the esd and mux blocks each named net's total C is within about 11 % of magic's. It
+  is about 45 % above kpex's, which is mostly kpex's half sidewall coefficient. The split differs: metal over
+  an n-well couples to the well's net (VDD) here, where the peers count it to substrate. On the inverter cell our C to the n-well net (VDD) is higher than in both peers
   (the IN–VDD row). The likely cause, not verified: we give each edge over a well the full perimeter coefficient
   to the well, while magic splits an edge's fringe between the conductors actually beside and below it
   (sideoverlap).
