@@ -281,3 +281,44 @@ def test_combined_devices_are_split_at_their_places(tmp_path):
     assert near > CO.rv("ContActiv") / 4                     # four contacts in parallel, plus wire
     assert (far - near) == pytest.approx(CO.rs("Metal1") * f["gap"] / 0.3, rel=0.15)
     assert text.count(" dantenna ") == 2
+
+
+@pytest.fixture(scope="module")
+def series_chain(tmp_path_factory):
+    from whittle.extract.flow import extract_block
+    import series_chain as SC
+    d = tmp_path_factory.mktemp("chain")
+    gds, top, f = SC.series_chain(d)
+    (d / "chain.spice").write_text(f["lvs"])
+    ext, text, lvs = extract_block(gds, d / "chain.spice", top, d)
+    return ext, text, lvs, f
+
+
+@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
+def test_series_chain_inner_joints_keep_their_lvs_nets(series_chain):
+    """Uncontacted inner joints of a serpentine chain, under gate-net Metal1, stay the joints between
+    neighbouring devices: same connectivity as the kit LVS extraction, nothing on the gate or any pin net."""
+    ext, text, lvs, f = series_chain
+    assert lvs.match, lvs.report
+    assert E.connectivity_mismatches(ext) == []
+    node_net = {n: nm for nm, rc in ext.nets.items() for n in rc.nodes}
+    dev = {d.name: d for d in ext.devices}
+    assert len(dev) == f["n"]
+    for k in range(1, f["n"]):          # device k's source is device k+1's drain, a net of its own
+        s, d_next = dev[str(k)].terminals["S"], dev[str(k + 1)].terminals["D"]
+        assert node_net[s] == node_net[d_next]
+        assert node_net[s] not in ("G", "S", "D", "B")
+        users = [(x.name, t) for x in ext.devices for t, nd in x.terminals.items() if node_net.get(nd) == node_net[s]]
+        assert sorted(users) == sorted([(str(k), "S"), (str(k + 1), "D")])
+        assert sum(ln.startswith("X") and s in ln.split() for ln in text.splitlines()) == 2
+
+
+@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
+def test_connectivity_check_catches_a_terminal_on_the_wrong_net(series_chain):
+    """Planted fault: one inner joint moved onto the gate net (the old failure) must be reported."""
+    import copy
+    ext = copy.deepcopy(series_chain[0])
+    dv = next(d for d in ext.devices if d.name == "2")
+    dv.terminals["D"] = ext.nets["G"].nodes[0]
+    bad = E.connectivity_mismatches(ext)
+    assert bad and any("2.D" in b for b in bad)

@@ -107,7 +107,14 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
     if netlist_text is None:
         netlist_text = build_channel(variant).sim_spice()
     dut = work / "dut_channel.spice"
-    dut.write_text(open_loop_copy(netlist_text))
+    try:
+        dut.write_text(open_loop_copy(netlist_text))
+        loop_ok = True
+    except ValueError:
+        # a flat (extracted) channel has no amp instance whose INN could be freed: the loop-gain
+        # bench needs the hierarchy, so the extracted view measures settling only
+        dut.write_text(netlist_text)
+        loop_ok = False
     corners = spec.corner_set(full)
     cls = cl_points(variant, full)
     cl_list = " ".join(spice_num(c) for c in cls)
@@ -125,6 +132,8 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
         decks.append((fill("channel_step.sp", in_sources=ins, sel_sources=sels, t1=T1, t2=t2,
                            tstop=t2 + window, tstep=f"{window / 2000:.3g}", **common), work / c.name / "step", "step"))
         meta.append((c.name, "step"))
+        if not loop_ok:
+            continue
         ins, sels = _sources(variant, sel, c.vdd, vcm, False, t2, window)
         decks.append((fill("channel_loop.sp", in_sources=ins, sel_sources=sels, ppd=50 if full else 20,
                            fstart=10, **common), work / c.name / "loop", "loop"))
@@ -157,12 +166,14 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
                              f"{window * 1e6:.0f} us window per edge; "
                              "null = not settled inside the window",
              "figures": figures}
+    if not loop_ok:
+        bench["pm_method"] = "not measured: the flat extracted channel has no amp instance to break the loop at"
     unsettled = [f"{corner}/{k}" for corner, d in figures.items() for k, f in d.items()
-                 if any(v is None for v in (f["settle_rise_us"], f["settle_fall_us"], f["pm_deg"]))]
+                 if any(v is None for v in (f["settle_rise_us"], f["settle_fall_us"]) + ((f["pm_deg"],) if loop_ok else ()))]
     bench["unsettled"] = unsettled
     (work / "results.json").write_text(json.dumps({"variant": variant.name, "full": bool(full), "raw": raw,
                                                    "bench": bench}, indent=1, default=str))
-    set_block(variant, "channel", bench=bench, bench_wall_s=wall)
+    set_block(variant, "channel", **{"bench" if view == "schematic" else f"bench_{view}": bench}, bench_wall_s=wall)
     if not quiet:
         print(f"  channel {variant.name} (IN{sel} -> PAD, {view}):")
         for corner, d in figures.items():

@@ -70,6 +70,7 @@ class NetRC:
     warnings: list = field(default_factory=list)
     mesh_nodes: int = 0
     taps: dict = field(default_factory=dict)        # tap node -> centre point (dbu)
+    alias: dict = field(default_factory=dict)       # external node -> the node it was shorted onto
 
     @property
     def c_ground(self) -> float:
@@ -515,7 +516,19 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                         by_net.setdefault(nm, []).append(("ContActiv", b))
                 for nm, hit in by_net.items():
                     cands.append((nm, "cut", hit, 0))
-                if not cands:
+                if not cands and dev.model.startswith("sg13_") and tn in ("D", "S"):
+                    # a MOS source/drain only connects through diffusion: a contact on the same diffusion piece
+                    # outside the terminal (its nearest one), or, without any, the diffusion net itself (the
+                    # inner joint of a series strip). Metal over the diffusion is no connection.
+                    for nm, sh in L.nets.items():
+                        if sh[K.DIFF_LAYER].bbox().overlaps(rb) and not (sh[K.DIFF_LAYER] & reg).is_empty():
+                            if diff_conts.get(nm):
+                                c = rb.center()
+                                b = min(diff_conts[nm], key=lambda q: q.center().sq_distance(c))
+                                cands.append((nm, "cut", [("ContActiv", b)], 0))
+                            else:
+                                cands.append((nm, "diff", [], 0))
+                elif not cands:
                     for nm, sh in L.nets.items():
                         # the lowest conductor of a net over the terminal is the one that could reach it
                         for li, ln in enumerate(layers):
@@ -544,6 +557,9 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                 warnings.append(f"device {dev.name} terminal {tn}: ambiguous ({[c[0] for c in cands]}), "
                                 f"took {pick[0]}")
         nm, kind, hit, _ = pick
+        if kind == "diff":      # a pure-diffusion net: no mesh, its one node carries the terminals and its C
+            dev.terminals[tn] = _safe(nm)
+            continue
         node = f"{_safe(nm)}__{_safe(dev.name)}_{tn}"
         dev.terminals[tn] = node
         term_links[nm].append((node, kind, hit))
@@ -732,6 +748,9 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
                     for j in range(i + 1, n_ext):
                         rc.r_between[(ext_names[i], ext_names[j])] = float(Gp[i, i] + Gp[j, j] - 2 * Gp[i, j])
         rc.nodes = ext_names if ext_names else [_safe(nm)]
+        if n_ext == 0 and any(d.terminals.get(t) == _safe(nm) for d in devices for t in d.order):
+            rc.warnings = [w for w in rc.warnings if not w.startswith("net has no pin")]
+            rc.warnings.append("diffusion-only net (inner joint of series devices): no R, C on its one node")
         rc.taps = {t: taps[t] for t in taps if t in rc.nodes}
         rc.alias = alias
         cell_row = {}
@@ -909,6 +928,13 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
         t = nearest_tap(rc, reg.bbox().center()) if (how == "tie" and not reg.is_empty()) else \
             (sorted(rc.taps)[0] if how == "tie" and rc.taps else None)
         dev.terminals[tn] = t or rc.nodes[0]
+    # externals shorted together in a mesh share one node: a terminal named after a dropped alias moves to it
+    for dev in devices:
+        for tn, node in dev.terminals.items():
+            for rc in results.values():
+                if node in rc.alias and rc.alias[node] != node:
+                    dev.terminals[tn] = rc.alias[node]
+                    break
     for nm in names:
         rc = results[nm]
         # shielding corrections and the fringe they correct can land on different nodes (or on the well
@@ -1058,3 +1084,30 @@ def _blocked(e1, e2, rest: db.Region) -> bool:
     box = _edge_box(e1) + _edge_box(e2)
     between = rest & db.Region(box.enlarged(-1, -1)) if box.width() > 2 and box.height() > 2 else db.Region()
     return not between.is_empty()
+
+
+def connectivity_mismatches(ext: Extraction) -> list:
+    """Device terminals whose extracted net differs from their kit-LVS net. Nets are compared as partitions of
+    the device terminals (names and R sub-nodes ignored): two terminals must share an extracted net exactly when
+    they share an LVS net. Empty list = same connectivity."""
+    node_net = {n: nm for nm, rc in ext.nets.items() for n in list(rc.nodes) + list(rc.alias)}
+    lvs_of, ext_of = {}, {}
+    for dev in ext.devices:
+        for tn in dev.order:
+            key = dev.net_keys.get(tn)
+            if key is None:
+                continue
+            node = dev.terminals.get(tn)
+            lvs_of[(dev.name, tn)] = key
+            ext_of[(dev.name, tn)] = node_net.get(node, f"<unmeshed {node}>")
+    out = []
+    first_ext, first_lvs = {}, {}
+    for t in lvs_of:        # a bijection between LVS nets and extracted nets over the terminals
+        le, ee = lvs_of[t], ext_of[t]
+        if first_lvs.setdefault(le, (ee, t))[0] != ee:
+            o = first_lvs[le][1]
+            out.append(f"{t[0]}.{t[1]} on extracted net {ee} but {o[0]}.{o[1]} (same LVS net {le}) on {first_lvs[le][0]}")
+        if first_ext.setdefault(ee, (le, t))[0] != le:
+            o = first_ext[ee][1]
+            out.append(f"{t[0]}.{t[1]} (LVS net {le}) shares extracted net {ee} with {o[0]}.{o[1]} (LVS net {first_ext[ee][0]})")
+    return out

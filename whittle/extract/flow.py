@@ -14,13 +14,18 @@ BLOCKS = ("amp", "mux", "esd", "channel")
 
 
 def extract_block(gds, lvs_netlist, top: str, run_dir, substrate: str = "VSS"):
-    """LVS + extraction of one block. Returns (Extraction, extracted spice text, LvsResult)."""
+    """LVS + extraction of one block. Returns (Extraction, extracted spice text, LvsResult). Raises
+    RuntimeError when any device terminal lands on a different net than in the kit LVS extraction."""
     from whittle.signoff.lvs import run_lvs
     run_dir = Path(run_dir)
     lvs = run_lvs(gds, lvs_netlist, top, run_dir / "lvs")
     if not lvs.lvsdb:
         raise RuntimeError(f"LVS of {gds} wrote no .lvsdb:\n{lvs.report}")
     ext = engine.extract(gds, top, lvsdb=lvs.lvsdb)
+    bad = engine.connectivity_mismatches(ext)
+    if bad:     # an extracted netlist wired differently from the LVS layout netlist must not be simulated
+        raise RuntimeError(f"extracted connectivity of {top} differs from its LVS extraction "
+                           f"({len(bad)} terminals):\n  " + "\n  ".join(bad[:20]))
     text = netlist.extracted_spice(ext, netlist.schematic_pins(Path(lvs_netlist).read_text(), top), top, substrate)
     return ext, text, lvs
 
@@ -40,6 +45,12 @@ def net_summary(ext) -> dict:
                    "coupling_fF": {k: v * 1e15 for k, v in sorted(others.items(), key=lambda kv: -kv[1])[:8]},
                    "mesh_nodes": rc.mesh_nodes}
     return out
+
+
+# Post-layout re-runs: the benches whose figures parasitics move. Offset (Monte Carlo of device
+# mismatch) and the input range are device properties the R/C network does not change; they are
+# taken from the schematic view, which keeps the extracted re-run inside CI's time.
+EXTRACTED_BENCH_ARGS = {"amp": {"benches": ("loopgain", "dc", "tran", "supply")}}
 
 
 def run(variant, outdir) -> int:
@@ -87,7 +98,7 @@ def run(variant, outdir) -> int:
             print(f"pex {block}: whittle.benches.{block} has no run_{block}_benches; benches not re-run")
             continue
         try:
-            res = fn(variant, outdir, view="extracted", netlist_text=text)
+            res = fn(variant, outdir, view="extracted", netlist_text=text, **EXTRACTED_BENCH_ARGS.get(block, {}))
             brc = res.get("rc", 0) if isinstance(res, dict) else (res or 0)
         except Exception as exc:          # a bench that breaks on the extracted netlist is a failure, not a crash
             print(f"pex {block}: extracted-view benches raised {type(exc).__name__}: {exc}")

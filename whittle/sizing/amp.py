@@ -54,12 +54,15 @@ CLASS = {
     # GMB_BALANCE: W/L of the gmb device MB_T over the load-matched value. At 1, G1 rests ~50 mV below
     # the booster's mirror diode DA, the booster pair's halves see unequal Vds and an input common mode
     # leaks through as a differential current: the booster, not the main stage, set CMRR at ~75 dB
-    # (CM gain traced node by node). Raising G1 to DA's level cancels it; the heavy class stops
-    # part-way (beyond ~1.5 its PM at 1 nF falls), with a shorter L_GMB so the gate load on G1 stays put.
+    # (CM gain traced node by node). Raising G1 to DA's level cancels it. The heavy class instead
+    # lowers DA (booster load W_BL 2 -> 1.4 um, MB_T twice its old size), which also gains it PM
+    # (W_BL = 1 um gained more but put the 30-run offset at 6.1 mV, limit 6); the light class loses
+    # PM that way, so it keeps W_BL and widens MB_T. The null moves across corners (MB_T is short,
+    # the load composite-long), so the values centre it between ss_lv_cold and ff_hv_hot.
     "0.1-1nF": dict(I_OUT=1.3e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=2.5, I1=0.45e-6,
-                    ZG_SCALE=2.0, I_B=300e-9, GMB_BALANCE=2.8, L_GMB=0.5e-6),
+                    ZG_SCALE=2.0, I_B=300e-9, GMB_BALANCE=2.8, L_GMB=0.5e-6, W_BL=2e-6),
     "1-10nF": dict(I_OUT=1.3e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=3.5, I1=0.45e-6,
-                   ZG_SCALE=8.0, I_B=300e-9, GMB_BALANCE=1.5, L_GMB=0.4e-6),
+                   ZG_SCALE=8.0, I_B=300e-9, GMB_BALANCE=1.43, L_GMB=0.5e-6, W_BL=1.4e-6),
 }
 W_VRA = 0.17e-6        # replica of M2 (V_A copy for Rm, Rf and the clamp): same L and current density
                         # as M2, so its current follows from the width ratio
@@ -72,7 +75,7 @@ W_LSN = 3e-6           # level-shift diodes (output devices are OUT_RATIO times 
 W_LSP = 6e-6
 # booster pair and loads large for offset (3 sigma <= 6 mV: ~16 um2 each)
 W_BP_BOT, L_BP_BOT, W_BP_TOP, L_BP_TOP = 2e-6, 8e-6, 8e-6, 2e-6
-W_BL, L_BL_BOT, L_BL_TOP = 2e-6, 8e-6, 1e-6
+L_BL_BOT, L_BL_TOP = 8e-6, 1e-6          # booster load lengths (W_BL per class)
 GMB_LIMIT = 3          # current cap of the gmb stage / its rest current (slew of node A)
 # main first stage
 W_M1, L_M1_BOT, L_M1_TOP = 2e-6, 2e-6, 0.5e-6
@@ -187,7 +190,7 @@ def size_amp(variant, **overrides) -> AmpDesign:
     c.update(overrides)
     I_B = c["I_B"]        # booster second stage (gmb) current
     i_out, Cf, Cm = c["I_OUT"], c["CF"], c["CM"]
-    L_GMB = c["L_GMB"]
+    L_GMB, W_BL = c["L_GMB"], c["W_BL"]
     out_ratio = c["OUT_RATIO"]   # output followers / level-shift diodes (translinear)
     i2 = i_out / out_ratio
     i1 = c["I1"]
