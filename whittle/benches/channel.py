@@ -97,7 +97,9 @@ def _sources(variant, sel: int, vdd: float, vcm: float, step: bool, t2: float, t
     return "\n".join(ins), "\n".join(sels)
 
 
-def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_text=None, quiet=False) -> dict:
+def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_text=None, quiet=False,
+                        corner_names=None, cl_values=None) -> dict:
+    """corner_names / cl_values narrow the run (the flat extracted channel is ~30x slower to simulate)."""
     from whittle.netlist.channel import build_channel
     from whittle.sizing.amp import input_cm
 
@@ -116,7 +118,9 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
         dut.write_text(netlist_text)
         loop_ok = False
     corners = spec.corner_set(full)
-    cls = cl_points(variant, full)
+    if corner_names:
+        corners = [c for c in corners if c.name in corner_names]
+    cls = list(cl_values) if cl_values else cl_points(variant, full)
     cl_list = " ".join(spice_num(c) for c in cls)
     sel = selected_input(variant)
     nodes = " ".join([f"IN{i}" for i in range(variant.mux_inputs)] + [f"SEL{j}" for j in range(variant.sel_bits)]

@@ -4,6 +4,7 @@ schematic), a per-net summary, and re-run the block's benches on the extracted n
 from __future__ import annotations
 
 import importlib
+import os
 import json
 import time
 from pathlib import Path
@@ -50,7 +51,10 @@ def net_summary(ext) -> dict:
 # Post-layout re-runs: the benches whose figures parasitics move. Offset (Monte Carlo of device
 # mismatch) and the input range are device properties the R/C network does not change; they are
 # taken from the schematic view, which keeps the extracted re-run inside CI's time.
-EXTRACTED_BENCH_ARGS = {"amp": {"benches": ("loopgain", "dc", "tran", "supply")}}
+# The flat extracted channel (every net's RC network, ~2400 coupling caps) simulates ~30x slower than
+# its schematic: the short form steps it at the typical corner into 1 nF only; FULL=1 runs every corner.
+EXTRACTED_BENCH_ARGS = {"amp": {"benches": ("loopgain", "dc", "tran", "supply")},
+                        "channel": {"corner_names": ["typ"], "cl_values": [1e-9]}}
 
 
 def run(variant, outdir) -> int:
@@ -98,7 +102,8 @@ def run(variant, outdir) -> int:
             print(f"pex {block}: whittle.benches.{block} has no run_{block}_benches; benches not re-run")
             continue
         try:
-            res = fn(variant, outdir, view="extracted", netlist_text=text, **EXTRACTED_BENCH_ARGS.get(block, {}))
+            res = fn(variant, outdir, view="extracted", netlist_text=text, **({} if os.environ.get("WHITTLE_FULL", "0") not in ("", "0") and block == "channel"
+                            else EXTRACTED_BENCH_ARGS.get(block, {})))
             brc = res.get("rc", 0) if isinstance(res, dict) else (res or 0)
         except Exception as exc:          # a bench that breaks on the extracted netlist is a failure, not a crash
             print(f"pex {block}: extracted-view benches raised {type(exc).__name__}: {exc}")
