@@ -19,7 +19,7 @@ from whittle.spec import load_spec, load_variant
 VARIANTS = ["lowcap_mux4", "highcap_mux8"]
 BLOCKS = ["amp", "mux", "esd", "channel"]
 # rows measured by benches again on the extracted netlists
-EXTRACTED_ROWS = {"amp": ["amp_current", "dc_gain", "phase_margin", "ugb_1nF", "settling_1pct", "cmrr_dc"],
+EXTRACTED_ROWS = {"amp": ["dc_gain", "phase_margin", "ugb_1nF", "cmrr_dc"],
                   "mux": ["mux_ron", "mux_leak_85c"], "esd": ["esd_cap", "esd_clamp_10mA"]}
 LAYOUT_ROWS = {"amp_area"}
 KNOWN = yaml.safe_load((ROOT / "tests/cases/known_failures.yaml").read_text())["known_failures"] or []

@@ -64,14 +64,14 @@ def _in_class(variant, cl: float) -> bool:
 
 
 def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic", netlist_text=None,
-                    benches=ALL_BENCHES, quiet=False) -> dict:
+                    benches=ALL_BENCHES, quiet=False, corner_names=None) -> dict:
     """Run the amp benches for one variant; returns {'rc', 'measurements', 'results', 'pm_table',
     'cf_grid', 'wall_s'}. rc is the checker's verdict (0: every row measured here passes)."""
     from whittle.netlist.amp import build_amp
     from whittle.sizing.amp import input_cm, size_amp
 
     spec = load_spec()
-    work = Path(outdir) / "amp_bench"
+    work = Path(outdir) / ("amp_bench" if view == "schematic" else f"amp_bench_{view}")
     work.mkdir(parents=True, exist_ok=True)
     if netlist_text is None:
         circuit = circuit or build_amp(variant)
@@ -79,6 +79,8 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
     dut = work / "dut_amp.spice"
     dut.write_text(netlist_text)
     corners = spec.corner_set(full)
+    if corner_names:   # a narrowed re-run (the extracted netlist simulates ~10x slower)
+        corners = [c for c in corners if c.name in corner_names]
     cls = cl_sweep(variant)
     cl_list = " ".join(_cl_key(c) for c in cls)
     ppd = 50 if full else 20

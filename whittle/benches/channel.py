@@ -104,7 +104,7 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
     from whittle.sizing.amp import input_cm
 
     spec = load_spec()
-    work = Path(outdir).resolve() / "channel_bench"
+    work = Path(outdir).resolve() / ("channel_bench" if view == "schematic" else f"channel_bench_{view}")
     work.mkdir(parents=True, exist_ok=True)
     if netlist_text is None:
         netlist_text = build_channel(variant).sim_spice()

@@ -53,8 +53,13 @@ def net_summary(ext) -> dict:
 # taken from the schematic view, which keeps the extracted re-run inside CI's time.
 # The flat extracted channel (every net's RC network, ~2400 coupling caps) simulates ~30x slower than
 # its schematic: the short form steps it at the typical corner into 1 nF only; FULL=1 runs every corner.
-EXTRACTED_BENCH_ARGS = {"amp": {"benches": ("loopgain", "dc", "tran", "supply")},
+# The same holds for the amp's full RC network (~10x slower than its schematic): the short form
+# re-measures loop gain (PM, UGB) and the DC figures (gain, CMRR) at the typical corner; settling
+# after extraction is measured on the channel, which contains the amp; FULL=1 re-runs the amp's
+# loop-gain, DC, transient and supply benches at every corner.
+EXTRACTED_BENCH_ARGS = {"amp": {"benches": ("loopgain", "dc"), "corner_names": ["typ"]},
                         "channel": {"corner_names": ["typ"], "cl_values": [1e-9]}}
+EXTRACTED_BENCH_ARGS_FULL = {"amp": {"benches": ("loopgain", "dc", "tran", "supply")}, "channel": {}}
 
 
 def run(variant, outdir) -> int:
@@ -102,8 +107,8 @@ def run(variant, outdir) -> int:
             print(f"pex {block}: whittle.benches.{block} has no run_{block}_benches; benches not re-run")
             continue
         try:
-            res = fn(variant, outdir, view="extracted", netlist_text=text, **({} if os.environ.get("WHITTLE_FULL", "0") not in ("", "0") and block == "channel"
-                            else EXTRACTED_BENCH_ARGS.get(block, {})))
+            full = os.environ.get("WHITTLE_FULL", "0") not in ("", "0")
+            res = fn(variant, outdir, full=full, view="extracted", netlist_text=text, **(EXTRACTED_BENCH_ARGS_FULL if full else EXTRACTED_BENCH_ARGS).get(block, {}))
             brc = res.get("rc", 0) if isinstance(res, dict) else (res or 0)
         except Exception as exc:          # a bench that breaks on the extracted netlist is a failure, not a crash
             print(f"pex {block}: extracted-view benches raised {type(exc).__name__}: {exc}")
