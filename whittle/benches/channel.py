@@ -35,10 +35,11 @@ def spice_num(x: float) -> str:
     return f"{x:g}"
 
 
-def settle_window(variant) -> float:
-    """Window per edge: 40 us up to a 1 nF class maximum, growing with sqrt(cl_max) above it
+def settle_window(variant, cl_max=None) -> float:
+    """Window per edge: 40 us up to a 1 nF largest load, growing with sqrt(cl_max) above it
     (126 us for 10 nF), so a slow large-CL edge still gets a number instead of 'not settled'."""
-    return round(SETTLE_WINDOW * max(1.0, (variant.cl_max / 1e-9) ** 0.5), 6)
+    cl_max = variant.cl_max if cl_max is None else cl_max
+    return round(SETTLE_WINDOW * max(1.0, (cl_max / 1e-9) ** 0.5), 6)
 
 
 def cl_points(variant, full: bool) -> list:
@@ -125,7 +126,7 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
     sel = selected_input(variant)
     nodes = " ".join([f"IN{i}" for i in range(variant.mux_inputs)] + [f"SEL{j}" for j in range(variant.sel_bits)]
                      + ["PAD", "VDD", "VSS"])
-    window = settle_window(variant)
+    window = settle_window(variant, max(cls))
     t2 = T1 + window + 20e-9
     decks, meta = [], []
     for c in corners:

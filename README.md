@@ -38,6 +38,7 @@ defaults `PDK_ROOT=/opt/pdk`.
 | `va` | Verilog-A models compiled by OpenVAF (`--target_cpu generic`) | `<block>.va`, `.osdi` |
 | `signoff` | prints every spec row, its limits, value and margin; non-zero if any fails or is absent | `signoff.json` |
 | `datasheet` | the datasheet from `signoff.json` and the bench outputs | `datasheet.md`, `figures/` |
+| `guard_rule` | our rule script: every ESD diode stripe inside a closed guard ring of the right type tied to its rail | `guard_ring` in `signoff.json` |
 | `validate` (`python -m whittle validate FILE`) | checks a variant record only | - |
 
 A target whose part is not built yet says so and exits non-zero. A bad variant record stops every
@@ -77,3 +78,45 @@ Shipped: `variants/lowcap_mux4.yaml` (0.1-1 nF, 4 inputs, light ESD) and
 | `whittle/views/` | LEF, Verilog-A, datasheet |
 | `tests/cases/` | inputs we wrote for the tests; `tests/fixtures/` files from elsewhere |
 | `docs/` | hand analysis, generated tables, notes |
+
+## Views and where they come from
+
+- LEF: our own writer on klayout.db (`whittle/views/lef.py`), read back with KLayout's LEF reader and
+  compared with the GDS pins (not magic).
+- Schematics: generated `.sch`/`.sym` using the kit's xschem symbols; xschem's own LVS netlist is
+  compared with ours device by device on every `make netlist`.
+- Verilog-A: fitted to this variant's measured loop gain and steps, compiled by OpenVAF with
+  `--target_cpu generic`, compared with the transistor netlist on the same benches (`docs/views.md`).
+- Extraction: our own R and C (`whittle/extract/`, `docs/extraction.md`), coefficients read from the
+  kit's ITF, magic extract tech and tech LEF at run time.
+
+## Status (measured by this tree's benches; the datasheet has every corner)
+
+Clean: every block of both variants (amp, mux 4:1 and 8:1, ESD light and standard, channel) has
+0 errors on the kit's full DRC deck (density aside) and matches in LVS; the ESD guard rings pass
+the rule script; amp area 2806 / 2884 um2 (limit 3000). Mux and ESD rows pass before extraction
+at every corner; DC gain, UGB at 1 nF, offset, comp cap and (except the FULL hv_cold corners)
+current pass for the amplifier.
+
+Not yet met (each listed with corner and margin in `tests/cases/known_failures.yaml`, the issue
+notes and the datasheet): the amplifier's phase margin (lowcap typ 51.1 deg, -8.9; highcap
+ff_hv_hot 38.6 deg, -11.4), 1 % settling on the falling edge (up to 39.7 us, -19.7), highcap CMRR
+(typ 79.2 dB, ss_lv_cold 74.0 dB), the same rows after extraction (PM drops further), and the ESD
+clamp after extraction at ss_lv_cold (1.05 V, -0.05 V: single vias on the PAD path). The
+end-to-end test fails on any failing row not in that list and on any listed row that passes.
+
+## Time per stage
+
+Measured on the 8-core session machine (`nproc` = 8) while other jobs ran; CI runs the same steps
+through `tests/test_e2e.py` for both variants plus the unit tests.
+
+| stage (one variant, short form) | wall |
+|---|---|
+| sizing + netlist + xschem views | 3 s |
+| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 40 s |
+| gds (4 blocks) | 6 s |
+| drc (4 blocks in parallel, full deck) | 35 s |
+| lvs (4 blocks) | 9 s |
+| **pex** (extraction + post-layout benches; the flat extracted channel transient dominates) | **650 s — the slowest stage** |
+| lef, va, signoff, datasheet | 45 s |
+| unit tests without the end-to-end build (`-n 4`) | 147 s |
