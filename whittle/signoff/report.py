@@ -15,6 +15,9 @@ from whittle import BUILD
 from whittle.spec import load_spec
 
 BLOCKS = ("amp", "mux", "esd", "channel")
+# rows measured on the layout itself (by the gds step), not by a bench: a bench re-run of a view
+# must not drop them
+LAYOUT_ROWS = ("amp_area",)
 VIEWS = ("schematic", "extracted")
 
 
@@ -87,7 +90,7 @@ def put_spec(variant, block: str, entries: list, replace_view: str | None = None
     with editing(variant) as doc:
         blk = doc["blocks"][block]
         if replace_view:
-            blk["spec"] = [e for e in blk["spec"] if e["view"] != replace_view]
+            blk["spec"] = [e for e in blk["spec"] if e["view"] != replace_view or e["row"] in LAYOUT_ROWS]
         keys = {(e["row"], e["view"], e["corner"]) for e in entries}
         blk["spec"] = [e for e in blk["spec"] if (e["row"], e["view"], e["corner"]) not in keys] + entries
 
