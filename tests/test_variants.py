@@ -46,13 +46,15 @@ def test_bad_messages_are_distinct():
 
 @pytest.mark.parametrize("path", BAD[:4], ids=[p.stem for p in BAD[:4]])
 def test_cli_rejects_and_writes_nothing(path):
-    before = set(BUILD.glob("*")) if BUILD.exists() else set()
+    # the record's own build folder (other tests may write elsewhere in build/ meanwhile)
+    m = re.search(r"^name:\s*(\S+)", path.read_text(), re.M)
+    name = m.group(1).strip('"') if m else "bad_record_without_name"
+    assert not (BUILD / name).exists()
     p = subprocess.run([sys.executable, "-m", "whittle", "signoff", str(path)], cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode == 2
     assert "bad variant record" in p.stderr and "allowed:" in p.stderr
-    after = set(BUILD.glob("*")) if BUILD.exists() else set()
-    assert after == before
+    assert not (BUILD / name).exists(), "a rejected record wrote into build/"
 
 
 @pytest.mark.parametrize("path", GOOD, ids=[p.stem for p in GOOD])
