@@ -5,11 +5,10 @@ and exits non-zero; a bad variant record exits 2 with the file, field and allowe
 writes nothing into build/."""
 from __future__ import annotations
 
-import importlib
 import sys
 import time
 
-from whittle import BUILD
+from whittle import BUILD, import_entry
 from whittle.spec import VariantError, load_variant
 
 # target -> "module:function"; each takes (variant, outdir) and returns 0 on success.
@@ -32,14 +31,7 @@ BUILD_STEPS = ["sizing", "netlist", "sim", "gds", "drc", "lvs", "guard_rule", "p
 
 
 def resolve(target):
-    mod, fn = TARGETS[target].split(":")
-    try:
-        module = importlib.import_module(mod)
-    except ModuleNotFoundError as exc:
-        if exc.name and exc.name.startswith("whittle"):
-            return None
-        raise
-    return getattr(module, fn, None)
+    return import_entry(TARGETS[target])
 
 
 def run_target(target, variant) -> int:

@@ -3,7 +3,8 @@ Variant. A block whose module is not written yet is simply not available (the fl
 "not built yet" for it instead of failing on an import)."""
 from __future__ import annotations
 
-import importlib
+
+from whittle import import_entry
 
 BLOCK_BUILDERS = {
     "amp": "whittle.netlist.amp:build_amp",
@@ -18,14 +19,7 @@ BLOCK_NEEDS = {"channel": ["amp", "mux", "esd"]}
 def builder(block: str):
     """The builder function of a block, or None if its module (or a whittle module it needs)
     does not exist yet. Any other import error is a bug and is raised."""
-    mod, fn = BLOCK_BUILDERS[block].split(":")
-    try:
-        module = importlib.import_module(mod)
-    except ModuleNotFoundError as exc:
-        if exc.name and exc.name.startswith("whittle"):
-            return None
-        raise
-    return getattr(module, fn, None)
+    return import_entry(BLOCK_BUILDERS[block])
 
 
 def available_blocks() -> list:
