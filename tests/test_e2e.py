@@ -53,6 +53,8 @@ def build_once(name: str) -> dict:
 @pytest.fixture(scope="module", params=VARIANTS)
 def built(request):
     res = build_once(request.param)
+    signoff = BUILD / request.param / "signoff.json"
+    assert signoff.exists(), f"build of {request.param} wrote no signoff.json (rc {res['rc']}):\n" + res["log"][-4000:]
     doc = json.loads((BUILD / request.param / "signoff.json").read_text())
     return request.param, res, doc
 

@@ -4,8 +4,10 @@ The tables are cached as JSON under build/devices/ and never typed into code; th
 through `lookup()`.  Weak-inversion devices are sized by current density at a chosen gm/Id."""
 from __future__ import annotations
 
+import fcntl
 import json
 import math
+import os
 import re
 from functools import lru_cache
 from pathlib import Path
@@ -32,7 +34,8 @@ def _deck(dev: str, temp: float = 27.0) -> str:
 
 def characterize(dev: str, temp: float = 27.0) -> dict:
     """Run the sweep and return {L_um: {vgs, id_w, gm_id, gain, cgg_w, vth}} (|values|, per metre of W)."""
-    work = CACHE_DIR / f"run_{dev}_{temp:g}"
+    # a private run folder: parallel test workers may characterise at the same time
+    work = CACHE_DIR / f"run_{dev}_{temp:g}_{os.getpid()}"
     res = run_deck(_deck(dev, temp), work, f"gmid_{dev}")
     if res.returncode != 0 or "done" not in res.results:
         raise RuntimeError(f"device characterisation of {dev} failed; see {work}")
@@ -70,14 +73,21 @@ def cache_path(dev: str, temp: float = 27.0) -> Path:
 @lru_cache(maxsize=None)
 def tables(dev: str, temp: float = 27.0) -> dict:
     p = cache_path(dev, temp)
-    if not p.exists():
-        p.parent.mkdir(parents=True, exist_ok=True)
-        data = {"device": MODELS[dev], "vds": VDS, "w_char": W_CHAR, "corner": "mos_tt", "temp": temp,
-                "lengths_um": list(LENGTHS_UM), "by_length": characterize(dev, temp)}
-        tmp = p.with_suffix(".tmp")
-        tmp.write_text(json.dumps(data))
-        tmp.replace(p)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    # one writer at a time across processes (pytest-xdist workers, parallel make jobs)
+    with open(p.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not p.exists():
+            _write_tables(p, dev, temp)
     return json.loads(p.read_text())
+
+
+def _write_tables(p: Path, dev: str, temp: float) -> None:
+    data = {"device": MODELS[dev], "vds": VDS, "w_char": W_CHAR, "corner": "mos_tt", "temp": temp,
+            "lengths_um": list(LENGTHS_UM), "by_length": characterize(dev, temp)}
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data))
+    tmp.replace(p)
 
 
 def _interp(xs, ys, x):
