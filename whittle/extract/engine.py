@@ -607,8 +607,11 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
         for ln in layers:
             for poly in sh[ln].each():
                 bb = poly.bbox()
-                xs = {pt.x for pt in poly.each_point_hull()}
-                ys = {pt.y for pt in poly.each_point_hull()}
+                # every vertex, holes included: a cell straddling a hole edge would be judged by its centre
+                # alone and a conductor inside a ring (a tie stripe joined to its guard ring) would vanish
+                pts = list(poly.each_point_hull()) + [pt for h in range(poly.holes()) for pt in poly.each_point_hole(h)]
+                xs = {pt.x for pt in pts}
+                ys = {pt.y for pt in pts}
                 for f in feats[ln]:
                     if f.overlaps(bb) or f.touches(bb):
                         xs |= {f.left, f.right}
