@@ -1,5 +1,7 @@
 """Datasheet figures, drawn from the bench outputs under build/<variant>/ (never from typed numbers).
-Each plotter returns a message; one whose data is missing says so and draws nothing."""
+Each plotter returns a message; one whose data is missing says so and draws nothing.
+Where a bench keeps only scalars (the loop-gain and step benches write no curve files), the
+figure shows those scalars over CL / per corner against the spec-table limits instead of a curve."""
 from __future__ import annotations
 
 import json
@@ -25,8 +27,404 @@ def _load(path: Path):
 def make_all(variant, outdir: Path, figdir: Path) -> list:
     msgs = []
     for fn in PLOTTERS:
+        stale = Path(figdir) / f"{fn.__name__}.png"
+        if stale.exists():   # a figure from an earlier build must not outlive its data
+            stale.unlink()
         try:
             msgs.append(fn(variant, Path(outdir), Path(figdir)))
-        except (KeyError, TypeError, ValueError, IndexError) as exc:
+        except (KeyError, TypeError, ValueError, IndexError, AttributeError) as exc:
             msgs.append(f"{fn.__name__}: data not in the expected form ({exc}); figure skipped")
+            plt.close("all")
     return msgs
+
+
+# ---------------------------------------------------------------- helpers
+
+VIEWS = (("schematic", "-", "o"), ("extracted", "--", "s"))
+NAN = float("nan")
+
+
+def _num(v):
+    """float or nan (None, strings and missing values become nan)."""
+    try:
+        return float(v)
+    except (TypeError, ValueError):
+        return NAN
+
+
+def _ok(v) -> bool:
+    return v == v and abs(v) != float("inf")
+
+
+def _missing(name: str, what) -> str:
+    return f"{name}: data missing ({what}); no figure"
+
+
+def _corner_order(names) -> list:
+    from whittle.spec import load_spec
+    order = list(load_spec().corners)
+    return sorted(names, key=lambda n: (order.index(n) if n in order else len(order), n))
+
+
+def _spec_row(rid):
+    from whittle.spec import load_spec
+    return load_spec().row(rid)
+
+
+def _shade_class(ax, variant, scale=1.0):
+    ax.axvspan(variant.cl_min * scale, variant.cl_max * scale, color="tab:green", alpha=0.10,
+               label=f"class {variant.load_class}")
+
+
+def _save(fig, figdir: Path, stem: str) -> Path:
+    figdir.mkdir(parents=True, exist_ok=True)
+    p = figdir / f"{stem}.png"
+    fig.tight_layout()
+    fig.savefig(p, dpi=110)
+    plt.close(fig)
+    return p
+
+
+def _read_csv(path: Path) -> list:
+    import csv
+    if not path.exists():
+        return []
+    with open(path, newline="") as f:
+        return list(csv.DictReader(f))
+
+
+def _amp_views(outdir: Path) -> dict:
+    """{view: results.json dict} of the amp benches found (schematic: amp_bench/, else amp_bench_<view>/)."""
+    out = {}
+    for view, _, _ in VIEWS:
+        d = outdir / ("amp_bench" if view == "schematic" else f"amp_bench_{view}")
+        r = _load(d / "results.json")
+        if r is not None:
+            out[view] = (d, r)
+    return out
+
+
+def _pm_rows(d: Path, res: dict) -> list:
+    """PM/UGB/GM/A0 over CL per corner: pm_over_cl.csv, or the loopgain RESULT lines in results.json."""
+    rows = []
+    for r in _read_csv(d / "pm_over_cl.csv"):
+        rows.append({"corner": r["corner"], "CL_F": _num(r["CL_F"]), "pm_deg": _num(r["pm_deg"]),
+                     "ugb_Hz": _num(r["ugb_Hz"]), "gm_dB": _num(r["gm_dB"])})
+    a0 = {}
+    for corner, benches in (res.get("raw") or {}).items():
+        R = (benches.get("loopgain") or {}).get("results") or {}
+        for k, v in R.items():
+            if k.startswith("a0_"):
+                a0[(corner, k[3:])] = _num(v)
+        if not rows and R:   # no csv: rebuild the rows from the raw RESULT lines
+            for k, v in R.items():
+                if k.startswith("pm_"):
+                    s = k[3:]
+                    rows.append({"corner": corner, "CL_F": _spice_val(s), "pm_deg": _num(v),
+                                 "ugb_Hz": _num(R.get(f"ugb_{s}")), "gm_dB": _num(R.get(f"gm_{s}"))})
+    from whittle.benches.amp import _cl_key
+    for r in rows:
+        r["a0_dB"] = a0.get((r["corner"], _cl_key(r["CL_F"])), NAN) if _ok(r["CL_F"]) else NAN
+    return sorted(rows, key=lambda r: (r["corner"], r["CL_F"]))
+
+
+def _spice_val(s: str) -> float:
+    sc = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    try:
+        return float(s[:-1]) * sc[s[-1]] if s and s[-1] in sc else float(s)
+    except ValueError:
+        return NAN
+
+
+# ---------------------------------------------------------------- 1. amp loop gain at typ
+
+@plotter
+def amp_loopgain_typ(variant, outdir: Path, figdir: Path) -> str:
+    """The loop-gain bench saves no |T|(f) curve, only its figures per CL (A0, UGB, PM, GM): those,
+    at typ over the CL sweep, schematic vs extracted."""
+    name = "amp_loopgain_typ"
+    views = _amp_views(outdir)
+    data = {}
+    for view, (d, res) in views.items():
+        rows = [r for r in _pm_rows(d, res) if r["corner"] == "typ" and _ok(r["CL_F"])]
+        if rows:
+            data[view] = rows
+    if not data:
+        return _missing(name, f"no typ loop-gain results under {outdir}/amp_bench*/")
+    pm_row, ugb_row = _spec_row("phase_margin"), _spec_row("ugb_1nF")
+    fig, axs = plt.subplots(2, 2, figsize=(10, 7), sharex=True)
+    panels = (("a0_dB", 1, "loop gain at 10 Hz |T| [dB]", None),
+              ("ugb_Hz", 1e-6, "unity-gain frequency [MHz]", ("min", ugb_row.bound("typ")[0])),
+              ("pm_deg", 1, "phase margin at |T|=1 [deg]", ("min", pm_row.bound("typ")[0])),
+              ("gm_dB", 1, "gain margin at -180 deg [dB]", None))
+    for ax, (key, sc, label, lim) in zip(axs.flat, panels):
+        _shade_class(ax, variant, 1e9)
+        for view, ls, mk in VIEWS:
+            rows = data.get(view)
+            if not rows:
+                continue
+            x = [r["CL_F"] * 1e9 for r in rows]
+            y = [r[key] * sc if _ok(r[key]) else NAN for r in rows]
+            ax.plot(x, y, ls=ls, marker=mk, ms=4, label=view)
+        if lim and lim[1] is not None:
+            if key == "ugb_Hz":
+                ax.plot([1.0], [lim[1]], "rv", ms=9, label=f"limit >= {lim[1]:g} MHz at 1 nF")
+            else:
+                ax.axhline(lim[1], color="r", lw=1, label=f"limit (typ) {lim[1]:g}")
+        ax.set_xscale("log")
+        ax.set_ylabel(label)
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=7)
+    for ax in axs[1]:
+        ax.set_xlabel("CL [nF]")
+    fig.suptitle(f"{variant.name}: amp loop gain T (unity-gain feedback, Tian), typ corner\n"
+                 "(the bench keeps these figures per CL, not the |T|(f) curve)", fontsize=10)
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({', '.join(f'{v} {len(r)} CL' for v, r in data.items())})"
+
+
+# ---------------------------------------------------------------- 2. PM and UGB over CL per corner
+
+@plotter
+def amp_pm_ugb_vs_cl(variant, outdir: Path, figdir: Path) -> str:
+    name = "amp_pm_ugb_vs_cl"
+    views = _amp_views(outdir)
+    data = {v: [r for r in _pm_rows(d, res) if _ok(r["CL_F"])] for v, (d, res) in views.items()}
+    data = {v: r for v, r in data.items() if r}
+    if not data:
+        return _missing(name, f"no pm_over_cl.csv / loop-gain results under {outdir}/amp_bench*/")
+    pm_row, ugb_row = _spec_row("phase_margin"), _spec_row("ugb_1nF")
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(9, 8), sharex=True)
+    for ax in (a1, a2):
+        _shade_class(ax, variant, 1e9)
+    corners = _corner_order({r["corner"] for rows in data.values() for r in rows})
+    colors = {c: f"C{i % 10}" for i, c in enumerate(corners)}
+    for view, ls, mk in VIEWS:
+        rows = data.get(view)
+        if not rows:
+            continue
+        for c in corners:
+            rc = sorted((r for r in rows if r["corner"] == c), key=lambda r: r["CL_F"])
+            if not rc:
+                continue
+            x = [r["CL_F"] * 1e9 for r in rc]
+            a1.plot(x, [r["pm_deg"] for r in rc], ls=ls, marker=mk, ms=3, color=colors[c], label=f"{c} {view}")
+            a2.plot(x, [r["ugb_Hz"] / 1e6 for r in rc], ls=ls, marker=mk, ms=3, color=colors[c],
+                    label=f"{c} {view}")
+    lo_t, lo_c = pm_row.bound("typ")[0], pm_row.bound("corner")[0]
+    a1.axhline(lo_t, color="r", lw=1.2, label=f"PM limit typ >= {lo_t:g} deg")
+    if lo_c != lo_t:
+        a1.axhline(lo_c, color="r", lw=1.2, ls=":", label=f"PM limit corners >= {lo_c:g} deg")
+    ug = ugb_row.bound("typ")[0]
+    a2.axhline(ug, color="r", lw=1, ls=":", alpha=0.6)
+    a2.plot([1.0], [ug], "rv", ms=9, label=f"UGB limit >= {ug:g} MHz at CL = 1 nF")
+    a1.set_ylabel("phase margin [deg]")
+    a2.set_ylabel("unity-gain bandwidth [MHz]")
+    a2.set_yscale("log")
+    a2.set_xlabel("CL [nF]")
+    for ax in (a1, a2):
+        ax.set_xscale("log")
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=7, ncol=2)
+    a1.set_title(f"{variant.name}: amp PM and UGB over CL "
+                 f"({variant.cl_min * 0.5e9:g}-{variant.cl_max * 2e9:g} nF sweep; shaded: class)", fontsize=10)
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({len(corners)} corners, views {', '.join(data)})"
+
+
+# ---------------------------------------------------------------- amp settling (scalars)
+
+@plotter
+def amp_settling(variant, outdir: Path, figdir: Path) -> str:
+    name = "amp_settling"
+    views = _amp_views(outdir)
+    vals = {}
+    for view, (_, res) in views.items():
+        for m in res.get("measurements", []):
+            if m[0] == "settling_1pct":
+                vals.setdefault(view, {})[m[1]] = _num(m[2])
+    if not vals:
+        return _missing(name, f"no settling_1pct measurements in {outdir}/amp_bench*/results.json")
+    row = _spec_row("settling_1pct")
+    corners = _corner_order({c for d in vals.values() for c in d})
+    fig, ax = plt.subplots(figsize=(8, 4.5))
+    w = 0.8 / len(vals)
+    for i, (view, d) in enumerate(vals.items()):
+        xs = [k + (i - (len(vals) - 1) / 2) * w for k in range(len(corners))]
+        ax.bar(xs, [d.get(c, NAN) for c in corners], w, label=view)
+    ax.axhline(row.bound()[1], color="r", lw=1.2, label=f"limit <= {row.bound()[1]:g} {row.unit}")
+    ax.set_xticks(range(len(corners)), corners, rotation=20)
+    ax.set_ylabel(f"1 % settling, worse edge [{row.unit}]")
+    ax.set_title(f"{variant.name}: amp 1 % settling of a 0.1 V step into 1 nF per corner", fontsize=10)
+    ax.grid(True, axis="y", alpha=0.3)
+    ax.legend(fontsize=8)
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({len(corners)} corners)"
+
+
+# ---------------------------------------------------------------- 3. channel settling, pre vs post layout
+
+@plotter
+def channel_settling(variant, outdir: Path, figdir: Path) -> str:
+    """The channel step bench saves no waveform, only the settling times per edge and CL: bars per
+    corner and CL, schematic vs extracted."""
+    name = "channel_settling"
+    data = {}
+    for view, _, _ in VIEWS:
+        r = _load(outdir / ("channel_bench" if view == "schematic" else f"channel_bench_{view}") / "results.json")
+        figs = ((r or {}).get("bench") or {}).get("figures")
+        if figs:
+            data[view] = (figs, r["bench"].get("settle_window_us"))
+    if not data:
+        return _missing(name, f"no {outdir}/channel_bench*/results.json with figures")
+    groups = []   # (corner, CL key)
+    for figs, _ in data.values():
+        for c in _corner_order(figs):
+            for k in sorted(figs[c], key=_spice_val):
+                if (c, k) not in groups:
+                    groups.append((c, k))
+    order = _corner_order({c for c, _ in groups})
+    groups.sort(key=lambda g: (order.index(g[0]), _spice_val(g[1])))
+    series = [(v, e) for v in data for e in ("rise", "fall")]
+    fig, ax = plt.subplots(figsize=(max(8, 0.9 * len(groups) + 3), 5))
+    w = 0.8 / len(series)
+    for i, (view, edge) in enumerate(series):
+        figs, _ = data[view]
+        ys = [_num((figs.get(c) or {}).get(k, {}).get(f"settle_{edge}_us")) for c, k in groups]
+        xs = [g + (i - (len(series) - 1) / 2) * w for g in range(len(groups))]
+        ax.bar(xs, ys, w, label=f"{view} {edge}", hatch="//" if view != "schematic" else None,
+               color=f"C{i}")
+        for x, y, (c, k) in zip(xs, ys, groups):
+            if not _ok(y) and k in (data[view][0].get(c) or {}):
+                ax.text(x, 0, "n.s.", rotation=90, ha="center", va="bottom", fontsize=6)
+    win = max((wv for _, wv in data.values() if wv), default=None)
+    if win:
+        ax.axhline(win, color="gray", ls=":", lw=1, label=f"window {win:g} us (n.s. = not settled)")
+    lim = _spec_row("settling_1pct").bound()[1]
+    ax.axhline(lim, color="r", lw=1, ls="--", label=f"amp row limit {lim:g} us (1 nF, reference)")
+    ax.set_xticks(range(len(groups)), [f"{c}\nCL={k}F" for c, k in groups], fontsize=7)
+    ax.set_ylabel("1 % settling at PAD [us]")
+    ax.set_title(f"{variant.name}: channel step IN{variant.mux_inputs - 1} -> PAD, 0.1 V, "
+                 f"{' vs '.join(data)}", fontsize=10)
+    ax.grid(True, axis="y", alpha=0.3)
+    ax.legend(fontsize=7)
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({len(groups)} corner/CL points, views {', '.join(data)})"
+
+
+# ---------------------------------------------------------------- 4a. mux Ron over input voltage
+
+def _read_wrdata(path: Path) -> tuple:
+    xs, ys = [], []
+    for ln in path.read_text().splitlines():
+        t = ln.split()
+        if len(t) >= 2:
+            try:
+                xs.append(float(t[0]))
+                ys.append(float(t[1]))
+            except ValueError:
+                continue
+    return xs, ys
+
+
+@plotter
+def mux_ron(variant, outdir: Path, figdir: Path) -> str:
+    name = "mux_ron"
+    curves, scal = {}, {}
+    for view, _, _ in VIEWS:
+        d = outdir / "mux_bench" / view
+        for f in sorted(d.glob("*/ron/ron_vs_vin.txt")):
+            xs, ys = _read_wrdata(f)
+            if xs:
+                curves[(view, f.parent.parent.name)] = (xs, ys)
+        r = _load(d / "results.json")
+        for c, rr in ((r or {}).get("results") or {}).items():
+            if "ron_mid" in rr:
+                scal.setdefault(view, {})[c] = _num(rr["ron_mid"])
+    if not curves and not scal:
+        return _missing(name, f"no {outdir}/mux_bench/<view>/ ron data")
+    row = _spec_row("mux_ron")
+    lim = row.bound()[1]
+    fig, ax = plt.subplots(figsize=(8, 5))
+    if curves:
+        corners = _corner_order({c for _, c in curves})
+        for (view, c), (xs, ys) in sorted(curves.items(), key=lambda kv: (corners.index(kv[0][1]), kv[0][0])):
+            ls = dict((v, s) for v, s, _ in VIEWS)[view]
+            ax.plot(xs, [y / 1e3 for y in ys], ls=ls, color=f"C{corners.index(c) % 10}", label=f"{c} {view}")
+        from whittle.sizing.mux import signal_range
+        lo, hi = signal_range(variant.vdd_min)
+        ax.axvspan(lo, hi, color="tab:green", alpha=0.08, label=f"signal range at {variant.vdd_min:g} V")
+        ax.plot([variant.vdd_min / 2], [lim], "rv", ms=9)
+        ax.axhline(lim, color="r", lw=1, ls="--", label=f"limit <= {lim:g} kOhm at VDD/2")
+        ax.set_xlabel("input voltage [V]")
+        ax.set_ylabel("Ron [kOhm]")
+        ax.set_yscale("log")
+        what = f"{len(curves)} curves"
+    else:
+        corners = _corner_order({c for d in scal.values() for c in d})
+        w = 0.8 / len(scal)
+        for i, (view, d) in enumerate(scal.items()):
+            ax.bar([k + (i - (len(scal) - 1) / 2) * w for k in range(len(corners))],
+                   [d.get(c, NAN) / 1e3 for c in corners], w, label=view)
+        ax.axhline(lim, color="r", lw=1.2, label=f"limit <= {lim:g} kOhm")
+        ax.set_xticks(range(len(corners)), corners, rotation=20)
+        ax.set_ylabel("Ron at VDD/2 [kOhm]")
+        what = "scalars"
+    ax.set_title(f"{variant.name}: mux {variant.mux_inputs}:1 on-resistance (IN0 selected)", fontsize=10)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({what})"
+
+
+# ---------------------------------------------------------------- 4b. ESD clamp voltage per corner
+
+@plotter
+def esd_clamp(variant, outdir: Path, figdir: Path) -> str:
+    name = "esd_clamp"
+    data = {}
+    for view, _, _ in VIEWS:
+        r = _load(outdir / "esd_bench" / view / "results.json")
+        res = {c: v for c, v in ((r or {}).get("results") or {}).items() if c != "peer" and "clamp_pos_10mA" in v}
+        if res:
+            data[view] = res
+    if not data:
+        return _missing(name, f"no {outdir}/esd_bench/<view>/results.json with clamp results")
+    clamp, cap = _spec_row("esd_clamp_10mA"), _spec_row("esd_cap")
+    corners = _corner_order({c for d in data.values() for c in d})
+    keys = [("clamp_pos_10mA", "+10 mA"), ("clamp_neg_10mA", "-10 mA"),
+            ("clamp_pos_10mA_85", "+10 mA 85C"), ("clamp_neg_10mA_85", "-10 mA 85C")]
+    if variant.esd["current_mA"] != 10:
+        keys += [("clamp_pos_cls", f"+{variant.esd['current_mA']:g} mA"),
+                 ("clamp_neg_cls", f"-{variant.esd['current_mA']:g} mA")]
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(12, 4.8), gridspec_kw={"width_ratios": [2, 1]})
+    series = [(v, k, lab) for v in data for k, lab in keys]
+    w = 0.85 / len(series)
+    for i, (view, k, lab) in enumerate(series):
+        xs = [j + (i - (len(series) - 1) / 2) * w for j in range(len(corners))]
+        a1.bar(xs, [_num(data[view].get(c, {}).get(k)) for c in corners], w,
+               label=f"{lab} {view}", color=f"C{keys.index((k, lab)) % 10}",
+               hatch="//" if view != "schematic" else None)
+    a1.axhline(clamp.bound()[1], color="r", lw=1.2, label=f"limit <= {clamp.bound()[1]:g} V (10 mA)")
+    a1.set_xticks(range(len(corners)), corners, rotation=20)
+    a1.set_ylabel("core node beyond the rail [V]")
+    a1.set_title("clamp: protected node excursion", fontsize=9)
+    a1.legend(fontsize=6, ncol=2)
+    a1.grid(True, axis="y", alpha=0.3)
+    w2 = 0.8 / len(data)
+    for i, (view, d) in enumerate(data.items()):
+        a2.bar([j + (i - (len(data) - 1) / 2) * w2 for j in range(len(corners))],
+               [_num(d.get(c, {}).get("cap_max")) * 1e12 for c in corners], w2, label=view,
+               hatch="//" if view != "schematic" else None)
+    a2.axhline(cap.bound()[1], color="r", lw=1.2, label=f"limit <= {cap.bound()[1]:g} pF")
+    if variant.esd["max_cap_pF"] != cap.bound()[1]:
+        a2.axhline(variant.esd["max_cap_pF"], color="orange", lw=1.2, ls="--",
+                   label=f"class {variant.esd_class} <= {variant.esd['max_cap_pF']:g} pF")
+    a2.set_xticks(range(len(corners)), corners, rotation=20)
+    a2.set_ylabel("added pad capacitance, max over 0..VDD [pF]")
+    a2.set_title("capacitance", fontsize=9)
+    a2.legend(fontsize=7)
+    a2.grid(True, axis="y", alpha=0.3)
+    fig.suptitle(f"{variant.name}: ESD cell, class {variant.esd_class}", fontsize=10)
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({len(corners)} corners, views {', '.join(data)})"
