@@ -14,6 +14,8 @@ CL OUT 0 {CL}
 Vi INN OUT dc 0 ac 0
 Ii 0 INN dc 0 ac 0
 .control
+set wr_singlescale
+set wr_vecnames
 define tian(v1,i1,v2,i2) -1/(1-1/(2*(i1*v2 - v1*i2) + v1 + i2))
 op
 foreach cl {{cl_list}}
@@ -30,6 +32,8 @@ foreach cl {{cl_list}}
   let T = tian({$pv}.v1, {$pv}.i1, v(inn), i(Vi))
   let Tdb = db(T)
   let Tph = 180/pi*cph(T)
+  * the curve itself, for the datasheet's Bode figure (frequency, |T| dB, phase deg)
+  wrdata bode_{$cl}.txt Tdb Tph
   meas ac a0 find Tdb at={{fstart}}
   meas ac ugf when Tdb=0 cross=last
   meas ac phx find Tph at=ugf

@@ -32,7 +32,7 @@ def outdir(tmp_path):
 def test_registry_has_the_figures():
     names = {fn.__name__ for fn in plots.PLOTTERS}
     assert {"amp_loopgain_typ", "amp_pm_ugb_vs_cl", "amp_settling", "channel_settling", "mux_ron",
-            "esd_clamp"} <= names
+            "esd_clamp", "amp_bode"} <= names
 
 
 @pytest.mark.parametrize("fn", plots.PLOTTERS, ids=lambda f: f.__name__)

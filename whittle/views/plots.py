@@ -428,3 +428,49 @@ def esd_clamp(variant, outdir: Path, figdir: Path) -> str:
     fig.suptitle(f"{variant.name}: ESD cell, class {variant.esd_class}", fontsize=10)
     p = _save(fig, figdir, name)
     return f"{name}: {p.name} ({len(corners)} corners, views {', '.join(data)})"
+
+
+# ---------------------------------------------------------------- amp Bode over CL (typ)
+
+def _read_bode(path: Path) -> tuple:
+    f, mag, ph = [], [], []
+    for ln in path.read_text().splitlines():
+        t = ln.split()
+        try:
+            f.append(float(t[0])); mag.append(float(t[1])); ph.append(float(t[2]))
+        except (ValueError, IndexError):
+            continue
+    return f, mag, ph
+
+
+@plotter
+def amp_bode(variant, outdir: Path, figdir: Path) -> str:
+    """Loop gain |T| and phase at typ for the class's ends and middle, schematic (solid) vs extracted (dashed);
+    curves written by benches/amp_loopgain.sp (wrdata bode_<CL>.txt)."""
+    curves = []
+    for view, ls, _ in VIEWS:
+        d = outdir / ("amp_bench" if view == "schematic" else f"amp_bench_{view}") / "typ" / "loopgain"
+        files = sorted(d.glob("bode_*.txt"), key=lambda p: _spice_val(p.stem[5:]))
+        in_class = [p for p in files if variant.cl_min * 0.999 <= _spice_val(p.stem[5:]) <= variant.cl_max * 1.001]
+        pick = [in_class[0], in_class[len(in_class) // 2], in_class[-1]] if len(in_class) >= 3 else in_class
+        curves += [(view, ls, p) for p in dict.fromkeys(pick)]
+    if not curves:
+        return _missing("amp_bode", "no bode_*.txt under amp_bench*/typ/loopgain")
+    fig, (am, ap) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    colors = {}
+    for view, ls, p in curves:
+        f, mag, ph = _read_bode(p)
+        if not f:
+            continue
+        cl = p.stem[5:]
+        c = colors.setdefault(cl, f"C{len(colors)}")
+        am.semilogx(f, mag, ls, color=c, label=f"CL {cl}F ({view})")
+        ap.semilogx(f, ph, ls, color=c)
+    am.axhline(0, color="k", lw=0.6)
+    ap.axhline(-180, color="k", lw=0.6)
+    ap.axhline(-180 + 60, color="tab:red", lw=0.8, ls=":", label="-120 deg (PM 60)")
+    am.set_ylabel("|T| [dB]"); ap.set_ylabel("phase T [deg]"); ap.set_xlabel("frequency [Hz]")
+    am.set_title(f"{variant.name}: amplifier loop gain at typ (unity-gain feedback, Tian probe)")
+    am.legend(fontsize=7); ap.legend(fontsize=7); am.grid(True, which="both", alpha=0.3); ap.grid(True, alpha=0.3)
+    p = _save(fig, figdir, "amp_bode")
+    return f"amp_bode: {len(curves)} curves -> {p.name}"
