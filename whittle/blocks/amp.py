@@ -18,8 +18,9 @@ net's track. Stub positions are chosen greedily against every shape already draw
 the kit spacing); a device whose stubs find no room gets a wider slot and the plan is redrawn, so
 any netlist the designer hands over routes without edits.
 Compact device forms: a run of equal series MOS (one gate, one body, private inner nodes, e.g. the
-MRX chain) is one serpentine under one gate (chain_prim); a width that cannot be cut into equal
-fingers is drawn as two parallel parts (layout_devices); RB's bodies share one SalBlock.
+MRX chain) is one serpentine under one gate (chain_prim); every other device is drawn with the
+ng fingers of w/ng the netlist carries (split once by whittle.sizing.amp.finger_split, so the
+extracted finger widths are the schematic's); RB's bodies share one SalBlock.
 Matched devices (input pairs, loads, mirrors) are placed side by side, mirror-symmetric about
 their pair centre. Pins: INP, INN on Metal3 at the left edge, OUT on Metal3 at the right edge,
 VDD/VSS on the rails.
@@ -45,6 +46,7 @@ from whittle.layout.cap import cmim
 from whittle.layout.res import SEG_GAP
 from whittle.layout.route import pad_size, via_stack, wire
 from whittle.netlist.circuit import Circuit
+from whittle.sizing.amp import MAX_FINGER as _MAX_FINGER
 
 PITCH = 600          # stub and track pitch: a 0.38 landing pad + 0.21 space, on the 5 nm grid
 PAD = 380            # Metal2..4 landing pad of a single-cut stack (min area 0.144 um2)
@@ -63,7 +65,7 @@ RAIL_GAP = 250       # rail to the tie rows it does not own
 MIN_SLOT = 3 * PITCH    # a cell narrower than this gets a wider slot: room for its G, D stubs
 TIE_SPACE = 300
 RB_GAP = 200         # poly space between RB bodies under one shared SalBlock (Gat.b 0.18)
-MAX_FINGER = {"nmos": 4000, "pmos": 3000}
+MAX_FINGER = {k: round(v * 1e9) for k, v in _MAX_FINGER.items()}   # nm; the split is the sizing's
 
 # placement order by role (left to right); matched groups are kept adjacent
 NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "replica_m2", "replica_rf", "clamp_a",
@@ -201,23 +203,27 @@ def chain_prim(kind: str, w: float, l: float, n: int, name: str, ly) -> Primitiv
 
 
 def device_prim(d, ly, scale=1.0) -> Primitive:
-    """The drawn MOS for Circuit device d: total width w*m over enough fingers that none is
-    wider than MAX_FINGER (LVS compares W*m and L; ng is free)."""
+    """The drawn MOS for Circuit device d: exactly the fingers the netlist carries (w total over
+    ng*m equal fingers, split once by whittle.sizing.amp.finger_split), so the extracted devices have
+    the schematic's finger width. scale (a fault option) shrinks every finger."""
     p = d.params
     if p.get("chain"):
         return chain_prim(d.kind, round(p["w"] * 1e9 * scale / 5) * 5 / 1000, p["l"] * 1e6, p["chain"],
                           f"dev_{d.name}", ly)
     m = p.get("m", 1)
-    wtot = round(p["w"] * 1e9 * m * scale / 5) * 5          # nm
+    ng = p.get("ng", 1) * m
+    wtot0 = round(p["w"] * 1e9 * m)
+    if wtot0 % (5 * ng):
+        raise ValueError(f"{d.name}: w*m = {wtot0} nm does not cut into {ng} fingers on the 5 nm grid "
+                         f"(split it with whittle.sizing.amp.finger_split)")
+    wf = max(150, round(wtot0 / ng * scale / 5) * 5)        # nm per finger
+    wtot = wf * ng
+    if wf > MAX_FINGER[d.kind]:
+        raise ValueError(f"{d.name}: finger {wf} nm wider than {MAX_FINGER[d.kind]} nm")
     lum = p["l"] * 1e6
-    wf0 = round(p["w"] * 1e9 * scale / 5) * 5
     name = f"dev_{d.name}"
-    if wf0 < 300:
-        return narrow_mos(d.kind, wtot / 1000, lum, p.get("ng", 1) * m, name, ly)
-    ng0 = max(p.get("ng", 1) * m, math.ceil(wtot / MAX_FINGER[d.kind]))
-    ng = _fingers(wtot, p.get("ng", 1) * m, d.kind)
-    if ng is None:
-        ng = next(k for k in range(ng0, 0, -1) if wtot % (5 * k) == 0)
+    if wf < 300:
+        return narrow_mos(d.kind, wtot / 1000, lum, ng, name, ly)
     pr = mos(d.kind, wtot / 1000, lum, ng, name=name, ly=ly, labels=False, tap=False)
     _add_tie(pr, d.kind)
     return pr
@@ -288,13 +294,6 @@ class Stub:
 
 
 # --------------------------------------------------------------------------------------------
-def _fingers(wtot, ng_min, kind):
-    """Finger count for a total width wtot (nm): equal fingers on the 5 nm grid, none wider
-    than MAX_FINGER; None if no such count exists (a prime-ish width)."""
-    ng0 = max(ng_min, math.ceil(wtot / MAX_FINGER[kind]))
-    return next((k for k in range(ng0, ng0 + 40) if wtot % (5 * k) == 0 and wtot // k >= 300), None)
-
-
 def _series_chains(circuit, min_len=3):
     """Runs of >= min_len MOS of one role, kind, W, L, gate and body, m = 1, each source being the
     next one's drain and that node used by nothing else: drawn as one serpentine (chain_prim)."""
@@ -328,9 +327,9 @@ def _series_chains(circuit, min_len=3):
 
 
 def layout_devices(circuit):
-    """The MOS devices as drawn: a device whose total width cannot be cut into equal fingers of
-    at most MAX_FINGER is drawn as two parallel parts (n-1 equal fingers + one narrower finger);
-    LVS combines parallel devices of equal L, so W adds up. Names of parts: <name>_p0, _p1."""
+    """The MOS devices as drawn: each netlist device as it is (its ng fingers of w/ng, decided by
+    whittle.sizing.amp.finger_split), except runs of equal series devices, drawn as one serpentine
+    (name <first>_<last>, param chain = length)."""
     from dataclasses import replace
     out = []
     chains, in_chain = _series_chains(circuit)
@@ -339,23 +338,9 @@ def layout_devices(circuit):
         out.append(replace(a, name=f"{a.name}_{z.name}", nodes=(a.nodes[0], a.nodes[1], z.nodes[2], a.nodes[3]),
                            params=dict(a.params, chain=len(ch))))
     for d in circuit.devices:
-        if d.name in in_chain:
+        if d.name in in_chain or d.kind not in ("nmos", "pmos"):
             continue
-        if d.kind not in ("nmos", "pmos"):
-            continue
-        p = d.params
-        m = p.get("m", 1)
-        wtot = round(p["w"] * 1e9 * m / 5) * 5
-        wf0 = round(p["w"] * 1e9 / 5) * 5
-        mf = MAX_FINGER[d.kind]
-        if wf0 < 300 or wtot <= mf or _fingers(wtot, p.get("ng", 1) * m, d.kind):
-            out.append(d)
-            continue
-        n = math.ceil(wtot / mf)
-        wa = math.ceil(wtot / n / 5) * 5
-        wb = wtot - (n - 1) * wa
-        for i, (w, ng) in enumerate(((wa * (n - 1), n - 1), (wb, 1))):
-            out.append(replace(d, name=f"{d.name}_p{i}", params=dict(p, w=w * 1e-9, m=1, ng=ng)))
+        out.append(d)
     return out
 
 

@@ -4,7 +4,7 @@ current comes from the on-chip beta multiplier with its start-up diodes."""
 from __future__ import annotations
 
 from whittle.netlist.circuit import Circuit
-from whittle.sizing.amp import size_amp
+from whittle.sizing.amp import finger_split, size_amp
 
 PINS = ["INP", "INN", "OUT", "VDD", "VSS"]
 
@@ -17,10 +17,8 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     c.notes.append(f"gain-boosted two-stage amplifier, load class {variant.load_class}")
 
     def m(nm, kind, nodes, role, scale=1.0):
-        p = dict(s[nm])
-        if scale != 1.0:
-            p["w"] = max(0.15e-6, round(p["w"] * scale / 5e-9) * 5e-9)
-        c.add(nm, kind, nodes, role=role, **p)
+        # w is the total width over ng fingers, exactly as the layout draws it (finger_split)
+        c.add(nm, kind, nodes, role=role, **finger_split(kind, s[nm], scale))
 
     VDD, VSS = "VDD", "VSS"
     # --- bias: beta multiplier (PTAT in weak inversion) + start-up diodes from pb to nb

@@ -59,8 +59,12 @@ CLASS = {
     # (W_BL = 1 um gained more but put the 30-run offset at 6.1 mV, limit 6); the light class loses
     # PM that way, so it keeps W_BL and widens MB_T. The null moves across corners (MB_T is short,
     # the load composite-long), so the values centre it between ss_lv_cold and ff_hv_hot.
+    # Light class: 1.5 since MB_T is netlisted with its drawn fingers (finger_split): the old 2.8 nulled
+    # a single 6.8 um schematic device the layout drew as 7 x 0.965 um fingers (schematic 106 dB,
+    # extracted 76 dB). Scan (schematic = extracted at DC now): 1.4 / 1.5 / 1.6 / 2.8 -> typ 121 / 97 /
+    # 91 / 77 dB, ss_lv_cold 78 / 79 / 80 / 97, ff_hv_hot 80 / 79 / 78 / 72; costs ~2 deg typ PM.
     "0.1-1nF": dict(I_OUT=1.3e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=2.5, I1=0.45e-6,
-                    ZG_SCALE=2.0, I_B=300e-9, GMB_BALANCE=2.8, L_GMB=0.5e-6, W_BL=2e-6),
+                    ZG_SCALE=2.0, I_B=300e-9, GMB_BALANCE=1.5, L_GMB=0.5e-6, W_BL=2e-6),
     "1-10nF": dict(I_OUT=1.3e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=3.5, I1=0.45e-6,
                    ZG_SCALE=8.0, I_B=300e-9, GMB_BALANCE=1.43, L_GMB=0.5e-6, W_BL=1.4e-6),
 }
@@ -91,7 +95,9 @@ L_VTAIL = 8e-6           # PMOS tail of the Rm loop: half the density of L_PMIR
 W_CLAMP, L_CLAMP = 1e-6, 0.5e-6
 # Rf
 L_RF = 2e-6
-W_RF = 0.15e-6
+W_RF = 1e-6       # replica unit finger (MREP = m_rep of them, MRF ~ the same width): >= 1 um so the
+                  # narrow-width Vth shift of this kit's PSP model neither skews the MRF/MREP ratio nor
+                  # differs between schematic and drawn fingers (0.15 um fingers moved Rf off its value)
 W_RFD, L_RFD = 0.15e-6, 10e-6   # Rf bypass diode F -> A (see whittle.netlist.amp)
 
 
@@ -112,6 +118,24 @@ W_MAX = 10e-6          # model validity: W <= 10 um per device; wider ones becom
 def dev(w, l, ng=1, m=1):
     k = math.ceil(w / W_MAX - 1e-9)
     return {"w": _grid(w / k), "l": l, "ng": ng, "m": m * k}
+
+
+# ---- finger split: decided here once; the netlist (whittle.netlist.amp) writes it as w (total) / ng and
+# the layout (whittle.blocks.amp) draws exactly those ng fingers, so schematic and extracted devices have
+# the same finger width (this kit's PSP models shift Vth / current with the finger width).
+MAX_FINGER = {"nmos": 4e-6, "pmos": 3e-6}   # widest drawn finger (row height of the amp layout)
+GRID = 5e-9
+
+
+def finger_split(kind: str, p: dict, scale: float = 1.0) -> dict:
+    """MOS params {w (per unit), l, ng, m} of the sizing -> {w: total, l, ng, m: 1} as drawn: the total
+    width w*m over the fewest equal fingers no wider than MAX_FINGER[kind] (at least ng*m fingers), the
+    finger on the 5 nm grid (so the total moves by < ng * 2.5 nm). scale multiplies the finger width
+    (fault options)."""
+    wtot = p["w"] * p.get("m", 1)
+    ng = max(p.get("ng", 1) * p.get("m", 1), math.ceil(wtot / MAX_FINGER[kind] - 1e-9))
+    wf = max(0.15e-6, round(wtot / ng * scale / GRID) * GRID)
+    return dict(p, w=round(wf * ng / GRID) * GRID, ng=ng, m=1)
 
 
 @dataclass
