@@ -6,46 +6,38 @@ known_failures:
 - variant: lowcap_mux4
   block: amp
   row: cmrr_dc
-  view: extracted
+  view: schematic
   corners:
-  - 'typ: 75.74 dB (margin -4.26)'
-  reason: the DA/G1 balance shifts with the layout's finger split
+  - 'ss_lv_cold: 79.12 dB (margin -0.883)'
+  - 'ff_hv_hot: 79.11 dB (margin -0.89)'
+  reason: 'booster DA/G1 balance (GMB_BALANCE 1.5) centred between ss_lv_cold and ff_hv_hot; the null moves with corner and leaves 0.9 dB short at both ends'
 - variant: lowcap_mux4
   block: amp
   row: phase_margin
   view: extracted
   corners:
-  - 'typ: 26.59 deg (margin -33.4)'
-  reason: layout finger splits (narrow-width effect) and node capacitances on high-impedance nodes A/F
+  - 'typ: 41.78 deg (margin -18.2)'
+  reason: 'routed parasitics: the finger split now matches the schematic (with parasitic R shorted and C removed the extracted PM is within 1-4 deg of it); the rest is wiring C/R, net-by-net hunt in issue 6'
 - variant: lowcap_mux4
   block: amp
   row: phase_margin
   view: schematic
   corners:
-  - 'typ: 51.09 deg (margin -8.91)'
-  - 'ff_hv_hot: 47.28 deg (margin -2.72)'
+  - 'typ: 51.06 deg (margin -8.94)'
+  - 'ff_hv_hot: 46.1 deg (margin -3.9)'
   reason: light-load resonance at node A (Rf*C_G1/gmb with C_A) and Rf-bypass leakage at hot; see issue 3 note
 - variant: lowcap_mux4
   block: amp
   row: settling_1pct
   view: schematic
   corners:
-  - 'typ: 21.44 us (margin -1.44)'
-  - 'ss_lv_cold: 38.53 us (margin -18.5)'
+  - 'ss_lv_cold: 38.09 us (margin -18.1)'
   reason: 'falling edge: node F rests above A where the floating Rf passes only nA; M2 saturated ~25 us'
-- variant: lowcap_mux4
-  block: esd
-  row: esd_clamp_10mA
-  view: extracted
-  corners:
-  - 'ss_lv_cold: 1.051 V (margin -0.0505)'
-  reason: single Via2-4 cuts on the PAD path (~141 Ohm PAD-CORE extracted) add ~0.25 V; needs via arrays
 - variant: lowcap_mux4
   block: channel
   row: supply
   view: extracted
   corners:
-  - 'ss_lv_cold: 1.08 V (margin +0)'
   - 'typ: 1.2 V (margin +0.12)'
   reason: 'derived: fails at every corner where another row fails'
 - variant: lowcap_mux4
@@ -62,31 +54,31 @@ known_failures:
   row: cmrr_dc
   view: schematic
   corners:
-  - 'typ: 79.17 dB (margin -0.829)'
-  - 'ss_lv_cold: 74.04 dB (margin -5.96)'
+  - 'ss_lv_cold: 75.12 dB (margin -4.88)'
+  - 'ff_hv_hot: 78.14 dB (margin -1.86)'
   reason: booster first-stage Vds imbalance (DA vs G1); the balance null moves with corner
 - variant: highcap_mux8
   block: amp
   row: phase_margin
   view: extracted
   corners:
-  - 'typ: -55.74 deg (margin -116)'
-  reason: layout finger splits (narrow-width effect) and node capacitances on high-impedance nodes A/F
+  - 'typ: 6.697 deg (margin -53.3)'
+  reason: 'routed parasitics: the finger split now matches the schematic (with parasitic R shorted and C removed the extracted PM is within 1-4 deg of it); the rest is wiring C/R, net-by-net hunt in issue 6'
 - variant: highcap_mux8
   block: amp
   row: phase_margin
   view: schematic
   corners:
-  - 'typ: 55.71 deg (margin -4.29)'
-  - 'ff_hv_hot: 38.63 deg (margin -11.4)'
+  - 'typ: 55.95 deg (margin -4.05)'
+  - 'ff_hv_hot: 32.73 deg (margin -17.3)'
   reason: light-load resonance at node A (Rf*C_G1/gmb with C_A) and Rf-bypass leakage at hot; see issue 3 note
 - variant: highcap_mux8
   block: amp
   row: settling_1pct
   view: schematic
   corners:
-  - 'typ: 39.72 us (margin -19.7)'
-  - 'ss_lv_cold: 34.8 us (margin -14.8)'
+  - 'typ: 30.05 us (margin -10)'
+  - 'ss_lv_cold: 33.63 us (margin -13.6)'
   reason: 'falling edge: node F rests above A where the floating Rf passes only nA; M2 saturated ~25 us'
 - variant: highcap_mux8
   block: channel
