@@ -94,29 +94,32 @@ Shipped: `variants/lowcap_mux4.yaml` (0.1-1 nF, 4 inputs, light ESD) and
 
 Clean: every block of both variants (amp, mux 4:1 and 8:1, ESD light and standard, channel) has
 0 errors on the kit's full DRC deck (density aside) and matches in LVS; the ESD guard rings pass
-the rule script; amp area 2806 / 2884 um2 (limit 3000). Mux and ESD rows pass before extraction
-at every corner; DC gain, UGB at 1 nF, offset, comp cap and (except the FULL hv_cold corners)
-current pass for the amplifier.
+the rule script; amp area 2751 / 2840 um2 (limit 3000), ESD 980 / 1477 um2, channel 7474 / 9998 um2.
+Mux and ESD rows pass at every corner before and after extraction (ESD clamp at 10 mA, extracted,
+ss_lv_cold: 0.80 V light / 0.71 V standard, limit 1 V). The amplifier's DC gain, UGB at 1 nF,
+offset, comp cap and current pass; its schematic now carries the layout's finger split.
 
 Not yet met (each listed with corner and margin in `tests/cases/known_failures.yaml`, the issue
-notes and the datasheet): the amplifier's phase margin (lowcap typ 51.1 deg, -8.9; highcap
-ff_hv_hot 38.6 deg, -11.4), 1 % settling on the falling edge (up to 39.7 us, -19.7), highcap CMRR
-(typ 79.2 dB, ss_lv_cold 74.0 dB), the same rows after extraction (PM drops further), and the ESD
-clamp after extraction at ss_lv_cold (1.05 V, -0.05 V: single vias on the PAD path). The
-end-to-end test fails on any failing row not in that list and on any listed row that passes.
+notes and the datasheet): the amplifier's phase margin (lowcap typ 51.1 deg, -8.9; ff_hv_hot 46.1;
+highcap typ 56.0, ff_hv_hot 32.7 deg, -17.3), 1 % settling on the falling edge (lowcap ss_lv_cold
+38.1 us; highcap typ 30.1, ss_lv_cold 33.6 us; limit 20), CMRR at the corners (lowcap 79.1 dB at
+ss_lv_cold and ff_hv_hot, -0.9; highcap ss_lv_cold 75.1, ff_hv_hot 78.1) and the phase margin after
+extraction (lowcap 41.8 deg, highcap 6.7 deg at typ: routed parasitics). The end-to-end test fails
+on any failing row not in that list and on any listed row that passes.
 
 ## Time per stage
 
-Measured on the 8-core session machine (`nproc` = 8) while other jobs ran; CI runs the same steps
-through `tests/test_e2e.py` for both variants plus the unit tests.
+`make test` from a clean clone, pinned to 2 cores (`taskset -c 0,1`, so `nproc` = 2) on the session
+machine: **39 min 41 s** in all (177 passed, 2 xfailed), inside the 60-minute product limit. The
+end-to-end builds inside it (`tests/test_e2e.py`, one per variant, in parallel with the unit tests):
 
-| stage (one variant, short form) | wall |
-|---|---|
-| sizing + netlist + xschem views | 3 s |
-| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 40 s |
-| gds (4 blocks) | 6 s |
-| drc (4 blocks in parallel, full deck) | 35 s |
-| lvs (4 blocks) | 9 s |
-| **pex** (extraction + post-layout benches; the flat extracted channel transient dominates) | **650 s — the slowest stage** |
-| lef, va, signoff, datasheet | 45 s |
-| unit tests without the end-to-end build (`-n 4`) | 147 s |
+| stage (one variant, short form, 2 cores) | lowcap_mux4 | highcap_mux8 |
+|---|---|---|
+| sizing + netlist + xschem views | 4 s | 3 s |
+| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 55 s | 53 s |
+| gds (4 blocks) | 18 s | 5 s |
+| drc (4 blocks in parallel, full deck) | 48 s | 30 s |
+| lvs (4 blocks) | 10 s | 8 s |
+| **pex** (extraction + post-layout benches; the flat extracted channel transient into CL dominates) | **608 s** | **1323 s — the slowest stage** |
+| lef, va, signoff, datasheet | 43 s | 46 s |
+| whole build | 786 s | 1468 s |
