@@ -32,7 +32,7 @@ def outdir(tmp_path):
 def test_registry_has_the_figures():
     names = {fn.__name__ for fn in plots.PLOTTERS}
     assert {"amp_loopgain_typ", "amp_pm_ugb_vs_cl", "amp_settling", "channel_settling", "mux_ron",
-            "esd_clamp", "amp_bode"} <= names
+            "esd_clamp", "amp_bode", "amp_offset_mc", "amp_rejection_noise"} <= names
 
 
 @pytest.mark.parametrize("fn", plots.PLOTTERS, ids=lambda f: f.__name__)
@@ -44,7 +44,7 @@ def test_each_plotter_writes_png(fn, variant, outdir, tmp_path):
     p = figdir / f"{fn.__name__}.png"
     assert p.exists() and p.stat().st_size > 1000, msg
     assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    assert "extracted" in msg or fn.__name__ == "amp_settling" or "curves" in msg
+    assert "extracted" in msg or fn.__name__ in ("amp_settling", "amp_offset_mc") or "curves" in msg
 
 
 @pytest.mark.parametrize("fn", plots.PLOTTERS, ids=lambda f: f.__name__)

@@ -474,3 +474,81 @@ def amp_bode(variant, outdir: Path, figdir: Path) -> str:
     am.legend(fontsize=7); ap.legend(fontsize=7); am.grid(True, which="both", alpha=0.3); ap.grid(True, alpha=0.3)
     p = _save(fig, figdir, "amp_bode")
     return f"amp_bode: {len(curves)} curves -> {p.name}"
+
+
+# ---------------------------------------------------------------- amp offset Monte Carlo
+
+@plotter
+def amp_offset_mc(variant, outdir: Path, figdir: Path) -> str:
+    """Histogram of the input offset over the mismatch Monte Carlo runs (benches/amp_mc.sp), with the
+    3-sigma band and the spec limit."""
+    views = _amp_views(outdir)
+    if "schematic" not in views:
+        return _missing("amp_offset_mc", "amp_bench/results.json")
+    raw = views["schematic"][1].get("raw") or {}
+    runs = {c: [_num(v) * 1e3 for k, v in ((b.get("mc") or {}).get("results") or {}).items() if k.startswith("vos_")]
+            for c, b in raw.items()}
+    runs = {c: [x for x in v if _ok(x)] for c, v in runs.items() if v}
+    if not runs:
+        return _missing("amp_offset_mc", "no vos_* results of the mc bench")
+    import numpy as np
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for c in _corner_order(runs):
+        x = np.array(runs[c])
+        mu, sd = float(x.mean()), float(x.std(ddof=1)) if len(x) > 1 else 0.0
+        ax.hist(x, bins=max(5, len(x) // 3), alpha=0.6,
+                label=f"{c}: n={len(x)}, mean {mu:.2f} mV, |mean|+3 sigma {abs(mu) + 3 * sd:.2f} mV")
+    try:
+        lim = _spec_row("offset_3sigma")
+        v = _num(lim.limit.get("max_typ", lim.limit.get("max")))
+        if _ok(v):
+            ax.axvline(v, color="tab:red", ls=":", label=f"limit {v:g} mV")
+            ax.axvline(-v, color="tab:red", ls=":")
+    except (KeyError, AttributeError):
+        pass
+    ax.set_xlabel("input offset [mV]"); ax.set_ylabel("runs")
+    ax.set_title(f"{variant.name}: amplifier offset, mismatch Monte Carlo")
+    ax.legend(fontsize=7)
+    p = _save(fig, figdir, "amp_offset_mc")
+    return f"amp_offset_mc: {sum(len(v) for v in runs.values())} runs -> {p.name}"
+
+
+# ---------------------------------------------------------------- amp CMRR / PSRR / noise per corner
+
+@plotter
+def amp_rejection_noise(variant, outdir: Path, figdir: Path) -> str:
+    """CMRR and PSRR (DC, 1 kHz) and input noise density per corner, from benches/amp_dc.sp."""
+    views = _amp_views(outdir)
+    if not views:
+        return _missing("amp_rejection_noise", "amp_bench*/results.json")
+    keys = [("cmrr_dc_db", "CMRR DC"), ("cmrr_1k_db", "CMRR 1 kHz"), ("psrr_vdd_db", "PSRR+ DC"),
+            ("psrr_vdd_1k_db", "PSRR+ 1 kHz"), ("psrr_vss_db", "PSRR- DC")]
+    fig, (ar, an) = plt.subplots(1, 2, figsize=(10, 4), gridspec_kw={"width_ratios": [3, 1.3]})
+    drawn = 0      # also the bar slot: one per (view, corner)
+    for view, (d, res) in views.items():
+        raw = res.get("raw") or {}
+        corners = _corner_order([c for c in raw if (raw[c].get("dc") or {}).get("results")])
+        for c in corners:
+            R = raw[c]["dc"]["results"]
+            xs = [i + drawn * 0.12 for i in range(len(keys))]
+            ar.bar(xs, [_num(R.get(k)) for k, _ in keys], width=0.11, label=f"{c} ({view})",
+                   hatch="//" if view == "extracted" else None)
+            n = _num(R.get("noise_1k"))
+            if _ok(n):
+                an.bar(drawn, n * 1e9, label=f"{c} ({view})",
+                       hatch="//" if view == "extracted" else None)
+            drawn += 1
+    if not drawn:
+        plt.close(fig)
+        return _missing("amp_rejection_noise", "no dc bench results")
+    try:
+        v = _num(_spec_row("cmrr_dc").limit.get("min_typ", _spec_row("cmrr_dc").limit.get("min")))
+        if _ok(v):
+            ar.axhline(v, color="tab:red", ls=":", label=f"CMRR DC limit {v:g} dB")
+    except (KeyError, AttributeError):
+        pass
+    ar.set_xticks(range(len(keys)), [t for _, t in keys], fontsize=8)
+    ar.set_ylabel("dB"); ar.legend(fontsize=6); ar.set_title(f"{variant.name}: rejection per corner")
+    an.set_ylabel("input noise at 1 kHz [nV/rtHz]"); an.set_xticks([]); an.legend(fontsize=6)
+    p = _save(fig, figdir, "amp_rejection_noise")
+    return f"amp_rejection_noise: {'+'.join(views)}, {drawn} corner/view sets -> {p.name}"
