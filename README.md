@@ -109,17 +109,18 @@ on any failing row not in that list and on any listed row that passes.
 
 ## Time per stage
 
-`make test` from a clean clone, pinned to 2 cores (`taskset -c 0,1`, so `nproc` = 2) on the session
-machine: **39 min 41 s** in all (177 passed, 2 xfailed), inside the 60-minute product limit. The
-end-to-end builds inside it (`tests/test_e2e.py`, one per variant, in parallel with the unit tests):
+`make test` from a clean clone of the final tree, pinned to 2 cores (`taskset -c 2,3`, so `nproc` = 2)
+on the session machine while other jobs ran on the other cores: **38 min 55 s** in all (200 passed,
+2 xfailed), inside the 60-minute product limit. The end-to-end builds inside it (`tests/test_e2e.py`,
+one per variant, beside the unit tests):
 
 | stage (one variant, short form, 2 cores) | lowcap_mux4 | highcap_mux8 |
 |---|---|---|
 | sizing + netlist + xschem views | 4 s | 3 s |
-| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 55 s | 53 s |
-| gds (4 blocks) | 18 s | 5 s |
-| drc (4 blocks in parallel, full deck) | 48 s | 30 s |
-| lvs (4 blocks) | 10 s | 8 s |
-| **pex** (extraction + post-layout benches; the flat extracted channel transient into CL dominates) | **608 s** | **1323 s — the slowest stage** |
-| lef, va, signoff, datasheet | 43 s | 46 s |
-| whole build | 786 s | 1468 s |
+| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 85 s | 49 s |
+| gds (4 blocks) | 8 s | 4 s |
+| drc (4 blocks in parallel, full deck) | 53 s | 24 s |
+| lvs (4 blocks) | 12 s | 5 s |
+| **pex** (extraction + post-layout benches; the flat extracted channel transient into CL dominates) | **517 s** | **1364 s — the slowest stage** (the extracted channel step hits its 900 s timeout: issue 6) |
+| lef, va, signoff, datasheet | 38 s | 34 s |
+| whole build | 717 s | 1484 s |
