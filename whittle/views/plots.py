@@ -177,8 +177,8 @@ def amp_loopgain_typ(variant, outdir: Path, figdir: Path) -> str:
         ax.legend(fontsize=7)
     for ax in axs[1]:
         ax.set_xlabel("CL [nF]")
-    fig.suptitle(f"{variant.name}: amp loop gain T (unity-gain feedback, Tian), typ corner\n"
-                 "(the bench keeps these figures per CL, not the |T|(f) curve)", fontsize=10)
+    fig.suptitle(f"{variant.name}: amp loop gain T (unity-gain feedback, Tian), typ corner, per CL\n"
+                 "(the |T|(f) curves are in amp_bode)", fontsize=10)
     p = _save(fig, figdir, name)
     return f"{name}: {p.name} ({', '.join(f'{v} {len(r)} CL' for v, r in data.items())})"
 
@@ -314,17 +314,19 @@ def channel_settling(variant, outdir: Path, figdir: Path) -> str:
 
 # ---------------------------------------------------------------- 4a. mux Ron over input voltage
 
-def _read_wrdata(path: Path) -> tuple:
-    xs, ys = [], []
+def _read_wrdata(path: Path, ncols: int = 2) -> tuple:
+    """The first ncols numeric columns of an ngspice wrdata file (header and odd lines skipped)."""
+    cols = [[] for _ in range(ncols)]
     for ln in path.read_text().splitlines():
         t = ln.split()
-        if len(t) >= 2:
-            try:
-                xs.append(float(t[0]))
-                ys.append(float(t[1]))
-            except ValueError:
-                continue
-    return xs, ys
+        try:
+            vals = [float(x) for x in t[:ncols]]
+        except ValueError:
+            continue
+        if len(vals) == ncols:
+            for c, v in zip(cols, vals):
+                c.append(v)
+    return tuple(cols)
 
 
 @plotter
@@ -432,17 +434,6 @@ def esd_clamp(variant, outdir: Path, figdir: Path) -> str:
 
 # ---------------------------------------------------------------- amp Bode over CL (typ)
 
-def _read_bode(path: Path) -> tuple:
-    f, mag, ph = [], [], []
-    for ln in path.read_text().splitlines():
-        t = ln.split()
-        try:
-            f.append(float(t[0])); mag.append(float(t[1])); ph.append(float(t[2]))
-        except (ValueError, IndexError):
-            continue
-    return f, mag, ph
-
-
 @plotter
 def amp_bode(variant, outdir: Path, figdir: Path) -> str:
     """Loop gain |T| and phase at typ for the class's ends and middle, schematic (solid) vs extracted (dashed);
@@ -459,7 +450,7 @@ def amp_bode(variant, outdir: Path, figdir: Path) -> str:
     fig, (am, ap) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
     colors = {}
     for view, ls, p in curves:
-        f, mag, ph = _read_bode(p)
+        f, mag, ph = _read_wrdata(p, 3)
         if not f:
             continue
         cl = p.stem[5:]
@@ -498,14 +489,9 @@ def amp_offset_mc(variant, outdir: Path, figdir: Path) -> str:
         mu, sd = float(x.mean()), float(x.std(ddof=1)) if len(x) > 1 else 0.0
         ax.hist(x, bins=max(5, len(x) // 3), alpha=0.6,
                 label=f"{c}: n={len(x)}, mean {mu:.2f} mV, |mean|+3 sigma {abs(mu) + 3 * sd:.2f} mV")
-    try:
-        lim = _spec_row("offset_3sigma")
-        v = _num(lim.limit.get("max_typ", lim.limit.get("max")))
-        if _ok(v):
-            ax.axvline(v, color="tab:red", ls=":", label=f"limit {v:g} mV")
-            ax.axvline(-v, color="tab:red", ls=":")
-    except (KeyError, AttributeError):
-        pass
+    v = _spec_row("offset_3sigma").bound("typ")[1]
+    ax.axvline(v, color="tab:red", ls=":", label=f"limit {v:g} mV")
+    ax.axvline(-v, color="tab:red", ls=":")
     ax.set_xlabel("input offset [mV]"); ax.set_ylabel("runs")
     ax.set_title(f"{variant.name}: amplifier offset, mismatch Monte Carlo")
     ax.legend(fontsize=7)
@@ -541,12 +527,8 @@ def amp_rejection_noise(variant, outdir: Path, figdir: Path) -> str:
     if not drawn:
         plt.close(fig)
         return _missing("amp_rejection_noise", "no dc bench results")
-    try:
-        v = _num(_spec_row("cmrr_dc").limit.get("min_typ", _spec_row("cmrr_dc").limit.get("min")))
-        if _ok(v):
-            ar.axhline(v, color="tab:red", ls=":", label=f"CMRR DC limit {v:g} dB")
-    except (KeyError, AttributeError):
-        pass
+    v = _spec_row("cmrr_dc").bound("typ")[0]
+    ar.axhline(v, color="tab:red", ls=":", label=f"CMRR DC limit {v:g} dB")
     ar.set_xticks(range(len(keys)), [t for _, t in keys], fontsize=8)
     ar.set_ylabel("dB"); ar.legend(fontsize=6); ar.set_title(f"{variant.name}: rejection per corner")
     an.set_ylabel("input noise at 1 kHz [nV/rtHz]"); an.set_xticks([]); an.legend(fontsize=6)
