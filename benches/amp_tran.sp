@@ -2,7 +2,9 @@
 * {{cl_list}}. 1 % settling: last time |out - final| > 1 mV after the edge, with final = the output
 * at the end of the edge's window (so the buffer's own offset does not count as an error).
 * Echoes RESULT set_rise_<CL> / set_fall_<CL> (s after the edge; nan: never inside the band),
-* sr_rise_<CL> / sr_fall_<CL> (V/s, 10-90 %), vend_rise_<CL> / vend_fall_<CL>.
+* sr_rise_<CL> / sr_fall_<CL> (V/s, 10-90 %), vend_rise_<CL> / vend_fall_<CL>, t_edge_rise / t_edge_fall.
+* Writes wave_<CL>.txt: OUT over time (s, V) on a uniform grid of about {{wave_points}} points (the
+* linearized transient, every k-th point), for the datasheet's settling figure.
 {{libs}}
 .temp {{temp}}
 .include {{dut}}
@@ -13,6 +15,10 @@ Vin INP 0 pulse({{vlo}} {{vhi}} {{t1}} 20n 20n {{thalf}} 1)
 XA INP OUT OUT VDD VSS amp
 CL OUT 0 {CL}
 .control
+set wr_singlescale
+set wr_vecnames
+echo RESULT t_edge_rise {{t1}}
+echo RESULT t_edge_fall {{t2}}
 foreach cl {{cl_list}}
   alter CL $cl
   tran {{tstep}} {{tstop}}
@@ -36,6 +42,20 @@ foreach cl {{cl_list}}
   echo RESULT sr_fall_$cl $&sr_f
   echo RESULT vend_rise_$cl $&v_end_r
   echo RESULT vend_fall_$cl $&v_end_f
+  linearize v(out)
+  let nlin = length(time)
+  let kdec = floor((nlin - 1) / {{wave_points}}) + 1
+  let nw = floor((nlin - 1) / kdec) + 1
+  let time_s = vector(nw)
+  let v_out = vector(nw)
+  let iw = 0
+  dowhile iw < nw
+    let time_s[iw] = time[iw * kdec]
+    let v_out[iw] = v(out)[iw * kdec]
+    let iw = iw + 1
+  end
+  setscale time_s
+  wrdata wave_{$cl}.txt v_out
 end
 .endc
 .end

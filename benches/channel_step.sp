@@ -3,7 +3,9 @@
 * {{cl_list}} at PAD. 1 % settling: last time |PAD - final| > 1 mV after the edge, final = PAD at
 * the end of the edge's window (the buffer's offset does not count as an error).
 * Echoes RESULT set_rise_<CL> / set_fall_<CL> (s after the edge), vend_rise_<CL> / vend_fall_<CL>,
-* ovs_rise_<CL> (overshoot of the rising edge, fraction of the step).
+* ovs_rise_<CL> (overshoot of the rising edge, fraction of the step), t_edge_rise / t_edge_fall.
+* Writes wave_<CL>.txt: PAD over time (s, V) on a uniform grid of about {{wave_points}} points (the
+* linearized transient, every k-th point), for the datasheet's step-response figure.
 {{libs}}
 .temp {{temp}}
 .include {{dut}}
@@ -15,6 +17,10 @@ Vss VSS 0 0
 XCH {{dut_nodes}} channel
 CL PAD 0 {CL}
 .control
+set wr_singlescale
+set wr_vecnames
+echo RESULT t_edge_rise {{t1}}
+echo RESULT t_edge_fall {{t2}}
 foreach cl {{cl_list}}
   alter CL $cl
   tran {{tstep}} {{tstop}}
@@ -34,6 +40,20 @@ foreach cl {{cl_list}}
   echo RESULT vend_rise_$cl $&v_end_r
   echo RESULT vend_fall_$cl $&v_end_f
   echo RESULT ovs_rise_$cl $&ovs_r
+  linearize v(pad)
+  let nlin = length(time)
+  let kdec = floor((nlin - 1) / {{wave_points}}) + 1
+  let nw = floor((nlin - 1) / kdec) + 1
+  let time_s = vector(nw)
+  let v_pad = vector(nw)
+  let iw = 0
+  dowhile iw < nw
+    let time_s[iw] = time[iw * kdec]
+    let v_pad[iw] = v(pad)[iw * kdec]
+    let iw = iw + 1
+  end
+  setscale time_s
+  wrdata wave_{$cl}.txt v_pad
 end
 .endc
 .end

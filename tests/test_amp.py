@@ -106,6 +106,13 @@ def test_amp_rows_at_ci_corners(name, signoff_tmp):
     # outputs the report and the datasheet read
     out = signoff_tmp / name / "amp_bench"
     assert (out / "pm_over_cl.csv").exists() and (out / "cf_grid.csv").exists()
+    from whittle.views.plots import _read_wrdata
+    for c in corners:   # the step waveform at 1 nF, decimated, ending on the bench's own final value
+        R = res["results"][c]["tran_1n"]["results"]
+        t, vout = _read_wrdata(out / c / "tran_1n" / "wave_1n.txt")
+        assert 200 <= len(t) <= 1500, (c, len(t))
+        assert t[0] < R["t_edge_rise"] < R["t_edge_fall"] < t[-1], c
+        assert vout[-1] == pytest.approx(R["vend_fall_1n"], abs=2e-3), c
     assert doc["blocks"]["amp"]["bench_wall_s"]["amp_loopgain"] > 0
     if failing:
         pytest.xfail("open amp rows: " + ", ".join(

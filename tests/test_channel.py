@@ -50,7 +50,23 @@ def _signoff(d):
             "children": sorted(ly.cell(i.cell_index).name for i in top.each_inst()),
             "pins": sorted({s.text.string for li in ly.layer_indexes() if ly.get_info(li).datatype == 25
                             for s in top.shapes(li).each() if s.is_text()}),
-            "figures": bench["figures"], "rc": bench["rc"]}
+            "figures": bench["figures"], "rc": bench["rc"], "waves": _waves(d / "bench" / "channel_bench", bench)}
+
+
+def _waves(work, bench):
+    """Per corner and CL: points of the kept PAD waveform, its value at the falling edge and at the
+    end, beside the bench's own final values (vend_rise / vend_fall)."""
+    from whittle.views.plots import _read_wrdata
+    out = {}
+    for corner, raw in bench["results"].items():
+        for k in bench["figures"][corner]:
+            f = work / corner / "step" / f"wave_{k}.txt"
+            t, v = _read_wrdata(f) if f.exists() else ([], [])
+            at_fall = [x for tt, x in zip(t, v) if tt <= raw["t_edge_fall"]]
+            out[f"{corner}/{k}"] = {"n": len(t), "v_at_fall": at_fall[-1] if at_fall else None,
+                                    "v_last": v[-1] if v else None, "t_last": t[-1] if t else None,
+                                    "vend_rise": raw[f"vend_rise_{k}"], "vend_fall": raw[f"vend_fall_{k}"]}
+    return out
 
 
 def _cell_bbox(gds, name):
@@ -112,3 +128,13 @@ def test_channel_bench_rises_within_limit_at_typ_1nF(result):
 def test_channel_bench_falls_within_limit_at_typ_1nF(result):
     f = result["figures"]["typ"]["1n"]
     assert f["settle_fall_us"] is not None and f["settle_fall_us"] < SETTLE_LIMIT_US, f
+
+
+def test_channel_bench_keeps_the_pad_waveform(result):
+    """Every corner and CL leaves a decimated PAD waveform that agrees with the bench's own final
+    values (the datasheet's step-response figure draws it)."""
+    assert result["waves"], "no waveform entries"
+    for key, w in result["waves"].items():
+        assert 200 <= w["n"] <= 1500, (key, w["n"])
+        assert w["v_at_fall"] == pytest.approx(w["vend_rise"], abs=2e-3), key
+        assert w["v_last"] == pytest.approx(w["vend_fall"], abs=2e-3), key

@@ -93,4 +93,13 @@ def test_esd_rows_pass_ci_corners(esd_class):
                   "clamp_pos_cls_85", "clamp_neg_cls_85"):
             assert 0 < r[k] <= 1.0, (cn, k, r[k])
         assert r["leak_85"] > 0
+    from whittle.views.plots import _read_wrdata
+    for cn in spec.ci_corners:   # the clamp sweep: 0.1 mA .. 2x class current, both polarities
+        for pol, spot in (("pos", "clamp_pos_10mA"), ("neg", "clamp_neg_10mA")):
+            i, core, _ = _read_wrdata(BUILD / v.name / "esd_bench" / "schematic" / cn / "clamp" / f"sweep_{pol}.txt", 3)
+            a = [abs(x) for x in i]
+            assert a[0] == pytest.approx(1e-4) and a[-1] == pytest.approx(2e-3 * v.esd["current_mA"]), (cn, pol)
+            assert all(y > x for x, y in zip(core, core[1:])), (cn, pol, "excursion not rising with current")
+            at10 = core[min(range(len(a)), key=lambda k: abs(a[k] - 10e-3))]
+            assert at10 == pytest.approx(res["results"][cn][spot], abs=5e-3), (cn, pol)
     assert res["rc"] == 0

@@ -8,7 +8,8 @@ Benches (templates in benches/):
                    -> PM, GM, UGB; the same template on Cf-scaled DUTs gives the CL x Cf grid (typ)
   amp_dc.sp        open-loop gain (loop closed at DC), CMRR at DC / 1 kHz / 100 kHz, PSRR VDD/VSS,
                    input-referred noise (1 kHz, 10 kHz spot; integrated NOISE_BAND)
-  amp_tran.sp      1 % settling of a 0.1 V step, rising and falling, slew rate (1 nF; + class ends in full)
+  amp_tran.sp      1 % settling of a 0.1 V step, rising and falling, slew rate (1 nF; + class ends in full);
+                   the output waveform, decimated, in <corner>/tran_<CL>/wave_<CL>.txt
   amp_supply.sp    supply current incl. bias, and after a supply ramp from 0 V (start-up)
   amp_mc.sp        offset, local-mismatch Monte Carlo, fixed seed (typ; 30 runs full, 10 in CI)
   amp_range.sp     input common-mode range and output swing
@@ -34,6 +35,7 @@ NOISE_BAND = (1.0, 1e5)          # Hz, integration band of the input-referred no
 STEP = 0.1                       # V, settling step
 SETTLE_WINDOW = 40e-6            # s per edge
 RANGE_TOL = 0.01                 # V, error allowed in the ICMR / swing benches
+WAVE_POINTS = 1000               # points kept of each step waveform (amp_tran.sp wave_<CL>.txt)
 ALL_BENCHES = ("loopgain", "cfgrid", "dc", "tran", "supply", "mc", "range")
 
 
@@ -109,7 +111,7 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
             t2 = t1 + th + 20e-9
             for tc in tcls:
                 add("tran", c, fill("amp_tran.sp", cl_list=_cl_key(tc), vlo=lo, vhi=hi, t1=t1, t2=t2,
-                                    thalf=th, tstop=t2 + th, tstep="20n", v10=lo + 0.1 * STEP,
+                                    thalf=th, tstop=t2 + th, tstep="20n", v10=lo + 0.1 * STEP, wave_points=WAVE_POINTS,
                                     v90=lo + 0.9 * STEP, **{k: v for k, v in common.items() if k != "vcm"}),
                     f"tran_{_cl_key(tc)}")
         if "supply" in benches:

@@ -3,7 +3,8 @@ range (CL at PAD), at every corner of spec.corner_set(full), as parallel ngspice
 
 Benches (templates in benches/):
   channel_step.sp  0.1 V step on the selected mux input (SEL pins driven by ideal DC sources),
-                   up and back down; 1 % (1 mV) settling at PAD of each edge, rising overshoot
+                   up and back down; 1 % (1 mV) settling at PAD of each edge, rising overshoot; the
+                   PAD waveform per CL, decimated, in <corner>/step/wave_<CL>.txt
   channel_loop.sp  phase margin of the amp's loop as it sits in the channel: a bench-only copy of
                    the channel netlist (`open_loop_copy`) brings the amp's INN out as its own pin
                    and CORE out as another; the loop is broken at the INN gate (1 GH closes it at
@@ -25,6 +26,7 @@ from whittle.spec import load_spec
 STEP = 0.1                 # V
 SETTLE_WINDOW = 40e-6      # s per edge at CL <= 1 nF; longer for bigger classes (settle_window)
 T1 = 2e-6                  # s, rising edge
+WAVE_POINTS = 1000         # points kept of each PAD waveform (channel_step.sp wave_<CL>.txt)
 
 
 def spice_num(x: float) -> str:
@@ -135,7 +137,7 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
                       cl_list=cl_list)
         ins, sels = _sources(variant, sel, c.vdd, vcm, True, t2, window)
         decks.append((fill("channel_step.sp", in_sources=ins, sel_sources=sels, t1=T1, t2=t2,
-                           tstop=t2 + window, tstep=f"{window / 2000:.3g}", **common), work / c.name / "step", "step"))
+                           tstop=t2 + window, tstep=f"{window / 2000:.3g}", wave_points=WAVE_POINTS, **common), work / c.name / "step", "step"))
         meta.append((c.name, "step"))
         if not loop_ok:
             continue

@@ -1,5 +1,6 @@
 """ESD-cell bench suite: added pad capacitance over the signal range, protected-node excursion with
-+-10 mA and +-class current injected at PAD (corner temperature and 85 C), 85 C leakage
++-10 mA and +-class current injected at PAD (corner temperature and 85 C) and swept from 0.1 mA to
+twice the class current (corner temperature; <corner>/clamp/sweep_pos.txt, sweep_neg.txt), 85 C leakage
 (benches/esd_*.sp), at the spec corners in parallel with the matching cornerDIO section; the kit's
 own pad-diode peers once at typ (benches/esd_peer.sp). Results and tables in
 build/<variant>/esd_bench/<view>/, spec rows through the checker.
@@ -37,13 +38,17 @@ def kit_peer_areas() -> dict:
             out[name] = {"w_um": round(b.width(), 3), "h_um": round(b.height(), 3), "area_um2": round(b.width() * b.height(), 1)}
     return out
 N_CAP_POINTS = 7   # PAD bias points over 0 .. VDD
+SWEEP_STEP_A = 1e-4      # clamp sweep: 0.1 mA steps from 0.1 mA ...
+SWEEP_TO_CLASS = 2.0     # ... to twice the class current, each polarity (DC sweep: milliseconds)
 
 
 def bench_values(variant, corner, dut_file: Path) -> dict:
     vdd = corner.vdd
     vlist = " ".join(f"{vdd * k / (N_CAP_POINTS - 1):.4g}" for k in range(N_CAP_POINTS))
     return {"libs": libs_for(corner), "dut_file": str(dut_file), "temp": corner.temp, "vdd": vdd,
-            "vmid": round(vdd / 2, 6), "vlist": vlist, "vdd_plus": round(vdd + 0.8, 6), "i_cls": f"{variant.esd['current_mA'] * 1e-3:g}"}
+            "vmid": round(vdd / 2, 6), "vlist": vlist, "vdd_plus": round(vdd + 0.8, 6), "i_cls": f"{variant.esd['current_mA'] * 1e-3:g}",
+            "i_sweep_step": f"{SWEEP_STEP_A:g}",
+            "i_sweep_max": f"{SWEEP_TO_CLASS * variant.esd['current_mA'] * 1e-3:g}"}
 
 
 def run_esd_benches(variant, outdir, full: bool = False, view: str = "schematic", netlist_text: str | None = None,
