@@ -70,6 +70,37 @@ def corner_detail(doc: dict) -> list:
     return lines
 
 
+FIGURE_GROUPS = (("amp_", "Amplifier"), ("channel_", "Channel (mux input to PAD)"), ("mux_", "Mux"),
+                 ("esd_", "ESD cell"))
+
+
+def _caption(fn) -> str:
+    return " ".join((fn.__doc__ or "").split())
+
+
+def figure_section(plotters, msgs, figdir: Path) -> list:
+    """Markdown of the figures, grouped per block in the plotters' order, each with its plotter's
+    description; a figure whose data was missing is listed with the plotter's message instead."""
+    figdir = Path(figdir)
+    lines = ["## Figures", ""]
+    by_group = {}
+    for fn, msg in zip(plotters, msgs):
+        title = next((t for pre, t in FIGURE_GROUPS if fn.__name__.startswith(pre)), "Other")
+        by_group.setdefault(title, []).append((fn, msg))
+    order = [t for _, t in FIGURE_GROUPS] + ["Other"]
+    for title in sorted(by_group, key=order.index):
+        lines += [f"### {title}", ""]
+        for fn, msg in by_group[title]:
+            png = figdir / f"{fn.__name__}.png"
+            if png.exists():
+                lines += [f"![{fn.__name__}](figures/{png.name})", ""]
+                if _caption(fn):
+                    lines += [f"*{fn.__name__}*: {_caption(fn)}", ""]
+            else:
+                lines += [f"- *{fn.__name__}* not drawn: {msg}", ""]
+    return lines
+
+
 def run(variant, outdir) -> int:
     outdir = Path(outdir)
     p = report.path_for(variant.name)
@@ -80,7 +111,8 @@ def run(variant, outdir) -> int:
     figdir = outdir / "figures"
     figdir.mkdir(exist_ok=True)
     from whittle.views import plots
-    for msg in plots.make_all(variant, outdir, figdir):
+    msgs = plots.make_all(variant, outdir, figdir)
+    for msg in msgs:
         print(f"  datasheet: {msg}")
     md = [f"# Datasheet: {variant.name}", "",
           f"Output channel for off-chip capacitive transducers, IHP SG13G2 1.2 V CMOS. Load class "
@@ -101,11 +133,7 @@ def run(variant, outdir) -> int:
            "| | area [um2] |", "|---|---|", f"| this amplifier (prBoundary) | {_fmt(amp_area)} |",
            f"| paper (Sec. 5, with bias, 130 nm) | {PAPER_AREA_UM2:g} |",
            f"| same devices as SG13_dev PCells (sum of bounding boxes) | {_fmt(peer)} |"]
-    figs = sorted(figdir.glob("*.png"))
-    if figs:
-        md += ["", "## Figures", ""]
-        for f in figs:
-            md += [f"![{f.stem}](figures/{f.name})", ""]
+    md += [""] + figure_section(plots.PLOTTERS, msgs, figdir)
     layouts = sorted(outdir.glob("*.png"))
     if layouts:
         md += ["## Layouts", ""]

@@ -1,7 +1,8 @@
 """Datasheet figures, drawn from the bench outputs under build/<variant>/ (never from typed numbers).
 Each plotter returns a message; one whose data is missing says so and draws nothing.
-Where a bench keeps only scalars (the loop-gain and step benches write no curve files), the
-figure shows those scalars over CL / per corner against the spec-table limits instead of a curve."""
+Curves come from the files the benches write (loop-gain Bode, step waveforms of the amp and the
+channel, mux Ron sweep, ESD clamp sweep); the scalar figures (PM/UGB over CL, settling times per
+corner) are drawn beside them against the spec-table limits."""
 from __future__ import annotations
 
 import json
@@ -140,8 +141,8 @@ def _spice_val(s: str) -> float:
 
 @plotter
 def amp_loopgain_typ(variant, outdir: Path, figdir: Path) -> str:
-    """The loop-gain bench saves no |T|(f) curve, only its figures per CL (A0, UGB, PM, GM): those,
-    at typ over the CL sweep, schematic vs extracted."""
+    """The loop-gain figures per CL (A0, UGB, PM, GM) at typ over the CL sweep, schematic vs extracted
+    (the |T|(f) curves themselves: amp_bode)."""
     name = "amp_loopgain_typ"
     views = _amp_views(outdir)
     data = {}
@@ -187,6 +188,8 @@ def amp_loopgain_typ(variant, outdir: Path, figdir: Path) -> str:
 
 @plotter
 def amp_pm_ugb_vs_cl(variant, outdir: Path, figdir: Path) -> str:
+    """Phase margin and unity-gain bandwidth over the CL sweep (half the class minimum to twice its maximum)
+    per corner, schematic vs extracted, with the limits (pm_over_cl.csv)."""
     name = "amp_pm_ugb_vs_cl"
     views = _amp_views(outdir)
     data = {v: [r for r in _pm_rows(d, res) if _ok(r["CL_F"])] for v, (d, res) in views.items()}
@@ -236,6 +239,8 @@ def amp_pm_ugb_vs_cl(variant, outdir: Path, figdir: Path) -> str:
 
 @plotter
 def amp_settling(variant, outdir: Path, figdir: Path) -> str:
+    """1 % settling time (worse edge) of the 0.1 V step into 1 nF per corner against the limit (settling_1pct
+    measurements)."""
     name = "amp_settling"
     views = _amp_views(outdir)
     vals = {}
@@ -266,8 +271,8 @@ def amp_settling(variant, outdir: Path, figdir: Path) -> str:
 
 @plotter
 def channel_settling(variant, outdir: Path, figdir: Path) -> str:
-    """The channel step bench saves no waveform, only the settling times per edge and CL: bars per
-    corner and CL, schematic vs extracted."""
+    """Channel 1 % settling times at PAD per edge, corner and CL, schematic vs extracted (the
+    waveforms themselves: channel_step_waveform)."""
     name = "channel_settling"
     data = {}
     for view, _, _ in VIEWS:
@@ -331,6 +336,8 @@ def _read_wrdata(path: Path, ncols: int = 2) -> tuple:
 
 @plotter
 def mux_ron(variant, outdir: Path, figdir: Path) -> str:
+    """Mux on-resistance over the input voltage per corner (benches/mux_ron.sp ron_vs_vin.txt), or Ron at VDD/2
+    per corner where no curve was kept."""
     name = "mux_ron"
     curves, scal = {}, {}
     for view, _, _ in VIEWS:
@@ -383,6 +390,8 @@ def mux_ron(variant, outdir: Path, figdir: Path) -> str:
 
 @plotter
 def esd_clamp(variant, outdir: Path, figdir: Path) -> str:
+    """ESD cell at the spec points per corner: protected-node excursion at +-10 mA and +-class current (corner
+    temperature and 85 C), and the added pad capacitance."""
     name = "esd_clamp"
     data = {}
     for view, _, _ in VIEWS:
@@ -534,3 +543,230 @@ def amp_rejection_noise(variant, outdir: Path, figdir: Path) -> str:
     an.set_ylabel("input noise at 1 kHz [nV/rtHz]"); an.set_xticks([]); an.legend(fontsize=6)
     p = _save(fig, figdir, "amp_rejection_noise")
     return f"amp_rejection_noise: {'+'.join(views)}, {drawn} corner/view sets -> {p.name}"
+
+
+# ---------------------------------------------------------------- step-response waveforms (amp, channel)
+
+def _wave(path: Path):
+    """(t [s], v [V]) of a bench's wave_<CL>.txt, or None when absent or empty."""
+    if not path.exists():
+        return None
+    t, v = _read_wrdata(path)
+    return (t, v) if len(t) >= 2 else None
+
+
+def _step_curves(entries) -> list:
+    """entries: (view, corner, cl_key, wave file, RESULT dict). Keeps those whose waveform and edge
+    times exist; each curve carries the bench's own final values and settling times per edge."""
+    out = []
+    for view, corner, k, f, R in entries:
+        w = _wave(f)
+        tr, tf = _num(R.get("t_edge_rise")), _num(R.get("t_edge_fall"))
+        if w is None or not (_ok(tr) and _ok(tf)):
+            continue
+        out.append({"view": view, "corner": corner, "cl": k, "t": w[0], "v": w[1], "t_rise": tr, "t_fall": tf,
+                    "vend_rise": _num(R.get(f"vend_rise_{k}")), "vend_fall": _num(R.get(f"vend_fall_{k}")),
+                    "set_rise": _num(R.get(f"set_rise_{k}")), "set_fall": _num(R.get(f"set_fall_{k}"))})
+    return out
+
+
+def _step_figure(curves, band_V: float, limit_us, limit_label: str, title: str, node: str):
+    """Rows: one per CL; columns: rising edge, falling edge (full scale), then both edges as the
+    error to the edge's final value, zoomed to +-5 bands with the 1 % band shaded. Colour: corner;
+    solid: schematic, dashed: extracted; dotted verticals: the bench's settling times."""
+    cls = sorted({c["cl"] for c in curves}, key=_spice_val)
+    corners = _corner_order({c["corner"] for c in curves})
+    colors = {c: f"C{i % 10}" for i, c in enumerate(corners)}
+    lss = {v: s for v, s, _ in VIEWS}
+    fig, axs = plt.subplots(len(cls), 4, figsize=(15, 3.3 * len(cls) + 0.8), squeeze=False)
+    zoom = 5 * band_V * 1e3
+    for row, k in zip(axs, cls):
+        for c in (c for c in curves if c["cl"] == k):
+            for j, edge in enumerate(("rise", "fall")):
+                t0 = c[f"t_{edge}"]
+                t1 = c["t_fall"] if edge == "rise" else c["t"][-1]
+                sel = [i for i, t in enumerate(c["t"]) if t0 - 0.05 * (t1 - t0) <= t <= t1]
+                x = [(c["t"][i] - t0) * 1e6 for i in sel]
+                col, ls = colors[c["corner"]], lss.get(c["view"], "-")
+                row[j].plot(x, [c["v"][i] for i in sel], ls=ls, color=col, lw=1,
+                            label=f"{c['corner']} {c['view']}")
+                vend = c[f"vend_{edge}"]
+                if not _ok(vend):
+                    continue
+                row[2 + j].plot(x, [(c["v"][i] - vend) * 1e3 for i in sel], ls=ls, color=col, lw=1,
+                                label=f"{c['corner']} {c['view']}: "
+                                      + (f"{c[f'set_{edge}'] * 1e6:.3g} us" if _ok(c[f"set_{edge}"]) else "n.s."))
+                if _ok(c[f"set_{edge}"]):
+                    row[2 + j].axvline(c[f"set_{edge}"] * 1e6, color=col, ls=":", lw=1)
+        for j, edge in enumerate(("rising", "falling")):
+            row[j].set_title(f"CL = {k}F, {edge} edge", fontsize=9)
+            row[j].set_ylabel(f"V({node}) [V]")
+            ax = row[2 + j]
+            ax.axhspan(-band_V * 1e3, band_V * 1e3, color="tab:green", alpha=0.15,
+                       label=f"1 % band +-{band_V * 1e3:g} mV")
+            ax.set_ylim(-zoom, zoom)
+            if limit_us:
+                ax.axvline(limit_us, color="r", ls="--", lw=1, label=limit_label)
+            ax.set_title(f"CL = {k}F, {edge} edge: error to final value", fontsize=9)
+            ax.set_ylabel(f"V({node}) - final [mV]")
+        for ax in row:
+            ax.set_xlabel("time after the edge [us]")
+            ax.grid(True, alpha=0.3)
+        row[0].legend(fontsize=6)
+        row[2].legend(fontsize=6)
+        row[3].legend(fontsize=6)
+    fig.suptitle(title, fontsize=10)
+    return fig, cls, corners
+
+
+@plotter
+def amp_step_waveform(variant, outdir: Path, figdir: Path) -> str:
+    """Output of the unity-gain amplifier for the 0.1 V step into 1 nF per corner, both edges, with the
+    1 % band (benches/amp_tran.sp wave_1n.txt; settling times and final values from its RESULT lines)."""
+    name = "amp_step_waveform"
+    from whittle.benches.amp import STEP
+    entries = []
+    for view, (d, res) in _amp_views(outdir).items():
+        for corner, benches in (res.get("raw") or {}).items():
+            R = (benches.get("tran_1n") or {}).get("results")
+            if R:
+                entries.append((view, corner, "1n", d / corner / "tran_1n" / "wave_1n.txt", R))
+    curves = _step_curves(entries)
+    if not curves:
+        return _missing(name, f"no amp_bench*/<corner>/tran_1n/wave_1n.txt with its edge times in results.json "
+                              f"under {outdir} (re-run `sim`)")
+    lim = _spec_row("settling_1pct").bound()[1]
+    fig, _, corners = _step_figure(curves, 0.01 * STEP, lim, f"limit {lim:g} us",
+                                   f"{variant.name}: amp in unity gain, {STEP:g} V step into 1 nF per corner", "OUT")
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({len(curves)} curves, {len(corners)} corners)"
+
+
+@plotter
+def channel_step_waveform(variant, outdir: Path, figdir: Path) -> str:
+    """PAD of the channel for a 0.1 V step on the selected mux input, per CL and corner, pre-layout and
+    (where the extracted bench ran) post-layout (benches/channel_step.sp wave_<CL>.txt)."""
+    name = "channel_step_waveform"
+    entries, step, sel = [], None, None
+    for view, _, _ in VIEWS:
+        d = outdir / ("channel_bench" if view == "schematic" else f"channel_bench_{view}")
+        r = _load(d / "results.json") or {}
+        b = r.get("bench") or {}
+        step = step or _num(b.get("step_V"))
+        sel = sel or b.get("selected_input")
+        for corner, R in (r.get("raw") or {}).items():
+            for f in sorted((d / corner / "step").glob("wave_*.txt")):
+                entries.append((view, corner, f.stem[5:], f, R))
+    curves = _step_curves(entries)
+    if not curves:
+        return _missing(name, f"no channel_bench*/<corner>/step/wave_*.txt with its edge times in results.json "
+                              f"under {outdir} (re-run `sim`)")
+    step = step if step and _ok(step) else 0.1
+    views = sorted({c["view"] for c in curves}, key=lambda v: [x for x, _, _ in VIEWS].index(v))
+    lim = _spec_row("settling_1pct").bound()[1]
+    fig, cls, corners = _step_figure(
+        curves, 0.01 * step, lim, f"amp row limit {lim:g} us (1 nF, reference)",
+        f"{variant.name}: channel step {sel or 'IN'} -> PAD, {step:g} V, into CL at PAD ({', '.join(views)})", "PAD")
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({len(curves)} curves, {len(cls)} CL, {len(corners)} corners, views {', '.join(views)})"
+
+
+# ---------------------------------------------------------------- PM over CL with the Cf grid
+
+@plotter
+def amp_pm_cf_grid(variant, outdir: Path, figdir: Path) -> str:
+    """Phase margin (and UGB) over CL in the class for Cf at 70..130 % of its sized value, typical corner
+    (amp_bench/cf_grid.csv), beside the nominal typ curve over the whole sweep (pm_over_cl.csv); the
+    legend gives each Cf's worst in-class PM, the paper's Table 4 in one figure."""
+    name = "amp_pm_cf_grid"
+    d = outdir / "amp_bench"
+    grid = [{"cf": _num(r.get("cf_scale")), "CL_F": _num(r.get("CL_F")), "pm": _num(r.get("pm_deg")),
+             "ugb": _num(r.get("ugb_Hz"))} for r in _read_csv(d / "cf_grid.csv")]
+    grid = [g for g in grid if _ok(g["cf"]) and _ok(g["CL_F"])]
+    if not grid:
+        return _missing(name, f"no {d}/cf_grid.csv")
+    nominal = [r for r in _pm_rows(d, _load(d / "results.json") or {}) if r["corner"] == "typ" and _ok(r["CL_F"])]
+    pm_row = _spec_row("phase_margin")
+    scales = sorted({g["cf"] for g in grid})
+    cmap = matplotlib.colormaps["coolwarm"]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(9, 8), sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    for ax in (a1, a2):
+        _shade_class(ax, variant, 1e9)
+    if nominal:
+        x = [r["CL_F"] * 1e9 for r in nominal]
+        a1.plot(x, [r["pm_deg"] for r in nominal], color="0.5", lw=3, alpha=0.4, label="Cf 100 %, full CL sweep")
+        a2.plot(x, [r["ugb_Hz"] / 1e6 for r in nominal], color="0.5", lw=3, alpha=0.4)
+    for i, s in enumerate(scales):
+        rows = sorted((g for g in grid if g["cf"] == s), key=lambda g: g["CL_F"])
+        x = [g["CL_F"] * 1e9 for g in rows]
+        pms = [g["pm"] for g in rows if _ok(g["pm"])]
+        col = "k" if abs(s - 1.0) < 1e-9 else cmap(i / max(1, len(scales) - 1))
+        worst = f"worst {min(pms):.1f} deg" if pms else "no PM"
+        a1.plot(x, [g["pm"] for g in rows], marker="o", ms=4, color=col, lw=2 if s == 1.0 else 1.2,
+                label=f"Cf {s * 100:.0f} %: {worst}")
+        a2.plot(x, [g["ugb"] / 1e6 for g in rows], marker="o", ms=3, color=col, lw=2 if s == 1.0 else 1.2)
+    lo_t, lo_c = pm_row.bound("typ")[0], pm_row.bound("corner")[0]
+    a1.axhline(lo_t, color="r", lw=1.2, label=f"limit typ >= {lo_t:g} deg")
+    if lo_c != lo_t:
+        a1.axhline(lo_c, color="r", lw=1.2, ls=":", label=f"limit corners >= {lo_c:g} deg")
+    a1.set_ylabel("phase margin [deg]")
+    a2.set_ylabel("unity-gain frequency [MHz]")
+    a2.set_yscale("log")
+    a2.set_xlabel("CL [nF]")
+    for ax in (a1, a2):
+        ax.set_xscale("log")
+        ax.grid(True, which="both", alpha=0.3)
+    a1.legend(fontsize=7, ncol=2)
+    a1.set_title(f"{variant.name}: amp phase margin over CL with the Cf grid "
+                 f"({scales[0] * 100:.0f}..{scales[-1] * 100:.0f} % of the sized Cf), typ corner", fontsize=10)
+    p = _save(fig, figdir, name)
+    return f"{name}: {p.name} ({len(scales)} Cf values, {len({g['CL_F'] for g in grid})} CL)"
+
+
+# ---------------------------------------------------------------- ESD clamp voltage over injected current
+
+@plotter
+def esd_clamp_sweep(variant, outdir: Path, figdir: Path) -> str:
+    """Protected-node excursion beyond the rail over the current injected at PAD, 0.1 mA to twice the
+    class current, each polarity, per corner (benches/esd_clamp.sp sweep_pos.txt / sweep_neg.txt)."""
+    name = "esd_clamp_sweep"
+    curves = {}
+    for view, _, _ in VIEWS:
+        d = outdir / "esd_bench" / view
+        for pol in ("pos", "neg"):
+            for f in sorted(d.glob(f"*/clamp/sweep_{pol}.txt")):
+                i, core, pad = _read_wrdata(f, 3)
+                if len(i) >= 2:
+                    curves[(view, f.parent.parent.name, pol)] = ([abs(x) * 1e3 for x in i], core, pad)
+    if not curves:
+        return _missing(name, f"no {outdir}/esd_bench/<view>/<corner>/clamp/sweep_*.txt (re-run `sim`)")
+    lim = _spec_row("esd_clamp_10mA").bound()[1]
+    i_cls = variant.esd["current_mA"]
+    corners = _corner_order({c for _, c, _ in curves})
+    lss = {v: s for v, s, _ in VIEWS}
+    fig, axs = plt.subplots(1, 2, figsize=(12, 4.8), sharey=True)
+    for ax, pol, what in zip(axs, ("pos", "neg"), ("+I into PAD: V(CORE) - VDD", "-I out of PAD: VSS - V(CORE)")):
+        drawn = False
+        for (view, c, p), (i, core, pad) in sorted(curves.items(), key=lambda kv: corners.index(kv[0][1])):
+            if p != pol:
+                continue
+            col = f"C{corners.index(c) % 10}"
+            ax.plot(i, core, ls=lss.get(view, "-"), color=col, label=f"CORE {c} {view}")
+            if c == "typ" and view == "schematic" and max((abs(a - b) for a, b in zip(pad, core)), default=0) > 1e-3:
+                ax.plot(i, pad, ls=":", color=col, lw=1, label="V(PAD) typ")   # only where it differs from CORE
+            drawn = True
+        ax.axhline(lim, color="r", lw=1.2, label=f"limit <= {lim:g} V (at 10 mA)")
+        ax.axvline(i_cls, color="tab:orange", lw=1.2, ls="--", label=f"class {variant.esd_class}: {i_cls:g} mA")
+        if i_cls != 10:
+            ax.axvline(10, color="r", lw=0.8, ls=":", label="10 mA (spec row)")
+        ax.set_xscale("log")
+        ax.set_xlabel("injected current |I| [mA]")
+        ax.set_title(what if drawn else what + " (no data)", fontsize=9)
+        ax.grid(True, which="both", alpha=0.3)
+        ax.legend(fontsize=7)
+    axs[0].set_ylabel("excursion beyond the rail [V]")
+    fig.suptitle(f"{variant.name}: ESD cell ({variant.esd_class}), clamp voltage over injected current, "
+                 "corner temperature", fontsize=10)
+    p = _save(fig, figdir, name)
+    views = sorted({v for v, _, _ in curves})
+    return f"{name}: {p.name} ({len(curves)} curves, {len(corners)} corners, views {', '.join(views)})"
