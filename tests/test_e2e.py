@@ -75,6 +75,8 @@ def test_views_exist(built):
         assert (out / f).exists(), f
     ds = (out / "datasheet.md").read_text()
     assert "amp_current" in ds and "| amp |" in ds
+    for fig in ("amp_step_waveform", "channel_step_waveform", "amp_pm_cf_grid", "esd_clamp_sweep"):
+        assert f"](figures/{fig}.png)" in ds and (out / "figures" / f"{fig}.png").exists(), fig
 
 
 def test_layouts_clean(built):
