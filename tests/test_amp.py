@@ -139,3 +139,60 @@ def test_fault_output_w4_fails_phase_margin_at_heavy_load(name, signoff_tmp):
                              benches=("loopgain",), quiet=True)
     pm = lambda r: {(x["corner"], x["CL_F"]): x["pm_deg"] for x in r["pm_table"]}
     assert pm(res)[("typ", v.cl_max)] < pm(intact)[("typ", v.cl_max)] - 10
+
+
+@pytest.mark.parametrize("kind,i", [("nmos", 15e-9), ("pmos", 5e-9), ("nmos", 400e-9)])
+def test_current_sources_keep_the_minimum_width_and_the_reference_density(kind, i):
+    """A mirror output narrower than W_SRC_MIN becomes a longer device at least W_SRC_MIN wide, its width
+    from the device tables' density at that length and the reference's Vgs (not the l/L scaling,
+    which the reverse short-channel effect breaks)."""
+    from whittle.devices.characterize import density_at_vgs, vgs_at_density
+    from whittle.sizing import amp as A
+    dens = A.I_REF / A.W_REF
+    d = A.src(kind, i, A.L_NMIR, dens)
+    assert d["w"] * d["m"] >= A.W_SRC_MIN - 5e-9
+    vgs = vgs_at_density(kind, A.L_NMIR, dens)
+    got = density_at_vgs(kind, d["l"], vgs) * d["w"] * d["m"]
+    assert got == pytest.approx(i, rel=0.02)
+    if i / dens >= A.W_SRC_MIN:          # wide enough: the reference's own length
+        assert d["l"] == pytest.approx(A.L_NMIR)
+    else:
+        assert d["l"] > A.L_NMIR
+
+
+def test_series_entries_become_a_private_chain():
+    """A sizing entry with ns > 1 (the Rf bypass diode) is ns equal devices in series whose inner
+    nodes nothing else touches; the layout draws such runs as one serpentine."""
+    v = variant("highcap_mux8")
+    c = build_amp(v)
+    chain = [d for d in c.devices if d.name.startswith("MRFD_")]
+    ns = size_amp(v).devices["MRFD"]["ns"]
+    assert len(chain) == ns >= 2
+    assert chain[0].nodes[0] == "F" and chain[-1].nodes[2] == "A"
+    assert all(d.nodes[1] == "F" for d in chain)
+    inner = {d.nodes[2] for d in chain[:-1]}
+    users = [d.name for d in c.devices for n in d.nodes if n in inner]
+    assert len(users) == 2 * len(inner)
+    from whittle.blocks.amp import layout_devices
+    drawn = [d for d in layout_devices(c) if d.name.startswith("MRFD_")]
+    assert len(drawn) == 1 and drawn[0].params["chain"] == ns
+
+
+def test_search_margins_and_overlay():
+    """The sizing search scores a candidate by its worst normalised margin; a row at its limit scores 0,
+    a shortfall is negative, a figure that did not measure counts as a failure; the overlay adds the
+    stated parasitic caps inside the subcircuit."""
+    from whittle.sizing.search import OVERLAY_CPL, OVERLAY_GND, margins, score, with_overlay
+    ok = {"pm": 60.0, "ugb": 0.2, "idd": 8.0, "ripple_mV": 10.0, "cmrr": 80.0, "a0": 90.0, "settle": 20.0}
+    m = margins({"typ": dict(ok), "ss_lv_cold": dict(ok, pm=50.0)})
+    assert all(v == pytest.approx(0.0) for v in m.values())
+    m = margins({"typ": dict(ok, pm=55.0), "ff_hv_hot": dict(ok, cmrr=float("nan"))})
+    assert m[("typ", "pm")] == pytest.approx(-0.5) and m[("ff_hv_hot", "cmrr")] == -10.0
+    assert score(m) < -10.0
+    net = build_amp(variant("lowcap_mux4")).sim_spice()
+    over = with_overlay(net, 0.5)
+    body = over[over.index(".subckt amp"):over.index(".ends")]
+    added = [l for l in body.splitlines() if l.startswith("Cp")]
+    assert len(added) == len(OVERLAY_GND) + len(OVERLAY_CPL)
+    assert "Cpg0 A VSS 15.0f" in added
+    assert with_overlay(net, 0) == net

@@ -122,6 +122,33 @@ def lookup(dev: str, L: float, gm_id: float) -> dict:
     return res
 
 
+def _log_interp_len(dev: str, L: float, f):
+    """f(table of one length) evaluated at L [m], log-interpolated between the characterised lengths."""
+    t = tables(dev)["by_length"]
+    ls = sorted(float(k) for k in t)
+    x = min(max(L * 1e6, ls[0]), ls[-1])
+    for a, b in zip(ls, ls[1:]):
+        if a <= x <= b:
+            ya, yb = f(t[f"{a:g}"]), f(t[f"{b:g}"])
+            w = math.log(x / a) / math.log(b / a)
+            return ya + w * (yb - ya)
+    return f(t[f"{ls[-1]:g}"])
+
+
+def vgs_at_density(dev: str, L: float, id_w: float) -> float:
+    """|Vgs| at which `dev` of length L carries id_w [A per metre of width] (|Vds| = VDS, tt, 27 C)."""
+    return _log_interp_len(dev, L, lambda c: _interp([math.log(i) for i in c["id_w"]], c["vgs"], math.log(id_w)))
+
+
+def density_at_vgs(dev: str, L: float, vgs: float) -> float:
+    """Current per metre of width [A/m] of `dev` of length L at |Vgs| (log-interpolated in Id); beyond
+    the longest characterised length, that length's density scaled by 1/L."""
+    lmax = max(float(k) for k in tables(dev)["by_length"]) * 1e-6
+    if L > lmax:
+        return density_at_vgs(dev, lmax, vgs) * lmax / L
+    return math.exp(_log_interp_len(dev, L, lambda c: _interp(c["vgs"], [math.log(i) for i in c["id_w"]], vgs)))
+
+
 def width_for(dev: str, L: float, gm_id: float, current: float, w_min: float = 0.15e-6) -> float:
     """Width [m] that carries `current` at gm/Id, on a 5 nm grid, at least w_min."""
     w = current / lookup(dev, L, gm_id)["id_w"]

@@ -17,8 +17,18 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     c.notes.append(f"gain-boosted two-stage amplifier, load class {variant.load_class}")
 
     def m(nm, kind, nodes, role, scale=1.0):
-        # w is the total width over ng fingers, exactly as the layout draws it (finger_split)
-        c.add(nm, kind, nodes, role=role, **finger_split(kind, s[nm], scale))
+        # w is the total width over ng fingers, exactly as the layout draws it (finger_split);
+        # a sizing entry with ns > 1 is ns equal devices in series (nm_1 .. nm_ns, inner nodes nm_s1 ..)
+        p = dict(s[nm])
+        ns = p.pop("ns", 1)
+        if ns == 1:
+            c.add(nm, kind, nodes, role=role, **finger_split(kind, p, scale))
+            return
+        d, g, src_, b = nodes
+        for k in range(1, ns + 1):
+            top = d if k == 1 else f"{nm.lower()}_s{k - 1}"
+            bot = src_ if k == ns else f"{nm.lower()}_s{k}"
+            c.add(f"{nm}_{k}", kind, (top, g, bot, b), role=role, **finger_split(kind, p, scale))
 
     VDD, VSS = "VDD", "VSS"
     # --- bias: beta multiplier (PTAT in weak inversion) + start-up diodes from pb to nb

@@ -23,7 +23,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from whittle.devices.characterize import lookup
+from whittle.devices.characterize import density_at_vgs, lookup, vgs_at_density
 from whittle.sizing import equations as eq
 
 VT = 0.02585          # kT/q at 27 C
@@ -35,6 +35,7 @@ K_BETA = 4            # width ratio of the degenerated NMOS
 L_NMIR = 2e-6         # every NMOS current sink / mirror
 L_PMIR = 2e-6         # every PMOS current source / mirror
 W_REF = 4e-6          # reference devices (both types): density I_REF/W_REF, weak inversion
+N_BETA = 1.85         # slope factor of the beta multiplier's pair as the bias equation sees it (R from I_REF)
 RPPD_SHEET = 260.0    # Ohm/sq (kit typ), used to draw R
 RPPD_W = 0.5e-6
 W_START = 0.15e-6     # start-up diodes: minimum, short (high Vth) so they are off once biased
@@ -47,29 +48,36 @@ W_SK, L_SK = 1e-6, 1e-6
 CLASS = {
     # I_OUT: class-B quiescent current; OUT_RATIO: output / level-shift device ratio; CF/CM: compensation
     # caps; GAMMA: gma*Rf target; I1: main first-stage tail; I_B: gmb current; ZG_SCALE: booster zero
-    # over the output pole at the class's geometric-mean load (above 1: the zero sits above that pole,
-    # which keeps A's inductive Miller impedance (Rf*C_G1/gmb) from resonating with C_A inside the loop
-    # bandwidth at the light end; the heavy end is held by GAMMA).  Chosen by the Tian sweeps in
-    # benches/amp_loopgain.sp (scan recorded in the report).
-    # GMB_BALANCE: W/L of the gmb device MB_T over the load-matched value. At 1, G1 rests ~50 mV below
-    # the booster's mirror diode DA, the booster pair's halves see unequal Vds and an input common mode
-    # leaks through as a differential current: the booster, not the main stage, set CMRR at ~75 dB
-    # (CM gain traced node by node). Raising G1 to DA's level cancels it. The heavy class instead
-    # lowers DA (booster load W_BL 2 -> 1.4 um, MB_T twice its old size), which also gains it PM
-    # (W_BL = 1 um gained more but put the 30-run offset at 6.1 mV, limit 6); the light class loses
-    # PM that way, so it keeps W_BL and widens MB_T. The null moves across corners (MB_T is short,
-    # the load composite-long), so the values centre it between ss_lv_cold and ff_hv_hot.
-    # Light class: 1.5 since MB_T is netlisted with its drawn fingers (finger_split): the old 2.8 nulled
-    # a single 6.8 um schematic device the layout drew as 7 x 0.965 um fingers (schematic 106 dB,
-    # extracted 76 dB). Scan (schematic = extracted at DC now): 1.4 / 1.5 / 1.6 / 2.8 -> typ 121 / 97 /
-    # 91 / 77 dB, ss_lv_cold 78 / 79 / 80 / 97, ff_hv_hot 80 / 79 / 78 / 72; costs ~2 deg typ PM.
-    "0.1-1nF": dict(I_OUT=1.3e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=2.5, I1=0.45e-6,
-                    ZG_SCALE=2.0, I_B=300e-9, GMB_BALANCE=1.5, L_GMB=0.5e-6, W_BL=2e-6),
-    "1-10nF": dict(I_OUT=1.3e-6, OUT_RATIO=1, CF=0.39e-12, CM=0.10e-12, GAMMA=3.5, I1=0.45e-6,
-                   ZG_SCALE=8.0, I_B=300e-9, GMB_BALANCE=1.43, L_GMB=0.5e-6, W_BL=1.4e-6),
+    # over the output pole at the class's geometric-mean load; GMB_BALANCE: W/L of the gmb device MB_T
+    # over the load-matched value (it sets G1's rest level against the booster diode DA: an input common
+    # mode leaks through the Vds difference of the booster pair's halves, the CMRR null); W_BL: booster
+    # load width; L_GMB: gmb length. A class may also set module constants below (I_REF, I_REP, W_LSN,
+    # W_LSP, W_BP_TOP, L_BP_TOP, L_RF, W_RF, L_M2, GMID_M2, N_RX, W_M1, L_VTAIL, L_RFD): they apply while
+    # that class is sized.
+    #
+    # How the values were chosen (session 4): a (1+3) evolution search (docs/amp-search.md) over these
+    # 25 knobs, each candidate simulated at all 11 corners of the spec table (Tian loop gain over the
+    # class's CL range, 0.1 V step into 1 nF, supply ramp from 0 V, DC gain and CMRR) with a layout
+    # overlay on the schematic (ground C of 8-15 fF on A, G1, F, X, DA, VGRF, BL, BH, DM and 0.15-0.5 fF
+    # couplings between them), maximising the worst normalised margin (PM / 10 deg, UGB / 0.05 MHz,
+    # settling / 5 us, CMRR / 3 dB, supply current / 0.5 uA, post-ramp ripple / 5 mV). Then rounded
+    # and GMB_BALANCE re-centred on the CMRR null (heavy class 1.045 -> 1.10: CMRR min 79.6 -> 80.9 dB
+    # over 11 corners, PM at typ 60.08 -> 60.04 deg). The light class's W_BP_TOP 8.45 -> 4 um (area;
+    # ff_hv_hot PM +1.2 deg, CMRR min 83.2 -> 80.1 dB). The search found no point that passes every row
+    # at every corner; the residual failures are listed in tests/cases/known_failures.yaml.
+    "0.1-1nF": dict(I_OUT=1.84e-6, OUT_RATIO=0.86, CF=0.398e-12, CM=0.094e-12, GAMMA=2.06, I1=0.45e-6,
+                    ZG_SCALE=1.79, I_B=271e-9, GMB_BALANCE=1.47, L_GMB=0.5e-6, W_BL=2e-6,
+                    I_REF=172.5e-9, I_REP=5.45e-9, W_LSN=6.3e-6, W_LSP=14.2e-6, W_BP_TOP=4e-6, L_BP_TOP=9e-6,
+                    L_RF=0.885e-6, W_RF=0.935e-6, L_M2=0.3e-6, GMID_M2=21.9, N_RX=8, L_VTAIL=11.6e-6, L_RFD=20e-6),
+    "1-10nF": dict(I_OUT=1.3e-6, OUT_RATIO=1.03, CF=0.365e-12, CM=0.10e-12, GAMMA=2.04, I1=0.88e-6,
+                   ZG_SCALE=11.4, I_B=236e-9, GMB_BALANCE=1.10, L_GMB=0.5e-6, W_BL=1.61e-6,
+                   I_REF=199e-9, I_REP=4.58e-9, W_LSN=10.6e-6, W_LSP=22.2e-6, W_BP_TOP=5.1e-6, L_BP_TOP=4.95e-6,
+                   L_RF=0.31e-6, W_RF=0.3e-6, L_M2=0.395e-6, GMID_M2=23.9, N_RX=10, W_M1=1e-6, L_VTAIL=16e-6,
+                   L_RFD=40e-6),
 }
-W_VRA = 0.17e-6        # replica of M2 (V_A copy for Rm, Rf and the clamp): same L and current density
-                        # as M2, so its current follows from the width ratio
+W_VRA = 0.17e-6        # replica of M2 (V_A copy for the Rm loop and the clamp): same L and current density
+                        # as M2, so its current follows from the width ratio (its accuracy is not critical:
+                        # an error only offsets the Rm loop's current, which the main loop's integrator absorbs)
 I_REP = 7.5e-9         # Rf replica diode current
 L_M2 = 0.5e-6          # short: gm2*ro2 ~ 20 keeps node B's pole high
 GMID_M2 = 24.0
@@ -98,7 +106,11 @@ L_RF = 2e-6
 W_RF = 1e-6       # replica unit finger (MREP = m_rep of them, MRF ~ the same width): >= 1 um so the
                   # narrow-width Vth shift of this kit's PSP model neither skews the MRF/MREP ratio nor
                   # differs between schematic and drawn fingers (0.15 um fingers moved Rf off its value)
-W_RFD, L_RFD = 0.15e-6, 10e-6   # Rf bypass diode F -> A (see whittle.netlist.amp)
+W_RFD, L_RFD = 0.15e-6, 40e-6   # Rf bypass diode F -> A (see whittle.netlist.amp): drawn as 10 um
+                  # long devices in series (one serpentine, common gate F). 40 um instead of 10: its
+                  # leakage at 85 C shunts Rf (20 nS of Rf's 75 nS at ff_hv_hot with 10 um) and moved the
+                  # booster zero off the output pole (heavy-load PM at ff_hv_hot 39.9 -> 43.6 deg)
+L_RFD_UNIT = 5e-6
 
 
 # estimate-only factors, measured at the operating point (op gm/gds of the composite devices)
@@ -117,7 +129,35 @@ W_MAX = 10e-6          # model validity: W <= 10 um per device; wider ones becom
 
 def dev(w, l, ng=1, m=1):
     k = math.ceil(w / W_MAX - 1e-9)
-    return {"w": _grid(w / k), "l": l, "ng": ng, "m": m * k}
+    return {"w": _grid(w / k), "l": round(l / 5e-9) * 5e-9, "ng": ng, "m": m * k}
+
+
+W_SRC_MIN = 0.7e-6     # narrowest current-source finger: below it this kit's narrow-width Vth shift moves
+                       # with corner and temperature, so a 0.2 um Rf-replica source stopped tracking the
+                       # output current (I_rep / I_out 4.1e-3 .. 11.7e-3 over the 11 corners; 0.7 um wide
+                       # and 8 um long: 5.7e-3 .. 7.2e-3; the booster tail / main tail 1.4 % .. 4.2 % ->
+                       # 2.4 % .. 3.3 %). 1 um needed 12 um long devices, beyond the characterised
+                       # lengths, and tracked worse at cold.
+
+
+def src(kind, i, l, dens, w_min=None, l_min=None):
+    """A mirror output carrying i from a reference of density dens (A per metre of width at length l,
+    the reference's length): one device of width i/dens, or, where that would be narrower than w_min,
+    a longer device (a multiple of l, at least l_min) at least w_min wide, its width from the device
+    tables' current density at that length and the reference's Vgs (a long device carries more than
+    l/L of the reference density here: reverse short-channel effect, 1.8x at 6 um for nmos)."""
+    w_min = W_SRC_MIN if w_min is None else w_min
+    w = i / dens
+    if w >= w_min and (l_min is None or l_min <= l):
+        return dev(w, l)
+    vgs = vgs_at_density(kind, l, dens)
+    k = max(1, math.ceil((l_min or l) / l - 1e-9))
+    while True:
+        L = l * k
+        w = i / density_at_vgs(kind, L, vgs)
+        if w >= w_min:
+            return dev(w, L)
+        k += 1
 
 
 # ---- finger split: decided here once; the netlist (whittle.netlist.amp) writes it as w (total) / ng and
@@ -197,21 +237,25 @@ def c_keys():
 
 
 def size_amp(variant, **overrides) -> AmpDesign:
-    """overrides: any key of CLASS[load_class] (exploration only; the shipped design uses none)."""
+    """overrides: any key of CLASS[load_class] or any module constant (exploration and fault tests only;
+    the shipped design uses none). A CLASS entry may also set a module constant for its class (e.g.
+    the output level-shift width W_LSN): it applies while that class is sized."""
     g = globals()
-    consts = {k: overrides.pop(k) for k in list(overrides) if k.isupper() and k in g and k not in c_keys()}
-    if consts:  # module-constant overrides: evaluate with them, then restore
-        saved = {k: g[k] for k in consts}
-        g.update(consts)
-        try:
-            return size_amp(variant, **overrides)
-        finally:
-            g.update(saved)
     c = dict(CLASS[variant.load_class])
-    unknown = set(overrides) - set(c)
+    c.update(overrides)
+    unknown = {k for k in c if k not in g and k not in c_keys()}
     if unknown:
         raise KeyError(f"unknown sizing overrides {sorted(unknown)}")
-    c.update(overrides)
+    consts = {k: c.pop(k) for k in list(c) if k in g}
+    saved = {k: g[k] for k in consts}
+    g.update(consts)      # module constants of this class (and overrides): evaluate with them, then restore
+    try:
+        return _size_amp(variant, c)
+    finally:
+        g.update(saved)
+
+
+def _size_amp(variant, c: dict) -> AmpDesign:
     I_B = c["I_B"]        # booster second stage (gmb) current
     i_out, Cf, Cm = c["I_OUT"], c["CF"], c["CM"]
     L_GMB, W_BL = c["L_GMB"], c["W_BL"]
@@ -274,7 +318,7 @@ def size_amp(variant, **overrides) -> AmpDesign:
     i_vra = i2 * W_VRA / w_m2
     # same composite W/L as the booster load, times the current ratio: G1 sits at the load's gate voltage
     w_gmb = c["GMB_BALANCE"] * (I_B / (i_tail_a / 2)) * L_GMB * W_BL / (L_BL_BOT + L_BL_TOP)
-    r_bias = N_SLOPE * VT * math.log(K_BETA) / I_REF
+    r_bias = N_BETA * VT * math.log(K_BETA) / I_REF
 
     devices = {
         # bias
@@ -295,14 +339,15 @@ def size_amp(variant, **overrides) -> AmpDesign:
         "MAN_B": dev(W_BP_BOT, L_BP_BOT), "MAN_T": dev(W_BP_TOP, L_BP_TOP),
         "MALD_B": dev(W_BL, L_BL_BOT), "MALD_T": dev(W_BL, L_BL_TOP),
         "MALO_B": dev(W_BL, L_BL_BOT), "MALO_T": dev(W_BL, L_BL_TOP),
-        "MAT": dev(w_tail_a, L_NMIR),
+        "MAT": src("nmos", i_tail_a, L_NMIR, n_dens),
         # gmb: composite PMOS scaled from the booster load by I_B / (i_tail_a/2)
         "MB_B": dev(GMB_LIMIT * I_B / p_dens, L_PMIR), "MB_T": dev(w_gmb, L_GMB),
         # composite sink: the top device (S_SINK_TOP x the bottom's W/L) multiplies the sink's ro
         "MBS_B": dev(I_B / n_dens, L_NMIR), "MBS_T": dev(I_B / n_dens * S_SINK_TOP * L_SINK_TOP / L_NMIR, L_SINK_TOP),
         "CF": {"w": _grid(math.sqrt(Cf / 1.5e-3)), "l": _grid(math.sqrt(Cf / 1.5e-3)), "m": 1},
-        "MRF": dev(w_rf, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep), "MRFD": dev(W_RFD, L_RFD),
-        "MREPS": dev(I_REP / p_dens, L_PMIR), "MVRAS": dev(i_vra / p_dens, L_PMIR),
+        "MRF": dev(w_rf, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep),
+        "MRFD": dict(dev(W_RFD, L_RFD_UNIT), ns=max(1, round(L_RFD / L_RFD_UNIT))),
+        "MREPS": src("pmos", I_REP, L_PMIR, p_dens), "MVRAS": src("pmos", i_vra, L_PMIR, p_dens),
         "MVRA": dev(W_VRA, L_M2),
         "MCLA": dev(W_CLAMP, L_CLAMP),
         # Rm loop
