@@ -464,9 +464,11 @@ def nearest_tap(rc, point):
     return min(rc.taps, key=lambda t: (rc.taps[t].x - point.x) ** 2 + (rc.taps[t].y - point.y) ** 2)
 
 
-def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL) -> Extraction:
+def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL, trace=None) -> Extraction:
     """Extract R networks and C of the nets of `top` in `gds`. lvsdb: the kit LVS result for device terminals
-    (None: pins only, e.g. test structures). nets: names to keep (default every net)."""
+    (None: pins only, e.g. test structures). nets: names to keep (default every net). trace: a list that, when
+    given, receives one (net_a, layer_a, box_a, net_b, layer_b, box_b, aF) per coupling piece (where each
+    coupling comes from; whittle.extract.coupling reads it). The result does not depend on it."""
     L = _Layout(Path(gds), top)
     co, dbu = L.co, L.dbu
     halo_um = co.sidehalo.value
@@ -815,6 +817,8 @@ def extract(gds, top: str, lvsdb=None, nets=None, max_cell_um: float = MAX_CELL)
         # each coupling piece goes whole to the node that carries most of it on either side: spreading it
         # over every node pair fills the simulator's matrix (an op of a 100-device block went from seconds
         # to minutes) for a negligible gain in accuracy
+        if trace is not None:
+            trace.append((na, la, ba, nb, lb, bb, val_af))
         va = _top1(dist[na](la, ba))
         vb = _top1(dist[nb](lb, bb))
         for i, x in enumerate(va):
