@@ -64,9 +64,13 @@ def tie_row(cell, pins, kind: str, x0: int, x1: int, y0: int, net: str = "B", la
 
 
 def mos(kind: str, w: float, l: float, ng: int = 1, tap: bool = True, name: str | None = None,
-        ly: db.Layout | None = None, labels: bool = True) -> Primitive:
+        ly: db.Layout | None = None, labels: bool = True, sep_bus: int = 0, sep_gate: int = 0,
+        d_cuts: int | None = None) -> Primitive:
     """One MOS device.  kind: 'nmos' | 'pmos'; w, l in um (w total, w/ng >= 0.30 and on the 5 nm
-    grid); ng fingers; tap draws the body tie (pin B).  Pins: D (Metal2), G, S, B (Metal1)."""
+    grid); ng fingers; tap draws the body tie (pin B).  Pins: D (Metal2), G, S, B (Metal1).
+    sep_bus, sep_gate (nm, default 0): extra distance from the drain strips to the source bus, from the
+    source strips to the gate bar (less Metal1 coupling between the terminals' nets). d_cuts: at most
+    this many contacts per drain strip (centred), so the drain strips are short beside the source strips."""
     if kind not in ("nmos", "pmos"):
         raise ValueError(kind)
     ly = ly or new_layout()
@@ -89,14 +93,19 @@ def mos(kind: str, w: float, l: float, ng: int = 1, tap: bool = True, name: str 
 
     cy = contact_row(wf, CNT, CNT_PITCH, CNT_ENC_ACT)
     c_bot, c_top = cy[0] - CNT // 2, cy[-1] + CNT // 2
-    d_bot = c_bot - M1_ENDCAP
-    d_top = max(c_top + M1_ENDCAP, d_bot + snap(RULES["M1_d"] * 1e6 / STRIP_W))   # M1.d on the strip
+    cy_d = cy
+    if d_cuts and len(cy) > d_cuts:
+        k0 = (len(cy) - d_cuts) // 2
+        cy_d = cy[k0:k0 + d_cuts]
+    d_bot = cy_d[0] - CNT // 2 - M1_ENDCAP
+    d_top = max(cy_d[-1] + CNT // 2 + M1_ENDCAP, d_bot + snap(RULES["M1_d"] * 1e6 / STRIP_W))   # M1.d on the strip
     bus_top = min(-M1_SPACE, d_bot - M1_SPACE)
     bus_top = min(bus_top, -GATE_ENDCAP - 20)      # keep the bus clear of the gate end (visual)
     bus_top = -200 if bus_top > -200 else bus_top
+    bus_top -= sep_bus
     src_x, drn_x = cols[0::2], cols[1::2]
     for i, x in enumerate(cols):
-        for y in cy:
+        for y in (cy if i % 2 == 0 else cy_d):
             draw(cell, "Cont", box(x - CNT // 2, y - CNT // 2, x + CNT // 2, y + CNT // 2))
         if i % 2 == 0:
             draw(cell, "Metal1", box(x - STRIP_W // 2, bus_top, x + STRIP_W // 2, c_top + M1_ENDCAP))
@@ -120,7 +129,7 @@ def mos(kind: str, w: float, l: float, ng: int = 1, tap: bool = True, name: str 
 
     # gates joined by a poly bar above the Activ, contacted, Metal1 bar on top (pin G)
     g_bot = max(d_top + M1_SPACE, wf + POLY_ACT, c_top + M1_ENDCAP + M1_SPACE)
-    g_bot = max(g_bot, wf + CNT_POLY_ACT - CNT_ENC_POLY)
+    g_bot = max(g_bot, wf + CNT_POLY_ACT - CNT_ENC_POLY) + sep_gate
     g_top = g_bot + GATE_BAR
     gx0, gx1 = gates[0], gates[-1] + lg
     if gx1 - gx0 < 310:
