@@ -4,8 +4,10 @@ Floor plan (y up), four device rows around one routing channel (FOLD = True):
     outer PMOS row (taps down to the VDD rail, gate bars up; gate escapes along the top edge)
     VDD rail (Metal1, pin VDD), shared by the ntap rows of both PMOS rows
     inner PMOS row (mirrored: taps up, gate bars down toward the channel)
-    channel: one Metal3 track per net (nets with disjoint spans share a track); the bias resistor RB
-             lies folded under the tracks; the cmim caps sit over the channel (Metal5/TM1)
+    channel: one Metal3 track per net (nets with disjoint spans share a track); the hot nets'
+             tracks (compensation-cap plates, Rf gate) at its bottom, separated by VDD shield
+             segments, the VDD track above them; the bias resistor RB lies folded under the
+             tracks; the cmim caps sit over the channel (Metal5/TM1)
     inner NMOS row (taps down, gate bars up toward the channel)
     VSS rail (Metal1, pin VSS), shared by the ptap rows of both NMOS rows
     outer NMOS row (mirrored: taps up, gate bars down; gate escapes along the bottom edge)
@@ -16,7 +18,10 @@ from both PMOS rows; the outer NMOS row crosses the inner one on Metal4 and turn
 below the channel where it can (else Metal4 through the channel). A stub lands with a via on its
 net's track. Stub positions are chosen greedily against every shape already drawn (per metal, with
 the kit spacing); a device whose stubs find no room gets a wider slot and the plan is redrawn, so
-any netlist the designer hands over routes without edits.
+any netlist the designer hands over routes without edits. Stubs of hot nets keep apart from other
+signal stubs (space and a sidewall-coupling budget); the search is run for a few settings of these
+(TUNINGS) and the least coupled plan within AREA_TARGET is drawn (see the coupling constants below;
+whittle.extract.coupling measures the result).
 Compact device forms: a run of equal series MOS (one gate, one body, private inner nodes, e.g. the
 MRX chain) is one serpentine under one gate (chain_prim); every other device is drawn with the
 ng fingers of w/ng the netlist carries (split once by whittle.sizing.amp.finger_split, so the
@@ -32,6 +37,7 @@ draw(variant, circuit, gds_path, **faults): faults are planted-fault switches fo
   spacing_cut=True     one Metal3 shape 0.10 um from a track (DRC M3.b must fire)"""
 from __future__ import annotations
 
+import functools
 import math
 from pathlib import Path
 
@@ -57,6 +63,7 @@ TRACK_PAD = (500, 290)   # Metal3 pad of a track via: 0.19 cut + 0.05 on every s
 GAP = 1000           # between device cells: room for a source escape stack and its stub
 FOLD = True          # four device rows (two per kind) around the one channel
 SMALL_GAP = 400
+FAR_REACH = 900      # last resort before a wider slot: a stub this far beside its cell
 REACH = 400          # a gate or drain stub may stand this far beside its cell (its bar / strap extended)      # after a cell whose source is on the row rail (no escape) and between same-well cells
 ESC = 450            # gate escape: stack centre below/above the gate bar edge
 ZONE = 1100          # escape zone between a row edge and the track band
@@ -67,17 +74,85 @@ TIE_SPACE = 300
 RB_GAP = 200         # poly space between RB bodies under one shared SalBlock (Gat.b 0.18)
 MAX_FINGER = {k: round(v * 1e9) for k, v in _MAX_FINGER.items()}   # nm; the split is the sizing's
 
+# ---- coupling. Hot nets: those whose coupling to other signal nets costs phase margin (high
+# impedance, inside the compensation loops): both plates of the compensation caps and the Rf gate.
+# Their tracks form a group at the bottom of the band (hot rows 0, 2, 4, ..., VDD shield segments on
+# the odd rows between them where a hot track has another track on the far side, the VDD track on
+# top of the group); their stubs keep apart from other signal stubs; devices joining a hot net to
+# another signal net get short drain strips; the caps go where their plates cover few hot stubs.
+SUPPLIES = ("VDD", "VSS")
+HOT_CAP_ROLES = ("comp_",)          # compensation caps: the nets of both plates
+HOT_GATE_ROLES = ("booster_rf",)    # the floating Rf device: its gate (replica) net
+# hot stub rules, (Metal2 space, Metal4 space, budget): least space between a hot stub and another
+# signal stub (nm), and most sidewall coupling of a hot stub to one other net's stubs (aF, over the
+# length both surely run side by side). The greedy router's result (slot widening) depends on them
+# chaotically, so draw() tries each and keeps the least coupled plan below AREA_TARGET.
+TUNINGS = [(400, 900, 500), (400, 800, 500), (800, 900, 500), (700, 900, 500), (800, 800, 500)]
+AREA_TARGET = 2975e6                # nm2 (the amp_area limit is 3000 um2)
+PAIR_BUDGET = 100000                # aF: all stubs of a hot net and another net together (off)
+HOT_SIDEWALL = {"Metal2": (40.981, -0.033), "Metal4": (49.526, 0.004)}   # kit sidewall k (aF/um), offset (um)
+HOT_REACH = 8000                    # nm: beyond this no sidewall coupling (the kit's side halo)
+HOT_SEP = 400                       # nm: extra Metal1 room between terminals of such devices ...
+FORCE_SEP = False                   # ... only where it does not make the row taller
+HOT_D_CUTS = 2                      # contacts per drain strip of devices joining a hot drain/source pair
+HOT_ROW_GAP = 4000                  # hot nets on one row: this far apart end to end
+HOT_GAP = 1000                      # other nets' tracks sharing a row with a hot track end this far from it
+SHIELD_EXT = 1000                   # shield segments reach this far past what they guard
+CAP_VIA_X = 1430                    # cap's TopVia1 stack to the MIM edge: its TopMetal1 pad clear of the Metal5 rim
+CAP_HOT_GAP = 8000                  # between caps of different hot nets (the sidewall cut-off)
+PLATE_AF_PER_UM = 25                # a 0.38 um Metal4 stub under a Metal5 plate (kit M5/M4 overlap)
+CAP_HOT_GROWTH = 3                  # cap placement: a hot net's track length counts this much more
+CAP_UNDER_W = 1                     # cap placement: cost of 1 nm of Metal4 under a plate, in nm of track ...
+CAP_UNDER_HOT = 4                   # ... times this where a hot net is involved (else not counted)
+# critical pairs: the feedback cap's nets against the output stage's nets (light loads only)
+CRIT_CAP_ROLES = ("comp_cf",)
+CRIT_OUT_ROLES = ("stage2", "stage2_source", "output_levelshift")
+CRIT_MAX_CL = 0.5e-9                # F: they apply to a load class reaching below this
+CRIT_BUDGET = 40                    # aF: stubs of a critical pair, all together (upper-bound lengths)
+CRIT_UNDER_W = 50                   # cap placement: weight of output-stage shapes under the Cf plate
+
+
+def crit_nets(circuit, hot):
+    """(the feedback cap's nets, the output stage's nets): a few tenths of a fF between the two
+    groups make a second loop that costs most of the phase margin at light load (measured:
+    0.5 fF F-BH, lowcap, 0.1 nF: 57 -> 15 deg), so they keep much further apart than other pairs."""
+    a = {n for d in circuit.devices if d.kind == "cmim" and d.role in CRIT_CAP_ROLES for n in d.nodes}
+    b = {n for d in circuit.devices if d.role in CRIT_OUT_ROLES for n in (d.nodes[0], d.nodes[2])}
+    return a - set(SUPPLIES), b - set(SUPPLIES) - set(hot)
+
+
+def hot_nets(circuit):
+    out = []
+    for d in circuit.devices:
+        if d.kind == "cmim" and d.role.startswith(HOT_CAP_ROLES):
+            cand = d.nodes
+        elif d.role in HOT_GATE_ROLES:
+            cand = (d.nodes[1],)
+        else:
+            continue
+        for n in cand:
+            if n not in out and n not in SUPPLIES:
+                out.append(n)
+    return out
+
+
+# roles kept in one row side by side (the Rf device beside its replica: matched, and the hot nets
+# F, VGRF, A stay short)
+BIND_ROLES = [("clamp_a", "replica_rf", "booster_rf", "booster_rf_bypass")]
+
 # placement order by role (left to right); matched groups are kept adjacent
-NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "replica_m2", "replica_rf", "clamp_a",
-              "booster_tail", "booster_pair", "main_tail", "main_pair", "booster_sink", "booster_rf",
-              "rm_mirror", "stage2", "output_levelshift", "output"]
-PMOS_ORDER = ["main_dc_resistor", "bias_pmirror", "replica_source", "rm_tail", "rm_pair", "booster_load",
-              "main_load", "booster_gmb_limit", "booster_gmb", "stage2_source", "output_levelshift", "output"]
+NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "booster_tail", "main_tail", "main_pair",
+              "booster_pair", "booster_sink", "replica_m2", "clamp_a", "replica_rf", "booster_rf",
+              "booster_rf_bypass", "rm_mirror", "stage2", "output_levelshift", "output"]
+PMOS_ORDER = ["bias_pmirror", "main_dc_resistor", "main_load", "booster_load", "booster_gmb_limit",
+              "booster_gmb", "rm_tail", "rm_pair", "replica_source", "stage2_source", "output_levelshift",
+              "output"]
 
 
 # --------------------------------------------------------------------------------------------
 # devices
-def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=None) -> Primitive:
+def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=None, sep_bus: int = 0,
+               sep_gate: int = 0) -> Primitive:
     """A MOS narrower than one contact (w/ng < 0.30 um): a dogbone Activ (0.30 square contact pads
     0.07 from the gate, as the kit's own PCell draws it). Same pins as mos.mos: D (Metal2 strap),
     G (Metal1 bar above), S (Metal1 bus below), B (tie row)."""
@@ -102,7 +177,7 @@ def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=
         _cuts(cell, x, y0, x + padw, y1, CNT_ENC_ACT)
         paint(cell, "Metal1", box(x, y0, x + padw, y1))
     # gates and the contacted poly bar above
-    g_bot = y1 + M1_SPACE
+    g_bot = y1 + M1_SPACE + sep_gate
     gx0, gx1 = gates[0], gates[-1] + lg
     if gx1 - gx0 < 310:
         c = (gx0 + gx1) // 2
@@ -124,7 +199,7 @@ def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=
         sx0, sx1 = c - 250, c + 250
     add_pin(cell, pins, "D", "Metal2", box(sx0, vy - 145, sx1, vy + 145), False)
     # sources: even pads down to a bus
-    bus_top = min(y0, -GATE_ENDCAP) - M1_SPACE
+    bus_top = min(y0, -GATE_ENDCAP) - M1_SPACE - sep_bus
     for x in xs[0::2]:
         paint(cell, "Metal1", box(x, bus_top, x + padw, y1))
     add_pin(cell, pins, "S", "Metal1", box(0, bus_top - 300, ax, bus_top), False)
@@ -202,7 +277,7 @@ def chain_prim(kind: str, w: float, l: float, n: int, name: str, ly) -> Primitiv
     return pr
 
 
-def device_prim(d, ly, scale=1.0) -> Primitive:
+def device_prim(d, ly, scale=1.0, sep=(0, 0), d_cuts=None) -> Primitive:
     """The drawn MOS for Circuit device d: exactly the fingers the netlist carries (w total over
     ng*m equal fingers, split once by whittle.sizing.amp.finger_split), so the extracted devices have
     the schematic's finger width. scale (a fault option) shrinks every finger."""
@@ -221,10 +296,11 @@ def device_prim(d, ly, scale=1.0) -> Primitive:
     if wf > MAX_FINGER[d.kind]:
         raise ValueError(f"{d.name}: finger {wf} nm wider than {MAX_FINGER[d.kind]} nm")
     lum = p["l"] * 1e6
-    name = f"dev_{d.name}"
+    name = f"dev_{d.name}" + ("_s" if any(sep) or d_cuts else "")
     if wf < 300:
-        return narrow_mos(d.kind, wtot / 1000, lum, ng, name, ly)
-    pr = mos(d.kind, wtot / 1000, lum, ng, name=name, ly=ly, labels=False, tap=False)
+        return narrow_mos(d.kind, wtot / 1000, lum, ng, name, ly, sep_bus=2 * sep[0], sep_gate=2 * sep[1])
+    pr = mos(d.kind, wtot / 1000, lum, ng, name=name, ly=ly, labels=False, tap=False, sep_bus=sep[0],
+             sep_gate=sep[1], d_cuts=d_cuts)
     _add_tie(pr, d.kind)
     return pr
 
@@ -246,23 +322,47 @@ def _add_tie(pr, kind):
 # routing bookkeeping
 class Obstacles:
     """Shapes per metal with their nets; a candidate is legal if it keeps min space to every
-    shape of another net."""
+    shape of another net. Shapes are binned by x for speed."""
+    BIN = 2000
 
     def __init__(self):
         self.shapes = {}
+        self._bins = {}
 
     def add(self, metal, b, net):
         self.shapes.setdefault(metal, []).append((b, net))
+        bins = self._bins.setdefault(metal, {})
+        for k in range(b.left // self.BIN, b.right // self.BIN + 1):
+            bins.setdefault(k, []).append((b, net))
+
+    def drop(self, metal, net, where):
+        """Remove the shapes of `net` on `metal` (all of them lie in the box `where`)."""
+        self.shapes[metal] = [(b, n) for b, n in self.shapes.get(metal, []) if n != net]
+        bins = self._bins.get(metal, {})
+        for k in range(where.left // self.BIN, where.right // self.BIN + 1):
+            if k in bins:
+                bins[k] = [(b, n) for b, n in bins[k] if n != net]
 
     def free(self, metal, b, net, space=None, own=None):
         sp = space if space is not None else (180 if metal == "Metal1" else 240)   # Mn.e: wide, long runs
         g = b.enlarged(sp, sp)
-        for o, n in self.shapes.get(metal, []):
-            if n == own or not g.overlaps(o):
-                continue
-            if n != net or not b.touches(o):   # same net: touch (merge) or keep the space
-                return False
+        bins = self._bins.get(metal, {})
+        seen = set()
+        for k in range(g.left // self.BIN, g.right // self.BIN + 1):
+            for o, n in bins.get(k, ()):
+                if n == own or not g.overlaps(o):
+                    continue
+                if id(o) in seen:
+                    continue
+                seen.add(id(o))
+                if n != net or not b.touches(o):   # same net: touch (merge) or keep the space
+                    return False
         return True
+
+
+@functools.lru_cache(maxsize=None)
+def _pad_size(m, below, above):
+    return pad_size(m, below, above)
 
 
 def _sq(x, y, s):
@@ -279,7 +379,7 @@ def _pads(x, y, m_from, m_to):
         m = METALS[i]
         below = VIA_ABOVE[METALS[i - 1]] if i > lo else None
         above = VIA_ABOVE[m] if i < hi else None
-        s = pad_size(m, below, above)
+        s = _pad_size(m, below, above)
         x0, y0 = snap(x - s / 2, up=False), snap(y - s / 2, up=False)
         out[m] = box(x0, y0, x0 + s, y0 + s)
     return out
@@ -390,12 +490,73 @@ class StubError(RuntimeError):
 
 
 class Router:
-    def __init__(self, ly, top, yb0, yb1):
+    def __init__(self, ly, top, yb0, yb1, hot=(), far=None, group_top=None):
         self.ly, self.top, self.yb0, self.yb1 = ly, top, yb0, yb1
         self.obs = Obstacles()
         self.stubs = []
         self.y_turn = None
         self.pin_vias = []      # (x, y, net) of the pin-end stacks: same-net stacks must not crowd
+        self.hot = set(hot)     # coupling-sensitive nets: their stubs keep apart from other signal stubs
+        self.tune = TUNINGS[0]
+        self.far = far or {}    # net -> y of its track when known before routing (the shielded group)
+        self.group_top = group_top   # y above the shielded group: other nets' top-side stubs end there
+        self.long = {}          # metal -> [(box, net)]: stub bodies (the long verticals)
+        self.pair_sum = {}      # {net, net}: sidewall estimate (aF) of the stubs accepted so far
+        self.crit = set()       # {net, net}: critical pairs (a tiny budget)
+        self._accept = {}
+
+    def y_far(self, net, side):
+        if net in self.far:
+            return self.far[net]
+        if side in ("bot", "bot2"):
+            return self.yb1
+        return self.group_top if self.group_top is not None else self.yb0
+
+    def hot_clear(self, metal, b, net, lb):
+        """A stub body keeps its space (per metal) from every other signal net's stub body when either
+        of the two nets is hot (supplies are shields and exempt), and their sidewall coupling estimate
+        over the length both surely run side by side stays within the budget. lb: the part of the body
+        that surely exists (a hot net's stub ends on its known track; another stub at least reaches the
+        band)."""
+        sp = {"Metal2": self.tune[0], "Metal4": self.tune[1]}.get(metal)
+        if not sp or net in SUPPLIES:
+            return True
+        k, off = HOT_SIDEWALL[metal]
+        g = b.enlarged(HOT_REACH, 0)
+        per_net = {}
+        for o, n, o_lb in self.long.get(metal, []):
+            if n == net or n in SUPPLIES or not (net in self.hot or n in self.hot):
+                continue
+            if min(b.top, o.top) - max(b.bottom, o.bottom) <= 0 or not g.overlaps(o):
+                continue
+            s_ = max(o.left - b.right, b.left - o.right)
+            if s_ < sp:
+                return False
+            crit = frozenset((net, n)) in self.crit
+            if crit:       # a critical pair: the whole possible overlap, a small budget
+                ln = min(b.top, o.top) - max(b.bottom, o.bottom)
+                lim_one = lim_all = CRIT_BUDGET
+            else:
+                ln = min(lb.top, o_lb.top) - max(lb.bottom, o_lb.bottom)
+                lim_one, lim_all = self.tune[2], PAIR_BUDGET
+            s_um = s_ / 1000
+            if ln > 0:
+                per_net[n] = per_net.get(n, 0.0) + k * ln / 1000 / max(s_um + off, s_um / 2)
+                # summed over the other net's stubs, and over all stubs of the two nets
+                if per_net[n] > lim_one or per_net[n] + self.pair_sum.get(frozenset((net, n)), 0.0) > lim_all:
+                    return False
+        self._accept = per_net
+        return True
+
+    def lower_bound(self, b, net, side, exact):
+        if exact or net in self.far:
+            return b
+        if side in ("bot", "bot2", "rb"):
+            # up to the top of the hot group: beside a hot stub this is never more than the truth,
+            # since the hot stub ends in the group
+            y = self.group_top if self.group_top is not None else self.yb0
+            return box(b.left, b.bottom, b.right, max(b.bottom, min(b.top, y)))
+        return box(b.left, min(b.top, max(b.bottom, self.yb1)), b.right, b.top)
 
     def stub(self, net, side, m_pin, y_pin, cand, extra_fn=None, key="", metal=None, own=None):
         """Claim a vertical stub at the first free x in cand: pads of the stack at the pin, the
@@ -404,7 +565,7 @@ class Router:
         on Metal4; from 'bot2' the stub preferably turns to Metal2 in the zone below the band
         (y_turn), so that Metal4 columns in the band stay free for the PMOS rows."""
         metal = metal or ("Metal2" if side == "bot" else "Metal4")
-        y_far = self.yb1 if side in ("bot", "bot2") else self.yb0
+        y_far = self.y_far(net, side)
         forms = [(metal, None)]
         if side == "bot2" and self.y_turn is not None and metal == "Metal4":
             forms.insert(0, ("Metal4", self.y_turn))
@@ -425,10 +586,19 @@ class Router:
                     sb += list(_pads(x, y_turn, "Metal2", metal_).items())
                 checks = list(pads.items()) + sb + extra
                 crowded = any(n == net and yy == y_pin and 0 < abs(xx - x) < PITCH for xx, yy, n in self.pin_vias)
-                if not crowded and all(self.obs.free(m, b, net, own=own) for m, b in checks):
+                lbs = [self.lower_bound(b, net, side, y_turn is not None and i == 0) for i, (m, b) in enumerate(sb)]
+                if not crowded and all(self.obs.free(m, b, net, own=own) for m, b in checks) and \
+                        all(self.hot_clear(m, b, net, lb) for (m, b), lb in zip(sb, lbs)):
                     self.pin_vias.append((x, y_pin, net))
                     for m, b in checks:
                         self.obs.add(m, b, net)
+                    for (m, b), lb in zip(sb, lbs):
+                        self.long.setdefault(m, []).append((b, net, lb))
+                    for m, b in sb:          # the accepted bodies' coupling estimates, per net pair
+                        self._accept = {}
+                        self.hot_clear(m, b, net, lbs[sb.index((m, b))])
+                        for n, v in self._accept.items():
+                            self.pair_sum[frozenset((net, n))] = self.pair_sum.get(frozenset((net, n)), 0.0) + v
                     s = Stub(net, x, y_pin, side, metal_, m_pin, extra, key)
                     s.y_turn = y_turn
                     self.stubs.append(s)
@@ -450,8 +620,9 @@ def _split(row, width, inner_roles=("main_pair", "main_load")):
     between an outer and an inner row so that the wider of the two is as narrow as possible;
     each keeps the placement order. Returns (outer, inner); the inner row holds inner_roles."""
     groups = []
+    bound = lambda a, b: a == b or any(a in g and b in g for g in BIND_ROLES)
     for d in row:
-        if groups and groups[-1][-1].role == d.role:
+        if groups and bound(groups[-1][-1].role, d.role):
             groups[-1].append(d)
         else:
             groups.append([d])
@@ -460,8 +631,12 @@ def _split(row, width, inner_roles=("main_pair", "main_load")):
     w = [width(g) for g in groups]
     total = sum(w)
     best = None
-    for mask in range(1, 2 ** (len(groups) - 1)):     # group 0 stays in the first half: no mirror twins
-        wa = sum(w[i] for i in range(len(groups)) if mask >> i & 1)
+    n_m = 2 ** (len(groups) - 1)
+    sub = [0] * n_m                   # sub[mask] = width of the groups in mask (lowest bit peeled off)
+    for mask in range(1, n_m):     # group 0 stays in the first half: no mirror twins
+        low = mask & -mask
+        sub[mask] = sub[mask ^ low] + w[low.bit_length() - 1]
+        wa = sub[mask]
         cost = max(wa, total - wa)
         if best is None or cost < best[0]:
             best = (cost, mask)
@@ -475,7 +650,7 @@ def _split(row, width, inner_roles=("main_pair", "main_load")):
 RB_TERM = 400        # RB A head pad to its first terminal column
 
 
-def _rb_right(obs, rbs, rows_right, yb0, yb1):
+def _rb_right(obs, rbs, rows_right, yb0, yb1, x_min=None):
     """x of the RB bodies' right ends: as far left as the two Metal2 terminal columns (right of
     the heads, up through the band) find room between the rows' own Metal2 stubs, so that the
     resistor does not widen the block."""
@@ -483,7 +658,10 @@ def _rb_right(obs, rbs, rows_right, yb0, yb1):
     if not rbs:
         return rows_right
     head = SAL_CNT + CNT + M1_ENDCAP + RB_TERM
-    for x_r in range(snap(rows_right - head - PITCH - PAD), rows_right + 1300, 100):
+    x0 = snap(rows_right - head - PITCH - PAD)
+    if x_min is not None:          # as far left as the bodies allow, where the columns find room
+        x0 = min(x0, snap(x_min))
+    for x_r in range(x0, rows_right + 1300, 100):
         cols = [x_r + head, x_r + head + PITCH]
         if all(obs.free("Metal2", box(xx - PAD // 2, yb0, xx + PAD // 2, yb1), d.nodes[k])
                for d in rbs for k, xx in enumerate(cols)):
@@ -540,15 +718,40 @@ def _gap_after(d, row, rail):
     return SMALL_GAP
 
 
-def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
+class HotRowClash(RuntimeError):
+    pass
+
+
+def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None, hot_rows=None, tune=None, crit=True):
     """widen: {device: extra slot width (nm)} where an earlier attempt found no stub position."""
     widen = widen or {}
     ly = new_layout()
     top = ly.create_cell("amp")
     nm, pm = _rows(circuit)
     miss = faults.get("missize")
-    prims = {d.name: device_prim(d, ly, 0.5 if miss in (d.name, d.name.rsplit("_p", 1)[0]) else 1.0)
-             for d in nm + pm}
+    hot = hot_nets(circuit)
+
+    def apart(a, b):
+        return a != b and a not in SUPPLIES and b not in SUPPLIES and (a in hot or b in hot)
+    # devices that join a hot net to another signal net: short drain strips (HOT_D_CUTS contacts)
+    # when drain and source are apart, and more room between the terminals' Metal1 (HOT_SEP) where
+    # it does not make the row taller; decided per role, so matched devices stay alike
+    by_role = {}
+    for d in nm + pm:
+        dn, gn, sn = d.nodes[:3]
+        f = by_role.setdefault(d.role, [False, False])
+        f[0] |= apart(dn, sn)
+        f[1] |= apart(gn, sn)
+
+    def sep(d):
+        f = by_role[d.role]
+        return (HOT_SEP if f[0] else 0, HOT_SEP if f[1] else 0)
+
+    def cuts(d):
+        return HOT_D_CUTS if by_role[d.role][0] else None
+    scale = lambda d: 0.5 if miss in (d.name, d.name.rsplit("_p", 1)[0]) else 1.0
+    prims = {d.name: device_prim(d, ly, scale(d), d_cuts=cuts(d)) for d in nm + pm}
+    sep_prims = {d.name: device_prim(d, ly, scale(d), sep(d), cuts(d)) for d in nm + pm if any(sep(d))}
     placed = {}
     nwl = ly.layer(31, 0)
 
@@ -591,6 +794,14 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
     # row beyond a shared rail (ties of both rows face the rail), halving the block width
     n_out, n_in = _split(nm, lambda r: width(r, "VSS")) if FOLD else ([], nm)
     p_out, p_in = _split(pm, lambda r: width(r, "VDD")) if FOLD else ([], pm)
+    # the separated form of a device only where it does not make its row taller
+    for row in (n_out, n_in, p_out, p_in):
+        if not row:
+            continue
+        h = max(prims[d.name].cell.bbox().height() for d in row)
+        for d in row:
+            if d.name in sep_prims and (sep_prims[d.name].cell.bbox().height() <= h or FORCE_SEP):
+                prims[d.name] = sep_prims[d.name]
     put_row(n_in, "bot", "VSS", 0)
     n_top = max(v[3].top for v in placed.values())
     vss_top = -RAIL_GAP
@@ -609,7 +820,22 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
     lo_edge = min(v[3].bottom for v in placed.values())
     hi_edge = max(v[3].top for v in placed.values())
 
-    R = Router(ly, top, yb0, yb1)
+    def row_y(r):
+        return yb0 + TRACK_PITCH // 2 + r * TRACK_PITCH
+    # the hot nets' tracks at the bottom of the band: hot rows 0, 2, 4, ... (nets whose tracks end
+    # HOT_ROW_GAP apart may share one, from an earlier attempt), VDD shield rows between them where
+    # needed, the VDD track on top of the group
+    k_of = {n: (hot_rows[n] if hot_rows else i) for i, n in enumerate(hot)}
+    K = len(set(k_of.values()))
+    group = {n: 2 * k for n, k in k_of.items()}
+    if hot:
+        group["VDD"] = 2 * K - 1
+    low_rows = 2 * K if hot else 0
+    R = Router(ly, top, yb0, yb1, hot, {n: row_y(r) for n, r in group.items()},
+               row_y(low_rows) if hot else None)
+    R.tune = tune or TUNINGS[0]
+    cf_nets, out_nets = crit_nets(circuit, hot) if crit else (set(), set())
+    R.crit = {frozenset((a, b)) for a in cf_nets for b in out_nets}
     R.y_turn = n_top + ESC if n_out else None     # with the gate escape stacks, clear of the band
     obs = R.obs
     rail = {"bot": "VSS", "top": "VDD", "bot2": "VSS", "top2": "VDD"}
@@ -646,7 +872,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
         y_from = g.top if side in ("bot", "top2") else g.bottom
         net = d.nodes[1]
         cell_key = f"cell:{name}"
-        obs.shapes["Metal1"] = [(b, n) for b, n in obs.shapes["Metal1"] if n != cell_key]
+        obs.drop("Metal1", cell_key, bb)
 
         def g_extra(xx, y_from=y_from, yc=yc, g=g):
             out = [("Metal1", box(xx - 150, min(y_from, yc), xx + 150, max(y_from, yc)))]
@@ -655,6 +881,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
             return out
         cand = sorted(_grid(bb.left + 150, bb.right - 150))
         cand += [xx for xx in _grid(bb.left - REACH, bb.right + REACH) if xx not in cand]   # into the gaps
+        cand += [xx for xx in _grid(bb.left - FAR_REACH, bb.right + FAR_REACH) if xx not in cand]
         R.stub(net, side, "Metal1", yc, cand, g_extra, f"{name}.G")
         obs.add("Metal1", bb, cell_key)
     # drains: stack on the Metal2 strap
@@ -668,6 +895,7 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
         cand = _grid(dp.left + 190, dp.right - 190)
         cand += [xx for xx in _grid(bb.left + 190, bb.right - 190) if xx not in cand]
         cand += [xx for xx in _grid(bb.left - REACH, bb.right + REACH) if xx not in cand]
+        cand += [xx for xx in _grid(bb.left - FAR_REACH, bb.right + FAR_REACH) if xx not in cand]
         R.stub(d.nodes[0], side, "Metal2", dp.center().y, cand, d_extra, f"{name}.D", own=f"cell:{name}")
     # ---- rails (Metal1), stubs from them down/up to the band on Metal4
     routed = {s.net for s in R.stubs}
@@ -677,7 +905,10 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
     rbs = [d for d in circuit.devices if d.kind == "rppd"]
     res_info = []
     y_cursor = yb0 + 300
-    x_r = _rb_right(obs, rbs, max(n_right, p_right, stub_right), yb0, yb1)
+    from whittle.layout.res import HEAD as _RB_HEAD
+    n_seg = max(rb_min_seg, 2) + max(rb_min_seg, 2) % 2
+    body = max([snap(round(d.params["l"] * 1e9) / n_seg) for d in rbs] + [0])
+    x_r = _rb_right(obs, rbs, max(n_right, p_right, stub_right), yb0, yb1, x_left + body + _RB_HEAD + 1000)
     for d in rbs:
         wd = d.params["w"] * 1e6
         ltot = round(d.params["l"] * 1e9)
@@ -706,32 +937,108 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
     x_right_res = max([s.x for s in rb_stubs] + [x_r]) + 1000
     # rail stubs
     for net, side, yr in (("VSS", "bot", vss_top - RAIL_W // 2), ("VDD", "top", vdd_bot + RAIL_W // 2)):
-        if net in routed or net in {n for _, _, na, nb in res_info for n in (na, nb)}:
+        if net in routed or net in {n for _, _, na, nb in res_info for n in (na, nb)} or (hot and net == "VDD"):
             R.stub(net, side, "Metal1", yr, _grid(0, stub_right, 100), None, f"rail.{net}", metal="Metal4")
     # ---- caps over the band: bottom plate (Metal5) = second node, top plate (TopMetal1) = first
     caps = [d for d in circuit.devices if d.kind == "cmim"]
     cap_plan = []
-    cx = 1500
     def m4_col_free(xx, net):
         sb = box(xx - PAD // 2, yb0 - 400, xx + PAD // 2, yb1 + 400)
         return obs.free("Metal4", sb, net)
-    for d in sorted(caps, key=lambda c: -c.params["w"]):
-        wd, ld = um2dbu(d.params["w"] * 1e6), um2dbu(d.params["l"] * 1e6)
-        pn, mn = d.nodes
-        while True:
-            xp = cx + 1210                   # TopVia1 stack left of the plate
-            mim_l = xp + 1230
-            if m4_col_free(xp, pn):
-                xm = next((xx for xx in _grid(mim_l + 600, mim_l + wd - 600, 100) if m4_col_free(xx, mn)), None)
-                if xm is not None:
+    # where each cap goes: as close to its nets' stubs as possible (short tracks) and over as little
+    # Metal4 of other signal nets as possible (the bottom plate couples to what lies under it); caps of
+    # different hot nets stay CAP_HOT_GAP apart (TopMetal1/Metal5 sidewall coupling)
+    stub_span = {}
+    for s_ in R.stubs:
+        a, b = stub_span.get(s_.net, (s_.x, s_.x))
+        stub_span[s_.net] = (min(a, s_.x), max(b, s_.x))
+    x_hi = max(x_right_res, stub_right)
+
+    def growth(net, x):
+        """Track length the cap adds to the net (a hot net's track carries shield capacitance)."""
+        if net not in stub_span:
+            return 0
+        a, b = stub_span[net]
+        return (max(0, a - x) + max(0, x - b)) * (CAP_HOT_GROWTH if net in hot else 1)
+
+    def plan(order):
+        taken, out, total = [], [], 0     # taken: (x0, x1, hot nets)
+        for d in order:
+            wd, ld = um2dbu(d.params["w"] * 1e6), um2dbu(d.params["l"] * 1e6)
+            pn, mn = d.nodes
+            hn = set(d.nodes) & set(hot)
+            ty_m = R.far.get(mn, (yb0 + yb1) // 2)
+            yc = min(max(ty_m, yb0 + ld // 2), yb1 - ld // 2) if ld < yb1 - yb0 else (yb0 + yb1) // 2
+            yc = min(max(yc, ty_m - ld // 2 + 700), ty_m + ld // 2 - 700)
+            py0, py1 = yc - ld // 2 - 600, yc + ld // 2 + 600
+            best = None
+            for cx in range(x_left, x_hi, 200):
+                xp = cx + 1210
+                mim_l = xp + CAP_VIA_X
+                x0, x1 = xp - 820, mim_l + wd + 600
+                if x1 > x_hi:
                     break
-            cx += 100
-            if cx > x_right_res:
-                raise RuntimeError(f"amp layout: no place for {d.name}")
-        for xx, net in ((xp, pn), (xm, mn)):
+                gap = lambda h: CAP_HOT_GAP if (hn and h and h != hn) else 1800
+                if any(x0 < b + gap(h) and a < x1 + gap(h) for a, b, h in taken):
+                    continue
+                if not m4_col_free(xp, pn):
+                    continue
+                xm = next((xx for xx in _grid(mim_l + 600, mim_l + wd - 600, 100) if m4_col_free(xx, mn)), None)
+                if xm is None:
+                    continue
+                under = 0
+                crit_cap = set(d.nodes) & cf_nets
+                for m_ in ("Metal4", "Metal2"):
+                    for o, n, _ in R.long.get(m_, []):
+                        if n == mn or n in SUPPLIES:
+                            continue
+                        w_ = min(o.right, mim_l + wd + 600) - max(o.left, mim_l - 600)
+                        h_ = min(o.top, py1) - max(o.bottom, py0)
+                        if w_ > 0 and h_ > 0:
+                            if crit_cap and n in out_nets:
+                                under += h_ * CRIT_UNDER_W
+                            elif m_ == "Metal4":
+                                under += h_ * (CAP_UNDER_HOT if (n in hot or mn in hot) else 0)
+                if crit_cap:       # the output stage's devices under the plate
+                    for name_, (pins_, side_, dd, bb_) in placed.items():
+                        if set(dd.nodes[:3]) & out_nets:
+                            w_ = min(bb_.right, mim_l + wd + 600) - max(bb_.left, mim_l - 600)
+                            h_ = min(bb_.top, py1) - max(bb_.bottom, py0)
+                            if w_ > 0 and h_ > 0:
+                                under += w_ * CRIT_UNDER_W
+                cost = growth(pn, xp) + growth(mn, xm) + CAP_UNDER_W * under
+                if best is None or cost < best[0]:
+                    best = (cost, mim_l, xp, xm, x0, x1)
+            if best is None:
+                return None
+            cost, mim_l, xp, xm, x0, x1 = best
+            total += cost
+            taken.append((x0, x1, hn))
+            out.append((d, mim_l, wd, ld, xp, xm))
+        return total, out
+    import itertools
+    plans = [p_ for p_ in (plan(o) for o in itertools.permutations(caps)) if p_ is not None]
+    if caps and not plans:
+        raise RuntimeError("amp layout: no place for the caps over the band")
+    if caps:
+        cap_plan = min(plans, key=lambda t: t[0])[1]
+    for d, mim_l, wd, ld, xp, xm in cap_plan:
+        for xx, net in ((xp, d.nodes[0]), (xm, d.nodes[1])):
             obs.add("Metal4", box(xx - PAD // 2, yb0 - 400, xx + PAD // 2, yb1 + 400), net)
-        cap_plan.append((d, mim_l, wd, ld, xp, xm))
-        cx = mim_l + wd + 1640 + 100
+    # the chosen plates' estimated coupling to the signal stubs under them (aF, for choosing a plan)
+    cap_pairs = {}
+    for d, mim_l, wd, ld, xp, xm in cap_plan:
+        mn = d.nodes[1]
+        for o, n, _ in R.long.get("Metal4", []):
+            if n == mn or n in SUPPLIES or not (n in hot or mn in hot):
+                continue
+            if min(o.right, mim_l + wd + 600) - max(o.left, mim_l - 600) > 0:
+                # the plate's y extent is decided at render; the band's height stands for it
+                h_ = min(o.top, yb1) - max(o.bottom, yb0)
+                if h_ > 0:
+                    k_ = frozenset((n, mn))
+                    cap_pairs[k_] = cap_pairs.get(k_, 0.0) + h_ / 1000 * PLATE_AF_PER_UM
+    cx = max([c[1] + c[2] + 600 for c in cap_plan] + [0])       # right end of the rightmost bottom plate
     # ---- tracks: left-edge packing of the nets' x spans
     spans = {}
     def span(net, xx):
@@ -744,18 +1051,126 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None):
         span(d.nodes[1], xm)
     for p in ("INP", "INN"):
         span(p, x_left)
-    right_edge = max(x_right_res, cx)
+    right_edge = max(x_right_res, cx, n_right + 300, p_right + 300, stub_right + 600)
     span("OUT", right_edge)
     if faults.get("short_out_vdd"):
         span("VDD", right_edge)
     spans = {k: (a - TRACK_PAD[0] // 2, b + TRACK_PAD[0] // 2) for k, (a, b) in spans.items()}
-    tidx = _pack_tracks(spans)
-    used = max(tidx.values()) + 1
+    shields, jumpers = [], []
+    if not hot:
+        tidx = _pack_tracks(spans)
+    else:
+        for n in hot:
+            for m in hot:
+                if n < m and group[n] == group[m] and not (spans[n][1] + HOT_ROW_GAP // 2 <= spans[m][0] or
+                                                           spans[m][1] + HOT_ROW_GAP // 2 <= spans[n][0]):
+                    raise HotRowClash(f"hot nets {n} and {m} overlap on one row")
+        # rows: the group's hot tracks and the VDD track first; other nets fill the rows above the
+        # group, or the group's rows clear of the hot tracks' extent when all their stubs come from
+        # below (their stubs were kept clear up to the band top)
+        hot_lo = min(spans[n][0] for n in hot) - HOT_GAP - SHIELD_EXT - 500
+        hot_hi = max(spans[n][1] for n in hot) + HOT_GAP + SHIELD_EXT + 500
+        occ = {}
+        for n, r in group.items():
+            occ.setdefault(r, []).append((spans[n][0], spans[n][1], n))
+        below = {}
+        for st_ in R.stubs + rb_stubs:
+            below[st_.net] = below.get(st_.net, True) and st_.side in ("bot", "bot2", "rb")
+        for d in cap_plan:
+            for n in d[0].nodes:
+                below[n] = False
+        tidx = dict(group)
+        mid = []
+        vdd_row = group["VDD"]
+        for n, (a, b) in sorted(spans.items(), key=lambda kv: (kv[1][0], kv[0])):
+            if n in group:
+                continue
+            gap = lambda o: HOT_GAP if o in hot else 210
+            fits = lambda row: all(b + gap(o) <= x0 or x1 + gap(o) <= a for x0, x1, o in row)
+            clear = b <= hot_lo or a >= hot_hi
+            r = next((r for r in range(low_rows) if r != vdd_row and below.get(n) and clear and fits(occ.get(r, []))),
+                     None)
+            if r is not None:
+                occ[r].append((a, b, n))
+                tidx[n] = r
+                continue
+            k = next((k for k, row in enumerate(mid) if fits(row)), None)
+            if k is None:
+                mid.append([])
+                k = len(mid) - 1
+            mid[k].append((a, b, n))
+            tidx[n] = low_rows + k
+        # shields: a VDD segment on an odd row of the group where a hot track on one side has another
+        # signal track anywhere on the other side (nothing lies below the band's first row, so the
+        # lowest hot track needs none below it); the VDD track on top covers the same for its row
+        n_rows = low_rows + len(mid)
+        items = {r: [] for r in range(n_rows)}
+        for n, r in tidx.items():
+            if n not in SUPPLIES:
+                items[r].append(spans[n])
+
+        def inter(xs, ys):
+            out = []
+            for a, b in xs:
+                for c, d_ in ys:
+                    lo_, hi_ = max(a, c), min(b, d_)
+                    if lo_ < hi_:
+                        out.append((lo_, hi_))
+            return out
+
+        def merge(iv, ext):
+            iv = sorted((max(x_left, a - ext), min(right_edge, b + ext)) for a, b in iv)
+            out = []
+            for a, b in iv:
+                if out and a <= out[-1][1] + TRACK_PAD[0]:
+                    out[-1] = (out[-1][0], max(out[-1][1], b))
+                else:
+                    out.append((a, b))
+            return out
+
+        def need(r):
+            below_ = [iv for rr in range(r) for iv in items[rr]]
+            above_ = [iv for rr in range(r + 1, n_rows) for iv in items[rr]]
+            hot_b = [spans[n] for n in hot if group[n] == r - 1]
+            hot_a = [spans[n] for n in hot if group[n] == r + 1]
+            return merge(inter(hot_b, above_) + inter(hot_a, below_), SHIELD_EXT)
+        for r in range(1, vdd_row, 2):
+            for a, b in need(r):
+                shields.append((r, a, b, "VDD"))
+        top_need = need(vdd_row)
+        if top_need:
+            a, b = spans.get("VDD", top_need[0])
+            spans["VDD"] = (min(a, top_need[0][0]), max(b, top_need[-1][1]))
+        # each shield segment joined to the VDD track by a jumper column (no vias on the rows between)
+        vdd_x = [s_.x for s_ in R.stubs + rb_stubs if s_.net == "VDD"]
+        for r, a, b, sup in shields:
+            y0, y1 = row_y(r), row_y(vdd_row)
+            found = None
+            for m in ("Metal2", "Metal4"):
+                for xx in _grid(a + PAD, b - PAD, 100):
+                    col = box(xx - PAD // 2, y0 - PAD // 2, xx + PAD // 2, y1 + PAD // 2)
+                    if any(abs(xx - x_) < PITCH for x_ in vdd_x + [j[1] for j in jumpers]):
+                        continue          # its vias apart from the VDD track's other vias
+                    if obs.free(m, col, sup):
+                        found = (m, xx)
+                        obs.add(m, col, sup)
+                        break
+                if found:
+                    break
+            if found is None:
+                raise RuntimeError(f"amp layout: no jumper column for shield track {r}")
+            jumpers.append((found[0], found[1], y0, y1, sup))
+            a, b = spans["VDD"]
+            spans["VDD"] = (min(a, found[1] - TRACK_PAD[0]), max(b, found[1] + TRACK_PAD[0]))
+        used = low_rows + len(mid)
+    if not hot:
+        used = max(tidx.values()) + 1
     rail_box = {"VSS": box(x_left, vss_top - RAIL_W, right_edge, vss_top),
                 "VDD": box(x_left, vdd_bot, right_edge, vdd_bot + RAIL_W)}
     return dict(ly=ly, top=top, R=R, placed=placed, bridges=bridges, rails=(vss_top, vdd_bot), spans=spans,
                 rail_box=rail_box,
-                tidx=tidx, used=used, rb_stubs=rb_stubs, cap_plan=cap_plan, x_left=x_left,
+                tidx=tidx, used=used, rb_stubs=rb_stubs, shields=shields, jumpers=jumpers,
+                row_y=row_y, hot=hot, cap_pairs=cap_pairs, cap_plan=cap_plan, x_left=x_left,
                 right_edge=right_edge, yb0=yb0, yb1=yb1, rb_top=rb_top, band_tracks=band_tracks)
 
 
@@ -834,6 +1249,13 @@ def _render(st, faults):
     for net, (x0, x1) in st["spans"].items():
         hw = TRACK_PAD[0] // 2
         wire(top, "Metal3", [(x0 + hw, ty[net]), (x1 - hw, ty[net])], TRACK_W)
+    # shield tracks (VSS) between the hot tracks, joined to the VSS track by jumpers
+    for r, x0, x1, sup in st["shields"]:
+        wire(top, "Metal3", [(x0, st["row_y"](r)), (x1, st["row_y"](r))], TRACK_W)
+    for m, x, y0, y1, sup in st["jumpers"]:
+        wire(top, m, [(x, y0), (x, y1)], STUB_W)
+        track_via(x, y0, m, sup)
+        track_via(x, y1, m, sup)
     # caps
     for d, mim_l, wd, ld, xp, xm in st["cap_plan"]:
         pn, mn = d.nodes
@@ -846,8 +1268,12 @@ def _render(st, faults):
         via_stack(top, xm, ty[mn], "Metal4", "Metal5")
         track_via(xp, ty[pn], "Metal4", pn)
         via_stack(top, xp, ty[pn], "Metal4", "TopMetal1")
-        bar = box(xp - 820, min(y0, ty[pn] - 820), mim_l + 10, max(y0 + ld, ty[pn] + 820))
-        paint(top, "TopMetal1", bar)
+        # TopMetal1 from the stack to the plate: a column left of the bottom plate and one short arm
+        # across its 0.6 um rim (not a bar over the whole rim: TopMetal1 over the Metal5 rim couples
+        # the two plate nets outside the MIM)
+        ya = min(max(ty[pn], y0 + 820), y0 + ld - 820)
+        paint(top, "TopMetal1", box(xp - 820, min(ya, ty[pn]) - 820, xp + 820, max(ya, ty[pn]) + 820))
+        paint(top, "TopMetal1", box(xp - 820, ya - 820, mim_l + 10, ya + 820))
     # track pads: same-net pads on one track closer than a space are joined (no notches)
     for reg in m3_pads.values():
         for pg in reg.merged().sized(150, 0, 2).sized(-150, 0, 2).each():
@@ -872,20 +1298,21 @@ def _render(st, faults):
     add_boundary(top)
 
 
-def draw(variant, circuit: Circuit, gds_path, **faults) -> Path:
-    """Write the amplifier layout of `circuit` to gds_path (top cell 'amp'); see the module doc."""
-    faults = dict(faults)
+def _search(circuit, faults, hot_rows=None, widen=None, tune=None, crit=True):
+    """The floor plan: band height (tracks), RB folding and slot widening iterated until every track
+    and the resistor fit the band. Returns the last legal state or None."""
     rb = [d for d in circuit.devices if d.kind == "rppd"]
     tracks = len(circuit.nets())
     seg = 2
     st = legal = None
-    widen = {}
+    widen = dict(widen or {})
 
     def rb_height(n):
         return sum(n * (um2dbu(d.params["w"] * 1e6) + RB_GAP) + SEG_GAP + 600 for d in rb) + 600
     for _ in range(60):
         try:
-            st = _layout(circuit, tracks, faults, seg, widen)
+            st = _layout(circuit, tracks, faults, seg, widen, hot_rows, tune, crit)
+            st["widen"] = dict(widen)
         except StubError as e:
             dev = e.key.rsplit(".", 1)[0]
             if dev.startswith("rail") or len(widen) > 40:
@@ -904,8 +1331,90 @@ def draw(variant, circuit: Circuit, gds_path, **faults) -> Path:
         if want == tracks and need_seg == seg:
             break
         tracks, seg = want, need_seg
+    return legal
+
+
+def _footprint(st) -> int:
+    """The block's area (nm2) as drawn so far: devices, resistor and the rails' extent (the routing
+    stays inside)."""
+    b = st["top"].bbox() + st["rail_box"]["VSS"] + st["rail_box"]["VDD"]
+    e = ESC + PAD // 2          # the outer rows' gate escape stacks stand beyond the rows
+    return (b.width() + 200) * (b.height() + 2 * e)
+
+
+def _worst_pair(st) -> float:
+    """The largest estimated coupling (aF) between a hot net and another net through stubs beside
+    each other and stubs under a cap plate."""
+    tot = dict(st["R"].pair_sum)
+    for k, v in st["cap_pairs"].items():
+        tot[k] = tot.get(k, 0.0) + v
+    return max(tot.values(), default=0.0)
+
+
+def _hot_row_pack(st):
+    """Hot nets whose tracks are HOT_ROW_GAP apart share a row: {net: row k}."""
+    hot = [n for n in st["hot"]]
+    ends, out = [], {}
+    for n in sorted(hot, key=lambda n: st["spans"][n][0]):
+        a, b = st["spans"][n]
+        for k, e in enumerate(ends):
+            if e + HOT_ROW_GAP <= a:
+                ends[k] = b
+                out[n] = k
+                break
+        else:
+            ends.append(b)
+            out[n] = len(ends) - 1
+    return out
+
+
+_CHOICE = {}     # (circuit netlist, smallest load) -> the tuning whose floor plan was kept
+
+
+def _plan(circuit, faults, tune, crit=True):
+    """The floor plan for one tuning: the search, then (one group) the hot nets with disjoint
+    tracks sharing rows if that makes the block smaller."""
+    legal = _search(circuit, faults, tune=tune, crit=crit)
     if legal is None:
+        return None
+    if legal["hot"]:
+        pack = _hot_row_pack(legal)
+        if len(set(pack.values())) < len(legal["hot"]):
+            try:
+                alt = _search(circuit, faults, pack, legal["widen"], tune, crit)
+            except (StubError, HotRowClash):
+                alt = None
+            if alt is not None and _footprint(alt) < _footprint(legal):
+                legal = alt
+    legal["tune"] = tune
+    return legal
+
+
+def draw(variant, circuit: Circuit, gds_path, **faults) -> Path:
+    """Write the amplifier layout of `circuit` to gds_path (top cell 'amp'); see the module doc."""
+    faults = dict(faults)
+    key = (circuit.lvs_spice(), variant.cl_min)
+    crit = variant.cl_min < CRIT_MAX_CL
+
+    def try_plan(tune):
+        try:
+            return _plan(circuit, faults, tune, crit)
+        except (StubError, RuntimeError):
+            return None
+    plans = []
+    if key in _CHOICE:                 # the same circuit drawn before (e.g. with a planted fault)
+        plans = [p_ for p_ in [try_plan(_CHOICE[key])] if p_ is not None]
+    if not plans:
+        plans = [p_ for p_ in map(try_plan, TUNINGS) if p_ is not None]
+    # the plan with the least stub coupling between a hot net and another net among those within the
+    # area target, else the smallest
+    fit = [p_ for p_ in plans if _footprint(p_) <= AREA_TARGET]
+    best = min(fit, key=_worst_pair) if fit else \
+        min(plans, key=_footprint, default=None)
+    if best is None:
         raise RuntimeError("amp layout: no floor plan where the tracks and RB fit the band")
+    _CHOICE[key] = best["tune"]
+    legal = best
     st = legal
     _render(st, faults)
     gds_path = Path(gds_path)
