@@ -106,6 +106,7 @@ CAP_UNDER_W = 1                     # cap placement: cost of 1 nm of Metal4 unde
 CAP_UNDER_HOT = 4                   # ... times this where a hot net is involved (else not counted)
 # critical pairs: the feedback cap's nets against the output stage's nets (light loads only)
 CRIT_CAP_ROLES = ("comp_cf",)
+CRIT_PAIR_ROLES = ("booster_pair",)
 CRIT_OUT_ROLES = ("stage2", "stage2_source", "output_levelshift")
 CRIT_MAX_CL = 0.5e-9                # F: they apply to a load class reaching below this
 CRIT_BUDGET = 40                    # aF: stubs of a critical pair, all together (upper-bound lengths)
@@ -121,6 +122,20 @@ def crit_nets(circuit, hot):
     return a - set(SUPPLIES), b - set(SUPPLIES) - set(hot)
 
 
+def pair_inner_nets(circuit):
+    """The inner nodes of the composite-cascode input pairs (the bottom device's drain = the top one's
+    source, used by nothing else): high-impedance nodes at the booster's input, so any coupling from the
+    output stage closes a loop around the whole amplifier (measured: 2.3 fF AN-BH, highcap, 1 nF, made
+    the extracted amplifier unstable; without it 58.5 deg). They keep apart from the output stage at
+    every load class."""
+    use = {}
+    for d in circuit.devices:
+        for n in d.nodes:
+            use.setdefault(n, set()).add(d.role)
+    return {n for d in circuit.devices if d.role in CRIT_PAIR_ROLES for n in (d.nodes[0], d.nodes[2])
+            if use.get(n) == {d.role} and n not in circuit.pins} - set(SUPPLIES)
+
+
 def hot_nets(circuit):
     out = []
     for d in circuit.devices:
@@ -133,6 +148,14 @@ def hot_nets(circuit):
         for n in cand:
             if n not in out and n not in SUPPLIES:
                 out.append(n)
+    # the input pairs' inner nodes: coupling into them closes a loop around the whole amplifier
+    out += sorted(n for n in pair_inner_nets(circuit) if n not in out)
+    # the output stage's nets swing most: coupling from them into any high-impedance node before it
+    # closes a second loop (measured: 6.9 fF BH-DV, the Rm loop's mirror node, took the extracted
+    # highcap PM at 1 nF from 68 to 23 deg), so they are shielded as the hot nets are
+    for n in sorted({n for d in circuit.devices if d.role in CRIT_OUT_ROLES for n in (d.nodes[0], d.nodes[2])}):
+        if n not in out and n not in SUPPLIES:
+            out.append(n)
     return out
 
 
@@ -834,8 +857,10 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None, hot_rows=None,
     R = Router(ly, top, yb0, yb1, hot, {n: row_y(r) for n, r in group.items()},
                row_y(low_rows) if hot else None)
     R.tune = tune or TUNINGS[0]
-    cf_nets, out_nets = crit_nets(circuit, hot) if crit else (set(), set())
-    R.crit = {frozenset((a, b)) for a in cf_nets for b in out_nets}
+    cf_nets, out_nets = crit_nets(circuit, hot)
+    if not crit:
+        cf_nets = set()
+    R.crit = {frozenset((a, b)) for a in cf_nets | pair_inner_nets(circuit) for b in out_nets}
     R.y_turn = n_top + ESC if n_out else None     # with the gate escape stacks, clear of the band
     obs = R.obs
     rail = {"bot": "VSS", "top": "VDD", "bot2": "VSS", "top2": "VDD"}
