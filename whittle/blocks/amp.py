@@ -150,12 +150,6 @@ def hot_nets(circuit):
                 out.append(n)
     # the input pairs' inner nodes: coupling into them closes a loop around the whole amplifier
     out += sorted(n for n in pair_inner_nets(circuit) if n not in out)
-    # the output stage's nets swing most: coupling from them into any high-impedance node before it
-    # closes a second loop (measured: 6.9 fF BH-DV, the Rm loop's mirror node, took the extracted
-    # highcap PM at 1 nF from 68 to 23 deg), so they are shielded as the hot nets are
-    for n in sorted({n for d in circuit.devices if d.role in CRIT_OUT_ROLES for n in (d.nodes[0], d.nodes[2])}):
-        if n not in out and n not in SUPPLIES:
-            out.append(n)
     return out
 
 

@@ -183,6 +183,26 @@ def search(variant, start: dict, rounds: int, overlay: float, log_path: Path, se
     return cur
 
 
+def corner_table(variant, res: dict) -> str:
+    """Markdown table of one candidate's figures at every corner, failing cells marked."""
+    m = margins(res)
+    cols = [("pm", "PM worst in class [deg]", "{:.1f}"), ("ugb", "UGB 1 nF [MHz]", "{:.3f}"),
+            ("settle", "1 % settling [us]", "{:.1f}"), ("cmrr", "CMRR [dB]", "{:.1f}"), ("a0", "DC gain [dB]", "{:.1f}"),
+            ("idd", "current [uA]", "{:.2f}"), ("ripple_mV", "ripple after ramp [mV]", "{:.2f}")]
+    key = {"ripple_mV": "ripple"}
+    out = [f"| corner | " + " | ".join(c[1] for c in cols) + " |", "|---" * (len(cols) + 1) + "|"]
+    for corner, o in res.items():
+        cells = []
+        for k, _, fmt in cols:
+            if k not in o:
+                cells.append("-")
+                continue
+            bad = m.get((corner, key.get(k, k)), 0) < 0
+            cells.append(("**" + fmt.format(o[k]) + "** (fail)") if bad else fmt.format(o[k]))
+        out.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("variant")
@@ -190,8 +210,13 @@ def main(argv=None) -> int:
     ap.add_argument("--overlay", type=float, default=0.5)
     ap.add_argument("--start", default="{}", help="JSON overrides to start from (default: the shipped CLASS)")
     ap.add_argument("--log", default=None)
+    ap.add_argument("--table", action="store_true",
+                    help="only measure the start point at every corner and print a markdown table")
     a = ap.parse_args(argv)
     v = load_variant(a.variant)
+    if a.table:
+        print(corner_table(v, evaluate(v, json.loads(a.start), a.overlay)))
+        return 0
     log = Path(a.log or BUILD / f"search_{v.name}.jsonl")
     log.parent.mkdir(parents=True, exist_ok=True)
     best = search(v, json.loads(a.start), a.rounds, a.overlay, log)
