@@ -4,10 +4,10 @@ Floor plan (y up), four device rows around one routing channel (FOLD = True):
     outer PMOS row (taps down to the VDD rail, gate bars up; gate escapes along the top edge)
     VDD rail (Metal1, pin VDD), shared by the ntap rows of both PMOS rows
     inner PMOS row (mirrored: taps up, gate bars down toward the channel)
-    channel: one Metal3 track per net (nets with disjoint spans share a track); the hot nets'
-             tracks (compensation-cap plates, Rf gate) at its bottom, separated by VDD shield
-             segments, the VDD track above them; the bias resistor RB lies folded under the
-             tracks; the cmim caps sit over the channel (Metal5/TM1)
+    channel: one Metal3 track per net (nets with disjoint spans share a track); the bias
+             resistor RB lies folded under the tracks; the cmim caps sit over the channel
+             (Metal5/TM1); optionally (SHIELD_HOT_NETS, off) the hot nets' tracks form a group
+             at its bottom with VDD shield segments between them
     inner NMOS row (taps down, gate bars up toward the channel)
     VSS rail (Metal1, pin VSS), shared by the ptap rows of both NMOS rows
     outer NMOS row (mirrored: taps up, gate bars down; gate escapes along the bottom edge)
@@ -81,6 +81,7 @@ MAX_FINGER = {k: round(v * 1e9) for k, v in _MAX_FINGER.items()}   # nm; the spl
 # top of the group); their stubs keep apart from other signal stubs; devices joining a hot net to
 # another signal net get short drain strips; the caps go where their plates cover few hot stubs.
 SUPPLIES = ("VDD", "VSS")
+SHIELD_HOT_NETS = False             # see _layout: the shields' supply capacitance costs more than they save
 HOT_CAP_ROLES = ("comp_",)          # compensation caps: the nets of both plates
 HOT_GATE_ROLES = ("booster_rf",)    # the floating Rf device: its gate (replica) net
 # hot stub rules, (Metal2 space, Metal4 space, budget): least space between a hot stub and another
@@ -104,11 +105,11 @@ PLATE_AF_PER_UM = 25                # a 0.38 um Metal4 stub under a Metal5 plate
 CAP_HOT_GROWTH = 3                  # cap placement: a hot net's track length counts this much more
 CAP_UNDER_W = 1                     # cap placement: cost of 1 nm of Metal4 under a plate, in nm of track ...
 CAP_UNDER_HOT = 4                   # ... times this where a hot net is involved (else not counted)
-# critical pairs: the feedback cap's nets against the output stage's nets (light loads only)
+# critical pairs: the feedback cap's nets against the output stage's nets (every load class: highcap,
+# 1 nF, extracted: 0.67 fF F-BL and 0.21 fF F-MID under the Cf plate cost 36 -> 75 deg)
 CRIT_CAP_ROLES = ("comp_cf",)
 CRIT_PAIR_ROLES = ("booster_pair",)
 CRIT_OUT_ROLES = ("stage2", "stage2_source", "output_levelshift")
-CRIT_MAX_CL = 0.5e-9                # F: they apply to a load class reaching below this
 CRIT_BUDGET = 40                    # aF: stubs of a critical pair, all together (upper-bound lengths)
 CRIT_UNDER_W = 50                   # cap placement: weight of output-stage shapes under the Cf plate
 
@@ -739,14 +740,19 @@ class HotRowClash(RuntimeError):
     pass
 
 
-def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None, hot_rows=None, tune=None, crit=True):
+def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None, hot_rows=None, tune=None):
     """widen: {device: extra slot width (nm)} where an earlier attempt found no stub position."""
     widen = widen or {}
     ly = new_layout()
     top = ly.create_cell("amp")
     nm, pm = _rows(circuit)
     miss = faults.get("missize")
-    hot = hot_nets(circuit)
+    # The hot-net group (VDD shields between their tracks) is off: measured on the extracted netlists,
+    # the shields' capacitance to the supply on A, G1 and F cost more phase margin than the coupling
+    # they removed (lowcap 0.1 nF 35 -> 52 deg, highcap 1 nF 22 -> 36 deg with the group off) and
+    # took ~160-390 um2. What does cost margin is coupling from the output stage into the feedback
+    # cap's net F and the input pairs' inner nodes: the critical pairs below, at every load class.
+    hot = hot_nets(circuit) if SHIELD_HOT_NETS else []
 
     def apart(a, b):
         return a != b and a not in SUPPLIES and b not in SUPPLIES and (a in hot or b in hot)
@@ -852,8 +858,6 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None, hot_rows=None,
                row_y(low_rows) if hot else None)
     R.tune = tune or TUNINGS[0]
     cf_nets, out_nets = crit_nets(circuit, hot)
-    if not crit:
-        cf_nets = set()
     R.crit = {frozenset((a, b)) for a in cf_nets | pair_inner_nets(circuit) for b in out_nets}
     R.y_turn = n_top + ESC if n_out else None     # with the gate escape stacks, clear of the band
     obs = R.obs
@@ -1317,7 +1321,7 @@ def _render(st, faults):
     add_boundary(top)
 
 
-def _search(circuit, faults, hot_rows=None, widen=None, tune=None, crit=True):
+def _search(circuit, faults, hot_rows=None, widen=None, tune=None):
     """The floor plan: band height (tracks), RB folding and slot widening iterated until every track
     and the resistor fit the band. Returns the last legal state or None."""
     rb = [d for d in circuit.devices if d.kind == "rppd"]
@@ -1330,7 +1334,7 @@ def _search(circuit, faults, hot_rows=None, widen=None, tune=None, crit=True):
         return sum(n * (um2dbu(d.params["w"] * 1e6) + RB_GAP) + SEG_GAP + 600 for d in rb) + 600
     for _ in range(60):
         try:
-            st = _layout(circuit, tracks, faults, seg, widen, hot_rows, tune, crit)
+            st = _layout(circuit, tracks, faults, seg, widen, hot_rows, tune)
             st["widen"] = dict(widen)
         except StubError as e:
             dev = e.key.rsplit(".", 1)[0]
@@ -1390,17 +1394,17 @@ def _hot_row_pack(st):
 _CHOICE = {}     # (circuit netlist, smallest load) -> the tuning whose floor plan was kept
 
 
-def _plan(circuit, faults, tune, crit=True):
+def _plan(circuit, faults, tune):
     """The floor plan for one tuning: the search, then (one group) the hot nets with disjoint
     tracks sharing rows if that makes the block smaller."""
-    legal = _search(circuit, faults, tune=tune, crit=crit)
+    legal = _search(circuit, faults, tune=tune)
     if legal is None:
         return None
     if legal["hot"]:
         pack = _hot_row_pack(legal)
         if len(set(pack.values())) < len(legal["hot"]):
             try:
-                alt = _search(circuit, faults, pack, legal["widen"], tune, crit)
+                alt = _search(circuit, faults, pack, legal["widen"], tune)
             except (StubError, HotRowClash):
                 alt = None
             if alt is not None and _footprint(alt) < _footprint(legal):
@@ -1413,11 +1417,10 @@ def draw(variant, circuit: Circuit, gds_path, **faults) -> Path:
     """Write the amplifier layout of `circuit` to gds_path (top cell 'amp'); see the module doc."""
     faults = dict(faults)
     key = (circuit.lvs_spice(), variant.cl_min)
-    crit = variant.cl_min < CRIT_MAX_CL
 
     def try_plan(tune):
         try:
-            return _plan(circuit, faults, tune, crit)
+            return _plan(circuit, faults, tune)
         except (StubError, RuntimeError):
             return None
     plans = []
