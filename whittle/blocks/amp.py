@@ -105,6 +105,11 @@ PLATE_AF_PER_UM = 25                # a 0.38 um Metal4 stub under a Metal5 plate
 CAP_HOT_GROWTH = 3                  # cap placement: a hot net's track length counts this much more
 CAP_UNDER_W = 1                     # cap placement: cost of 1 nm of Metal4 under a plate, in nm of track ...
 CAP_UNDER_HOT = 4                   # ... times this where a hot net is involved (else not counted)
+# high-impedance nets of the compensation and booster loops (the Cm/Cf plates A and F, the booster
+# output G1, the Rf gate VGRF, the booster load node X and tail TA): no two of them on neighbouring
+# channel tracks. Measured, highcap 1.71 nF extracted: 7 fF A-G1 over 35 um of neighbouring Metal3
+# tracks cost 60 -> 47 deg, 3.2 fF X-TA 67 -> 47 deg.
+APART_NETS = ("A", "G1", "F", "VGRF", "X", "TA")
 # critical pairs: the feedback cap's nets against the output stage's nets (every load class: highcap,
 # 1 nF, extracted: 0.67 fF F-BL and 0.21 fF F-MID under the Cf plate cost 36 -> 75 deg)
 CRIT_CAP_ROLES = ("comp_cf",)
@@ -1199,17 +1204,25 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None, hot_rows=None,
 
 def _pack_tracks(spans):
     """Left-edge track assignment: {net: (x0, x1)} -> {net: track index}. The track order keeps
-    the nets' first appearance left to right; nets with disjoint spans share a track."""
-    ends, out = [], {}
+    the nets' first appearance left to right; nets with disjoint spans share a track. Two of the
+    APART_NETS never lie on neighbouring tracks where their spans overlap."""
+    rows, out = [], {}
+
+    def clash(i, net, x0, x1):
+        return net in APART_NETS and any(
+            o in APART_NETS and a < x1 and x0 < b
+            for j in (i - 1, i + 1) if 0 <= j < len(rows) for a, b, o in rows[j])
     for net, (x0, x1) in sorted(spans.items(), key=lambda kv: (kv[1][0], kv[0])):
-        for i, e in enumerate(ends):
-            if e + 210 <= x0:
-                ends[i] = x1
-                out[net] = i
-                break
-        else:
-            ends.append(x1)
-            out[net] = len(ends) - 1
+        i = next((i for i, r in enumerate(rows)
+                  if all(b + 210 <= x0 for _, b, _ in r) and not clash(i, net, x0, x1)), None)
+        if i is None:
+            rows.append([])
+            i = len(rows) - 1
+            if clash(i, net, x0, x1):     # the new top track touches one: leave an empty track between
+                rows.append([])
+                i += 1
+        rows[i].append((x0, x1, net))
+        out[net] = i
     return out
 
 
