@@ -55,6 +55,7 @@ OVERLAY_CPL = {("G1", "A"): 1, ("F", "A"): 1, ("G1", "X"): 0.3, ("F", "X"): 0.3,
 LIMITS = {"pm_typ": 60.0, "pm_corner": 50.0, "ugb": 0.2, "settle": 20.0, "cmrr": 80.0, "a0": 90.0,
           "idd": 8.0, "ripple_mV": 10.0}
 TRAN_CORNERS = ("ss_lv_cold", "ss_lv_hot", "typ", "fs_lv_hot", "sf_lv_hot")
+SUPPLIES = ("VDD", "VSS")
 
 
 def with_overlay(netlist: str, scale: float) -> str:
@@ -65,16 +66,59 @@ def with_overlay(netlist: str, scale: float) -> str:
     return netlist.replace("\n.ends", "\n" + "\n".join(add) + "\n.ends", 1)
 
 
-def evaluate(variant, overrides: dict, overlay: float = 0.5, work=None) -> dict:
-    """{corner: {pm, ugb, settle, idd, ripple_mV, a0, cmrr}} for one candidate, every corner."""
+def annotation(variant, min_fF: float = 0.05) -> list:
+    """The parasitics of the last extraction (build/<v>/amp_extracted.spice) lumped per schematic net:
+    C to substrate and to the supplies as one C to VSS per net, and one C per pair of signal nets.
+    Added to a candidate's schematic they stand for its layout (the layout moves little with small
+    sizing steps), so the search sees the post-layout loop at the typical corner too."""
+    from whittle.extract import coupling
+    out = BUILD / variant.name
+    rep, lvs = coupling.run(out / "amp.gds", out / "amp.spice", "amp", out / "pex_annotation")
+    if not lvs.match:
+        raise SystemExit("search --annotate: the layout does not match its netlist in LVS")
+    lines = (out / "amp_extracted.spice").read_text().splitlines()
+    i_coup = next(i for i, ln in enumerate(lines) if ln.startswith("* coupling between nets"))
+    net = lambda node: rep.names.get(node.split("__")[0], node.split("__")[0])
+    gnd, pair = {}, {}
+    for i, ln in enumerate(lines):
+        if not ln.startswith("Cpar"):
+            continue
+        a, b, c = ln.split()[1], ln.split()[2], float(ln.split()[3])
+        a, b = net(a), net(b)
+        if a in SUPPLIES and b in SUPPLIES or a == b:
+            continue
+        if i < i_coup or a in SUPPLIES or b in SUPPLIES:
+            n = b if a in SUPPLIES else a
+            gnd[n] = gnd.get(n, 0.0) + c
+        else:
+            k = tuple(sorted((a, b)))
+            pair[k] = pair.get(k, 0.0) + c
+    add = [f"Cag{i} {n} VSS {c * 1e15:.4g}f" for i, (n, c) in enumerate(sorted(gnd.items())) if c * 1e15 >= min_fF]
+    add += [f"Cac{i} {a} {b} {c * 1e15:.4g}f" for i, ((a, b), c) in enumerate(sorted(pair.items()))
+            if c * 1e15 >= min_fF]
+    return add
+
+
+def evaluate(variant, overrides: dict, overlay: float = 0.5, work=None, annotate: list | None = None) -> dict:
+    """{corner: {pm, ugb, settle, idd, ripple_mV, a0, cmrr}} for one candidate, every corner; with
+    `annotate` (lines from annotation()) also 'typ_ext': the loop gain at typ with those parasitics."""
     spec = load_spec()
-    dut_text = with_overlay(build_amp(variant, A.size_amp(variant, **overrides)).sim_spice(), overlay)
+    sch_text = build_amp(variant, A.size_amp(variant, **overrides)).sim_spice()
+    dut_text = with_overlay(sch_text, overlay)
     work = Path(work or tempfile.mkdtemp(prefix="search_", dir=BUILD))
     work.mkdir(parents=True, exist_ok=True)
     dut = work / "dut.spice"
     dut.write_text(dut_text)
     cls = cl_sweep(variant)
     decks, meta = [], []
+    if annotate:
+        c = spec.corners["typ"]
+        ext = work / "dut_annotated.spice"
+        ext.write_text(sch_text.replace("\n.ends", "\n" + "\n".join(annotate) + "\n.ends", 1))
+        decks.append((fill("amp_loopgain.sp", cl_list=" ".join(_cl_key(x) for x in cls), ppd=15, fstart=10,
+                           vcm=A.input_cm(c.vdd), libs=corner_libs(c.mos, c.cap, c.res), temp=c.temp,
+                           dut=ext, vdd=c.vdd), work / "typ_ext" / "lg", "lg"))
+        meta.append(("typ_ext", "lg"))
     for c in spec.corners.values():
         vcm = A.input_cm(c.vdd)
         common = dict(libs=corner_libs(c.mos, c.cap, c.res), temp=c.temp, dut=dut, vdd=c.vdd)
@@ -118,9 +162,11 @@ def margins(res: dict) -> dict:
     L, m = LIMITS, {}
 
     def put(key, value, good):
+        if value is None:          # a figure this corner does not measure (typ_ext: only the loop gain)
+            return
         m[key] = good(value) if value == value else -10.0
     for corner, o in res.items():
-        put((corner, "pm"), o.get("pm"), lambda v: (v - (L["pm_typ"] if corner == "typ" else L["pm_corner"])) / 10)
+        put((corner, "pm"), o.get("pm"), lambda v: (v - (L["pm_typ"] if corner.startswith("typ") else L["pm_corner"])) / 10)
         put((corner, "ugb"), o.get("ugb"), lambda v: (v - L["ugb"]) / 0.05)
         put((corner, "idd"), o.get("idd"), lambda v: (L["idd"] - v) / 0.5)
         put((corner, "ripple"), o.get("ripple_mV"), lambda v: (L["ripple_mV"] - v) / 5)
@@ -142,7 +188,8 @@ def _clip(k, v):
     return int(round(v)) if k == "N_RX" else v
 
 
-def search(variant, start: dict, rounds: int, overlay: float, log_path: Path, seed: int = 1) -> dict:
+def search(variant, start: dict, rounds: int, overlay: float, log_path: Path, seed: int = 1,
+           annotate: list | None = None) -> dict:
     rng = random.Random(seed)
     base = dict(A.CLASS[variant.load_class])
 
@@ -150,7 +197,7 @@ def search(variant, start: dict, rounds: int, overlay: float, log_path: Path, se
         return cand.get(k, base.get(k, getattr(A, k)))
 
     def run(cand):
-        m = margins(evaluate(variant, cand, overlay))
+        m = margins(evaluate(variant, cand, overlay, annotate=annotate))
         f = score(m)
         with open(log_path, "a") as log:
             log.write(json.dumps({"overrides": cand, "score": f,
@@ -212,14 +259,17 @@ def main(argv=None) -> int:
     ap.add_argument("--log", default=None)
     ap.add_argument("--table", action="store_true",
                     help="only measure the start point at every corner and print a markdown table")
+    ap.add_argument("--annotate", action="store_true",
+                    help="also hold the loop gain at typ with the last extraction's parasitics lumped in")
     a = ap.parse_args(argv)
     v = load_variant(a.variant)
+    ann = annotation(v) if a.annotate else None
     if a.table:
-        print(corner_table(v, evaluate(v, json.loads(a.start), a.overlay)))
+        print(corner_table(v, evaluate(v, json.loads(a.start), a.overlay, annotate=ann)))
         return 0
     log = Path(a.log or BUILD / f"search_{v.name}.jsonl")
     log.parent.mkdir(parents=True, exist_ok=True)
-    best = search(v, json.loads(a.start), a.rounds, a.overlay, log)
+    best = search(v, json.loads(a.start), a.rounds, a.overlay, log, annotate=ann)
     print(json.dumps(best))
     return 0
 
