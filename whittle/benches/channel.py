@@ -131,13 +131,15 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
     window = settle_window(variant, max(cls))
     t2 = T1 + window + 20e-9
     decks, meta = [], []
+    # step ceiling window/400 (0.1 us in a 40 us window) resolves 1 % settling; window/2000 made the flat
+    # extracted highcap channel run past its 900 s timeout (measured: 289 s at window/400)
     for c in corners:
         vcm = input_cm(c.vdd)
         common = dict(libs=corner_libs(c.mos, c.cap, c.res), temp=c.temp, dut=dut, vdd=c.vdd, dut_nodes=nodes,
                       cl_list=cl_list)
         ins, sels = _sources(variant, sel, c.vdd, vcm, True, t2, window)
         decks.append((fill("channel_step.sp", in_sources=ins, sel_sources=sels, t1=T1, t2=t2,
-                           tstop=t2 + window, tstep=f"{window / 2000:.3g}", wave_points=WAVE_POINTS, **common), work / c.name / "step", "step"))
+                           tstop=t2 + window, tstep=f"{window / 400:.3g}", wave_points=WAVE_POINTS, **common), work / c.name / "step", "step"))
         meta.append((c.name, "step"))
         if not loop_ok:
             continue

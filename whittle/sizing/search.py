@@ -194,7 +194,9 @@ def search(variant, start: dict, rounds: int, overlay: float, log_path: Path, se
     base = dict(A.CLASS[variant.load_class])
 
     def value(k, cand):
-        return cand.get(k, base.get(k, getattr(A, k)))
+        if k in cand:
+            return cand[k]
+        return base[k] if k in base else getattr(A, k)
 
     def run(cand):
         m = margins(evaluate(variant, cand, overlay, annotate=annotate))
