@@ -121,7 +121,7 @@ def _run_drc_once(gds, topcell, run_dir, antenna) -> DrcResult:
 
 def run_drc_many(jobs, workers: int | None = None) -> list:
     """jobs: [(gds, topcell, run_dir), ...] -> [DrcResult], run as parallel processes (nproc)."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         return list(ex.map(lambda j: run_drc(*j), jobs))
 

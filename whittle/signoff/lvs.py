@@ -129,7 +129,7 @@ def run_lvs(gds, netlist, topcell: str | None = None, run_dir=None) -> LvsResult
 
 def run_lvs_many(jobs, workers: int | None = None) -> list:
     """jobs: [(gds, netlist, topcell, run_dir), ...] -> [LvsResult], parallel processes (nproc)."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=workers) as ex:
         return list(ex.map(lambda j: run_lvs(*j), jobs))
 

@@ -85,7 +85,29 @@ def _parse_num(s: str) -> float:
         return float("nan")
 
 
+# A transient that stops on "timestep too small" (seen at ss_lv_cold on the ESD diodes in the channel step
+# bench, and only for some step ceilings) is run once more with Gear integration, the usual remedy; the
+# first log is kept beside the second and the retry is noted in the result (extra["retried"]).
+RETRY_OPTION = ".options method=gear"
+
+
+def _timestep_failure(out: str) -> bool:
+    return "timestep too small" in out.lower()
+
+
 def run_deck(deck: str, workdir: Path, name: str = "deck", timeout: float = 900) -> DeckResult:
+    r = _run_deck_once(deck, workdir, name, timeout)
+    if _timestep_failure(r.log) and RETRY_OPTION not in deck:
+        (Path(workdir) / f"{name}.first.out").write_text(r.log)
+        head, _, rest = deck.partition("\n")
+        r2 = _run_deck_once(f"{head}\n{RETRY_OPTION}\n{rest}", workdir, name, timeout)
+        r2.wall_s += r.wall_s
+        r2.extra["retried"] = RETRY_OPTION
+        return r2
+    return r
+
+
+def _run_deck_once(deck: str, workdir: Path, name: str, timeout: float) -> DeckResult:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
@@ -105,7 +127,8 @@ def run_deck(deck: str, workdir: Path, name: str = "deck", timeout: float = 900)
 
 
 def jobs() -> int:
-    return max(1, int(os.environ.get("WHITTLE_JOBS", os.cpu_count() or 1)))
+    """Parallel ngspice processes: WHITTLE_JOBS, else the cores this process may run on (nproc)."""
+    return max(1, int(os.environ.get("WHITTLE_JOBS", len(os.sched_getaffinity(0)))))
 
 
 def run_many(decks: list[tuple[str, Path, str]], progress: str = "") -> list[DeckResult]:
