@@ -18,7 +18,7 @@ from whittle.signoff.lvs import run_lvs
 
 def test_sweep_has_five_sets_per_generator():
     counts = collections.Counter(gen for gen, _fn, _lvs in sweep._cases())
-    assert set(counts) == {"mos", "cmim", "rppd", "pairs", "guard", "diode", "route"}
+    assert set(counts) == {"mos", "cmim", "rppd", "pairs", "guard", "diode", "route", "stacks"}
     assert all(n >= 5 for n in counts.values()), counts
 
 

@@ -1,11 +1,11 @@
-"""A 3-PMOS series chain drawn as one serpentine (whittle.blocks.amp.chain_prim): the inner source/drain
+"""A 3-PMOS series chain drawn as one serpentine (whittle.layout.stacks.chain_prim): the inner source/drain
 joints are plain diffusion with no contact. A Metal1 strap of the gate net runs over the Activ bends (metal
 over diffusion is no connection), the trap that once put the inner joints onto the gate/metal net."""
 from __future__ import annotations
 
 from pathlib import Path
 
-from whittle.blocks.amp import chain_prim
+from whittle.layout.stacks import chain_prim
 from whittle.layout.cell import draw as paint, label_net
 from whittle.layout.layers import box, new_layout, rule, um2dbu
 from whittle.layout.mos import M1_SPACE

@@ -43,12 +43,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from whittle.layout.cell import Primitive, add_pin, add_boundary, label_net, place
+from whittle.layout.cell import Primitive, add_boundary, label_net, place
 from whittle.layout.cell import draw as paint
-from whittle.layout.layers import (CNT, box, new_layout, rule, snap, um2dbu, via_rules)
-from whittle.layout.mos import (CNT_ENC_ACT, GATE_ENDCAP, M1_SPACE, NW_NTAP, NW_PACT, PSD_ACT, PSD_GATE,
-                                TAP_H, _cuts, mos, tie_row)
+from whittle.layout.layers import (CNT, box, new_layout, snap, um2dbu, via_rules)
 from whittle.layout.cap import cmim
+from whittle.layout.mos import mos
+from whittle.layout.stacks import add_tie as _add_tie, chain_prim, diode_chain_prim, narrow_mos
 from whittle.layout.res import SEG_GAP
 from whittle.layout.route import pad_size, via_stack, wire
 from whittle.netlist.circuit import Circuit
@@ -70,7 +70,6 @@ ZONE = 1100          # escape zone between a row edge and the track band
 RAIL_W = 600        # VDD / VSS rail width (Metal1)
 RAIL_GAP = 250       # rail to the tie rows it does not own
 MIN_SLOT = 3 * PITCH    # a cell narrower than this gets a wider slot: room for its G, D stubs
-TIE_SPACE = 300
 RB_GAP = 200         # poly space between RB bodies under one shared SalBlock (Gat.b 0.18)
 MAX_FINGER = {k: round(v * 1e9) for k, v in _MAX_FINGER.items()}   # nm; the split is the sizing's
 
@@ -174,137 +173,14 @@ PMOS_ORDER = ["bias_pmirror", "main_dc_resistor", "main_load", "booster_load", "
 
 # --------------------------------------------------------------------------------------------
 # devices
-def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=None, sep_bus: int = 0,
-               sep_gate: int = 0) -> Primitive:
-    """A MOS narrower than one contact (w/ng < 0.30 um): a dogbone Activ (0.30 square contact pads
-    0.07 from the gate, as the kit's own PCell draws it). Same pins as mos.mos: D (Metal2 strap),
-    G (Metal1 bar above), S (Metal1 bus below), B (tie row)."""
-    wf = round(w * 1000 / ng)
-    lg = um2dbu(l)
-    cell = ly.create_cell(name)
-    pins = []
-    padw = 300
-    gp = 70                                    # pad to gate (kit PCell)
-    y0 = snap(wf / 2 - padw / 2, up=False)     # pad box y0 (<= 0), strip at 0..wf
-    y1 = y0 + padw
-    xs = [0]
-    gates = []
-    for i in range(ng):
-        g = xs[-1] + padw + gp
-        gates.append(g)
-        xs.append(g + lg + gp)
-    ax = xs[-1] + padw
-    paint(cell, "Activ", box(0, 0, ax, wf))
-    for x in xs:
-        paint(cell, "Activ", box(x, y0, x + padw, y1))
-        _cuts(cell, x, y0, x + padw, y1, CNT_ENC_ACT)
-        paint(cell, "Metal1", box(x, y0, x + padw, y1))
-    # gates and the contacted poly bar above
-    g_bot = y1 + M1_SPACE + sep_gate
-    gx0, gx1 = gates[0], gates[-1] + lg
-    if gx1 - gx0 < 310:
-        c = (gx0 + gx1) // 2
-        gx0, gx1 = snap(c - 155, up=False), snap(c + 155)
-    for g in gates:
-        paint(cell, "GatPoly", box(g, -GATE_ENDCAP, g + lg, g_bot))
-    paint(cell, "GatPoly", box(gx0, g_bot, gx1, g_bot + 300))
-    _cuts(cell, gx0, g_bot, gx1, g_bot + 300, 70)
-    add_pin(cell, pins, "G", "Metal1", box(gx0, g_bot, gx1, g_bot + 300), False)
-    # drains: Via1 on odd pads, Metal2 strap
-    v = via_rules("Via1")
-    vy = (y0 + y1) // 2
-    dx = [x + padw // 2 for x in xs[1::2]]
-    for x in dx:
-        paint(cell, "Via1", box(x - 95, vy - 95, x + 95, vy + 95))
-    sx0, sx1 = dx[0] - 145, dx[-1] + 145
-    if sx1 - sx0 < 500:
-        c = (sx0 + sx1) // 2
-        sx0, sx1 = c - 250, c + 250
-    add_pin(cell, pins, "D", "Metal2", box(sx0, vy - 145, sx1, vy + 145), False)
-    # sources: even pads down to a bus
-    bus_top = min(y0, -GATE_ENDCAP) - M1_SPACE - sep_bus
-    for x in xs[0::2]:
-        paint(cell, "Metal1", box(x, bus_top, x + padw, y1))
-    add_pin(cell, pins, "S", "Metal1", box(0, bus_top - 300, ax, bus_top), False)
-    tap_y = bus_top - 300 - M1_SPACE - TAP_H
-    if kind == "pmos":
-        dev_psd = box(0, y0, ax, y1).enlarged(PSD_ACT, PSD_ACT) + box(0, 0, ax, wf).enlarged(PSD_ACT, PSD_GATE)
-        tap_y = min(tap_y, dev_psd.bottom - rule("pSD_d") - TAP_H)
-        paint(cell, "pSD", dev_psd)
-    if kind == "pmos":
-        paint(cell, "NWell", box(0, y0, ax, y1).enlarged(NW_PACT, NW_PACT))
-    c = Circuit(name, ["D", "G", "S", "B"])
-    c.add("M1", kind, ("D", "G", "S", "B"), w=w * 1e-6, l=l * 1e-6, ng=ng)
-    pr = Primitive(cell, c, pins, ly)
-    _add_tie(pr, kind)
-    return pr
-
-
-def chain_prim(kind: str, w: float, l: float, n: int, name: str, ly) -> Primitive:
-    """n equal MOS in series (each drain on the previous source, one gate net, one body) drawn as a
-    serpentine: n horizontal Activ strips of width w under ONE gate poly of length l, joined at
-    alternate ends by Activ bends (the inner nodes are plain diffusion, no contacts). The strips
-    stack at the Activ pitch, so a chain of long, narrow devices takes a few um of height instead
-    of n cells side by side. Pins as mos.mos: D (first drain, Metal2 strap on the top strip),
-    G (Metal1 bar above), S (last source, Metal1 bus below), B (tie row)."""
-    wd, lg = um2dbu(w), um2dbu(l)
-    ext = rule("Act_c") + wd                   # strip end past the gate: Act.c, then the bend
-    pitch = wd + rule("Act_b")
-    cell = ly.create_cell(name)
-    pins = []
-    xa0, xa1 = -ext, lg + ext
-    top_strip = (n - 1) * pitch
-    for i in range(n):
-        paint(cell, "Activ", box(xa0, i * pitch, xa1, i * pitch + wd))
-        if i < n - 1:                           # bend to the next strip: right after even strips
-            bx = xa1 - wd if i % 2 == 0 else xa0
-            paint(cell, "Activ", box(bx, i * pitch, bx + wd, (i + 1) * pitch + wd))
-    # contacted ends: strip 0 (source end, pad flush with the strip top) and strip n-1 (drain end)
-    padw = 300
-    x_end_top = xa0 if (n - 1) % 2 == 1 or n == 1 else xa1
-    if n == 1:
-        x_end_top = xa1
-    s_pad = box(xa0 - padw // 2, wd - padw, xa0 + padw // 2, wd)
-    d_pad = box(x_end_top - padw // 2, top_strip, x_end_top + padw // 2, top_strip + padw)
-    for pb in (s_pad, d_pad):
-        paint(cell, "Activ", pb)
-        _cuts(cell, pb.left, pb.bottom, pb.right, pb.top, CNT_ENC_ACT)
-        paint(cell, "Metal1", pb)
-    # gate: one poly over every strip, contacted bar above
-    g_bot = top_strip + padw + M1_SPACE
-    paint(cell, "GatPoly", box(0, -GATE_ENDCAP, lg, g_bot))
-    paint(cell, "GatPoly", box(0, g_bot, lg, g_bot + 300))
-    _cuts(cell, 0, g_bot, lg, g_bot + 300, 70)
-    add_pin(cell, pins, "G", "Metal1", box(0, g_bot, lg, g_bot + 300), False)
-    # drain: Via1 on its pad, Metal2 strap
-    v = via_rules("Via1")
-    dc = d_pad.center()
-    h = v["size"] // 2
-    paint(cell, "Via1", box(dc.x - h, dc.y - h, dc.x + h, dc.y + h))
-    add_pin(cell, pins, "D", "Metal2", box(dc.x - 250, dc.y - 145, dc.x + 250, dc.y + 145), False)
-    # source: pad down to a bus below everything
-    bus_top = min(s_pad.bottom, -GATE_ENDCAP) - M1_SPACE
-    paint(cell, "Metal1", box(s_pad.left, bus_top, s_pad.right, s_pad.top))
-    add_pin(cell, pins, "S", "Metal1", box(s_pad.left, bus_top - 300, xa1, bus_top), False)
-    act = box(s_pad.left, s_pad.bottom, max(xa1, d_pad.right), d_pad.top)
-    if kind == "pmos":
-        paint(cell, "pSD", act.enlarged(PSD_ACT, PSD_GATE))
-        paint(cell, "NWell", act.enlarged(NW_PACT, NW_PACT))
-    c = Circuit(name, ["D", "G", "S", "B"])
-    for i in range(n):
-        nd = "D" if i == 0 else f"N{i}"
-        ns = "S" if i == n - 1 else f"N{i + 1}"
-        c.add(f"M{i + 1}", kind, (nd, "G", ns, "B"), w=w * 1e-6, l=l * 1e-6, ng=1)
-    pr = Primitive(cell, c, pins, ly)
-    _add_tie(pr, kind)
-    return pr
-
-
 def device_prim(d, ly, scale=1.0, sep=(0, 0), d_cuts=None) -> Primitive:
     """The drawn MOS for Circuit device d: exactly the fingers the netlist carries (w total over
     ng*m equal fingers, split once by whittle.sizing.amp.finger_split), so the extracted devices have
     the schematic's finger width. scale (a fault option) shrinks every finger."""
     p = d.params
+    if p.get("dchain"):
+        return diode_chain_prim(d.kind, round(p["w"] * 1e9 * scale / 5) * 5 / 1000, p["l"] * 1e6, p["dchain"],
+                                f"dev_{d.name}", ly)
     if p.get("chain"):
         return chain_prim(d.kind, round(p["w"] * 1e9 * scale / 5) * 5 / 1000, p["l"] * 1e6, p["chain"],
                           f"dev_{d.name}", ly)
@@ -326,19 +202,6 @@ def device_prim(d, ly, scale=1.0, sep=(0, 0), d_cuts=None) -> Primitive:
              sep_gate=sep[1], d_cuts=d_cuts)
     _add_tie(pr, d.kind)
     return pr
-
-
-def _add_tie(pr, kind):
-    """Body tie TIE_SPACE below the source bus (the wide-line spacing M1.e/M1.f of long buses)."""
-    sb = pr.pin("S").box
-    bb = pr.cell.bbox()
-    ty = sb.bottom - TIE_SPACE - TAP_H
-    tie_row(pr.cell, pr.pins, "ptap" if kind == "nmos" else "ntap", bb.left if kind == "nmos" else sb.left,
-            sb.right, ty, "B", False)
-    if kind == "pmos":
-        nw = db.Region(pr.cell.begin_shapes_rec(pr.ly.layer(31, 0))).bbox()
-        t = box(sb.left, ty, sb.right, ty + TAP_H).enlarged(NW_NTAP, NW_NTAP)
-        paint(pr.cell, "NWell", nw + t)
 
 
 # --------------------------------------------------------------------------------------------
@@ -449,10 +312,42 @@ def _series_chains(circuit, min_len=3):
     return chains, in_chain
 
 
+def _diode_chains(circuit, min_len=2):
+    """Runs of >= min_len diode-connected MOS (gate = drain) of one role, kind, W, L and body, m = ng = 1,
+    each source being the next one's drain and that node used by nothing else (three terminals: the
+    source before, the next drain and gate): drawn as one dogbone (diode_chain_prim)."""
+    use = {}
+    for d in circuit.devices:
+        for nd in d.nodes:
+            use[nd] = use.get(nd, 0) + 1
+    key = lambda d: (d.role, d.kind, d.params["w"], d.params["l"], d.nodes[3])
+    dio = [d for d in circuit.devices if d.kind in ("nmos", "pmos") and d.params.get("m", 1) == 1
+           and d.params.get("ng", 1) == 1 and d.nodes[0] == d.nodes[1]]
+    by_drain = {(key(d), d.nodes[0]): d for d in dio}
+    nxt = {}
+    for d in dio:
+        s = d.nodes[2]
+        c = by_drain.get((key(d), s))
+        if c is not None and c is not d and use[s] == 3 and s not in circuit.pins:
+            nxt[d.name] = c
+    heads = sorted(set(nxt) - {d.name for d in nxt.values()})
+    byname = {d.name: d for d in dio}
+    chains, in_chain = [], set()
+    for h in heads:
+        ch = [byname[h]]
+        while ch[-1].name in nxt and len(ch) < 16:
+            ch.append(nxt[ch[-1].name])
+        if len(ch) >= min_len:
+            chains.append(ch)
+            in_chain |= {d.name for d in ch}
+    return chains, in_chain
+
+
 def layout_devices(circuit):
     """The MOS devices as drawn: each netlist device as it is (its ng fingers of w/ng, decided by
     whittle.sizing.amp.finger_split), except runs of equal series devices, drawn as one serpentine
-    (name <first>_<last>, param chain = length)."""
+    (name <first>_<last>, param chain = length), and runs of equal series diodes, drawn on one dogbone
+    (name <first>_<last>, param dchain = length)."""
     from dataclasses import replace
     out = []
     chains, in_chain = _series_chains(circuit)
@@ -460,8 +355,13 @@ def layout_devices(circuit):
         a, z = ch[0], ch[-1]
         out.append(replace(a, name=f"{a.name}_{z.name}", nodes=(a.nodes[0], a.nodes[1], z.nodes[2], a.nodes[3]),
                            params=dict(a.params, chain=len(ch))))
+    dchains, in_dchain = _diode_chains(circuit)
+    for ch in dchains:
+        a, z = ch[0], ch[-1]
+        out.append(replace(a, name=f"{a.name}_{z.name}", nodes=(a.nodes[0], a.nodes[1], z.nodes[2], a.nodes[3]),
+                           params=dict(a.params, dchain=len(ch))))
     for d in circuit.devices:
-        if d.name in in_chain or d.kind not in ("nmos", "pmos"):
+        if d.name in in_chain or d.name in in_dchain or d.kind not in ("nmos", "pmos"):
             continue
         out.append(d)
     return out
@@ -895,6 +795,8 @@ def _layout(circuit, band_tracks, faults, rb_min_seg, widen=None, hot_rows=None,
                own=f"cell:{name}")
     # gates: escape strip from the bar to a stack in the zone next to the band
     for name, (pins, side, d, bb) in placed.items():
+        if d.params.get("dchain"):      # a diode chain's gates are tied to their drains inside the cell
+            continue
         g = pins["G"].box
         yc = {"bot": n_top + ESC, "top": p_bot - ESC, "bot2": lo_edge - ESC, "top2": hi_edge + ESC}[side]
         y_from = g.top if side in ("bot", "top2") else g.bottom

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from whittle.layout import cap, diode, guard, mos, pairs, res
+from whittle.layout import cap, diode, guard, mos, pairs, res, stacks
 from whittle.layout.cell import Pin, Primitive, _text, add_devices, label_net, place
 from whittle.layout.layers import TEXT_DT, li, new_layout
 from whittle.layout.route import connect, via_stack, wire
@@ -113,6 +113,16 @@ def _cases():
     for (k, w, l, n) in [("dantenna", 0.78, 0.78, 1), ("dantenna", 1, 10, 4), ("dantenna", 2, 2, 2),
                          ("dpantenna", 0.78, 0.78, 1), ("dpantenna", 2, 5, 3), ("dpantenna", 1, 20, 2)]:
         C.append(("diode", lambda ly, k=k, w=w, l=l, n=n: diode.diode_stripes(k, w, l, n, ly=ly), True))
+    # compact forms of narrow, long and stacked devices (the amplifier's bias, replica and start-up devices)
+    C += [("stacks", lambda ly: stacks.narrow_mos("nmos", 0.15, 0.13, 1, "narrow_n1", ly), True),
+          ("stacks", lambda ly: stacks.narrow_mos("pmos", 0.6, 2, 3, "narrow_p3", ly), True),
+          ("stacks", lambda ly: stacks.chain_prim("nmos", 0.15, 5, 4, "chain_n4", ly), True),
+          ("stacks", lambda ly: stacks.chain_prim("pmos", 0.15, 2.61, 4, "chain_p4", ly), True),
+          ("stacks", lambda ly: stacks.chain_prim("pmos", 0.815, 4.53, 3, "chain_p3_wide", ly), True),
+          ("stacks", lambda ly: stacks.chain_prim("nmos", 1.2, 1, 2, "chain_n2_wide", ly), True),
+          ("stacks", lambda ly: stacks.diode_chain_prim("nmos", 0.15, 0.13, 4, "dchain_n4", ly), True),
+          ("stacks", lambda ly: stacks.diode_chain_prim("nmos", 0.2, 1, 2, "dchain_n2", ly), True),
+          ("stacks", lambda ly: stacks.diode_chain_prim("pmos", 0.15, 0.5, 3, "dchain_p3", ly), True)]
     C += [("route", lambda ly: inverter(ly), True),
           ("route", lambda ly: inverter(ly, 2, 4, 0.5, 4, name="route_inverter_ng4"), True),
           ("route", lambda ly: ladder(ly, "Metal3"), True),

@@ -26,6 +26,9 @@ kit's LVS reads as a name). Generators take `labels=True`; `place(..., flatten=T
 | `guard.guard_ring("ptap"|"ntap", w, h, net=None, open_side=None)` | net on the bottom bar (Metal1) | inner opening w x h at (0,0); open_side 'bottom'/'right'/'top'/'left'; ntap draws its NWell |
 | `guard.draw_ring(cell, pins, kind, inner_box_dbu, net, open_side)` | | draw a ring around any box in your own cell; `guard.RING_GAP` (0.5 um) is a safe gap to devices |
 | `guard.ringed(prim_built_with_tap=False, "ptap"|"ntap", net="B")` | prim's pins + ring = body | device(s) inside a ring that is their tie (pmos: one NWell under both) |
+| `stacks.narrow_mos(kind, w, l, ng, name, ly)` | as mos.mos | w/ng < 0.30: dogbone Activ with 0.30 um contact pads (as the kit PCell) |
+| `stacks.chain_prim(kind, w, l, n, name, ly)` | D (Metal2), G (Metal1 bar above), S (Metal1 bus), B | n equal MOS in series, one gate: n Activ strips under one poly, joined by bends (inner nodes uncontacted); any strip width (bar clears wide strips by Cnt.e) |
+| `stacks.diode_chain_prim(kind, w, l, n, name, ly)` | D (Metal2), S (Metal1 bus), B | n equal diode-connected MOS in series (w < 0.30) on one dogbone; each gate head sits over its drain pad and is tied to it, so there is no G pin |
 | `diode.diode_stripes("dantenna"|"dpantenna", w, l, n=1)` | stripes' net on a Metal1 bar above, ties' net on a bar below: dantenna C above / A below; dpantenna A above / C below | n stripes w x l with a tie stripe on each side, Recog.diode 99/31 on each; Circuit: n diodes (A = w*l, P = 2(w+l)) |
 
 `prim.substrate` names the pin that is tied to the p-substrate (nmos/pair B, rppd BULK, dantenna A,
