@@ -198,3 +198,44 @@ def test_search_margins_and_overlay():
     assert len(added) == len(OVERLAY_GND) + len(OVERLAY_CPL)
     assert "Cpg0 A VSS 15.0f" in added
     assert with_overlay(net, 0) == net
+
+
+@pytest.mark.parametrize("name", VARIANTS)
+def test_stacked_sources_carry_the_single_devices_current(name):
+    """The long PMOS sources drawn as stacks (sizing.STACK) keep the current the hand analysis gave the
+    single device: each unit's length is trimmed by measurement, so the stack and the single device
+    carry the same current within 1 % at typ (a plain L/ns split carried 2-9 % less)."""
+    import whittle.sizing.amp as A
+    from whittle.blocks.amp import layout_devices
+    from whittle.devices.characterize import _stack_currents, vgs_at_density
+    v = variant(name)
+    d = size_amp(v)
+    single = size_amp(v, STACK={k: 1 for k in A.STACK}).devices
+    i_ref = A.CLASS[v.load_class].get("I_REF", A.I_REF)
+    vgs = vgs_at_density("pmos", A.L_PMIR, i_ref / A.W_REF)
+    c = build_amp(v, d)
+    drawn = {x.name: x for x in layout_devices(c)}
+    for nm, ns in A.STACK.items():
+        assert ns > 1 and "ns" not in single[nm]
+        units = [x for x in c.devices if x.name.startswith(f"{nm}_")]
+        assert len(units) == ns and len({(x.params["w"], x.params["l"]) for x in units}) == 1
+        assert units[0].params["l"] == d.devices[nm]["l"] and units[0].params["w"] == single[nm]["w"]
+        i1, i2 = _stack_currents("pmos", single[nm]["w"], single[nm]["l"], ns, d.devices[nm]["l"], vgs)
+        assert i2 == pytest.approx(i1, rel=0.01), (nm, i1, i2)
+        assert drawn[f"{nm}_1_{nm}_{ns}"].params["chain"] == ns      # one serpentine in the layout
+
+
+def test_startup_diodes_drawn_as_one_diode_chain():
+    """The start-up diodes MST1..MSTn (each gate on its drain, in series pb -> nb) are one dogbone cell in
+    the layout; a chain whose inner node another device touches is not merged."""
+    from whittle.blocks.amp import _diode_chains, layout_devices
+    c = build_amp(variant("lowcap_mux4"))
+    mst = [x.name for x in c.devices if x.name.startswith("MST")]
+    chains, members = _diode_chains(c)
+    assert [[x.name for x in ch] for ch in chains] == [mst]
+    drawn = [x for x in layout_devices(c) if x.params.get("dchain")]
+    assert len(drawn) == 1 and drawn[0].nodes[:3] == ("pb", "pb", "nb") and drawn[0].params["dchain"] == len(mst)
+    # tap the first inner node from elsewhere: the chain must split there
+    c.add("MTAP", "nmos", ("su1", "nb", "VSS", "VSS"), role="probe", w=1e-6, l=1e-6, ng=1, m=1)
+    chains, _ = _diode_chains(c)
+    assert all("su1" not in {x.nodes[2] for x in ch[:-1]} for ch in chains)

@@ -149,6 +149,49 @@ def density_at_vgs(dev: str, L: float, vgs: float) -> float:
     return math.exp(_log_interp_len(dev, L, lambda c: _interp(c["vgs"], [math.log(i) for i in c["id_w"]], vgs)))
 
 
+STACK_CACHE = "stacks.json"
+
+
+def _stack_currents(dev: str, w: float, L: float, ns: int, l_unit: float, vgs: float) -> tuple:
+    nmos = dev == "nmos"
+    src = "0" if nmos else "vdd"
+    nodes = [src] + [f"s{k}" for k in range(1, ns)] + ["d2"]
+    stack = "\n".join(f"XK{k} {nodes[k + 1]} g {nodes[k]} {src} {MODELS[dev]} w={w * 1e6:.4f}u l={l_unit * 1e6:.4f}u"
+                      for k in range(ns))
+    deck = fill("device_stack.sp", libs=corner_libs(), temp=27, vgs=vgs, vds=VDS, vg=vgs if nmos else 1.2 - vgs,
+                vd=VDS if nmos else 1.2 - VDS, src=src, model=MODELS[dev], w=f"{w * 1e6:.4f}u",
+                l_single=f"{L * 1e6:.4f}u", stack=stack)
+    work = CACHE_DIR / f"run_stack_{dev}_{os.getpid()}"
+    res = run_deck(deck, work, "stack")
+    if res.returncode != 0 or "i_stack" not in res.results:
+        raise RuntimeError(f"stack characterisation of {dev} failed; see {work}")
+    return abs(res["i_single"]), abs(res["i_stack"])
+
+
+def stack_unit_length(dev: str, w: float, L: float, ns: int, vgs: float) -> float:
+    """Length [m, 5 nm grid] of each of ns equal series devices (width w, common gate at |Vgs| = vgs)
+    that together carry what ONE device of length L does (tt, 27 C, |Vds| = VDS). Not L/ns: the halo
+    implants at every inner source/drain make a stack weaker than one long device (measured, PMOS
+    0.815 um: 3 x L/3 carries 0.96-0.98 of it over the corners). Two ngspice runs (a current is close
+    to 1/L here), cached in build/devices/stacks.json."""
+    key = f"{dev} w={w:.4g} L={L:.4g} ns={ns} vgs={vgs:.4f}"
+    p = CACHE_DIR / STACK_CACHE
+    p.parent.mkdir(parents=True, exist_ok=True)
+    with open(p.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        cache = json.loads(p.read_text()) if p.exists() else {}
+        if key not in cache:
+            lu = L / ns
+            for _ in range(2):
+                i1, i2 = _stack_currents(dev, w, L, ns, lu, vgs)
+                lu = round(lu * i2 / i1 / 5e-9) * 5e-9
+            cache[key] = lu
+            tmp = p.with_suffix(".tmp")
+            tmp.write_text(json.dumps(cache, indent=1, sort_keys=True))
+            tmp.replace(p)
+    return cache[key]
+
+
 def width_for(dev: str, L: float, gm_id: float, current: float, w_min: float = 0.15e-6) -> float:
     """Width [m] that carries `current` at gm/Id, on a 5 nm grid, at least w_min."""
     w = current / lookup(dev, L, gm_id)["id_w"]

@@ -23,7 +23,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from whittle.devices.characterize import density_at_vgs, lookup, vgs_at_density
+from whittle.devices.characterize import density_at_vgs, lookup, stack_unit_length, vgs_at_density
 from whittle.sizing import equations as eq
 
 VT = 0.02585          # kT/q at 27 C
@@ -160,6 +160,21 @@ def src(kind, i, l, dens, w_min=None, l_min=None):
         k += 1
 
 
+# Long, narrow PMOS sources drawn as series stacks (one serpentine each in the layout, a fraction of the
+# single device's row width): the Rf replica's source MREPS (14-18 um) and the Rm loop's tail MVT
+# (11.6-16 um). Without them the light class's PMOS rows made the amplifier 3183 um2 (limit 3000).
+# Each unit's length is trimmed so the stack carries the single device's current at typ (stacked()).
+STACK = {"MREPS": 3, "MVT": 4}
+
+
+def stacked(kind, d, ns, vgs):
+    """The sizing entry d (one device of length d['l']) as ns equal devices in series whose total current
+    at |Vgs| = vgs matches it (whittle.devices.characterize.stack_unit_length)."""
+    if ns <= 1:
+        return d
+    return dict(d, l=stack_unit_length(kind, d["w"], d["l"], ns, vgs), ns=ns)
+
+
 # ---- finger split: decided here once; the netlist (whittle.netlist.amp) writes it as w (total) / ng and
 # the layout (whittle.blocks.amp) draws exactly those ng fingers, so schematic and extracted devices have
 # the same finger width (this kit's PSP models shift Vth / current with the finger width).
@@ -203,7 +218,8 @@ class AmpDesign:
 
     def gate_area_um2(self) -> float:
         """Sum of MOS gate areas W*L*m."""
-        return sum(d["w"] * d["l"] * d["m"] * 1e12 for n, d in self.devices.items() if not n.startswith(("C", "R")))
+        return sum(d["w"] * d["l"] * d["m"] * d.get("ns", 1) * 1e12 for n, d in self.devices.items()
+                   if not n.startswith(("C", "R")))
 
     def device_area_um2(self) -> dict:
         """Drawn device areas (gate W*L, cmim W*L, rppd W*L): a floor for the layout, not its area."""
@@ -319,6 +335,7 @@ def _size_amp(variant, c: dict) -> AmpDesign:
     # same composite W/L as the booster load, times the current ratio: G1 sits at the load's gate voltage
     w_gmb = c["GMB_BALANCE"] * (I_B / (i_tail_a / 2)) * L_GMB * W_BL / (L_BL_BOT + L_BL_TOP)
     r_bias = N_BETA * VT * math.log(K_BETA) / I_REF
+    vgs_ref_p = vgs_at_density("pmos", L_PMIR, p_dens)     # the PMOS sources' gate (pb) at typ
 
     devices = {
         # bias
@@ -347,12 +364,12 @@ def _size_amp(variant, c: dict) -> AmpDesign:
         "CF": {"w": _grid(math.sqrt(Cf / 1.5e-3)), "l": _grid(math.sqrt(Cf / 1.5e-3)), "m": 1},
         "MRF": dev(w_rf, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep),
         "MRFD": dict(dev(W_RFD, L_RFD_UNIT), ns=max(1, round(L_RFD / L_RFD_UNIT))),
-        "MREPS": src("pmos", I_REP, L_PMIR, p_dens), "MVRAS": src("pmos", i_vra, L_PMIR, p_dens),
+        "MREPS": stacked("pmos", src("pmos", I_REP, L_PMIR, p_dens), STACK["MREPS"], vgs_ref_p), "MVRAS": src("pmos", i_vra, L_PMIR, p_dens),
         "MVRA": dev(W_VRA, L_M2),
         "MCLA": dev(W_CLAMP, L_CLAMP),
         # Rm loop
         "MV1": dev(W_VP, L_VP), "MV2": dev(W_VP, L_VP), "MVLD": dev(W_VN, L_VN), "MVLO": dev(W_VN, L_VN),
-        "MVT": dev(0.15e-6, L_VTAIL),
+        "MVT": stacked("pmos", dev(0.15e-6, L_VTAIL), STACK["MVT"], vgs_ref_p),
         # stage 2 and output
         "M2": dev(w_m2, L_M2), "M2S": dev(i2 / p_dens, L_PMIR),
         "MLN": dev(W_LSN, L_OUT_N), "MLP": dev(W_LSP, L_OUT_P),

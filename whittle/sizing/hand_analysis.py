@@ -175,7 +175,7 @@ def _settling(vs, amps, muxs, esds, pd, k):
 def _comp(vs, amps, muxs, esds, pd, k):
     s = "; ".join(f"{v.name}: Cm {amps[v.name].caps['Cm'] * 1e15:.0f} fF + Cf {amps[v.name].caps['Cf'] * 1e15:.0f} fF"
                   for v in vs)
-    return (f"**Confirmed.** {s} (the paper: 100 + 200 fF). 0.5 pF of cmim is {0.5e-12 / k['caspec'] * 1e-12:.0f} um2 "
+    return (f"**Confirmed.** {s} (the paper: 100 + 200 fF). 0.5 pF of cmim is {0.5e-12 / k['caspec'] * 1e12:.0f} um2 "
             f"of MIM at {k['caspec'] * 1e3:.2f} fF/um2 (plus a 0.6 um Metal5 border per plate), about a tenth of the "
             f"3000 um2 area budget. The netlist count (`Circuit.comp_cap()`, area and perimeter terms) is what the "
             f"row checks.")
