@@ -123,3 +123,33 @@ After:
   short devices: left for the layout); a composite (self-cascode) booster tail (CMRR unchanged: the
   common-mode leak is the pair's top devices' output conductance, which the long L_BP_TOP addresses);
   a lower Rm (damping node A: no PM gain, DC gain lost); an explicit capacitor on G1.
+
+## Area (session 11)
+
+The corner-robust resize above grew the amplifier past its 3000 um2 limit (3183 um2 light class, 3023 um2
+heavy class at the start of session 11; the light class's two PMOS rows were 89.8 um wide, the heavy
+class's NMOS rows 84.4 um). Three changes, each checked with the kit's full DRC deck and LVS, brought it
+back without touching the loop's devices:
+
+| change | where | effect |
+|---|---|---|
+| the Rf replica's source MREPS (0.815 x 14 um, 0.765 x 18 um) as 3 units and the Rm loop's tail MVT (0.15 x 11.6 / 16 um) as 4 units in series, each one serpentine (`sizing.amp.STACK`) | netlist and layout | PMOS rows 89.8 -> ~80 um (light class) |
+| each unit's length trimmed so that the stack carries the single device's current at typ (`devices.characterize.stack_unit_length`, two ngspice operating points, cached): a plain L/ns split carried 0.96-0.98 (MREPS) and 0.87-0.94 (MVT) of it over the corners | sizing | stack / single current 1.000 and 0.999 at typ |
+| the four start-up diodes MST1..4 on one dogbone, each gate head over its drain pad (`layout.stacks.diode_chain_prim`) instead of four cells in 1.8 um slots | layout only | NMOS rows -7 um (heavy class) |
+
+The serpentine (`layout.stacks.chain_prim`) had only been used with 0.15 um strips; for strips wider than
+its 0.30 um contact pad its gate bar sat on the top strip and the pSD/NWell missed the strips' ends (52 DRC
+errors on MREPS). Both are fixed, and the primitive sweep now carries 0.815 um and 1.2 um strips.
+
+Measured, schematic, short form (before -> after the stacks): light class PM typ 60.86 -> 60.68 deg,
+ff_hv_hot 48.99 -> 48.79, UGB(1 nF) ss_lv_cold 0.1951 -> 0.1979 MHz, settling ss_lv_cold 22.46 -> 22.70 us;
+heavy class PM typ 60.04 -> 60.09, ff_hv_hot 47.15 -> 46.97, ss_lv_cold 60.44 -> 59.50, settling ss_lv_cold
+23.62 -> 23.62 us; DC gain, CMRR and current within 0.2 dB / 0.1 %. Area from the boundary: 2869 um2 (light)
+and 2893 um2 (heavy).
+
+The extracted light-class amplifier lost phase margin with the new placement (typ, worst over the class:
+49.5 -> 44.0 deg at 100 pF; `python -m whittle.extract.sensitivity`: 66.4 deg with every coupling C removed,
+59.8 deg with only the 0.74 fF BH-F Metal2 pair removed). The router's critical-pair budget (F, the input
+pairs' inner nodes against the output stage) is only applied where a net is "hot", and the hot group is
+off, so it never fires; applying it moved the coupling elsewhere and measured worse (42.2 deg at 100 pF,
+44.4 at 1 nF), so the shipped router keeps the old behaviour and the row stays open (issue 6).
