@@ -240,8 +240,10 @@ def test_hierarchical_cell(tmp_path):
     assert ext.r("IN", "IN", dev["2.N1"].terminals["G"]) > ext.r("IN", "IN", dev["1.N1"].terminals["G"])
 
 
-def test_sparse_and_dense_reduction_agree():
-    """The CG path (large meshes) gives the same reduced network as the dense solve."""
+def test_sparse_reduction_matches_a_dense_schur_complement():
+    """The mesh reduction (one sparse LU of the internal Laplacian) gives the Schur complement and the
+    internal voltages that a dense solve of the whole Laplacian gives, on a random 40 x 40 grid with three
+    external nodes (two corners and the far corner)."""
     import numpy as np
     n = 40
     ids = np.arange(n * n).reshape(n, n)
@@ -253,16 +255,17 @@ def test_sparse_and_dense_reduction_agree():
     new[sel] = [0, 1, 2]
     new[[k for k in range(n * n) if k not in sel]] = np.arange(3, n * n)
     ia, ib = new[ia], new[ib]
-    old = E.DENSE_MAX
-    try:
-        E.DENSE_MAX = 10 ** 9
-        w1, g1, _ = E._reduce(n * n, 3, ia, ib, g)
-        E.DENSE_MAX = 0
-        w2, g2, _ = E._reduce(n * n, 3, ia, ib, g)
-    finally:
-        E.DENSE_MAX = old
-    assert np.abs(g1 - g2).max() < 1e-8 * np.abs(g1).max()
-    assert np.abs(w1 - w2).max() < 1e-8
+    w, gred, floating = E._reduce(n * n, 3, ia, ib, g)
+    L = np.zeros((n * n, n * n))
+    np.add.at(L, (ia, ib), -g)
+    np.add.at(L, (ib, ia), -g)
+    L[np.diag_indices(n * n)] -= L.sum(1)
+    w_ref = -np.linalg.solve(L[3:, 3:], L[3:, :3])
+    g_ref = L[:3, :3] + L[:3, 3:] @ w_ref
+    assert not floating.any()
+    assert np.abs(gred - g_ref).max() < 1e-9 * np.abs(g_ref).max()
+    assert np.abs(w - w_ref).max() < 1e-9
+    assert np.allclose(gred.sum(1), 0, atol=1e-9 * np.abs(g_ref).max())     # a Laplacian: rows sum to zero
 
 
 @pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")

@@ -33,6 +33,8 @@ from pathlib import Path
 
 import klayout.db as db
 import numpy as np
+import scipy.sparse as sparse
+import scipy.sparse.linalg as spla
 
 from whittle.extract import coefficients as K
 
@@ -990,9 +992,6 @@ def _prune(Gred):
             if (i, j) in keep or g >= PRUNE_REL * min(strongest[i], strongest[j])]
 
 
-DENSE_MAX = 6000      # internal mesh nodes up to which the reduction is a dense solve (~0.3 GB); above, CG
-
-
 def _reduce(N, n_ext, ia, ib, gv):
     """Schur complement of the mesh Laplacian onto the first n_ext nodes.
     Returns (W: internal voltages per unit external voltage, Gred: reduced conductance matrix, floating mask)."""
@@ -1032,48 +1031,15 @@ def _reduce(N, n_ext, ia, ib, gv):
     d = diag[live]
     nL = len(live)
     if nL:
-        if nL <= DENSE_MAX:
-            A = np.zeros((nL, nL))
-            np.add.at(A, (rows, cols), vals)
-            A[np.diag_indices(nL)] += d
-            X = -np.linalg.solve(A, Bt)
-        else:
-            X = _pcg(rows, cols, vals, d, -Bt)
+        # the internal block is a sparse SPD Laplacian: one sparse LU, every external node's column solved
+        # with it (a dense solve of a 6000-node mesh, or CG on the ESD cell's pad net, took minutes)
+        A = sparse.csc_matrix((np.concatenate([vals, d]), (np.concatenate([rows, np.arange(nL)]),
+                                                        np.concatenate([cols, np.arange(nL)]))), shape=(nL, nL))
+        X = -spla.splu(A).solve(Bt)
         W[live - n_ext] = X
     # Gred = Gtt + G_TI W  (G_TI = Bt^T)
     Gred = Gtt + Bt.T @ W[live - n_ext] if nL else Gtt
     return W, Gred, floating
-
-
-def _pcg(rows, cols, vals, d, B, tol=1e-11, maxit=50000):
-    """Jacobi-preconditioned conjugate gradients for (diag(d) + offdiag) X = B, all columns at once."""
-    order = np.argsort(rows, kind="stable")
-    rows, cols, vals = rows[order], cols[order], vals[order]
-    urows, starts = np.unique(rows, return_index=True)
-
-    def mv(X):
-        out = d[:, None] * X
-        if len(rows):
-            out[urows] += np.add.reduceat(vals[:, None] * X[cols], starts, axis=0)
-        return out
-    X = B / d[:, None]
-    R = B - mv(X)
-    Z = R / d[:, None]
-    P = Z.copy()
-    rz = (R * Z).sum(0)
-    bn = np.maximum(np.linalg.norm(B, axis=0), 1e-300)
-    for _ in range(maxit):
-        AP = mv(P)
-        alpha = rz / np.maximum((P * AP).sum(0), 1e-300)
-        X += P * alpha
-        R -= AP * alpha
-        if (np.linalg.norm(R, axis=0) / bn).max() < tol:
-            break
-        Z = R / d[:, None]
-        rz_new = (R * Z).sum(0)
-        P = Z + P * (rz_new / np.maximum(rz, 1e-300))
-        rz = rz_new
-    return X
 
 
 def _boxes(p: db.Polygon):
