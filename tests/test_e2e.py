@@ -2,52 +2,21 @@
 benches at the CI corners, GDS, full DRC, LVS, guard-ring rule, extraction and post-layout benches,
 LEF, Verilog-A compile and comparison, sign-off and datasheet. Every measured figure is held
 against the specification table and printed beside the brief's figure."""
-import fcntl
 import json
-import os
-import subprocess
-import sys
-import time
-from pathlib import Path
 
 import pytest
 import yaml
 
+from e2e_build import VARIANTS, build_once
 from whittle import BUILD, ROOT
 from whittle.spec import load_spec, load_variant
 
-VARIANTS = ["lowcap_mux4", "highcap_mux8"]
 BLOCKS = ["amp", "mux", "esd", "channel"]
 # rows measured by benches again on the extracted netlists
 EXTRACTED_ROWS = {"amp": ["dc_gain", "phase_margin", "ugb_1nF", "cmrr_dc"],
                   "mux": ["mux_ron", "mux_leak_85c"], "esd": ["esd_cap", "esd_clamp_10mA"]}
 LAYOUT_ROWS = {"amp_area"}
 KNOWN = yaml.safe_load((ROOT / "tests/cases/known_failures.yaml").read_text())["known_failures"] or []
-
-
-def _sources_mtime() -> float:
-    files = list((ROOT / "whittle").rglob("*.py")) + list((ROOT / "benches").glob("*.sp")) + \
-        list((ROOT / "whittle").rglob("*.yaml")) + list((ROOT / "variants").glob("*.yaml"))
-    return max(f.stat().st_mtime for f in files)
-
-
-def build_once(name: str) -> dict:
-    """Run `python -m whittle build` once per source state, shared by every xdist worker."""
-    BUILD.mkdir(exist_ok=True)
-    stamp = BUILD / f".e2e_{name}.json"
-    with open(BUILD / f".e2e_{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stamp.exists() and stamp.stat().st_mtime > _sources_mtime():
-            return json.loads(stamp.read_text())
-        t0 = time.time()
-        env = dict(os.environ, PDK="ihp-sg13g2")
-        p = subprocess.run([sys.executable, "-m", "whittle", "build", f"variants/{name}.yaml"], cwd=ROOT,
-                           env=env, capture_output=True, text=True, timeout=3600)
-        res = {"rc": p.returncode, "wall_s": round(time.time() - t0, 1),
-               "log": (p.stdout + p.stderr)[-20000:]}
-        (BUILD / name / "e2e_build.log").write_text(p.stdout + p.stderr)
-        stamp.write_text(json.dumps(res))
-        return res
 
 
 @pytest.fixture(scope="module", params=VARIANTS)
