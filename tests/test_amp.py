@@ -239,3 +239,32 @@ def test_startup_diodes_drawn_as_one_diode_chain():
     c.add("MTAP", "nmos", ("su1", "nb", "VSS", "VSS"), role="probe", w=1e-6, l=1e-6, ng=1, m=1)
     chains, _ = _diode_chains(c)
     assert all("su1" not in {x.nodes[2] for x in ch[:-1]} for ch in chains)
+
+
+def test_loop_gain_with_right_half_plane_poles_has_no_valid_phase_margin(tmp_path):
+    """phase_rise reads the bench's Bode curve: a loop gain A0 / ((1 + s/p1)(1 - s/p2)^2) (two RHP poles,
+    whose phase RISES by up to 180 deg) is flagged; the same with LHP poles, and a booster zero lifting the
+    phase by ~90 deg, are not."""
+    import cmath
+    from whittle.benches.amp import RHP_PHASE_RISE, phase_rise
+
+    def bode(path, tf):
+        lines, prev = ["frequency Tdb Tph"], None
+        for i in range(200):
+            f = 10 ** (1 + i * 7 / 199)
+            t = tf(2j * math.pi * f)
+            ph = math.degrees(cmath.phase(t))
+            if prev is not None:            # continuous phase, as ngspice's cph
+                ph += 360 * round((prev - ph) / 360)
+            prev = ph
+            lines.append(f"{f:.6e} {20 * math.log10(abs(t)):.6e} {ph:.6e}")
+        path.write_text("\n".join(lines) + "\n")
+        return path
+    p1, p2, z = 2 * math.pi * 10, 2 * math.pi * 3e5, 2 * math.pi * 3e3
+    rhp = bode(tmp_path / "rhp.txt", lambda s: 1e5 / ((1 + s / p1) * (1 - s / p2) ** 2))
+    lhp = bode(tmp_path / "lhp.txt", lambda s: 1e5 / ((1 + s / p1) * (1 + s / p2) ** 2))
+    zero = bode(tmp_path / "zero.txt", lambda s: 1e5 * (1 + s / z) / ((1 + s / p1) * (1 + s / (p1 * 3)) * (1 + s / p2)))
+    assert phase_rise(rhp) > RHP_PHASE_RISE
+    assert phase_rise(lhp) < 1
+    assert 45 < phase_rise(zero) < RHP_PHASE_RISE
+    assert phase_rise(tmp_path / "missing.txt") == 0.0

@@ -13,7 +13,7 @@ from whittle.spec import load_spec, load_variant
 
 BLOCKS = ["amp", "mux", "esd", "channel"]
 # rows measured by benches again on the extracted netlists
-EXTRACTED_ROWS = {"amp": ["dc_gain", "phase_margin", "ugb_1nF", "cmrr_dc"],
+EXTRACTED_ROWS = {"amp": ["dc_gain", "phase_margin", "ugb_1nF", "cmrr_dc", "settling_1pct"],
                   "mux": ["mux_ron", "mux_leak_85c"], "esd": ["esd_cap", "esd_clamp_10mA"]}
 LAYOUT_ROWS = {"amp_area"}
 KNOWN = yaml.safe_load((ROOT / "tests/cases/known_failures.yaml").read_text())["known_failures"] or []

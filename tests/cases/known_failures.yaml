@@ -55,6 +55,30 @@ known_failures:
 - variant: highcap_mux8
   block: amp
   row: phase_margin
+  view: extracted
+  corners:
+  - 'typ: no valid PM at any CL of the class (the loop gain''s phase rises by 249-313 deg: right-half-plane
+    poles; read naively it said 88-228 deg, which the checker used to pass)'
+  reason: 'the extracted heavy-class amplifier is unstable: an internal loop (node A / booster, with the routed
+    C on A, G1, F) has right-half-plane poles near 0.3 MHz; its 0.1 V step into 1 nF rings in a ~25 mVpp,
+    ~17 us limit cycle (amp and channel benches); issue 6'
+- variant: highcap_mux8
+  block: amp
+  row: settling_1pct
+  view: extracted
+  corners:
+  - 'typ: not settled within the 40 us window (39.97 us, margin -19.97): limit cycle'
+  reason: 'the same instability as the extracted phase_margin entry above'
+- variant: highcap_mux8
+  block: channel
+  row: supply
+  view: extracted
+  corners:
+  - 'typ: 1.2 V (margin +0.12)'
+  reason: 'derived: fails at every corner where another row fails'
+- variant: highcap_mux8
+  block: amp
+  row: phase_margin
   view: schematic
   corners:
   - 'ff_hv_hot: 46.97 deg at 10 nF (margin -3.03)'

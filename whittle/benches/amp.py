@@ -65,6 +65,30 @@ def _in_class(variant, cl: float) -> bool:
     return variant.cl_min * (1 - 1e-6) <= cl <= variant.cl_max * (1 + 1e-6)
 
 
+# PM read at |T| = 1 means stability only for a loop gain without right-half-plane poles. Such poles (an
+# internal loop that is unstable while the main loop is broken) show as a phase that RISES with frequency:
+# a pair by up to 180 deg (178.7 deg over the swept band for a pair at 0.3 MHz). The highcap extracted
+# amplifier's curves rose by 249-320 deg and read "PM 88-228 deg" while its closed-loop step rang in a
+# limit cycle. Measured rises of valid curves: schematic, every CI corner, both classes <= 64 deg;
+# light-class extracted (its step settles in 11 us) <= 133 deg.
+RHP_PHASE_RISE = 160.0
+
+
+def phase_rise(bode_path) -> float:
+    """Largest rise of the loop gain's phase (deg) over increasing frequency, from its running minimum
+    (the bench's bode_<CL>.txt: frequency, |T| dB, phase deg); 0 when the curve is missing."""
+    try:
+        rows = [ln.split() for ln in Path(bode_path).read_text().splitlines()[1:] if ln.strip()]
+    except FileNotFoundError:
+        return 0.0
+    low, rise = math.inf, 0.0
+    for r in rows:
+        ph = float(r[2])
+        low = min(low, ph)
+        rise = max(rise, ph - low)
+    return rise
+
+
 def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic", netlist_text=None,
                     benches=ALL_BENCHES, quiet=False, corner_names=None) -> dict:
     """Run the amp benches for one variant; returns {'rc', 'measurements', 'results', 'pm_table',
@@ -147,15 +171,26 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
         if "loopgain" in rc_:
             R = rc_["loopgain"]["results"]
             worst = (math.inf, None)
+            invalid = []
             for x in cls:
                 k = _cl_key(x)
                 pm, ugb, gmar = R.get(f"pm_{k}", math.nan), R.get(f"ugb_{k}", math.nan), R.get(f"gm_{k}", math.nan)
+                rise = phase_rise(work / c.name / "loopgain" / f"bode_{k}.txt")
+                if rise > RHP_PHASE_RISE or not -180 <= pm <= 180:
+                    invalid.append((k, x))
+                    pm = math.nan
                 pm_rows.append({"corner": c.name, "CL_F": x, "in_class": _in_class(variant, x), "pm_deg": pm,
-                                "ugb_Hz": ugb, "gm_dB": gmar})
-                if _in_class(variant, x) and not (pm >= worst[0]):
+                                "ugb_Hz": ugb, "gm_dB": gmar, "phase_rise_deg": round(rise, 1)})
+                if _in_class(variant, x) and pm == pm and pm < worst[0]:
                     worst = (pm, x)
-            pmv = worst[0] if worst[1] is not None and not math.isinf(worst[0]) else math.nan
-            meas.append(("phase_margin", c.name, pmv, f"worst at CL={_cl_key(worst[1]) if worst[1] else '?'}F"))
+            bad = [k for k, x in invalid if _in_class(variant, x)]
+            if bad:
+                meas.append(("phase_margin", c.name, math.nan,
+                             f"no valid PM at CL={', '.join(bad)}F: the loop gain's phase rises by more than "
+                             f"{RHP_PHASE_RISE} deg (right-half-plane poles: a local loop is unstable)"))
+            else:
+                pmv = worst[0] if worst[1] is not None else math.nan
+                meas.append(("phase_margin", c.name, pmv, f"worst at CL={_cl_key(worst[1]) if worst[1] else '?'}F"))
             meas.append(("ugb_1nF", c.name, R.get("ugb_1n", math.nan) / 1e6))
         if "dc" in rc_:
             R = rc_["dc"]["results"]

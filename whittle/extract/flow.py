@@ -57,7 +57,9 @@ def net_summary(ext) -> dict:
 # re-measures loop gain (PM, UGB) and the DC figures (gain, CMRR) at the typical corner; settling
 # after extraction is measured on the channel, which contains the amp; FULL=1 re-runs the amp's
 # loop-gain, DC, transient and supply benches at every corner.
-EXTRACTED_BENCH_ARGS = {"amp": {"benches": ("loopgain", "dc"), "corner_names": ["typ"]},
+# the extracted amp: loop gain, DC and the step into 1 nF at typ (the step shows a limit cycle that a loop
+# gain with right-half-plane poles hides); every corner with FULL=1
+EXTRACTED_BENCH_ARGS = {"amp": {"benches": ("loopgain", "dc", "tran"), "corner_names": ["typ"]},
                         "channel": {"corner_names": ["typ"], "cl_values": [1e-9]}}
 EXTRACTED_BENCH_ARGS_FULL = {"amp": {"benches": ("loopgain", "dc", "tran", "supply")}, "channel": {}}
 
