@@ -50,10 +50,15 @@ def measured(variant_name: str, row: str, view: str = "schematic"):
 
 def meas_text(vname, row, unit):
     typ, worst = measured(vname, row)
+    where = ""
+    if worst is None:          # a layout figure (amp_area) has only the extracted view
+        typ, worst = measured(vname, row, "extracted")
+        where = " (from the layout)"
     if worst is None:
         return "not yet measured"
     t = "-" if typ is None else f"{typ:.4g}"
-    return f"typ {t} {unit}, worst {worst['value']:.4g} {unit} at {worst['corner']} (margin {worst['margin']:+.3g})"
+    return (f"typ {t} {unit}, worst {worst['value']:.4g} {unit} at {worst['corner']} "
+            f"(margin {worst['margin']:+.3g}){where}")
 
 
 def build() -> str:

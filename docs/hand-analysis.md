@@ -17,55 +17,55 @@ Brief: 1.08..1.32 V; project: 1.08..1.32 V; checked at: all.
 
 Brief: <= 8 uA; project: <= 8 uA; checked at: all.
 
-**Confirmed.** UGB at 1 nF >= 0.2 MHz needs (gma Rf + gm1/gmb) gm2 ro2 gmB >= 2 pi 0.2 MHz 1 nF = 1256.64 uS; with the booster factor ~10-30 the follower needs gmB of tens of uS, 66 uS here, i.e. ~1-1.5 uA per output device at gm/Id ~ 25-30. Summing every branch of the sizing (bias included): lowcap_mux4: 3.79 uA (ref_x2 300 nA, stage1 450 nA, booster_tail 27 nA, gmb 300 nA, stage2 1300 nA, output 1300 nA, replicas 115 nA, rm_loop 1 nA); highcap_mux8: 3.78 uA (ref_x2 300 nA, stage1 450 nA, booster_tail 15 nA, gmb 300 nA, stage2 1300 nA, output 1300 nA, replicas 115 nA, rm_loop 1 nA). That leaves room under 8 uA for the corner spread of the PTAT bias (ff, hot).
+**Confirmed.** UGB at 1 nF >= 0.2 MHz needs (gma Rf + gm1/gmb) gm2 ro2 gmB >= 2 pi 0.2 MHz 1 nF = 1256.64 uS; with the booster factor ~10-30 the follower needs gmB of tens of uS, 93 uS here, i.e. ~1-1.5 uA per output device at gm/Id ~ 25-30. Summing every branch of the sizing (bias included): lowcap_mux4: 5.31 uA (ref_x2 345 nA, stage1 450 nA, booster_tail 29 nA, gmb 271 nA, stage2 2140 nA, output 1840 nA, replicas 232 nA, rm_loop 1 nA); highcap_mux8: 4.20 uA (ref_x2 398 nA, stage1 880 nA, booster_tail 12 nA, gmb 236 nA, stage2 1262 nA, output 1300 nA, replicas 114 nA, rm_loop 1 nA). That leaves room under 8 uA for the corner spread of the PTAT bias (ff, hot).
 
-- measured, lowcap_mux4: typ 4.63 uA, worst 7.599 uA at ff_hv_hot (margin +0.401)
-- measured, highcap_mux8: typ 4.619 uA, worst 7.571 uA at ff_hv_hot (margin +0.429)
+- measured, lowcap_mux4: typ 4.506 uA, worst 7.62 uA at ff_hv_hot (margin +0.38)
+- measured, highcap_mux8: typ 3.683 uA, worst 6.239 uA at ff_hv_hot (margin +1.76)
 
 ## `dc_gain`: Open-loop DC gain (loop closed at DC for bias)
 
 Brief: >= 90 dB; project: >= 90 dB; checked at: all.
 
-**Confirmed.** The kit's NMOS intrinsic gain is low (43 at L = 2 um, 65 at 8 um), PMOS is 450 at 2 um: the gain sits in the booster (composite-cascode pair on PMOS loads, ~80 dB) and in gmb (roa2 || Rm), with the NMOS sinks stacked. Eq. (17) with our sizing: lowcap_mux4: A0 = 106.8 dB (gma roa1 = 95, gmb (roa2||Rm) = 131, gm2 ro2 = 18); highcap_mux8: A0 = 106.8 dB (gma roa1 = 95, gmb (roa2||Rm) = 131, gm2 ro2 = 18). The estimate has >10 dB over 90 dB at tt; the corners (ss, 1.08 V, -40 C) cost headroom in the cascodes, which is where the measured margin is thinnest.
+**Confirmed.** The kit's NMOS intrinsic gain is low (43 at L = 2 um, 65 at 8 um), PMOS is 450 at 2 um: the gain sits in the booster (composite-cascode pair on PMOS loads, ~80 dB) and in gmb (roa2 || Rm), with the NMOS sinks stacked. Eq. (17) with our sizing: lowcap_mux4: A0 = 108.6 dB (gma roa1 = 137, gmb (roa2||Rm) = 136, gm2 ro2 = 14); highcap_mux8: A0 = 108.8 dB (gma roa1 = 114, gmb (roa2||Rm) = 137, gm2 ro2 = 18). The estimate has >10 dB over 90 dB at tt; the corners (ss, 1.08 V, -40 C) cost headroom in the cascodes, which is where the measured margin is thinnest.
 
-- measured, lowcap_mux4: typ 107.5 dB, worst 99.43 dB at ff_hv_hot (margin +9.43)
-- measured, highcap_mux8: typ 107.1 dB, worst 98.9 dB at ff_hv_hot (margin +8.9)
+- measured, lowcap_mux4: typ 103.7 dB, worst 93.21 dB at ff_hv_hot (margin +3.21)
+- measured, highcap_mux8: typ 105.1 dB, worst 93.18 dB at ff_hv_hot (margin +3.18)
 
 ## `phase_margin`: Phase margin in unity-gain feedback over the class's CL range
 
 Brief: >= 60 deg; project: >= 60 deg; checked at: all.
 
-**Confirmed.** Eq. (22) with the booster zero placed on the output pole at the class's geometric-mean load and the node-A pole f_p2 = 1/(2 pi (Rm||ro1||roa2)(C1||Cm + C2)) above the UGB: lowcap_mux4: model min 61 deg at 0.17 nF (f_zg 66 kHz, f_p2 405 kHz); highcap_mux8: model min 76 deg at 5.8 nF (f_zg 27 kHz, f_p2 405 kHz). The same first-order equations on the paper's Table 3 (UGB and gain calibrated to its Sec. 5) give 6 deg at 0.1 nF, far below its own Table 4 (65 deg at 0.1 nF): at light load the gm1/Cm feed-forward path, which eq. (17) drops, carries the loop, so the Tian-probe benches, not the equations, decide this row.
+**Confirmed.** Eq. (22) with the booster zero placed on the output pole at the class's geometric-mean load and the node-A pole f_p2 = 1/(2 pi (Rm||ro1||roa2)(C1||Cm + C2)) above the UGB: lowcap_mux4: model min 68 deg at 0.17 nF (f_zg 84 kHz, f_p2 374 kHz); highcap_mux8: model min 63 deg at 5.8 nF (f_zg 38 kHz, f_p2 305 kHz). The same first-order equations on the paper's Table 3 (UGB and gain calibrated to its Sec. 5) give 6 deg at 0.1 nF, far below its own Table 4 (65 deg at 0.1 nF): at light load the gm1/Cm feed-forward path, which eq. (17) drops, carries the loop, so the Tian-probe benches, not the equations, decide this row.
 
-- measured, lowcap_mux4: typ 51.06 deg, worst 51.06 deg at typ (margin -8.94)
-- measured, highcap_mux8: typ 55.95 deg, worst 32.73 deg at ff_hv_hot (margin -17.3)
+- measured, lowcap_mux4: typ 60.68 deg, worst 48.79 deg at ff_hv_hot (margin -1.21)
+- measured, highcap_mux8: typ 60.09 deg, worst 46.97 deg at ff_hv_hot (margin -3.03)
 
 ## `ugb_1nF`: Unity-gain bandwidth of the loop gain at CL = 1 nF
 
 Brief: >= 0.2 MHz; project: >= 0.2 MHz; checked at: all.
 
-**Confirmed.** UGB(1 nF) = (gma Rf + gm1/gmb) gm2 ro2 gmB / (2 pi CL) (measured form of eq. (17) above the booster zero): lowcap_mux4: 0.57 MHz; highcap_mux8: 0.75 MHz. The estimate is well above 0.2 MHz because the PTAT bias keeps gm/Id constant; the ss/cold corner costs ~2x (facts note: 3.8x spread ss->ff with plain mirrors).
+**Confirmed.** UGB(1 nF) = (gma Rf + gm1/gmb) gm2 ro2 gmB / (2 pi CL) (measured form of eq. (17) above the booster zero): lowcap_mux4: 0.58 MHz; highcap_mux8: 0.65 MHz. The estimate is well above 0.2 MHz because the PTAT bias keeps gm/Id constant; the ss/cold corner costs ~2x (facts note: 3.8x spread ss->ff with plain mirrors).
 
-- measured, lowcap_mux4: typ 0.3331 MHz, worst 0.2617 MHz at ss_lv_cold (margin +0.0617)
-- measured, highcap_mux8: typ 0.4928 MHz, worst 0.2694 MHz at ss_lv_cold (margin +0.0694)
+- measured, lowcap_mux4: typ 0.2529 MHz, worst 0.1979 MHz at ss_lv_cold (margin -0.00205)
+- measured, highcap_mux8: typ 0.4966 MHz, worst 0.4146 MHz at ff_hv_hot (margin +0.215)
 
 ## `settling_1pct`: 1 % settling time of a 0.1 V step into 1 nF (rising and falling, the worse)
 
 Brief: <= 20 us; project: <= 20 us; checked at: all.
 
-**Confirmed.** Linear 1 % settling of a dominant-pole loop at the 0.2 MHz minimum UGB takes ln(100)/(2 pi UGB) = 3.7 us; with PM >= 60 deg the overshoot adds < 2x. Large signal: a 0.1 V step into 1 nF needs 100 pC; the class-B followers are not slew-limited by their quiescent 1.3 uA (their gate drive grows with the error), but node A swings on the falling edge and recovers at the gmb stage's limited current (GMB_LIMIT x 300 nA into Cf 390 fF = 2.31 V/us): the falling edge is the row's risk and is measured, not estimated.
+**Confirmed.** Linear 1 % settling of a dominant-pole loop at the 0.2 MHz minimum UGB takes ln(100)/(2 pi UGB) = 3.7 us; with PM >= 60 deg the overshoot adds < 2x. Large signal: a 0.1 V step into 1 nF needs 100 pC; the class-B followers are not slew-limited by their quiescent 1.8 uA (their gate drive grows with the error), but node A swings on the falling edge and recovers at the gmb stage's limited current (GMB_LIMIT x 271 nA into Cf 398 fF = 2.04 V/us): the falling edge is the row's risk and is measured, not estimated.
 
-- measured, lowcap_mux4: typ 18.62 us, worst 38.09 us at ss_lv_cold (margin -18.1)
-- measured, highcap_mux8: typ 30.05 us, worst 33.63 us at ss_lv_cold (margin -13.6)
+- measured, lowcap_mux4: typ 9.983 us, worst 22.7 us at ss_lv_cold (margin -2.7)
+- measured, highcap_mux8: typ 11.18 us, worst 23.62 us at ss_lv_cold (margin -3.62)
 
 ## `comp_cap`: Total compensation capacitance (Cm + Cf + any other), counted from the netlist
 
 Brief: <= 0.5 pF; project: <= 0.5 pF; checked at: typ.
 
-**Confirmed.** lowcap_mux4: Cm 100 fF + Cf 390 fF; highcap_mux8: Cm 100 fF + Cf 390 fF (the paper: 100 + 200 fF). 0.5 pF of cmim is 0 um2 of MIM at 1.50 fF/um2 (plus a 0.6 um Metal5 border per plate), about a tenth of the 3000 um2 area budget. The netlist count (`Circuit.comp_cap()`, area and perimeter terms) is what the row checks.
+**Confirmed.** lowcap_mux4: Cm 94 fF + Cf 398 fF; highcap_mux8: Cm 100 fF + Cf 365 fF (the paper: 100 + 200 fF). 0.5 pF of cmim is 333 um2 of MIM at 1.50 fF/um2 (plus a 0.6 um Metal5 border per plate), about a tenth of the 3000 um2 area budget. The netlist count (`Circuit.comp_cap()`, area and perimeter terms) is what the row checks.
 
-- measured, lowcap_mux4: typ 0.4939 pF, worst 0.4939 pF at typ (margin +0.00609)
-- measured, highcap_mux8: typ 0.4939 pF, worst 0.4939 pF at typ (margin +0.00609)
+- measured, lowcap_mux4: typ 0.4959 pF, worst 0.4959 pF at typ (margin +0.00411)
+- measured, highcap_mux8: typ 0.4688 pF, worst 0.4688 pF at typ (margin +0.0312)
 
 ## `cmrr_dc`: Common-mode rejection ratio at DC
 
@@ -73,8 +73,8 @@ Brief: >= 80 dB; project: >= 80 dB; checked at: all.
 
 **Confirmed.** Eq. (26)-(28): the booster's first stage sets DC CMRR (the main stage is AC-coupled). CMRR ~ 2 gm_load r_tail x A_DM / gain ~ 2 (gm ro)_tail (gm ro)_load; with the kit's NMOS tail at L = 8 um (gm ro 65) and PMOS loads at L = 2 um (450) that is ~95 dB, above 80 dB only because the loads are PMOS; a plain 5T stage measured 57 dB in the facts note (unequal mirror drain voltages), so the composite-cascode mirror and long tail are kept.
 
-- measured, lowcap_mux4: typ 97.24 dB, worst 79.11 dB at ff_hv_hot (margin -0.89)
-- measured, highcap_mux8: typ 106.5 dB, worst 75.12 dB at ss_lv_cold (margin -4.88)
+- measured, lowcap_mux4: typ 84.74 dB, worst 81.51 dB at ff_hv_hot (margin +1.51)
+- measured, highcap_mux8: typ 103.7 dB, worst 80.9 dB at ff_hv_hot (margin +0.899)
 
 ## `offset_3sigma`: Input offset, 3 sigma over 30 Monte Carlo mismatch runs (fixed seed)
 
@@ -82,17 +82,17 @@ Brief: <= 6 mV; project: <= 6 mV; checked at: typ.
 
 **Confirmed.** Pelgrom with the kit's constants (per device: nmos 3.9, pmos 2.2 mV um; pair difference x sqrt 2): booster input pair 16 um2 per device -> 1.38 mV, its loads 16 um2 referred by gm_load/gm_pair ~ 0.7 -> 0.54 mV; sigma ~ 1.48 mV, 3 sigma ~ 4.4 mV against 6 mV (the main stage is AC-coupled, its offset does not reach the output; the composite devices' top halves add little). 30 runs estimate sigma to +-13 %, so the margin must be kept.
 
-- measured, lowcap_mux4: typ 3.946 mV, worst 3.946 mV at typ (margin +2.05)
-- measured, highcap_mux8: typ 4.292 mV, worst 4.292 mV at typ (margin +1.71)
+- measured, lowcap_mux4: typ 3.945 mV, worst 3.945 mV at typ (margin +2.05)
+- measured, highcap_mux8: typ 3.371 mV, worst 3.371 mV at typ (margin +2.63)
 
 ## `amp_area`: Amplifier area from the layout boundary (prBoundary)
 
 Brief: <= 3000 um2; project: <= 3000 um2; checked at: typ.
 
-**Confirmed.** Active area from the sizing: lowcap_mux4: devices 1067 um2 (gates 416, cmim 352, rppd 299); highcap_mux8: devices 1062 um2 (gates 411, cmim 352, rppd 299). Analog layout with taps, guard ring, dummies and routing typically takes 2-3x the device area, which lands at or under 3000 um2; the paper's 900 um2 was at 130 nm with 0.3 pF, no guard ring and minimum-area pairs (its offset is not reported).
+**Confirmed.** Active area from the sizing: lowcap_mux4: devices 1214 um2 (gates 491, cmim 353, rppd 370); highcap_mux8: devices 1085 um2 (gates 430, cmim 335, rppd 320). Analog layout with taps, guard ring, dummies and routing typically takes 2-3x the device area, which lands at or under 3000 um2; the paper's 900 um2 was at 130 nm with 0.3 pF, no guard ring and minimum-area pairs (its offset is not reported).
 
-- measured, lowcap_mux4: not yet measured
-- measured, highcap_mux8: not yet measured
+- measured, lowcap_mux4: typ 2869 um2, worst 2869 um2 at typ (margin +131) (from the layout)
+- measured, highcap_mux8: typ 2893 um2, worst 2893 um2 at typ (margin +107) (from the layout)
 
 ## `mux_ron`: Mux switch on-resistance at mid-rail (VDD/2), lowest supply
 
