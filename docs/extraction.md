@@ -43,8 +43,9 @@ The external nodes are:
   * rppd ends to the poly head;
 * one node per substrate or well tap (each tap's contacts). A bulk terminal connects to the nearest tap of its net.
 
-The mesh is reduced exactly onto the external nodes (Schur complement: a dense solve up to 2500 internal nodes,
-otherwise Jacobi-preconditioned CG, checked against the dense solve in the tests). The result is a resistor between every pair of external nodes of the net.
+The mesh is reduced exactly onto the external nodes (Schur complement: one sparse LU of the internal
+Laplacian with scipy, every external node's column solved with it; the tests check it against a dense
+Schur complement. The earlier dense solve / Jacobi CG took 297 s on the heavy ESD cell's pad net, the LU 3.6 s). The result is a resistor between every pair of external nodes of the net.
 
 ## Capacitance
 The coefficients are those of the magic extract tech, nominal variant:
