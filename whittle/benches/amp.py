@@ -108,6 +108,10 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
     if corner_names:   # a narrowed re-run (the extracted netlist simulates ~10x slower)
         corners = [c for c in corners if c.name in corner_names]
     cls = cl_sweep(variant)
+    if view != "schematic" and not full:
+        # the extracted netlist simulates ~10x slower: its short form sweeps the class's own CL range (what
+        # the spec row holds); the wider sweep beyond the class ends is the schematic's (and FULL=1's)
+        cls = [x for x in cls if _in_class(variant, x)]
     cl_list = " ".join(_cl_key(c) for c in cls)
     ppd = 50 if full else 20
 
