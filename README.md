@@ -15,7 +15,7 @@ make test     # runs the tests (what CI runs through .ci/run)
 ```
 
 Both install what they need first: a venv `.venv` on python3.11 with the packages pinned in
-`requirements.txt` (klayout from PyPI, pyyaml, numpy, matplotlib, pytest, pytest-xdist). The EDA
+`requirements.txt` (klayout from PyPI, pyyaml, numpy, scipy, matplotlib, pytest, pytest-xdist). The EDA
 tools (ngspice 45, KLayout 0.30.8, xschem, magic, openvaf) and the kit at `$PDK_ROOT/ihp-sg13g2`
 are taken from the machine; the Makefile checks they are there. The Makefile exports
 `PDK=ihp-sg13g2` (the machines' ambient `PDK=sky130A` makes xschem and ngspice fail quietly) and
@@ -94,18 +94,30 @@ Shipped: `variants/lowcap_mux4.yaml` (0.1-1 nF, 4 inputs, light ESD) and
 
 Clean: every block of both variants (amp, mux 4:1 and 8:1, ESD light and standard, channel) has
 0 errors on the kit's full DRC deck (density aside) and matches in LVS; the ESD guard rings pass
-the rule script; amp area 2751 / 2840 um2 (limit 3000), ESD 980 / 1477 um2, channel 7474 / 9998 um2.
+the rule script; amp area 2869 / 2893 um2 (limit 3000), ESD 980 / 1477 um2, channel 7670 / 10066 um2.
 Mux and ESD rows pass at every corner before and after extraction (ESD clamp at 10 mA, extracted,
-ss_lv_cold: 0.80 V light / 0.71 V standard, limit 1 V). The amplifier's DC gain, UGB at 1 nF,
-offset, comp cap and current pass; its schematic now carries the layout's finger split.
+ss_lv_cold: 0.80 V light / 0.71 V standard, limit 1 V). The amplifier's DC gain, CMRR, offset, comp
+cap and current pass at every CI corner; phase margin and UGB pass at typ.
 
 Not yet met (each listed with corner and margin in `tests/cases/known_failures.yaml`, the issue
-notes and the datasheet): the amplifier's phase margin (lowcap typ 51.1 deg, -8.9; ff_hv_hot 46.1;
-highcap typ 56.0, ff_hv_hot 32.7 deg, -17.3), 1 % settling on the falling edge (lowcap ss_lv_cold
-38.1 us; highcap typ 30.1, ss_lv_cold 33.6 us; limit 20), CMRR at the corners (lowcap 79.1 dB at
-ss_lv_cold and ff_hv_hot, -0.9; highcap ss_lv_cold 75.1, ff_hv_hot 78.1) and the phase margin after
-extraction (lowcap 41.8 deg, highcap 6.7 deg at typ: routed parasitics). The end-to-end test fails
-on any failing row not in that list and on any listed row that passes.
+notes and the datasheet; short form, CI corners):
+
+| variant | row | view | corner | value | limit |
+|---|---|---|---|---|---|
+| lowcap_mux4 | phase_margin | schematic | ff_hv_hot | 48.79 deg (at 1 nF) | >= 50 |
+| lowcap_mux4 | ugb_1nF | schematic | ss_lv_cold | 0.1979 MHz | >= 0.2 |
+| lowcap_mux4 | settling_1pct | schematic | ss_lv_cold | 22.70 us (falling edge) | <= 20 |
+| lowcap_mux4 | phase_margin | extracted | typ | 44.04 deg (at 100 pF) | >= 60 |
+| highcap_mux8 | phase_margin | schematic | ff_hv_hot | 46.97 deg (at 10 nF) | >= 50 |
+| highcap_mux8 | settling_1pct | schematic | ss_lv_cold | 23.62 us (falling edge) | <= 20 |
+| highcap_mux8 | phase_margin | extracted | typ | no valid PM: the loop gain has right-half-plane poles | >= 60 |
+| highcap_mux8 | settling_1pct | extracted | typ | not settled in 40 us: a ~25 mVpp limit cycle | <= 20 |
+
+The extracted heavy-class amplifier is unstable: read off |T| = 1 its loop gain said "PM 92.7 deg"
+(what earlier trees reported as a pass) while its phase rose by 249-313 deg (right-half-plane poles of
+an internal loop) and its step into 1 nF rang. The loop-gain bench now refuses such a reading and the
+extracted amplifier runs its step too. The `supply` row of the channel fails wherever another row does.
+The end-to-end test fails on any failing row not in the list and on any listed row that passes.
 
 ## Time per stage
 
