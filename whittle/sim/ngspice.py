@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import os
 import re
+import signal
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -91,6 +92,12 @@ def _parse_num(s: str) -> float:
 RETRY_OPTION = ".options method=gear"
 
 
+# A deck's time limit is CPU time (a hung or runaway simulation burns CPU): on a loaded 2-core machine
+# with both end-to-end builds running, the extracted loop gain took > 900 s of wall time for ~330 s of
+# CPU and was killed by the old wall-clock limit. The wall clock only stops a process that sleeps.
+WALL_FACTOR = 4
+
+
 def _timestep_failure(out: str) -> bool:
     return "timestep too small" in out.lower()
 
@@ -114,12 +121,16 @@ def _run_deck_once(deck: str, workdir: Path, name: str, timeout: float) -> DeckR
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
     t0 = time.time()
+    cpu = int(timeout)
     try:
-        p = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=sim_env(),
-                           capture_output=True, text=True, timeout=timeout)
+        # the shell sets the CPU limit and becomes ngspice (no preexec_fn: the benches run from threads)
+        p = subprocess.run(["sh", "-c", f"ulimit -S -t {cpu} && exec ngspice -b {deck_path.name}"], cwd=workdir,
+                           env=sim_env(), capture_output=True, text=True, timeout=WALL_FACTOR * timeout)
         out, rc = p.stdout + p.stderr, p.returncode
+        if rc in (-signal.SIGXCPU, -signal.SIGKILL):
+            out = f"TIMEOUT after {cpu} s of CPU\n{out}"
     except subprocess.TimeoutExpired as exc:
-        out, rc = f"TIMEOUT after {timeout}s\n{exc.stdout or ''}", -1
+        out, rc = f"TIMEOUT after {WALL_FACTOR * timeout} s wall\n{exc.stdout or ''}", -1
     wall = time.time() - t0
     (workdir / f"{name}.out").write_text(out)
     res = {k: _parse_num(v) for k, v in RESULT_RE.findall(out)}
