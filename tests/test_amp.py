@@ -6,11 +6,10 @@ The bench runs write signoff.json through whittle.signoff.report; the tests poin
 they never touch build/."""
 import json
 import math
-from pathlib import Path
 
 import pytest
 
-from whittle import ROOT
+from whittle import BUILD, ROOT
 import whittle.signoff.report as report
 from whittle.netlist.amp import build_amp
 from whittle.netlist.circuit import MODEL
@@ -80,37 +79,50 @@ def test_sizing_places_booster_zero_by_the_class(name):
     assert p["Cm"] + p["Cf"] <= 0.5e-12
 
 
+def built_amp_bench(name):
+    """The amp benches of the end-to-end build (tests/e2e_build.py): the same short form `make` runs, at the
+    CI corners, read from build/<v>/ instead of being simulated a second time."""
+    from e2e_build import build_once
+    build_once(name)
+    saved = json.loads((BUILD / name / "amp_bench" / "results.json").read_text())
+    doc = json.loads((BUILD / name / "signoff.json").read_text())
+    return saved, doc
+
+
 @pytest.mark.parametrize("name", VARIANTS)
-def test_amp_rows_at_ci_corners(name, signoff_tmp):
-    from whittle.benches.amp import run_amp_benches
-    v = variant(name)
-    res = run_amp_benches(v, signoff_tmp / name, full=False, quiet=True)
+def test_amp_rows_at_ci_corners(name):
+    saved, doc = built_amp_bench(name)
+    assert saved["view"] == "schematic" and not saved["full"]
     spec = load_spec()
     corners = [c.name for c in spec.corner_set(False)]
-    got = {(m[0], m[1]): m[2] for m in res["measurements"]}
+    got = {(m[0], m[1]): m[2] for m in saved["measurements"]}
     for row in AMP_ROWS_ALL_CORNERS:
         for c in corners:
             assert (row, c) in got and got[(row, c)] == got[(row, c)], f"{row} not measured at {c}"
     for row in AMP_ROWS_TYP:
-        assert ("comp_cap" if row == "comp_cap" else row, "typ") in got
+        assert (row, "typ") in got
     # no large-signal limit cycle after power-up: the output is quiet at the end of the supply-ramp
     # run and the supply current equals the operating point's (a limit cycle drew 30-58 uA)
     for c in corners:
-        ramp = res["results"][c]["supply"]["results"]
+        ramp = saved["raw"][c]["supply"]["results"]
         assert ramp["vout_pp_ramp"] < RAMP_PP_MAX, f"{c}: {ramp['vout_pp_ramp'] * 1e3:.3g} mVpp after the ramp"
         assert ramp["idd_ramp"] == pytest.approx(ramp["idd_op"], rel=0.1), f"{c}: supply current after the ramp"
-    doc = json.loads(report.path_for(v.name).read_text())
+    # the checker wrote exactly what the benches measured, and judged it against the spec table
+    rows = {(e["row"], e["corner"]): e for e in doc["blocks"]["amp"]["spec"] if e["view"] == "schematic"}
+    for (row, c), value in got.items():
+        e = rows[(row, c)]
+        assert (e["value"] is None) if value != value else e["value"] == pytest.approx(value), (row, c)
+        assert e["pass"] == (value == value and spec.row(row).passes(value, c)), (row, c)
     failing = failing_rows(doc, "amp")
-    assert res["rc"] == (1 if failing else 0)
     hard = [e for e in failing if e["row"] not in KNOWN_OPEN]
     assert not hard, "rows outside the known-open set fail: " + ", ".join(
         f"{e['row']}@{e['corner']}={e['value']} (limit {e['limit']})" for e in hard)
     # outputs the report and the datasheet read
-    out = signoff_tmp / name / "amp_bench"
+    out = BUILD / name / "amp_bench"
     assert (out / "pm_over_cl.csv").exists() and (out / "cf_grid.csv").exists()
     from whittle.views.plots import _read_wrdata
     for c in corners:   # the step waveform at 1 nF, decimated, ending on the bench's own final value
-        R = res["results"][c]["tran_1n"]["results"]
+        R = saved["raw"][c]["tran_1n"]["results"]
         t, vout = _read_wrdata(out / c / "tran_1n" / "wave_1n.txt")
         assert 200 <= len(t) <= 1500, (c, len(t))
         assert t[0] < R["t_edge_rise"] < R["t_edge_fall"] < t[-1], c
@@ -136,11 +148,13 @@ def test_fault_output_w4_fails_phase_margin_at_heavy_load(name, signoff_tmp):
     assert any(e["corner"] == "typ" for e in pm_fail), "fails at the typical corner"
     for e in pm_fail:
         assert e["note"] == top, f"{e['corner']}: worst PM should be at the top of the load range ({e['note']})"
-    # the top-of-range PM drops against the intact design at typ
-    intact = run_amp_benches(v, signoff_tmp / (name + "_ok"), full=False, circuit=build_amp(v),
-                             benches=("loopgain",), quiet=True)
-    pm = lambda r: {(x["corner"], x["CL_F"]): x["pm_deg"] for x in r["pm_table"]}
-    assert pm(res)[("typ", v.cl_max)] < pm(intact)[("typ", v.cl_max)] - 10
+    # the top-of-range PM drops against the intact design at typ (the end-to-end build's loop gain)
+    import csv
+    built_amp_bench(name)
+    with open(BUILD / name / "amp_bench" / "pm_over_cl.csv") as f:
+        intact = {(r["corner"], float(r["CL_F"])): float(r["pm_deg"]) for r in csv.DictReader(f)}
+    pm = {(x["corner"], x["CL_F"]): x["pm_deg"] for x in res["pm_table"]}
+    assert pm[("typ", v.cl_max)] < intact[("typ", v.cl_max)] - 10
 
 
 @pytest.mark.parametrize("kind,i", [("nmos", 15e-9), ("pmos", 5e-9), ("nmos", 400e-9)])
