@@ -62,7 +62,13 @@ def test_every_row_measured_in_both_views(built):
     name, _, doc = built
     spec = load_spec()
     for b, blk in doc["blocks"].items():
-        rows = {(e["row"], e["view"]) for e in blk["spec"] if e["value"] is not None}
+        # measured = a value, or the bench's verdict that no valid value exists (a loop gain with
+        # right-half-plane poles has no phase margin: whittle.benches.amp.RHP_PHASE_RISE); that row fails
+        rows = {(e["row"], e["view"]) for e in blk["spec"]
+                if e["value"] is not None or (e["note"] or "").startswith("no valid PM")}
+        for e in blk["spec"]:
+            if e["value"] is None:
+                assert not e["pass"], f"{b}/{e['row']} {e['view']} {e['corner']}: passes without a value"
         for r in spec.for_block(b):
             if r.id in LAYOUT_ROWS:   # measured on the layout itself
                 assert (r.id, "extracted") in rows, f"{b}/{r.id}: no layout value"
