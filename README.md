@@ -121,18 +121,24 @@ The end-to-end test fails on any failing row not in the list and on any listed r
 
 ## Time per stage
 
-`make test` from a clean clone of the final tree, pinned to 2 cores (`taskset -c 2,3`, so `nproc` = 2)
-on the session machine while other jobs ran on the other cores: **38 min 55 s** in all (200 passed,
-2 xfailed), inside the 60-minute product limit. The end-to-end builds inside it (`tests/test_e2e.py`,
-one per variant, beside the unit tests):
+`make test` from a clean clone, pinned to 2 cores (`taskset -c 4,5`, so `nproc` = 2) on the session
+machine while other jobs ran on its other cores: **48 min 8 s** in all (CPU 77 min 48 s user), inside
+the 60-minute product limit (session 11's tree before its last, test-only fix). Both end-to-end builds
+(`tests/test_e2e.py`, one per variant) start when the run begins and share the two cores with each
+other and with the unit tests, so each stage below took longer than it would alone:
 
-| stage (one variant, short form, 2 cores) | lowcap_mux4 | highcap_mux8 |
+| stage (one variant, short form, 2 cores shared) | lowcap_mux4 | highcap_mux8 |
 |---|---|---|
-| sizing + netlist + xschem views | 4 s | 3 s |
-| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 85 s | 49 s |
-| gds (4 blocks) | 8 s | 4 s |
-| drc (4 blocks in parallel, full deck) | 53 s | 24 s |
-| lvs (4 blocks) | 12 s | 5 s |
-| **pex** (extraction + post-layout benches; the flat extracted channel transient into CL dominates) | **517 s** | **1364 s — the slowest stage** (the extracted channel step hits its 900 s timeout: issue 6) |
-| lef, va, signoff, datasheet | 38 s | 34 s |
-| whole build | 717 s | 1484 s |
+| sizing + netlist + xschem views | 15 s | 17 s |
+| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 241 s | 306 s |
+| gds (4 blocks) | 22 s | 19 s |
+| drc (4 blocks in parallel, full deck) | 122 s | 121 s |
+| lvs (4 blocks) | 28 s | 40 s |
+| **pex** (extraction + post-layout benches: the extracted amp's loop gain, DC and step, the flat extracted channel's step into 1 nF) | 871 s | **1873 s — the slowest stage** |
+| lef, va, signoff, datasheet | 195 s | 66 s |
+| whole build | 1497 s | 2443 s |
+
+What made it fit: the extractor's sparse reduction (the heavy ESD cell 297 s -> 3.6 s), the extracted
+amp's short-form loop gain over the class's own CL range, the amp tests reading the end-to-end build's
+benches instead of running them again, and the builds starting at once instead of one after the other
+(the same tree before those changes: 62 min).
