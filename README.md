@@ -141,4 +141,4 @@ other and with the unit tests, so each stage below took longer than it would alo
 What made it fit: the extractor's sparse reduction (the heavy ESD cell 297 s -> 3.6 s), the extracted
 amp's short-form loop gain over the class's own CL range, the amp tests reading the end-to-end build's
 benches instead of running them again, and the builds starting at once instead of one after the other
-(the same tree before those changes: 62 min).
+(before those changes this session's tree took 56 min 44 s the same way).
