@@ -121,24 +121,25 @@ The end-to-end test fails on any failing row not in the list and on any listed r
 
 ## Time per stage
 
-`make test` from a clean clone, pinned to 2 cores (`taskset -c 4,5`, so `nproc` = 2) on the session
-machine while other jobs ran on its other cores: **48 min 8 s** in all (CPU 77 min 48 s user), inside
-the 60-minute product limit (session 11's tree before its last, test-only fix). Both end-to-end builds
-(`tests/test_e2e.py`, one per variant) start when the run begins and share the two cores with each
-other and with the unit tests, so each stage below took longer than it would alone:
+`make test` from a clean clone of session 11's tree (commit 585d0d1; only the README changed after it),
+pinned to 2 cores (`taskset -c 2,3`, so `nproc` = 2) on the session machine: **30 min 40 s** in all
+(246 passed, 2 xfailed; CPU 51 min user), inside the 60-minute product limit. The same tree a commit
+earlier took 48 min 8 s while two other 2-core runs shared the machine: the figure moves with the
+machine's load. Both end-to-end builds (`tests/test_e2e.py`, one per variant) start when the run begins
+and share the two cores with each other and with the unit tests:
 
 | stage (one variant, short form, 2 cores shared) | lowcap_mux4 | highcap_mux8 |
 |---|---|---|
 | sizing + netlist + xschem views | 15 s | 17 s |
-| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 241 s | 306 s |
-| gds (4 blocks) | 22 s | 19 s |
-| drc (4 blocks in parallel, full deck) | 122 s | 121 s |
-| lvs (4 blocks) | 28 s | 40 s |
-| **pex** (extraction + post-layout benches: the extracted amp's loop gain, DC and step, the flat extracted channel's step into 1 nF) | 871 s | **1873 s — the slowest stage** |
-| lef, va, signoff, datasheet | 195 s | 66 s |
-| whole build | 1497 s | 2443 s |
+| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 180 s | 217 s |
+| gds (4 blocks) | 16 s | 10 s |
+| drc (4 blocks in parallel, full deck) | 66 s | 60 s |
+| lvs (4 blocks) | 16 s | 17 s |
+| **pex** (extraction + post-layout benches: the extracted amp's loop gain, DC and step, the flat extracted channel's step into 1 nF) | 681 s | **1195 s: the slowest stage** |
+| lef, va, signoff, datasheet | 88 s | 49 s |
+| whole build | 1063 s | 1565 s |
 
 What made it fit: the extractor's sparse reduction (the heavy ESD cell 297 s -> 3.6 s), the extracted
 amp's short-form loop gain over the class's own CL range, the amp tests reading the end-to-end build's
-benches instead of running them again, and the builds starting at once instead of one after the other
-(before those changes this session's tree took 56 min 44 s the same way).
+benches instead of running them again, and the builds starting at once instead of one after the other.
+Before those changes, this session's tree took 56 min 44 s under the same conditions.
