@@ -142,4 +142,4 @@ and share the two cores with each other and with the unit tests:
 What made it fit: the extractor's sparse reduction (the heavy ESD cell 297 s -> 3.6 s), the extracted
 amp's short-form loop gain over the class's own CL range, the amp tests reading the end-to-end build's
 benches instead of running them again, and the builds starting at once instead of one after the other.
-Before those changes, this session's tree took 56 min 44 s under the same conditions.
+Before those changes, this session's tree took 56 min 44 s pinned the same way (other jobs on the other cores).
