@@ -299,12 +299,18 @@ def _series_chains(circuit, min_len=3):
         cand = by_drain.get((key(d), s), [])
         if len(cand) == 1 and use[s] == 2 and s not in circuit.pins and cand[0] is not d:
             nxt[d.name] = cand[0]
-    heads = set(nxt) - {d.name for d in nxt.values()}
+    return _walk(mos, nxt, min_len, 64)
+
+
+def _walk(devs, nxt, min_len, longest):
+    """Chains from the links nxt {device name: next device}: each from a device nothing links to, at most
+    `longest` long, kept if at least min_len. Returns (chains, names of their devices)."""
+    heads = sorted(set(nxt) - {d.name for d in nxt.values()})
+    byname = {d.name: d for d in devs}
     chains, in_chain = [], set()
-    byname = {d.name: d for d in mos}
-    for h in sorted(heads):
+    for h in heads:
         ch = [byname[h]]
-        while ch[-1].name in nxt and len(ch) < 64:
+        while ch[-1].name in nxt and len(ch) < longest:
             ch.append(nxt[ch[-1].name])
         if len(ch) >= min_len:
             chains.append(ch)
@@ -330,17 +336,7 @@ def _diode_chains(circuit, min_len=2):
         c = by_drain.get((key(d), s))
         if c is not None and c is not d and use[s] == 3 and s not in circuit.pins:
             nxt[d.name] = c
-    heads = sorted(set(nxt) - {d.name for d in nxt.values()})
-    byname = {d.name: d for d in dio}
-    chains, in_chain = [], set()
-    for h in heads:
-        ch = [byname[h]]
-        while ch[-1].name in nxt and len(ch) < 16:
-            ch.append(nxt[ch[-1].name])
-        if len(ch) >= min_len:
-            chains.append(ch)
-            in_chain |= {d.name for d in ch}
-    return chains, in_chain
+    return _walk(dio, nxt, min_len, 16)
 
 
 def layout_devices(circuit):

@@ -18,6 +18,30 @@ from whittle.netlist.circuit import Circuit
 TIE_SPACE = 300      # source bus to body tie: the wide-line spacing M1.e/M1.f of long buses
 
 
+PAD_W = 300          # dogbone contact pad (one contact and its Activ enclosure)
+PAD_GATE = 70        # pad to gate (the kit PCell's)
+
+
+def _dogbone(cell, wf: int, lg: int, n: int, gap_left: int, gap_right: int):
+    """A narrow Activ strip (width wf, y 0..wf) with n gates of length lg between n + 1 contacted pads
+    (PAD_W square, Metal1 on each), gap_left / gap_right from each gate to the pad on its left / right.
+    Returns (pad x list, gate x list, pad y0, pad y1, strip length)."""
+    y0 = snap(wf / 2 - PAD_W / 2, up=False)     # pad box y0 (<= 0), strip at 0..wf
+    y1 = y0 + PAD_W
+    xs, gates = [0], []
+    for _ in range(n):
+        g = xs[-1] + PAD_W + gap_left
+        gates.append(g)
+        xs.append(g + lg + gap_right)
+    ax = xs[-1] + PAD_W
+    paint(cell, "Activ", box(0, 0, ax, wf))
+    for x in xs:
+        paint(cell, "Activ", box(x, y0, x + PAD_W, y1))
+        _cuts(cell, x, y0, x + PAD_W, y1, CNT_ENC_ACT)
+        paint(cell, "Metal1", box(x, y0, x + PAD_W, y1))
+    return xs, gates, y0, y1, ax
+
+
 def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=None, sep_bus: int = 0,
                sep_gate: int = 0) -> Primitive:
     """A MOS narrower than one contact (w/ng < 0.30 um): a dogbone Activ (0.30 square contact pads
@@ -27,22 +51,8 @@ def narrow_mos(kind: str, w: float, l: float, ng: int = 1, name: str = None, ly=
     lg = um2dbu(l)
     cell = ly.create_cell(name)
     pins = []
-    padw = 300
-    gp = 70                                    # pad to gate (kit PCell)
-    y0 = snap(wf / 2 - padw / 2, up=False)     # pad box y0 (<= 0), strip at 0..wf
-    y1 = y0 + padw
-    xs = [0]
-    gates = []
-    for i in range(ng):
-        g = xs[-1] + padw + gp
-        gates.append(g)
-        xs.append(g + lg + gp)
-    ax = xs[-1] + padw
-    paint(cell, "Activ", box(0, 0, ax, wf))
-    for x in xs:
-        paint(cell, "Activ", box(x, y0, x + padw, y1))
-        _cuts(cell, x, y0, x + padw, y1, CNT_ENC_ACT)
-        paint(cell, "Metal1", box(x, y0, x + padw, y1))
+    padw = PAD_W
+    xs, gates, y0, y1, ax = _dogbone(cell, wf, lg, ng, PAD_GATE, PAD_GATE)
     # gates and the contacted poly bar above
     g_bot = y1 + M1_SPACE + sep_gate
     gx0, gx1 = gates[0], gates[-1] + lg
@@ -158,20 +168,8 @@ def diode_chain_prim(kind: str, w: float, l: float, n: int, name: str, ly) -> Pr
         raise ValueError(f"{name}: diode chains are drawn for fingers narrower than a contact pad")
     cell = ly.create_cell(name)
     pins = []
-    padw, gp_d, gp_s = 300, 70, 180
-    y0 = snap(wf / 2 - padw / 2, up=False)
-    y1 = y0 + padw
-    xs, gates = [0], []
-    for i in range(n):
-        g = xs[-1] + padw + gp_d
-        gates.append(g)
-        xs.append(g + lg + gp_s)
-    ax = xs[-1] + padw
-    paint(cell, "Activ", box(0, 0, ax, wf))
-    for x in xs:
-        paint(cell, "Activ", box(x, y0, x + padw, y1))
-        _cuts(cell, x, y0, x + padw, y1, CNT_ENC_ACT)
-        paint(cell, "Metal1", box(x, y0, x + padw, y1))
+    padw = PAD_W
+    xs, gates, y0, y1, ax = _dogbone(cell, wf, lg, n, PAD_GATE, 180)
     # heads: contacts Cnt.e from the pads' Activ, Metal1 M1.b above the pads is not needed (same net)
     g_bot = snap(y1 + CNT_POLY_ACT - 70)
     for i, g in enumerate(gates):
