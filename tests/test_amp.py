@@ -1,4 +1,4 @@
-"""Amplifier: netlist from the sizing, bench suite at the CI corners against the spec table, and a
+"""Amplifier: netlist from the sizing, bench suite at every spec corner against the spec table, and a
 planted fault (class-B output devices at W/4) that the checker must catch as a phase-margin failure
 at the top of the load range.
 
@@ -20,11 +20,7 @@ from whittle.spec import load_spec, load_variant
 VARIANTS = ["lowcap_mux4", "highcap_mux8"]
 AMP_ROWS_ALL_CORNERS = ("amp_current", "dc_gain", "phase_margin", "ugb_1nF", "settling_1pct", "cmrr_dc")
 AMP_ROWS_TYP = ("comp_cap", "offset_3sigma")
-# Rows that do not yet meet the limit at every CI corner (measured; docs/amp-search.md): phase margin
-# at ff_hv_hot (both classes), settling at ss_lv_cold (both), UGB at 1 nF at ss_lv_cold (light class),
-# CMRR (passes now by 0.9 .. 1.5 dB at the CI corners, kept: its null moves with corner). They are
-# reported through pytest.xfail with their values; every other row must pass outright.
-KNOWN_OPEN = {"phase_margin", "settling_1pct", "cmrr_dc", "ugb_1nF"}
+# Cells that do not yet meet their limit are in UNMET.yaml (per corner); every other cell must pass.
 # output peak-peak over the last 20 us of the 150 us supply-ramp run: a limit cycle gave 25-115 mV;
 # the slow drift of the Rf-Cf node at ss_lv_cold leaves ~3 mV
 RAMP_PP_MAX = 10e-3
@@ -80,8 +76,8 @@ def test_sizing_places_booster_zero_by_the_class(name):
 
 
 def built_amp_bench(name):
-    """The amp benches of the end-to-end build (tests/e2e_build.py): the same short form `make` runs, at the
-    CI corners, read from build/<v>/ instead of being simulated a second time."""
+    """The amp benches of the end-to-end build (tests/e2e_build.py): what `make` runs, at every spec corner,
+    read from build/<v>/ instead of being simulated a second time."""
     from e2e_build import build_once
     build_once(name)
     saved = json.loads((BUILD / name / "amp_bench" / "results.json").read_text())
@@ -90,11 +86,12 @@ def built_amp_bench(name):
 
 
 @pytest.mark.parametrize("name", VARIANTS)
-def test_amp_rows_at_ci_corners(name):
+def test_amp_rows_at_every_corner(name):
     saved, doc = built_amp_bench(name)
     assert saved["view"] == "schematic" and not saved["full"]
     spec = load_spec()
-    corners = [c.name for c in spec.corner_set(False)]
+    corners = [c.name for c in spec.schematic_corners]
+    assert corners == list(spec.corners)
     got = {(m[0], m[1]): m[2] for m in saved["measurements"]}
     for row in AMP_ROWS_ALL_CORNERS:
         for c in corners:
@@ -113,10 +110,13 @@ def test_amp_rows_at_ci_corners(name):
         e = rows[(row, c)]
         assert (e["value"] is None) if value != value else e["value"] == pytest.approx(value), (row, c)
         assert e["pass"] == (value == value and spec.row(row).passes(value, c)), (row, c)
-    failing = failing_rows(doc, "amp")
-    hard = [e for e in failing if e["row"] not in KNOWN_OPEN]
-    assert not hard, "rows outside the known-open set fail: " + ", ".join(
-        f"{e['row']}@{e['corner']}={e['value']} (limit {e['limit']})" for e in hard)
+    # the failing cells are exactly the amp's schematic cells in the unmet list
+    from whittle.signoff import unmet
+    failing = {(e["row"], e["corner"]) for e in failing_rows(doc, "amp")}
+    listed = {(k[2], k[4]) for k in unmet.cells(unmet.load()) if k[:2] == (name, "amp") and k[3] == "schematic"}
+    assert failing == listed, f"failing, not listed: {sorted(failing - listed)}; listed, passing: {sorted(listed - failing)}"
+    # the offset row is the 30-run Monte Carlo's
+    assert len([k for k in saved["raw"]["typ"]["mc"]["results"] if k.startswith("vos_")]) == 30
     # outputs the report and the datasheet read
     out = BUILD / name / "amp_bench"
     assert (out / "pm_over_cl.csv").exists() and (out / "cf_grid.csv").exists()
@@ -128,10 +128,6 @@ def test_amp_rows_at_ci_corners(name):
         assert t[0] < R["t_edge_rise"] < R["t_edge_fall"] < t[-1], c
         assert vout[-1] == pytest.approx(R["vend_fall_1n"], abs=2e-3), c
     assert doc["blocks"]["amp"]["bench_wall_s"]["amp_loopgain"] > 0
-    if failing:
-        pytest.xfail("open amp rows: " + ", ".join(
-            f"{e['row']}@{e['corner']}={e['value']:.4g} (limit {e['limit']}, margin {e['margin']:+.3g})"
-            for e in failing))
 
 
 @pytest.mark.parametrize("name", VARIANTS)

@@ -1,14 +1,15 @@
 """The two shipped variants end to end, as a user gets them from `make`: netlists, xschem views,
-benches at the CI corners, GDS, full DRC, LVS, guard-ring rule, extraction and post-layout benches,
+schematic benches at every spec corner, GDS, full DRC, LVS, guard-ring rule, extraction and post-layout benches,
 LEF, Verilog-A compile and comparison, sign-off and datasheet. Every measured figure is held
-against the specification table and printed beside the brief's figure."""
+against the specification table and printed beside the brief's figure; every failing cell must be
+in UNMET.yaml and every listed cell must fail."""
 import json
 
 import pytest
-import yaml
 
 from e2e_build import VARIANTS, build_once
 from whittle import BUILD, ROOT
+from whittle.signoff import unmet
 from whittle.spec import load_spec, load_variant
 
 BLOCKS = ["amp", "mux", "esd", "channel"]
@@ -16,7 +17,6 @@ BLOCKS = ["amp", "mux", "esd", "channel"]
 EXTRACTED_ROWS = {"amp": ["dc_gain", "phase_margin", "ugb_1nF", "cmrr_dc", "settling_1pct"],
                   "mux": ["mux_ron", "mux_leak_85c"], "esd": ["esd_cap", "esd_clamp_10mA"]}
 LAYOUT_ROWS = {"amp_area"}
-KNOWN = yaml.safe_load((ROOT / "tests/cases/known_failures.yaml").read_text())["known_failures"] or []
 
 
 @pytest.fixture(scope="module", params=VARIANTS)
@@ -38,12 +38,15 @@ def test_views_exist(built):
     name, _, _ = built
     out = BUILD / name
     for b in BLOCKS:
-        for ext in (".spice", ".sch", ".sym", ".gds", ".lef", ".png"):
+        for ext in (".spice", ".sch", ".sym", ".svg", "_schematic.png", ".gds", "_layout.png", ".lef"):
             assert (out / f"{b}{ext}").exists(), f"{b}{ext} missing"
     for f in ("amp.va", "channel.va", "datasheet.md", "signoff.json"):
         assert (out / f).exists(), f
     ds = (out / "datasheet.md").read_text()
     assert "amp_current" in ds and "| amp |" in ds
+    assert "## Not met yet (UNMET.yaml)" in ds
+    for b in BLOCKS:   # both pictures of each block, apart
+        assert f"]({b}_schematic.png)" in ds and f"]({b}_layout.png)" in ds, b
     for fig in ("amp_step_waveform", "channel_step_waveform", "amp_pm_cf_grid", "esd_clamp_sweep"):
         assert f"](figures/{fig}.png)" in ds and (out / "figures" / f"{fig}.png").exists(), fig
 
@@ -76,15 +79,22 @@ def test_every_row_measured_in_both_views(built):
                 assert (r.id, "schematic") in rows, f"{b}/{r.id}: no schematic value"
         for rid in EXTRACTED_ROWS.get(b, []):
             assert (rid, "extracted") in rows, f"{b}/{rid}: no extracted value"
-    corners = {e["corner"] for e in doc["blocks"]["amp"]["spec"] if e["view"] == "schematic"}
-    assert set(spec.ci_corners) <= corners
+    # the schematic benches of amp, mux and ESD ran at every corner of the spec table, the post-layout
+    # ones at least at the typical corner
+    for b in ("amp", "mux", "esd"):
+        corners = {e["corner"] for e in doc["blocks"][b]["spec"] if e["view"] == "schematic"}
+        if b == "mux":   # its leakage row is an 85 C row; Ron holds at every corner
+            corners = {e["corner"] for e in doc["blocks"][b]["spec"] if e["view"] == "schematic" and e["row"] == "mux_ron"}
+        assert corners == set(spec.corners), f"{b}: schematic corners {sorted(corners)}"
+        ext = {e["corner"] for e in doc["blocks"][b]["spec"] if e["view"] == "extracted"}
+        assert "typ" in ext, f"{b}: no extracted row at typ"
 
 
 def test_rows_hold_the_spec(built):
-    """Prints every row beside the brief; fails on a failing row not in known_failures.yaml, and on a
-    known failure that now passes."""
+    """Prints every row beside the brief; fails on a failing (variant, block, row, view, corner) cell not
+    in UNMET.yaml, on a listed cell that passes or was not measured, and on a listed value that no longer
+    matches the measurement (whittle.signoff.unmet.compare)."""
     name, _, doc = built
-    fails = set()
     print(f"\n{name}: {'block':8}{'row':16}{'view':11}{'corner':12}{'brief':>14}{'limit':>14}{'value':>11}{'margin':>10}")
     for b, blk in doc["blocks"].items():
         for e in sorted(blk["spec"], key=lambda e: (e["row"], e["view"], e["corner"])):
@@ -92,13 +102,8 @@ def test_rows_hold_the_spec(built):
             m = "n/a" if e["margin"] is None else f"{e['margin']:+.3g}"
             print(f"{name}: {b:8}{e['row']:16}{e['view']:11}{e['corner']:12}{e['brief_limit']:>14}"
                   f"{e['limit']:>14}{v:>11}{m:>10} {'PASS' if e['pass'] else 'FAIL'}")
-            if not e["pass"]:
-                fails.add((b, e["row"], e["view"]))
-    known = {(k["block"], k["row"], k["view"]) for k in KNOWN if k["variant"] == name}
-    unexpected = fails - known
-    stale = known - fails
-    assert not unexpected, f"failing rows not in tests/cases/known_failures.yaml: {sorted(unexpected)}"
-    assert not stale, f"rows listed as known failures now pass, remove them: {sorted(stale)}"
+    problems = unmet.compare(unmet.load(), doc)
+    assert not problems, f"{name}: the unmet list is not exact:\n" + "\n".join(problems)
 
 
 def test_variant_records_match_outputs(built):

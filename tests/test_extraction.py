@@ -10,7 +10,6 @@ for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
     os.environ.setdefault(_v, "1")
 
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -165,7 +164,6 @@ def inverter(tmp_path_factory):
     return ext, text, lvs, d, f
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
 def test_inverter_device_terminals(inverter):
     ext, text, lvs, d, f = inverter
     assert lvs.match, lvs.report
@@ -192,7 +190,6 @@ def test_inverter_device_terminals(inverter):
         assert all(node in text for node in dv.terminals.values())
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("klayout") is None, reason="tools missing")
 def test_inverter_extracted_netlist_simulates(inverter):
     from whittle.netlist.circuit import Circuit
     from whittle.sim.ngspice import corner_libs, fill, run_many
@@ -212,7 +209,6 @@ def test_inverter_extracted_netlist_simulates(inverter):
     assert 1.01 * sch["tpd"] < ext_r["tpd"] < 1.5 * sch["tpd"]
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
 def test_hierarchical_cell(tmp_path):
     """Two instances of the inverter cell: devices are found through the sub-circuits, named by instance path,
     and each terminal lands on the top-level net of its own instance; each bulk on its own nearby tap."""
@@ -268,7 +264,6 @@ def test_sparse_reduction_matches_a_dense_schur_complement():
     assert np.allclose(gred.sum(1), 0, atol=1e-9 * np.abs(g_ref).max())     # a Laplacian: rows sum to zero
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
 def test_combined_devices_are_split_at_their_places(tmp_path):
     """The kit LVS combines the two parallel diodes into one device (m=2); the extraction splits it back, each
     part on its own cathode node: the far one sits behind the extra 20 um of 0.3 um Metal1."""
@@ -297,7 +292,6 @@ def series_chain(tmp_path_factory):
     return ext, text, lvs, f
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
 def test_series_chain_inner_joints_keep_their_lvs_nets(series_chain):
     """Uncontacted inner joints of a serpentine chain, under gate-net Metal1, stay the joints between
     neighbouring devices: same connectivity as the kit LVS extraction, nothing on the gate or any pin net."""
@@ -316,7 +310,6 @@ def test_series_chain_inner_joints_keep_their_lvs_nets(series_chain):
         assert sum(ln.startswith("X") and s in ln.split() for ln in text.splitlines()) == 2
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not on PATH")
 def test_connectivity_check_catches_a_terminal_on_the_wrong_net(series_chain):
     """Planted fault: one inner joint moved onto the gate net (the old failure) must be reported."""
     import copy

@@ -1,6 +1,6 @@
 """The 2-input mux after extraction (the shipped variants cover 4 and 8 inputs end to end): its layout
 is drawn, matched by LVS and extracted by our engine, and the mux rows (Ron at mid-rail, leakage at
-85 C) are measured again on the extracted netlist at the CI corners and held to the spec table."""
+85 C) are measured again on the extracted netlist at the post-layout corners and held to the spec table."""
 import json
 import os
 import subprocess
@@ -28,7 +28,7 @@ def test_mux2_rows_hold_after_extraction(monkeypatch):
     rows = [r for r in mux["spec"] if r["view"] == "extracted"]
     spec = load_spec()
     ron = {r["corner"]: r for r in rows if r["row"] == "mux_ron"}
-    assert set(ron) == set(spec.ci_corners)
+    assert set(ron) == set(spec.post_layout_corners)
     leak = [r for r in rows if r["row"] == "mux_leak_85c"]
     assert leak
     for r in list(ron.values()) + leak:

@@ -1,5 +1,5 @@
 """Mux and ESD cell at circuit level: netlists from the sizing code, spec rows through the checker
-at typ + the two CI extremes, and a planted fault (switch width quartered) that must fail Ron."""
+at typ + the two extremes of the short corner set, and a planted fault (switch width quartered) that must fail Ron."""
 import pytest
 
 from whittle import BUILD
@@ -38,13 +38,13 @@ def test_mux_netlist_structure(n):
 
 
 @pytest.mark.parametrize("n", [2, 4, 8])
-def test_mux_rows_pass_ci_corners(n):
+def test_mux_rows_pass_short_corners(n):
     v = variant(f"tmuxesd_mux{n}", n)
     res = run_mux(v)
     spec = load_spec()
     ron = rows_of(res, "mux_ron")
     leak = rows_of(res, "mux_leak_85c")
-    assert [c for c, _ in ron] == spec.ci_corners
+    assert [c for c, _ in ron] == spec.post_layout_corners
     assert leak and all(spec.corner(c).temp == 85 for c, _ in leak)
     for c, val in ron:
         assert 0.1 < val and spec.row("mux_ron").passes(val, c), (c, val)
@@ -72,7 +72,7 @@ def test_mux_quarter_width_fails_ron():
 
 
 @pytest.mark.parametrize("esd_class", ["light", "standard"])
-def test_esd_rows_pass_ci_corners(esd_class):
+def test_esd_rows_pass_short_corners(esd_class):
     from whittle.benches.esd import run_esd_benches
     v = variant(f"tmuxesd_esd_{esd_class}", 4, esd_class)
     c = build_esd(v)
@@ -82,7 +82,7 @@ def test_esd_rows_pass_ci_corners(esd_class):
     spec = load_spec()
     cap = rows_of(res, "esd_cap")
     clamp = rows_of(res, "esd_clamp_10mA")
-    assert [c for c, _ in cap] == spec.ci_corners == [c for c, _ in clamp]
+    assert [c for c, _ in cap] == spec.post_layout_corners == [c for c, _ in clamp]
     for c, val in cap:
         assert 0.01 < val <= v.esd["max_cap_pF"], (c, val)     # the class budget, tighter than the row for 'light'
         assert spec.row("esd_cap").passes(val, c)
@@ -94,7 +94,7 @@ def test_esd_rows_pass_ci_corners(esd_class):
             assert 0 < r[k] <= 1.0, (cn, k, r[k])
         assert r["leak_85"] > 0
     from whittle.views.plots import _read_wrdata
-    for cn in spec.ci_corners:   # the clamp sweep: 0.1 mA .. 2x class current, both polarities
+    for cn in spec.post_layout_corners:   # the clamp sweep: 0.1 mA .. 2x class current, both polarities
         for pol, spot in (("pos", "clamp_pos_10mA"), ("neg", "clamp_neg_10mA")):
             i, core, _ = _read_wrdata(BUILD / v.name / "esd_bench" / "schematic" / cn / "clamp" / f"sweep_{pol}.txt", 3)
             a = [abs(x) for x in i]

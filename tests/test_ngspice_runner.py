@@ -1,14 +1,11 @@
 """The ngspice runner (whittle.sim.ngspice): a deck's limit is CPU time, not wall time, so a simulation
 that is merely slowed by a loaded machine finishes while a runaway one is stopped; a transient that
 stops on 'timestep too small' is run once more with Gear integration."""
-import shutil
 import time
 
 import pytest
 
 from whittle.sim.ngspice import RETRY_OPTION, run_deck
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 BUSY = """* a transient far longer than its CPU limit
 V1 a 0 sin(0 1 1k)

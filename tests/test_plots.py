@@ -68,7 +68,7 @@ def test_make_all_on_schematic_only(variant, tmp_path):
     assert len(list((tmp_path / "fig").glob("*.png"))) == len(plots.PLOTTERS)
 
 
-def test_malformed_data_is_skipped_not_raised(variant, tmp_path):
+def test_malformed_data_is_reported_not_raised(variant, tmp_path):
     d = tmp_path / "build"
     (d / "esd_bench" / "schematic").mkdir(parents=True)
     (d / "esd_bench" / "schematic" / "results.json").write_text('{"results": {"typ": {"clamp_pos_10mA": {}}}}')

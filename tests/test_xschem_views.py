@@ -143,8 +143,7 @@ REAL = [(v, b) for v in VARIANTS for b in blocks.BLOCK_BUILDERS]
 
 @pytest.mark.parametrize("variant_path,block", REAL, ids=[f"{v.stem}-{b}" for v, b in REAL])
 def test_real_block_schematic_netlists_like_circuit(variant_path, block, tmp_path):
-    if block not in blocks.available_blocks():
-        pytest.skip(f"{block} generator not written yet")
+    assert block in blocks.available_blocks(), f"{block}: generator missing"
     c = blocks.build_block(block, load_variant(variant_path))
     assert c.name == block
     check = build_views(c, tmp_path, svg=False)
@@ -173,11 +172,10 @@ def test_clashing_cell_names_are_refused(tmp_path):
 
 
 def test_channel_on_real_amp_and_mux(tmp_path):
-    """The real blocks under the channel (the esd stand-in until esd.py exists)."""
-    if not {"amp", "mux"} <= set(blocks.available_blocks()):
-        pytest.skip("amp or mux generator not written yet")
+    """The real blocks under the channel."""
+    assert {"amp", "mux", "esd"} <= set(blocks.available_blocks())
     v = load_variant(ROOT / "variants" / "lowcap_mux4.yaml")
-    esd = (blocks.build_block("esd", v) if "esd" in blocks.available_blocks() else standins.esd_standin())
+    esd = blocks.build_block("esd", v)
     c = channel_circuit(blocks.build_block("mux", v), blocks.build_block("amp", v), esd,
                         v.mux_inputs, v.sel_bits)
     assert c.pins == ["IN0", "IN1", "IN2", "IN3", "SEL0", "SEL1", "PAD", "VDD", "VSS"]

@@ -11,7 +11,7 @@ Benches (templates in benches/):
   amp_tran.sp      1 % settling of a 0.1 V step, rising and falling, slew rate (1 nF; + class ends in full);
                    the output waveform, decimated, in <corner>/tran_<CL>/wave_<CL>.txt
   amp_supply.sp    supply current incl. bias, and after a supply ramp from 0 V (start-up)
-  amp_mc.sp        offset, local-mismatch Monte Carlo, fixed seed (typ; 30 runs full, 10 in CI)
+  amp_mc.sp        offset, local-mismatch Monte Carlo, fixed seed (typ; 30 runs)
   amp_range.sp     input common-mode range and output swing
 Outputs under <outdir>/amp_bench/: results.json (raw numbers), pm_over_cl.csv, cf_grid.csv."""
 from __future__ import annotations
@@ -29,7 +29,7 @@ from whittle.spec import load_spec
 
 CL_PER_DECADE = 7
 MC_SEED = 20260101
-MC_RUNS = {True: 30, False: 10}
+MC_RUNS = 30                     # the offset row's 3 sigma is over 30 runs (the brief), in every form
 CF_GRID = {True: (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3), False: (0.7, 1.0, 1.3)}
 NOISE_BAND = (1.0, 1e5)          # Hz, integration band of the input-referred noise
 STEP = 0.1                       # V, settling step
@@ -104,9 +104,9 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
         netlist_text = circuit.sim_spice()
     dut = work / "dut_amp.spice"
     dut.write_text(netlist_text)
-    corners = spec.corner_set(full)
-    if corner_names:   # a narrowed re-run (the extracted netlist simulates ~10x slower)
-        corners = [c for c in corners if c.name in corner_names]
+    # corner_names picks corners by name from the spec table (the schematic: every corner; the extracted
+    # netlist, ~10x slower, typ only); without it the short set or, with full, every corner
+    corners = [spec.corner(n) for n in corner_names] if corner_names else spec.corner_set(full)
     cls = cl_sweep(variant)
     if view != "schematic" and not full:
         # the extracted netlist simulates ~10x slower: its short form sweeps the class's own CL range (what
@@ -149,7 +149,7 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
         if "range" in benches:
             add("range", c, fill("amp_range.sp", tol=RANGE_TOL, **common), "range")
         if c.is_typical and "mc" in benches:
-            add("mc", c, fill("amp_mc.sp", seed=MC_SEED, nruns=MC_RUNS[bool(full)],
+            add("mc", c, fill("amp_mc.sp", seed=MC_SEED, nruns=MC_RUNS,
                               **dict(common, libs=corner_libs(c.mos + "_mismatch", c.cap, c.res))), "mc")
         if c.is_typical and "cfgrid" in benches and circuit is not None:
             d0 = size_amp(variant)

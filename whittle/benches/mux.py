@@ -65,12 +65,13 @@ def select_decks(variant, corner, dut_file: Path, work: Path) -> list:
 
 
 def run_mux_benches(variant, outdir, full: bool = False, view: str = "schematic", netlist_text: str | None = None,
-                    switch_w_scale: float = 1.0, quiet: bool = False, benches=BENCHES + ("select",)) -> dict:
-    """Run the mux benches at spec.corner_set(full); returns {"rc", "results", "table", ...}.
+                    switch_w_scale: float = 1.0, quiet: bool = False, benches=BENCHES + ("select",),
+                    corner_names=None) -> dict:
+    """Run the mux benches at the named corners (default spec.corner_set(full)); returns {"rc", "results", "table", ...}.
     switch_w_scale is only for planted-fault tests (the DUT is then build_mux(..., switch_w_scale));
     benches narrows the set (the spec rows need "ron" and "leak"; "select" runs at typ only)."""
     spec = load_spec()
-    corners = spec.corner_set(full)
+    corners = [spec.corner(n) for n in corner_names] if corner_names else spec.corner_set(full)
     work = Path(outdir) / "mux_bench" / view
     work.mkdir(parents=True, exist_ok=True)
     if netlist_text is None:

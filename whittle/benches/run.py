@@ -1,5 +1,8 @@
-"""`make sim`: every block's bench suite for one variant (short form; FULL=1 for every corner
-and the 30-run Monte Carlo). Prints which block runs and how many are left."""
+"""`make sim`: every block's bench suite for one variant. The schematic benches of amp, mux and ESD run
+at every corner of the spec table (the amp's offset over the 30-run fixed-seed Monte Carlo); the
+channel's step at the typical corner and the two extremes. FULL=1 adds resolution (50 points a decade
+in the loop gain, the 7-point Cf grid, steps at the class ends) and the channel at every corner.
+Prints which block runs and how many are left."""
 from __future__ import annotations
 
 import importlib
@@ -7,11 +10,14 @@ import os
 import time
 
 from whittle.signoff.report import set_block
+from whittle.spec import load_spec
 
 SUITES = [("amp", "whittle.benches.amp", "run_amp_benches"),
           ("mux", "whittle.benches.mux", "run_mux_benches"),
           ("esd", "whittle.benches.esd", "run_esd_benches"),
           ("channel", "whittle.benches.channel", "run_channel_benches")]
+# the blocks whose schematic benches run at every spec corner in every form
+EVERY_CORNER = ("amp", "mux", "esd")
 
 
 def full_requested() -> bool:
@@ -22,7 +28,8 @@ def run(variant, outdir) -> int:
     full = full_requested()
     rc = 0
     for i, (block, mod, fn) in enumerate(SUITES, 1):
-        print(f"[sim {i}/{len(SUITES)}] {variant.name}: {block} benches ({'full' if full else 'short'} form)",
+        print(f"[sim {i}/{len(SUITES)}] {variant.name}: {block} benches ({'full' if full else 'short'} form, "
+              f"{'every corner' if block in EVERY_CORNER or full else 'typ and two extremes'})",
               flush=True)
         try:
             func = getattr(importlib.import_module(mod), fn)
@@ -31,7 +38,8 @@ def run(variant, outdir) -> int:
             rc = rc or 3
             continue
         t0 = time.time()
-        res = func(variant, outdir, full=full)
+        kw = {"corner_names": [c.name for c in load_spec().schematic_corners]} if block in EVERY_CORNER else {}
+        res = func(variant, outdir, full=full, **kw)
         set_block(variant, block, bench_wall_s={"suite_total": round(time.time() - t0, 2)})
         failed = res.get("rc", 0) if isinstance(res, dict) else int(bool(res))
         rc = rc or failed

@@ -55,6 +55,6 @@ def run(variant, outdir) -> int:
         if record is not None:           # optional per-block hook: spec rows measured on the layout
             record(variant, outdir)
         from whittle.layout.render import render
-        render(gds, Path(outdir) / f"{block}.png", topcell=block)
+        render(gds, Path(outdir) / f"{block}_layout.png", topcell=block)
         print(f"  {block}: {gds} ({area:.0f} um2)")
     return rc

@@ -297,7 +297,8 @@ def xschem_lvs_netlist(sch: Path, outdir: Path) -> str:
 
 
 def render_svg(sch: Path, svg: Path) -> Path:
-    """SVG drawing of a schematic (no X needed); a PNG beside it if rsvg-convert exists."""
+    """SVG drawing of a schematic (no X needed) and, if rsvg-convert exists, a PNG of it named
+    <cell>_schematic.png (the layout's picture is <cell>_layout.png)."""
     sch, svg = Path(sch).resolve(), Path(svg).resolve()
     if svg.exists():
         svg.unlink()
@@ -306,7 +307,7 @@ def render_svg(sch: Path, svg: Path) -> Path:
     if not svg.exists():
         raise XschemError(f"xschem wrote no SVG for {sch}:\n{r.stdout}\n{r.stderr}")
     if shutil.which("rsvg-convert"):
-        subprocess.run(["rsvg-convert", "-b", "white", "-o", str(svg.with_suffix(".png")), str(svg)],
+        subprocess.run(["rsvg-convert", "-b", "white", "-o", str(svg.with_name(f"{svg.stem}_schematic.png")), str(svg)],
                        check=True, timeout=60)
     return svg
 

@@ -64,7 +64,7 @@ CLASS = {
     # and GMB_BALANCE re-centred on the CMRR null (heavy class 1.045 -> 1.10: CMRR min 79.6 -> 80.9 dB
     # over 11 corners, PM at typ 60.08 -> 60.04 deg). The light class's W_BP_TOP 8.45 -> 4 um (area;
     # ff_hv_hot PM +1.2 deg, CMRR min 83.2 -> 80.1 dB). The search found no point that passes every row
-    # at every corner; the residual failures are listed in tests/cases/known_failures.yaml.
+    # at every corner; the residual failures are listed in UNMET.yaml (per corner).
     "0.1-1nF": dict(I_OUT=1.84e-6, OUT_RATIO=0.86, CF=0.398e-12, CM=0.094e-12, GAMMA=2.06, I1=0.45e-6,
                     ZG_SCALE=1.79, I_B=271e-9, GMB_BALANCE=1.47, L_GMB=0.5e-6, W_BL=2e-6,
                     I_REF=172.5e-9, I_REP=5.45e-9, W_LSN=6.3e-6, W_LSP=14.2e-6, W_BP_TOP=4e-6, L_BP_TOP=9e-6,

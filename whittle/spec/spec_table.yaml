@@ -29,8 +29,10 @@ corners:
   tt_lv_hot:  [mos_tt, cap_typ, res_typ, 1.08, 85]
   tt_hv_hot:  [mos_tt, cap_typ, res_typ, 1.32, 85]
 
-# CI runs the typical corner and these two extremes for every row; FULL=1 runs every corner.
-ci_corners: [typ, ss_lv_cold, ff_hv_hot]
+# The schematic benches of amp, mux and ESD run at every corner above in `make sim`, `make` and
+# `make test`. The post-layout benches (extracted netlists simulate 10-30x slower) and the channel's
+# step run the typical corner and these two extremes; FULL=1 runs them at every corner too.
+post_layout_corners: [typ, ss_lv_cold, ff_hv_hot]
 
 rows:
   - id: supply

@@ -79,7 +79,7 @@ class SpecRow:
 class SpecTable:
     rows: dict
     corners: dict
-    ci_corners: list = field(default_factory=list)
+    post_layout_corners: list = field(default_factory=list)
 
     def row(self, rid: str) -> SpecRow:
         return self.rows[rid]
@@ -91,7 +91,14 @@ class SpecTable:
         return self.corners[name]
 
     def corner_set(self, full: bool) -> list:
-        return list(self.corners.values()) if full else [self.corners[n] for n in self.ci_corners]
+        """The short set (typical and two extremes: the post-layout benches, the channel step and the unit
+        tests' own runs) or, with full, every corner."""
+        return list(self.corners.values()) if full else [self.corners[n] for n in self.post_layout_corners]
+
+    @property
+    def schematic_corners(self) -> list:
+        """Where the schematic benches of amp, mux and ESD run in `make sim` and `make test`: every corner."""
+        return list(self.corners.values())
 
 
 @lru_cache(maxsize=None)
@@ -107,4 +114,4 @@ def load_spec(path: str | None = None) -> SpecTable:
     missing = set(ROW_IDS) - set(rows)
     if missing:
         raise ValueError(f"spec table lacks rows {sorted(missing)}")
-    return SpecTable(rows=rows, corners=corners, ci_corners=list(data["ci_corners"]))
+    return SpecTable(rows=rows, corners=corners, post_layout_corners=list(data["post_layout_corners"]))

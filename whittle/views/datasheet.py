@@ -61,6 +61,34 @@ def front_table(doc: dict) -> list:
     return lines
 
 
+def unmet_section(name: str, doc: dict) -> list:
+    """This variant's entries of the unmet list (UNMET.yaml), with the value measured in this build, and the
+    parts of the brief not built yet."""
+    from whittle.signoff import unmet
+    entries = unmet.load()
+    meas = unmet.measured_cells(doc)
+    mine = [e for e in entries if e.kind != "unbuilt" and e.variant == name]
+    lines = ["## Not met yet (UNMET.yaml)", "",
+             "Every cell of this variant that does not meet its limit, as the project's unmet list holds it "
+             "(analysis in `docs/unmet.md`); no release is cut while the list holds entries that do not stand "
+             "(`make release-check`).", ""]
+    if mine:
+        lines += ["| block | row | view | corner | value (this build) | limit | margin | reason | attempts |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for e in mine:
+            m = meas.get(e.key)
+            val = "not measured" if m is None else f"{_fmt(m['value'])} {m['unit']}"
+            mg = "-" if m is None else _fmt(m["margin"])
+            att = "derived" if e.kind == "derived" else str(len(e.attempts))
+            lines.append(f"| {e.block} | {e.row} | {e.view} | {e.corner} | {val} | {e.limit} | {mg} | {e.reason} | {att} |")
+    else:
+        lines.append("None for this variant.")
+    unb = [e for e in entries if e.kind == "unbuilt"]
+    if unb:
+        lines += ["", "Parts of the brief not built yet: " + "; ".join(f"**{e.id}** ({e.missing})" for e in unb) + "."]
+    return lines
+
+
 def corner_detail(doc: dict) -> list:
     lines = ["| block | row | view | corner | value | limit | margin | verdict | note |", "|---|---|---|---|---|---|---|---|---|"]
     for block, blk in doc["blocks"].items():
@@ -124,6 +152,7 @@ def run(variant, outdir) -> int:
           "`signoff.json`; nothing is typed in.", "",
           "## Specification, over corners, before and after extraction", ""]
     md += front_table(doc)
+    md += [""] + unmet_section(variant.name, doc)
     md += ["", "## Sign-off per block", "", "| block | DRC errors | LVS | area [um2] |", "|---|---|---|---|"]
     for b, blk in doc["blocks"].items():
         md.append(f"| {b} | {_fmt(blk['drc_errors'])} | {blk['lvs'] or '-'} | {_fmt(blk['area_um2'])} |")
@@ -134,11 +163,12 @@ def run(variant, outdir) -> int:
            f"| paper (Sec. 5, with bias, 130 nm) | {PAPER_AREA_UM2:g} |",
            f"| same devices as SG13_dev PCells (sum of bounding boxes) | {_fmt(peer)} |"]
     md += [""] + figure_section(plots.PLOTTERS, msgs, figdir)
-    layouts = sorted(outdir.glob("*.png"))
-    if layouts:
-        md += ["## Layouts", ""]
-        for f in layouts:
-            md += [f"![{f.stem}]({f.name})", ""]
+    for title, suffix in (("Schematics", "schematic"), ("Layouts", "layout")):
+        pics = [outdir / f"{b}_{suffix}.png" for b in report.BLOCKS if (outdir / f"{b}_{suffix}.png").exists()]
+        if pics:
+            md += [f"## {title}", ""]
+            for f in pics:
+                md += [f"### {f.stem.split('_')[0]}", "", f"![{f.stem}]({f.name})", ""]
     md += ["## Pins", ""]
     for b in ("channel", "amp", "mux", "esd"):
         md.append(f"- **{b}**: " + ", ".join(pins_for(b, variant)))

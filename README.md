@@ -28,9 +28,9 @@ defaults `PDK_ROOT=/opt/pdk`.
 | target | what it does | output in `build/<variant>/` |
 |---|---|---|
 | `sizing` | hand analysis as code: our amplifier's parameters beside the paper's Table 3 through the same equations (14)-(22); mux and ESD sizing | `sizing.json` |
-| `netlist` | LVS netlist, ngspice subcircuit, xschem schematic and symbol per block; xschem's own LVS netlist compared device by device | `<block>.spice`, `<block>_sim.spice`, `<block>.sch`, `<block>.sym`, `<block>.svg` |
+| `netlist` | LVS netlist, ngspice subcircuit, xschem schematic and symbol per block; xschem's own LVS netlist compared device by device | `<block>.spice`, `<block>_sim.spice`, `<block>.sch`, `<block>.sym`, `<block>.svg`, `<block>_schematic.png` |
 | `sim` | every bench of every block at the typical corner and two extremes (`FULL=1`: all corners, 30-run Monte Carlo) as parallel ngspice processes; the checker writes the spec rows | `amp_bench/`, `mux_bench/`, `esd_bench/`, `signoff.json` |
-| `gds` | layouts drawn by our own klayout.db code | `<block>.gds`, `<block>.png` |
+| `gds` | layouts drawn by our own klayout.db code | `<block>.gds`, `<block>_layout.png` |
 | `drc` | the kit's full DRC deck (density and fill aside) | `drc_<block>/`, counts in `signoff.json` |
 | `lvs` | the kit's LVS deck, deep mode, pins and sizes; the log is read (the kit script exits 0 on a mismatch) | `lvs_<block>/`, result in `signoff.json` |
 | `pex` | our own R and C extraction of every net, then the benches again on the extracted netlist | `<block>_extracted.spice`, `view: extracted` rows |
