@@ -12,7 +12,7 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 sys.path.insert(0, str(ROOT / "tests"))
 
 _BUILDS = []
-# every tool the tests run; a missing one stops the run with its name (nothing is skipped)
+# every tool the tests run; a missing one stops the run with its name
 TOOLS = ("ngspice", "klayout", "xschem", "openvaf", "rsvg-convert")
 
 

@@ -154,15 +154,21 @@ def test_release_check_command_fails_on_the_shipped_list(capsys):
 
 
 # each unbuilt entry with what shows it is still unbuilt: a listed part that gets built must leave the list
-def _no_variant_field(name):
-    from whittle.spec import variant
-    return name not in variant.__dict__.get("FIELDS", {}) and name not in (ROOT / "whittle/spec/variant.py").read_text()
+def _source_lacks(*words):
+    text = "".join(p.read_text() for p in (ROOT / "whittle").rglob("*.py")) + \
+        "".join(p.read_text() for p in (ROOT / "variants").glob("*.yaml"))
+    return not any(w in text for w in words)
+
+
+def _models():
+    from whittle.netlist.circuit import MODEL
+    return [str(v) for v in MODEL.values()]
 
 
 STILL_UNBUILT = {
-    "hv33_channel": lambda: not any("sg13_hv" in p.read_text() for p in (ROOT / "variants").glob("*.yaml"))
-    and "sg13_hv" not in (ROOT / "whittle/netlist/circuit.py").read_text(),
-    "rf_trim_codes": lambda: _no_variant_field("rf_code") and _no_variant_field("rf_trim"),
+    "hv33_channel": lambda: not any("sg13_hv" in m for m in _models())
+    and not any("3.3" in p.read_text() for p in (ROOT / "variants").glob("*.yaml")),
+    "rf_trim_codes": lambda: _source_lacks("rf_code", "rf_trim"),
     "tile4_shared_bias": lambda: importlib.util.find_spec("whittle.blocks.tile") is None,
     "tile4_density_fill_drc": lambda: importlib.util.find_spec("whittle.blocks.tile") is None,
 }
@@ -173,3 +179,19 @@ def test_unbuilt_parts_are_still_unbuilt():
     assert ids == set(STILL_UNBUILT), "every unbuilt entry needs its check here"
     for i in sorted(ids):
         assert STILL_UNBUILT[i](), f"{i} looks built now: take it off UNMET.yaml and hold its rows instead"
+
+
+def test_sync_writes_measured_values_and_keeps_the_rest(tmp_path):
+    p = tmp_path / "UNMET.yaml"
+    p.write_text("# header kept\nunmet:\n" + "\n".join(
+        "- " + yaml.safe_dump(dict(BASE, corner=c, reason="r"), sort_keys=False).replace("\n", "\n  ").rstrip()
+        for c in ("ff_hv_hot", "ff_hv_cold")) + "\n")
+    entries = unmet.load(p)
+    d = doc(("amp", "phase_margin", "schematic", "ff_hv_hot", 47.5), ("amp", "phase_margin", "schematic", "ff_hv_cold", 50.5))
+    assert unmet.sync_values(p, entries, {"tv": d}) == 2          # value and margin of the failing cell only
+    text = p.read_text()
+    assert text.startswith("# header kept\n")
+    after = unmet.load(p)
+    assert (after[0].value, after[0].margin) == (47.5, -2.5)
+    assert after[1].value == 48.8                                 # passing now: left for a person to remove
+    assert len(unmet.compare(after, d)) == 1

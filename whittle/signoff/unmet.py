@@ -15,6 +15,8 @@ Command line:
   python -m whittle.signoff.unmet --check      also compare with build/<variant>/signoff.json; rc 1 on a mismatch
   python -m whittle.signoff.unmet --release    the release rule; rc 1 while the list holds an entry that
                                                does not stand
+  python -m whittle.signoff.unmet --sync       write build/'s measured value and margin into the listed
+                                               cells (entries are added or removed by hand, with reasons)
 """
 from __future__ import annotations
 
@@ -313,10 +315,42 @@ def build_docs(names=None) -> dict:
     return out
 
 
+def sync_values(path: Path, entries, docs: dict) -> int:
+    """Write the measured value and margin of every listed cell whose variant was built into the file's
+    `value:` and `margin:` lines (comments, anchors and order kept). Entries are neither added nor removed:
+    that stays a person's decision (with the reason and attempts). Returns how many entries changed."""
+    lines = Path(path).read_text().splitlines(keepends=True)
+    starts = [i for i, ln in enumerate(lines) if ln.startswith("- ")]
+    if len(starts) != len(entries):
+        raise UnmetError(f"{path}: {len(starts)} entries start with '- ' at column 0, {len(entries)} loaded: "
+                         f"cannot sync by text")
+    meas = {}
+    for d in docs.values():
+        meas.update(measured_cells(d))
+    changed = 0
+    for n, (e, i0) in enumerate(zip(entries, starts)):
+        m = meas.get(e.key) if e.kind != "unbuilt" else None
+        if m is None or m["pass"]:
+            continue
+        i1 = starts[n + 1] if n + 1 < len(starts) else len(lines)
+        new = {"value": "null" if m["value"] is None else f"{m['value']:.4g}",
+               "margin": "null" if m["margin"] is None else f"{m['margin']:.4g}"}
+        for i in range(i0, i1):
+            for k, v in new.items():
+                for pre in (f"  {k}: ", f"- {k}: "):
+                    if lines[i].startswith(pre) and lines[i].rstrip("\n")[len(pre):] != v:
+                        lines[i] = f"{pre}{v}\n"
+                        changed += 1
+    Path(path).write_text("".join(lines))
+    return changed
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m whittle.signoff.unmet", description=__doc__.split("\n")[0])
     ap.add_argument("--check", action="store_true", help="compare with build/<variant>/signoff.json")
     ap.add_argument("--release", action="store_true", help="the release rule: rc 1 while an entry does not stand")
+    ap.add_argument("--sync", action="store_true",
+                    help="write build/'s measured value and margin into the listed cells (adds or removes nothing)")
     ap.add_argument("--file", default=str(UNMET_FILE))
     a = ap.parse_args(argv)
     try:
@@ -326,6 +360,9 @@ def main(argv=None) -> int:
         return 2
     variants = sorted({e.variant for e in entries if e.kind != "unbuilt"})
     docs = build_docs(variants)
+    if a.sync:
+        print(f"unmet: {sync_values(Path(a.file), entries, docs)} values written into {a.file}")
+        entries = load(a.file)
     print("\n".join(table_lines(entries, docs)))
     rc = 0
     if a.check:

@@ -11,8 +11,14 @@ amplifier with load-insensitive compensation, after Yu, Yang and Chung, *Sensors
 
 ```
 make          # builds every variant in variants/ into build/<variant>/
-make test     # runs the tests (what CI runs through .ci/run)
+make test     # runs the tests (what CI runs through .ci/run); ends by printing the unmet list
 ```
+
+Two more read the project's status: `make unmet` prints the unmet list (`UNMET.yaml`) against
+`build/` (after `make`), and `make release-check` applies the release rule. **No release is cut while
+`make release-check` fails**: it exits non-zero while the list holds any entry without an analysis note
+(`docs/unmet.md`) and three recorded attempts with their numbers, and while any part of the brief is
+not built.
 
 Both install what they need first: a venv `.venv` on python3.11 with the packages pinned in
 `requirements.txt` (klayout from PyPI, pyyaml, numpy, scipy, matplotlib, pytest, pytest-xdist). The EDA
@@ -29,11 +35,11 @@ defaults `PDK_ROOT=/opt/pdk`.
 |---|---|---|
 | `sizing` | hand analysis as code: our amplifier's parameters beside the paper's Table 3 through the same equations (14)-(22); mux and ESD sizing | `sizing.json` |
 | `netlist` | LVS netlist, ngspice subcircuit, xschem schematic and symbol per block; xschem's own LVS netlist compared device by device | `<block>.spice`, `<block>_sim.spice`, `<block>.sch`, `<block>.sym`, `<block>.svg`, `<block>_schematic.png` |
-| `sim` | every bench of every block at the typical corner and two extremes (`FULL=1`: all corners, 30-run Monte Carlo) as parallel ngspice processes; the checker writes the spec rows | `amp_bench/`, `mux_bench/`, `esd_bench/`, `signoff.json` |
+| `sim` | every bench of every block as parallel ngspice processes: amp, mux and ESD at every corner of the spec table (the amp's offset over the 30-run fixed-seed Monte Carlo), the channel's step at typ and the two extremes (`FULL=1`: denser CL and frequency sweeps, the 7-point Cf grid, the channel at every corner); the checker writes the spec rows | `amp_bench/`, `mux_bench/`, `esd_bench/`, `signoff.json` |
 | `gds` | layouts drawn by our own klayout.db code | `<block>.gds`, `<block>_layout.png` |
 | `drc` | the kit's full DRC deck (density and fill aside) | `drc_<block>/`, counts in `signoff.json` |
 | `lvs` | the kit's LVS deck, deep mode, pins and sizes; the log is read (the kit script exits 0 on a mismatch) | `lvs_<block>/`, result in `signoff.json` |
-| `pex` | our own R and C extraction of every net, then the benches again on the extracted netlist | `<block>_extracted.spice`, `view: extracted` rows |
+| `pex` | our own R and C extraction of every net, then the benches again on the extracted netlist (mux and ESD at typ and the two extremes, amp and channel at typ; `FULL=1`: every corner) | `<block>_extracted.spice`, `view: extracted` rows |
 | `lef` | LEF abstract of each block | `<block>.lef` |
 | `va` | Verilog-A models compiled by OpenVAF (`--target_cpu generic`) | `<block>.va`, `.osdi` |
 | `signoff` | prints every spec row, its limits, value and margin; non-zero if any fails or is absent | `signoff.json` |
@@ -95,51 +101,56 @@ Shipped: `variants/lowcap_mux4.yaml` (0.1-1 nF, 4 inputs, light ESD) and
 Clean: every block of both variants (amp, mux 4:1 and 8:1, ESD light and standard, channel) has
 0 errors on the kit's full DRC deck (density aside) and matches in LVS; the ESD guard rings pass
 the rule script; amp area 2869 / 2893 um2 (limit 3000), ESD 980 / 1477 um2, channel 7670 / 10066 um2.
-Mux and ESD rows pass at every corner before and after extraction (ESD clamp at 10 mA, extracted,
-ss_lv_cold: 0.80 V light / 0.71 V standard, limit 1 V). The amplifier's DC gain, CMRR, offset, comp
-cap and current pass at every CI corner; phase margin and UGB pass at typ.
+Mux and ESD rows pass at every one of the 11 corners in the schematic and at typ and the two extremes
+after extraction (ESD clamp at 10 mA, extracted, ss_lv_cold: 0.80 V light / 0.71 V standard, limit 1 V).
+The amplifier's DC gain, CMRR, comp cap and current pass at every corner, its offset at typ (3.96 / 4.62 mV
+3 sigma over the 30-run fixed-seed Monte Carlo, limit 6); phase margin and UGB pass at typ.
 
-Not yet met (each listed with corner and margin in `tests/cases/known_failures.yaml`, the issue
-notes and the datasheet; short form, CI corners):
+**Not yet met**: the one list is `UNMET.yaml` (analysis in `docs/unmet.md`), one entry per variant,
+block, row, view and corner, each with its value, limit, margin, reason and attempts; `make test` prints
+it at its end and fails unless it is exact. From the `make test` run of this tree (schematic at every
+corner, extracted at typ):
 
 | variant | row | view | corner | value | limit |
 |---|---|---|---|---|---|
 | lowcap_mux4 | phase_margin | schematic | ff_hv_hot | 48.79 deg (at 1 nF) | >= 50 |
-| lowcap_mux4 | ugb_1nF | schematic | ss_lv_cold | 0.1979 MHz | >= 0.2 |
+| lowcap_mux4 | ugb_1nF | schematic | ss_lv_cold / ss_lv_hot / sf_lv_hot | 0.1979 / 0.1747 / 0.1929 MHz | >= 0.2 |
 | lowcap_mux4 | settling_1pct | schematic | ss_lv_cold | 22.70 us (falling edge) | <= 20 |
 | lowcap_mux4 | phase_margin | extracted | typ | 44.04 deg (at 100 pF) | >= 60 |
-| highcap_mux8 | phase_margin | schematic | ff_hv_hot | 46.97 deg (at 10 nF) | >= 50 |
+| highcap_mux8 | phase_margin | schematic | ff_hv_hot / ff_hv_cold / fs_hv_cold | 46.97 (at 10 nF) / 48.47 / 47.02 deg (at 1 nF) | >= 50 |
 | highcap_mux8 | settling_1pct | schematic | ss_lv_cold | 23.62 us (falling edge) | <= 20 |
 | highcap_mux8 | phase_margin | extracted | typ | no valid PM: the loop gain has right-half-plane poles | >= 60 |
 | highcap_mux8 | settling_1pct | extracted | typ | not settled in 40 us: a ~25 mVpp limit cycle | <= 20 |
 
+The channel's `supply` row fails at each of those corners too (it holds only where every other row
+holds). Not built yet, each an entry of the list: the sg13_hv 3.3 V channel, trimmable Rf codes, the
+tile of four channels with a shared bias, and that tile's DRC with density and fill.
+
 The extracted heavy-class amplifier is unstable: read off |T| = 1 its loop gain said "PM 92.7 deg"
 (what earlier trees reported as a pass) while its phase rose by 249-313 deg (right-half-plane poles of
 an internal loop) and its step into 1 nF rang. The loop-gain bench now refuses such a reading and the
-extracted amplifier runs its step too. The `supply` row of the channel fails wherever another row does.
-The end-to-end test fails on any failing row not in the list and on any listed row that passes.
+extracted amplifier runs its step too.
 
 ## Time per stage
 
-`make test` from a clean clone of session 11's tree (commit 585d0d1; only the README changed after it),
-pinned to 2 cores (`taskset -c 2,3`, so `nproc` = 2) on the session machine: **30 min 40 s** in all
-(246 passed, 2 xfailed; CPU 51 min user), inside the 60-minute product limit. The same tree a commit
-earlier took 48 min 8 s while two other 2-core runs shared the machine: the figure moves with the
-machine's load. Both end-to-end builds (`tests/test_e2e.py`, one per variant) start when the run begins
-and share the two cores with each other and with the unit tests:
+`make test` from a clean clone of this tree through `.ci/run` with an empty `HOME`, pinned to 2 cores
+(`taskset -c 0,1`, so `nproc` = 2) on the session machine: **33 min 11 s** in all (277 passed; CPU
+55 min user), inside the 60-minute product limit. The schematic benches of amp, mux and ESD now run at
+all 11 corners (they ran at 3 before: the whole run took 30 min 40 s then). Both end-to-end builds
+(`tests/test_e2e.py`, one per variant) start when the run begins and share the two cores with each other
+and with the unit tests:
 
-| stage (one variant, short form, 2 cores shared) | lowcap_mux4 | highcap_mux8 |
+| stage (one variant, 2 cores shared) | lowcap_mux4 | highcap_mux8 |
 |---|---|---|
-| sizing + netlist + xschem views | 15 s | 17 s |
-| sim (amp, mux, esd, channel benches at typ + 2 extremes) | 180 s | 217 s |
-| gds (4 blocks) | 16 s | 10 s |
-| drc (4 blocks in parallel, full deck) | 66 s | 60 s |
-| lvs (4 blocks) | 16 s | 17 s |
-| **pex** (extraction + post-layout benches: the extracted amp's loop gain, DC and step, the flat extracted channel's step into 1 nF) | 681 s | **1195 s: the slowest stage** |
-| lef, va, signoff, datasheet | 88 s | 49 s |
-| whole build | 1063 s | 1565 s |
+| sizing + netlist + xschem views | 11 s | 11 s |
+| sim (amp, mux and ESD benches at 11 corners with the 30-run Monte Carlo; channel at typ + 2 extremes) | 333 s | 411 s |
+| gds (4 blocks) | 22 s | 13 s |
+| drc (4 blocks in parallel, full deck) | 77 s | 75 s |
+| lvs (4 blocks) | 17 s | 25 s |
+| **pex** (extraction + post-layout benches: mux and ESD at 3 corners, the extracted amp's loop gain, DC and step and the flat extracted channel's step into 1 nF at typ) | 456 s | **996 s: the slowest stage** |
+| lef, va, signoff, datasheet | 139 s | 77 s |
+| whole build | 1055 s | 1609 s |
 
-What made it fit: the extractor's sparse reduction (the heavy ESD cell 297 s -> 3.6 s), the extracted
-amp's short-form loop gain over the class's own CL range, the amp tests reading the end-to-end build's
-benches instead of running them again, and the builds starting at once instead of one after the other.
-Before those changes, this session's tree took 56 min 44 s pinned the same way (other jobs on the other cores).
+What keeps it inside the limit: the extractor's sparse reduction, the extracted amp's short-form loop
+gain over the class's own CL range, the amp tests reading the end-to-end build's benches instead of
+running them again, and the builds starting at once instead of one after the other.
