@@ -82,9 +82,8 @@ def test_every_row_measured_in_both_views(built):
     # the schematic benches of amp, mux and ESD ran at every corner of the spec table, the post-layout
     # ones at least at the typical corner
     for b in ("amp", "mux", "esd"):
-        corners = {e["corner"] for e in doc["blocks"][b]["spec"] if e["view"] == "schematic"}
-        if b == "mux":   # its leakage row is an 85 C row; Ron holds at every corner
-            corners = {e["corner"] for e in doc["blocks"][b]["spec"] if e["view"] == "schematic" and e["row"] == "mux_ron"}
+        corners = {e["corner"] for e in doc["blocks"][b]["spec"]
+                   if e["view"] == "schematic" and spec.row(e["row"]).corners == ["all"]}
         assert corners == set(spec.corners), f"{b}: schematic corners {sorted(corners)}"
         ext = {e["corner"] for e in doc["blocks"][b]["spec"] if e["view"] == "extracted"}
         assert "typ" in ext, f"{b}: no extracted row at typ"

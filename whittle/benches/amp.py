@@ -104,9 +104,7 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
         netlist_text = circuit.sim_spice()
     dut = work / "dut_amp.spice"
     dut.write_text(netlist_text)
-    # corner_names picks corners by name from the spec table (the schematic: every corner; the extracted
-    # netlist, ~10x slower, typ only); without it the short set or, with full, every corner
-    corners = [spec.corner(n) for n in corner_names] if corner_names else spec.corner_set(full)
+    corners = spec.pick(corner_names, full)
     cls = cl_sweep(variant)
     if view != "schematic" and not full:
         # the extracted netlist simulates ~10x slower: its short form sweeps the class's own CL range (what

@@ -120,7 +120,7 @@ def run_channel_benches(variant, outdir, full=False, view="schematic", netlist_t
         # bench needs the hierarchy, so the extracted view measures settling only
         dut.write_text(netlist_text)
         loop_ok = False
-    corners = [spec.corner(n) for n in corner_names] if corner_names else spec.corner_set(full)
+    corners = spec.pick(corner_names, full)
     cls = list(cl_values) if cl_values else cl_points(variant, full)
     cl_list = " ".join(spice_num(c) for c in cls)
     sel = selected_input(variant)

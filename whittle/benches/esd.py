@@ -54,7 +54,7 @@ def bench_values(variant, corner, dut_file: Path) -> dict:
 def run_esd_benches(variant, outdir, full: bool = False, view: str = "schematic", netlist_text: str | None = None,
                     quiet: bool = False, peers: bool = True, corner_names=None) -> dict:
     spec = load_spec()
-    corners = [spec.corner(n) for n in corner_names] if corner_names else spec.corner_set(full)
+    corners = spec.pick(corner_names, full)
     work = Path(outdir) / "esd_bench" / view
     work.mkdir(parents=True, exist_ok=True)
     if netlist_text is None:

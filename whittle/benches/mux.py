@@ -71,7 +71,7 @@ def run_mux_benches(variant, outdir, full: bool = False, view: str = "schematic"
     switch_w_scale is only for planted-fault tests (the DUT is then build_mux(..., switch_w_scale));
     benches narrows the set (the spec rows need "ron" and "leak"; "select" runs at typ only)."""
     spec = load_spec()
-    corners = [spec.corner(n) for n in corner_names] if corner_names else spec.corner_set(full)
+    corners = spec.pick(corner_names, full)
     work = Path(outdir) / "mux_bench" / view
     work.mkdir(parents=True, exist_ok=True)
     if netlist_text is None:

@@ -4,11 +4,11 @@ schematic), a per-net summary, and re-run the block's benches on the extracted n
 from __future__ import annotations
 
 import importlib
-import os
 import json
 import time
 from pathlib import Path
 
+from whittle.benches.run import full_requested
 from whittle.extract import engine, netlist
 
 BLOCKS = ("amp", "mux", "esd", "channel")
@@ -109,7 +109,7 @@ def run(variant, outdir) -> int:
             print(f"pex {block}: whittle.benches.{block} has no run_{block}_benches; benches not re-run")
             continue
         try:
-            full = os.environ.get("WHITTLE_FULL", "0") not in ("", "0")
+            full = full_requested()
             res = fn(variant, outdir, full=full, view="extracted", netlist_text=text, **(EXTRACTED_BENCH_ARGS_FULL if full else EXTRACTED_BENCH_ARGS).get(block, {}))
             brc = res.get("rc", 0) if isinstance(res, dict) else (res or 0)
         except Exception as exc:          # a bench that breaks on the extracted netlist is a failure, not a crash

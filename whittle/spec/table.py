@@ -95,6 +95,11 @@ class SpecTable:
         tests' own runs) or, with full, every corner."""
         return list(self.corners.values()) if full else [self.corners[n] for n in self.post_layout_corners]
 
+    def pick(self, corner_names=None, full: bool = False) -> list:
+        """The named corners (a bench narrowed or widened by name: the schematic's every corner, the
+        extracted amp's typ) or, without names, corner_set(full)."""
+        return [self.corner(n) for n in corner_names] if corner_names else self.corner_set(full)
+
     @property
     def schematic_corners(self) -> list:
         """Where the schematic benches of amp, mux and ESD run in `make sim` and `make test`: every corner."""
