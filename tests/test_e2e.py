@@ -87,6 +87,16 @@ def test_every_row_measured_in_both_views(built):
         assert corners == set(spec.corners), f"{b}: schematic corners {sorted(corners)}"
         ext = {e["corner"] for e in doc["blocks"][b]["spec"] if e["view"] == "extracted"}
         assert "typ" in ext, f"{b}: no extracted row at typ"
+    # the amp's annotated view (schematic + drawn junctions + the parasitic budget at its worst): every
+    # bench row of the amp at every corner of the spec table (issue 13)
+    amp = doc["blocks"]["amp"]["spec"]
+    for r in spec.for_block("amp"):
+        if r.id in LAYOUT_ROWS:
+            continue
+        got = {e["corner"] for e in amp if e["view"] == "annotated" and e["row"] == r.id
+               and (e["value"] is not None or (e["note"] or "").startswith("no valid PM"))}
+        want = set(spec.corners) if r.corners == ["all"] else set(r.corners)
+        assert got == want, f"amp/{r.id}: annotated corners {sorted(got)}, want {sorted(want)}"
 
 
 def test_rows_hold_the_spec(built):

@@ -94,7 +94,7 @@ def test_other_variants_are_not_compared(tmp_path):
 
 @pytest.mark.parametrize("field,value,msg", [
     ("row", "pm", "field 'row' is 'pm'; allowed for amp: amp_current"),
-    ("view", "layout", "field 'view' is 'layout'; allowed: schematic, extracted"),
+    ("view", "layout", "field 'view' is 'layout'; allowed: schematic, annotated, extracted"),
     ("corner", "tt", "field 'corner' is 'tt'; allowed: typ, ss_lv_cold"),
     ("block", "pad", "field 'block' is 'pad'; allowed: amp, mux"),
     ("limit", ">= 49 deg", "the spec table says '>= 50 deg'"),

@@ -37,6 +37,9 @@ SETTLE_WINDOW = 40e-6            # s per edge
 RANGE_TOL = 0.01                 # V, error allowed in the ICMR / swing benches
 WAVE_POINTS = 1000               # points kept of each step waveform (amp_tran.sp wave_<CL>.txt)
 ALL_BENCHES = ("loopgain", "cfgrid", "dc", "tran", "supply", "mc", "range")
+# the annotated view (schematic + drawn junctions + the parasitic budget at its worst) runs every spec row's
+# bench; the Cf grid and the ICMR / swing benches stay the schematic's
+ANNOTATED_BENCHES = ("loopgain", "dc", "tran", "supply", "mc")
 
 
 def spice_num(x: float) -> str:
@@ -164,7 +167,8 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
     wall = {}
     raw = {}
     for r, m in zip(results, meta):
-        wall[f"amp_{m['kind']}"] = round(wall.get(f"amp_{m['kind']}", 0.0) + r.wall_s, 2)
+        wk = f"amp_{m['kind']}" if view == "schematic" else f"amp_{view}_{m['kind']}"
+        wall[wk] = round(wall.get(wk, 0.0) + r.wall_s, 2)
         raw.setdefault(m["corner"], {})[r.name] = {"results": r.results, "rc": r.returncode, **m}
 
     meas, pm_rows, grid_rows = [], [], []
@@ -248,9 +252,23 @@ def run_amp_benches(variant, outdir, full=False, circuit=None, view="schematic",
             w = csv.DictWriter(f, fieldnames=list(grid_rows[0]))
             w.writeheader()
             w.writerows(grid_rows)
-    wall["amp_suite_cpu_total"] = round(sum(r.wall_s for r in results), 2)
-    wall["amp_suite_wall"] = round(time.time() - t0, 2)
+    pre = "amp" if view == "schematic" else f"amp_{view}"
+    wall[f"{pre}_suite_cpu_total"] = round(sum(r.wall_s for r in results), 2)
+    wall[f"{pre}_suite_wall"] = round(time.time() - t0, 2)
     set_block(variant, "amp", bench_wall_s=wall)
     rc = check(variant, "amp", view, meas, quiet=quiet)
     return {"rc": rc, "measurements": meas, "results": raw, "pm_table": pm_rows, "cf_grid": grid_rows,
             "wall_s": wall}
+
+
+def run_amp_annotated(variant, outdir, full=False, quiet=False, corner_names=None) -> dict:
+    """The amp's benches on the annotated view (whittle.netlist.annotated: the schematic with the drawn
+    junction geometry and the parasitic budget of whittle.sizing.budget at its worst), every spec corner.
+    Its rows go into signoff.json as view 'annotated'; the netlist is kept as amp_annotated.spice."""
+    from whittle.netlist.amp import build_amp
+    from whittle.netlist.annotated import annotated_spice
+    circuit = build_amp(variant)
+    text = annotated_spice(circuit, variant.load_class)
+    (Path(outdir) / "amp_annotated.spice").write_text(text)
+    return run_amp_benches(variant, outdir, full=full, circuit=circuit, view="annotated", netlist_text=text,
+                           benches=ANNOTATED_BENCHES, quiet=quiet, corner_names=corner_names)

@@ -13,11 +13,12 @@ from whittle.signoff.report import set_block
 from whittle.spec import load_spec
 
 SUITES = [("amp", "whittle.benches.amp", "run_amp_benches"),
+          ("amp (annotated view)", "whittle.benches.amp", "run_amp_annotated"),
           ("mux", "whittle.benches.mux", "run_mux_benches"),
           ("esd", "whittle.benches.esd", "run_esd_benches"),
           ("channel", "whittle.benches.channel", "run_channel_benches")]
 # the blocks whose schematic benches run at every spec corner in every form
-EVERY_CORNER = ("amp", "mux", "esd")
+EVERY_CORNER = ("amp", "amp (annotated view)", "mux", "esd")
 
 
 def full_requested() -> bool:
@@ -40,7 +41,8 @@ def run(variant, outdir) -> int:
         t0 = time.time()
         kw = {"corner_names": [c.name for c in load_spec().schematic_corners]} if block in EVERY_CORNER else {}
         res = func(variant, outdir, full=full, **kw)
-        set_block(variant, block, bench_wall_s={"suite_total": round(time.time() - t0, 2)})
+        set_block(variant, block.split()[0], bench_wall_s={("suite_total" if block == block.split()[0] else
+                                                            "annotated_suite_total"): round(time.time() - t0, 2)})
         failed = res.get("rc", 0) if isinstance(res, dict) else int(bool(res))
         rc = rc or failed
     return rc

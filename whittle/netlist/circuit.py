@@ -92,8 +92,12 @@ class Circuit:
         p = d.params
         m = p.get("m", 1)
         if d.kind in ("nmos", "pmos"):
-            return f"W={um(p['w'])} L={um(p['l'])} ng={p.get('ng', 1)} m={m}" if lvs else \
-                f"w={um(p['w'])} l={um(p['l'])} ng={p.get('ng', 1)} m={m}"
+            if lvs:
+                return f"W={um(p['w'])} L={um(p['l'])} ng={p.get('ng', 1)} m={m}"
+            j = p.get("junction")      # the drawn junction geometry (whittle.netlist.annotated), totals
+            jt = (f" as={j['as'] * 1e12:.6g}p ad={j['ad'] * 1e12:.6g}p ps={um(j['ps'])} pd={um(j['pd'])}"
+                  if j else "")
+            return f"w={um(p['w'])} l={um(p['l'])} ng={p.get('ng', 1)} m={m}{jt}"
         if d.kind == "cmim":
             return f"W={um(p['w'])} L={um(p['l'])} m={m}" if lvs else f"w={um(p['w'])} l={um(p['l'])} m={m}"
         if d.kind == "rppd":

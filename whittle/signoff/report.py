@@ -18,7 +18,7 @@ BLOCKS = ("amp", "mux", "esd", "channel")
 # rows measured on the layout itself (by the gds step), not by a bench: a bench re-run of a view
 # must not drop them
 LAYOUT_ROWS = ("amp_area",)
-VIEWS = ("schematic", "extracted")
+VIEWS = ("schematic", "annotated", "extracted")
 
 
 def path_for(variant_name: str) -> Path:

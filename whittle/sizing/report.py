@@ -60,5 +60,12 @@ def run(variant, outdir) -> int:
         if out[block]:
             print(f"  {block}: " + ", ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}"
                                             for k, v in out[block].items() if not isinstance(v, (dict, list))))
+    # the parasitic budget the layout may add (whittle.sizing.budget), checked by the annotated view
+    from whittle.netlist.amp import build_amp
+    from whittle.sizing import budget as B
+    bud = B.budget_for(build_amp(variant, design), variant.load_class)
+    out["amp"]["parasitic_budget"] = B.as_dict(bud)
+    for line in B.table_lines(bud):
+        print("  " + line)
     (outdir / "sizing.json").write_text(json.dumps(out, indent=1, default=str))
     return 0

@@ -46,7 +46,7 @@ def front_table(doc: dict) -> list:
                 lines.append(f"| {block} | {rid} | {row.figure} | {row.limit_text(brief=True)} | {row.limit_text()} "
                              f"| - | - | - | - | not measured | - |")
                 continue
-            for view in ("schematic", "extracted"):
+            for view in report.VIEWS:
                 ev = [e for e in entries if e["view"] == view]
                 if not ev:
                     continue

@@ -41,7 +41,7 @@ def make_all(variant, outdir: Path, figdir: Path) -> list:
 
 # ---------------------------------------------------------------- helpers
 
-VIEWS = (("schematic", "-", "o"), ("extracted", "--", "s"))
+VIEWS = (("schematic", "-", "o"), ("annotated", ":", "^"), ("extracted", "--", "s"))
 NAN = float("nan")
 
 
