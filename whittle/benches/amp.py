@@ -75,17 +75,25 @@ def _in_class(variant, cl: float) -> bool:
 # limit cycle. Measured rises of valid curves: schematic, every CI corner, both classes <= 64 deg;
 # light-class extracted (its step settles in 11 us) <= 133 deg.
 RHP_PHASE_RISE = 160.0
+# Only where the loop has gain: far above the crossover a capacitive feed-through from the probe's input to its
+# output (a G1-A capacitor gave one) sets |T| at -110..-125 dB with phase 0, so the phase "rises" by 250 deg
+# at 180-200 MHz while nothing is unstable. Poles of an unstable inner loop show where |T| still carries
+# gain (the extracted heavy class's rise started at -10..-40 dB).
+RHP_MIN_DB = -60.0
 
 
-def phase_rise(bode_path) -> float:
+def phase_rise(bode_path, min_db: float = RHP_MIN_DB) -> float:
     """Largest rise of the loop gain's phase (deg) over increasing frequency, from its running minimum
-    (the bench's bode_<CL>.txt: frequency, |T| dB, phase deg); 0 when the curve is missing."""
+    (the bench's bode_<CL>.txt: frequency, |T| dB, phase deg), over the points where |T| > min_db;
+    0 when the curve is missing."""
     try:
         rows = [ln.split() for ln in Path(bode_path).read_text().splitlines()[1:] if ln.strip()]
     except FileNotFoundError:
         return 0.0
     low, rise = math.inf, 0.0
     for r in rows:
+        if float(r[1]) <= min_db:
+            continue
         ph = float(r[2])
         low = min(low, ph)
         rise = max(rise, ph - low)

@@ -27,7 +27,7 @@ from dataclasses import dataclass
 CLUSTER = ("X", "G1", "F", "A", "DA", "VGRF", "an", "ap")        # high-impedance loop nets
 INPUT = ("INP", "INN", "n1p", "n1n", "t1", "ta", "DM", "la1", "la2", "b1", "bs")   # pairs, loads, tails
 OUTPUT = ("BH", "BL", "MID", "OUT")                               # class-B drive and output
-BIAS = ("pb", "nb", "VRA", "tv", "DV", "rs", "S")                 # bias and replica nets (not AC ground)
+BIAS = ("pb", "nb", "VRA", "tv", "DV", "rs", "S", "ncg", "nc")   # bias and replica nets (not AC ground)
 RAILS = ("VDD", "VSS")
 
 # ground allowance [fF] per net (to VSS/VDD, substrate and wells), with how a compact floorplan meets it
@@ -65,30 +65,41 @@ GROUND = {
 }
 DEFAULT_GROUND = 2.0     # any other routed net (chain inner nodes live inside their device: no wire)
 
-# pair allowances [fF]: (group a, group b, fF, why); symmetric, first match wins
+# pair allowances [fF]: (group a, group b, fF, why); symmetric, first match wins. ISLAND (G1 and F, the Cf/Rf
+# island of the booster's Miller loop) is a part of CLUSTER and matched first: above the booster zero Cf ties
+# G1 to F and the pair floats on Rf, so a few aF of signal injected there are the booster's own feedback
+# current (measured: 0.05 fF from each of BH, BL, MID into G1 and F moved the light class's 2.55 MHz
+# complex pair 0.13 MHz towards the right half plane per pair).
+ISLAND = ("G1", "F")
 PAIR_RULES = [
+    (ISLAND, OUTPUT, 0.01, "forbidden, stricter: G1/F in a VSS/VDD-walled pocket beside Cf, >= 10 um and two rails "
+                           "from the output column"),
+    (ISLAND, BIAS, 0.02, "G1/F pocket walled by rails: no bias line enters it"),
+    (ISLAND, INPUT, 0.05, "G1/F pocket walled by rails; the booster mirror's output strap leaves it on the far side"),
     (OUTPUT, CLUSTER, 0.05, "forbidden: output stage beside the booster / node A closes a positive loop"),
     (OUTPUT, INPUT, 0.05, "forbidden: output stage beside the input pairs"),
     (CLUSTER, CLUSTER, 0.3, "inside the high-impedance cluster: short parallel runs or a rail shield"),
-    (CLUSTER, INPUT, 0.2, "cluster beside the pairs and loads: neighbours in the floorplan"),
-    (CLUSTER, BIAS, 0.2, "a bias net is no shield: kept apart by a rail"),
+    (CLUSTER, INPUT, 0.1, "cluster beside the pairs and loads: neighbours in the floorplan, a rail between"),
+    (CLUSTER, BIAS, 0.05, "a bias net is no shield: bias lines run along the rows' outer edges, a rail between"),
     (OUTPUT, OUTPUT, 2.0, "inside the output column: the class-B devices are neighbours"),
-    (OUTPUT, BIAS, 1.0, "pb feeds M2S beside BH"),
-    (INPUT, INPUT, 1.0, "inside the input pairs (INP-INN: their gates interleave)"),
-    (INPUT, BIAS, 0.5, "tails and mirrors on the bias lines"),
-    (BIAS, BIAS, 1.0, "the bias generator's own nets"),
+    (OUTPUT, BIAS, 0.05, "bias lines stay out of the output column (pb-BH at M2S excepted, below)"),
+    (INPUT, INPUT, 0.5, "inside the input pairs and their loads"),
+    (INPUT, BIAS, 0.3, "tails and mirrors on the bias lines"),
+    (BIAS, BIAS, 0.5, "the bias generator's own nets"),
 ]
 DEFAULT_PAIR = 0.05
-# explicit pairs that the group rules would set too low, with the reason
+# explicit pairs that the group rules would set otherwise, with the reason
 PAIR_OVERRIDES = {
     ("INN", "INP"): (6.0, "the pins run side by side into interleaved pair gates"),
+    ("BH", "pb"): (0.5, "M2S: its gate line pb beside its drain strap BH in the output column"),
 }
 # nets that must be shielded by VSS or VDD (not by a bias net) wherever they run beside another signal
 SHIELDED = ("A", "G1", "F", "X")
 
 
 def group_of(net: str):
-    for g in (CLUSTER, INPUT, OUTPUT, BIAS):
+    """The first group that holds net (ISLAND before CLUSTER: G1 and F are both)."""
+    for g in (ISLAND, CLUSTER, INPUT, OUTPUT, BIAS):
         if net in g:
             return g
     return None
@@ -99,9 +110,8 @@ def pair_allowance(a: str, b: str) -> tuple:
     key = tuple(sorted((a, b)))
     if key in PAIR_OVERRIDES:
         return PAIR_OVERRIDES[key]
-    ga, gb = group_of(a), group_of(b)
     for x, y, f, why in PAIR_RULES:
-        if (ga is x and gb is y) or (ga is y and gb is x):
+        if (a in x and b in y) or (a in y and b in x):
             return f, why
     return DEFAULT_PAIR, "any other pair: apart in the floorplan"
 
@@ -149,21 +159,21 @@ def annotation_lines(b: Budget) -> list:
 
 
 def _gname(g) -> str:
-    return {CLUSTER: "cluster", INPUT: "input", OUTPUT: "output", BIAS: "bias"}.get(g, "other")
+    return {ISLAND: "island", CLUSTER: "cluster", INPUT: "input", OUTPUT: "output", BIAS: "bias"}.get(g, "other")
 
 
 def as_dict(b: Budget) -> dict:
     """The budget as sizing.json holds it."""
     return {"load_class": b.load_class,
-            "groups": {"cluster": list(CLUSTER), "input": list(INPUT), "output": list(OUTPUT), "bias": list(BIAS)},
+            "groups": {"island": list(ISLAND), "cluster": list(CLUSTER), "input": list(INPUT), "output": list(OUTPUT), "bias": list(BIAS)},
             "ground_fF": {n: {"max": c, "how": GROUND.get(n, (c, "inside a device or a short local strap"))[1]}
                           for n, c in sorted(b.ground.items())},
             "pair_rules_fF": [{"a": _gname(x), "b": _gname(y), "max": f, "why": why} for x, y, f, why in PAIR_RULES],
             "pair_overrides_fF": {f"{a}-{c}": {"max": f, "why": why} for (a, c), (f, why) in PAIR_OVERRIDES.items()},
             "default_pair_fF": DEFAULT_PAIR, "shielded": list(SHIELDED),
             "forbidden_pairs": sorted(f"{a}-{c}" for (a, c), f in b.pairs.items() if f <= 0.05 and
-                                      {_gname(group_of(a)), _gname(group_of(c))} in ({"output", "cluster"},
-                                                                                     {"output", "input"})),
+                                      "output" in {_gname(group_of(a)), _gname(group_of(c))} and
+                                      {_gname(group_of(a)), _gname(group_of(c))} & {"island", "cluster", "input"}),
             "total_fF": round(b.total_fF(), 3)}
 
 
