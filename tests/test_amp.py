@@ -278,8 +278,8 @@ def test_loop_gain_with_right_half_plane_poles_has_no_valid_phase_margin(tmp_pat
     assert phase_rise(lhp) < 1
     assert 45 < phase_rise(zero) < RHP_PHASE_RISE
     assert phase_rise(tmp_path / "missing.txt") == 0.0
-    # a valid loop gain with a capacitive feed-through (-100 dB, phase 180) far above its crossover: the phase
-    # climbs back to 0 where |T| has no gain left; not flagged. The same feed-through at -50 dB would be.
+    # a valid loop gain with a feed-through (-100 dB, phase 180) far above its crossover: the phase climbs by
+    # 180 deg where |T| has no gain left; not flagged (read over every point it would be).
     ft = bode(tmp_path / "ft.txt", lambda s: 1e5 / ((1 + s / p1) * (1 + s / p2) ** 3) - 1e-5)
     assert phase_rise(ft, min_db=-1e9) > RHP_PHASE_RISE and phase_rise(ft) < 1
     assert phase_rise(rhp) == pytest.approx(phase_rise(rhp, min_db=-1e9), abs=15)
