@@ -101,7 +101,80 @@ def build() -> str:
         for v in vs:
             w(f"- measured, {v.name}: {meas_text(v.name, row.id, row.unit)}")
         w("")
+    L += budget_section(vs, amps)
     return "\n".join(L) + "\n"
+
+
+def _budget_added(b, nets) -> float:
+    """Capacitance [F] the budget adds to a node made of `nets`: their ground allowances plus every coupling
+    from them to a net outside the node (taken to AC ground: the worst case for the node's pole)."""
+    c = sum(b.ground.get(n, 0.0) for n in nets)
+    c += sum(f for (x, y), f in b.pairs.items() if (x in nets) != (y in nets))
+    return c * 1e-15
+
+
+def budget_section(vs, amps) -> list:
+    """The parasitic budget (whittle.sizing.budget) in the hand analysis: the sizing's poles and the booster
+    zero with and without the budgeted capacitance, and the booster island's local loop, beside the measured
+    phase margin and UGB of the schematic and annotated views."""
+    from whittle.netlist.amp import build_amp
+    from whittle.sizing import budget as B
+    L = ["## The parasitic budget: poles and zero with the layout's allowance", "",
+         "The budget (`whittle/sizing/budget.py`, printed by `make sizing`) is what the layout may add: a ground "
+         "allowance per net and a coupling allowance per pair of nets (0.3 fF inside the X / G1 / F / A cluster, "
+         "0.01 fF from the output stage into G1 and F, 0.05 fF for every other pair the floorplan keeps apart). "
+         "Below, each pole of the sizing's hand analysis is recomputed with the budget's capacitance added to its "
+         "node (ground allowance plus every coupling out of the node, to AC ground: the worst case), and the "
+         "booster island's local loop is modelled as measured (issue 13): above the booster zero Cf ties G1 to F, "
+         "the pair floats on Rf, and seen from node A the loop G1 -> MB_T -> A -> Rf -> F -> Cf -> G1 is a gyrator "
+         "inductance L = Rf C_GF / gmb beside C_A: f0 = sqrt(gmb / (Rf C_GF C_A)) / 2 pi, Q = sqrt(gmb Rf C_GF / C_A). "
+         "Its resonance must stay well above the 100 pF crossover (~2 MHz in the light class), with Q below ~0.7.", ""]
+    for v in vs:
+        a = amps[v.name]
+        e, g, r, c = a.est, a.gm, a.res, a.caps
+        b = B.budget_for(build_amp(v, a), v.load_class)
+        dA, dB = _budget_added(b, {"A"}), _budget_added(b, {"BH"}) / 2 + _budget_added(b, {"BL"}) / 2
+        dX, dGF = _budget_added(b, {"X"}), _budget_added(b, {"G1", "F"})
+        C_A, C_B, C_1 = e["C_A"], e["C_B"], 10e-15
+        rows = []
+
+        def pole(name, f0, f1, what):
+            rows.append(f"| {name} | {what} | {f0 / 1e3:.4g} kHz | {f1 / 1e3:.4g} kHz | {f1 / f0:.2f} |")
+        par = lambda *xs: 1 / sum(1 / x for x in xs)
+        rm = par(r["Rm"], e["roa2"])
+        cs = lambda c1: c1 * c["Cm"] / (c1 + c["Cm"])
+        pole("booster zero f_zg", 1 / (2 * math.pi * r["Rf"] * c["Cf"]), 1 / (2 * math.pi * r["Rf"] * c["Cf"]),
+             "1 / (2 pi Rf Cf): no node capacitance in it")
+        pole("node A f_p2", 1 / (2 * math.pi * rm * (cs(C_1) + C_A)), 1 / (2 * math.pi * rm * (cs(C_1 + dX) + C_A + dA)),
+             "1 / (2 pi (Rm || roa2)(C_X || Cm + C_A))")
+        pole("node A above the zero", g["gmb"] / (2 * math.pi * (C_A + c["Cm"])), g["gmb"] / (2 * math.pi * (C_A + dA + c["Cm"])),
+             "gmb / (2 pi (C_A + Cm))")
+        pole("node B f_pB", 1 / (2 * math.pi * e["ro2"] * C_B), 1 / (2 * math.pi * e["ro2"] * (C_B + dB)),
+             "1 / (2 pi ro2 C_B)")
+        pole("island pole", 1 / (2 * math.pi * r["Rf"] * C_1), 1 / (2 * math.pi * r["Rf"] * (C_1 + dGF)),
+             "1 / (2 pi Rf C_GF)")
+
+        def res(cgf, ca):
+            return (math.sqrt(g["gmb"] / (r["Rf"] * cgf * ca)) / (2 * math.pi), math.sqrt(g["gmb"] * r["Rf"] * cgf / ca))
+        f0s, q0 = res(C_1, C_A + c["Cm"])
+        f0b, q1 = res(C_1 + dGF, C_A + dA + c["Cm"])
+        rows.append(f"| island resonance f0 (Q) | sqrt(gmb / (Rf C_GF C_A)) / 2 pi | {f0s / 1e3:.4g} kHz (Q {q0:.2f}) | "
+                    f"{f0b / 1e3:.4g} kHz (Q {q1:.2f}) | {f0b / f0s:.2f} |")
+        L += [f"### {v.name} ({v.load_class})", "",
+              f"Budget added: node A {dA * 1e15:.1f} fF, X {dX * 1e15:.1f} fF, node B {dB * 1e15:.1f} fF (mean of BH, BL), "
+              f"G1 + F {dGF * 1e15:.1f} fF; the sizing's own estimates C_A {C_A * 1e15:.0f} fF, C_B {C_B * 1e15:.0f} fF, "
+              f"C_GF {C_1 * 1e15:.0f} fF; Rf {r['Rf'] / 1e6:.3g} MOhm, Cf {c['Cf'] * 1e15:.0f} fF, Cm {c['Cm'] * 1e15:.0f} fF, "
+              f"gmb {g['gmb'] * 1e6:.3g} uS.", "",
+              "| pole / zero | hand formula | schematic estimate | with the budget | ratio |", "|---|---|---|---|---|"] + rows + [""]
+        for row, unit in (("phase_margin", "deg"), ("ugb_1nF", "MHz")):
+            got = []
+            for view in ("schematic", "annotated"):
+                typ, worst = measured(v.name, row, view)
+                got.append("not measured" if worst is None else
+                           f"{view}: typ {typ:.4g} {unit}, worst {worst['value']:.4g} {unit} at {worst['corner']}")
+            L.append(f"- measured `{row}`: " + "; ".join(got))
+        L.append("")
+    return L
 
 
 def _supply(vs, amps, muxs, esds, pd, k):
