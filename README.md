@@ -33,9 +33,9 @@ defaults `PDK_ROOT=/opt/pdk`.
 
 | target | what it does | output in `build/<variant>/` |
 |---|---|---|
-| `sizing` | hand analysis as code: our amplifier's parameters beside the paper's Table 3 through the same equations (14)-(22); mux and ESD sizing | `sizing.json` |
+| `sizing` | hand analysis as code: our amplifier's parameters beside the paper's Table 3 through the same equations (14)-(22); the amplifier's **parasitic budget** (what its layout may add: ground C per net, coupling per pair of nets, the forbidden pairs, the nets walled off by rails); mux and ESD sizing | `sizing.json` |
 | `netlist` | LVS netlist, ngspice subcircuit, xschem schematic and symbol per block; xschem's own LVS netlist compared device by device | `<block>.spice`, `<block>_sim.spice`, `<block>.sch`, `<block>.sym`, `<block>.svg`, `<block>_schematic.png` |
-| `sim` | every bench of every block as parallel ngspice processes: amp, mux and ESD at every corner of the spec table (the amp's offset over the 30-run fixed-seed Monte Carlo), the channel's step at typ and the two extremes (`FULL=1`: denser CL and frequency sweeps, the 7-point Cf grid, the channel at every corner); the checker writes the spec rows | `amp_bench/`, `mux_bench/`, `esd_bench/`, `signoff.json` |
+| `sim` | every bench of every block as parallel ngspice processes: amp, mux and ESD at every corner of the spec table (the amp's offset over the 30-run fixed-seed Monte Carlo), the amp again on its **annotated view** at every corner (the schematic with the drawn junction geometry of every device and the whole parasitic budget at its maximum: `view: annotated`), the channel's step at typ and the two extremes (`FULL=1`: denser CL and frequency sweeps, the 7-point Cf grid, the channel at every corner); the checker writes the spec rows | `amp_bench/`, `amp_bench_annotated/`, `amp_annotated.spice`, `mux_bench/`, `esd_bench/`, `signoff.json` |
 | `gds` | layouts drawn by our own klayout.db code | `<block>.gds`, `<block>_layout.png` |
 | `drc` | the kit's full DRC deck (density and fill aside) | `drc_<block>/`, counts in `signoff.json` |
 | `lvs` | the kit's LVS deck, deep mode, pins and sizes; the log is read (the kit script exits 0 on a mismatch) | `lvs_<block>/`, result in `signoff.json` |
@@ -72,7 +72,7 @@ Shipped: `variants/lowcap_mux4.yaml` (0.1-1 nF, 4 inputs, light ESD) and
 | folder | concern |
 |---|---|
 | `whittle/spec/` | the specification table `spec_table.yaml` (single source of every limit) and variant records |
-| `whittle/sizing/` | hand analysis as code; `equations.py` holds the paper's equations, `paper.py` its Table 3 |
+| `whittle/sizing/` | hand analysis as code; `equations.py` holds the paper's equations, `paper.py` its Table 3, `budget.py` the amplifier's parasitic budget |
 | `whittle/devices/` | gm/Id and intrinsic-gain tables of the kit's devices, measured by ngspice, cached in `build/devices/` |
 | `whittle/netlist/` | one `Circuit` description per block; LVS/ngspice netlists and xschem views from it |
 | `benches/` | ngspice control scripts (templates with `{{name}}` placeholders) |
@@ -93,6 +93,10 @@ Shipped: `variants/lowcap_mux4.yaml` (0.1-1 nF, 4 inputs, light ESD) and
   compared with ours device by device on every `make netlist`.
 - Verilog-A: fitted to this variant's measured loop gain and steps, compiled by OpenVAF with
   `--target_cpu generic`, compared with the transistor netlist on the same benches (`docs/views.md`).
+- Annotated view (`whittle/netlist/annotated.py`): the amplifier's schematic with every MOS device's junction
+  geometry as drawn (as/ad/ps/pd measured on the layout's own primitives: fingers, dogbones, serpentines) and
+  the parasitic budget of `whittle/sizing/budget.py` at its maximum. The design is held to its rows on this
+  view at every corner before any layout exists; the layout is then held to the budget.
 - Extraction: our own R and C (`whittle/extract/`, `docs/extraction.md`), coefficients read from the
   kit's ITF, magic extract tech and tech LEF at run time.
 
