@@ -44,10 +44,12 @@ def test_netlist_is_real_devices_with_counted_comp_caps(name):
     assert c.pins == ["INP", "INN", "OUT", "VDD", "VSS"]
     assert {dev.kind for dev in c.devices} <= set(MODEL), "only kit primitives inside the amp"
     comp = [dev for dev in c.devices if dev.role.startswith("comp")]
-    assert {dev.name for dev in comp} == {"CM", "CF"}
+    # Cm and Cf, and the heavy class's small G1-A cap Cc where the class sets one: all counted
+    assert {"CM", "CF"} <= {dev.name for dev in comp} <= {"CM", "CF", "CC"}
+    assert ("CC" in {dev.name for dev in comp}) == ("Cc" in d.caps)
     assert 0 < c.comp_cap() <= 0.5e-12
-    # the counted value is the drawn Cm + Cf (area + perimeter), within 2 % of the sizing's values
-    assert c.comp_cap() == pytest.approx(d.caps["Cm"] + d.caps["Cf"], rel=0.02)
+    # the counted value is the drawn Cm + Cf (+ Cc) (area + perimeter), within 2 % of the sizing's values
+    assert c.comp_cap() == pytest.approx(sum(d.caps.values()), rel=0.02)
     # every device size comes from the sizing module
     for dev in c.devices:
         if dev.name in d.devices and dev.kind != "cmim":
@@ -244,7 +246,8 @@ def test_startup_diodes_drawn_as_one_diode_chain():
     chains, members = _diode_chains(c)
     assert [[x.name for x in ch] for ch in chains] == [mst]
     drawn = [x for x in layout_devices(c) if x.params.get("dchain")]
-    assert len(drawn) == 1 and drawn[0].nodes[:3] == ("pb", "pb", "nb") and drawn[0].params["dchain"] == len(mst)
+    end = "ncg" if any(x.name == "MNC1" for x in c.devices) else "nb"   # BIAS_CASC: the chain feeds ncg
+    assert len(drawn) == 1 and drawn[0].nodes[:3] == ("pb", "pb", end) and drawn[0].params["dchain"] == len(mst)
     # tap the first inner node from elsewhere: the chain must split there
     c.add("MTAP", "nmos", ("su1", "nb", "VSS", "VSS"), role="probe", w=1e-6, l=1e-6, ng=1, m=1)
     chains, _ = _diode_chains(c)

@@ -163,8 +163,8 @@ def hot_nets(circuit):
 BIND_ROLES = [("clamp_a", "replica_rf", "booster_rf", "booster_rf_bypass")]
 
 # placement order by role (left to right); matched groups are kept adjacent
-NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "booster_tail", "main_tail", "main_pair",
-              "booster_pair", "booster_sink", "replica_m2", "clamp_a", "replica_rf", "booster_rf",
+NMOS_ORDER = ["bias_startup", "bias_nmirror", "bias_degenerated", "bias_cascode", "booster_tail", "main_tail", "main_pair",
+              "booster_pair", "booster_sink", "replica_m2", "clamp_a", "replica_rf", "replica_rf_leak", "booster_rf",
               "booster_rf_bypass", "rm_mirror", "stage2", "output_levelshift", "output"]
 PMOS_ORDER = ["bias_pmirror", "main_dc_resistor", "main_load", "booster_load", "booster_gmb_limit",
               "booster_gmb", "rm_tail", "rm_pair", "replica_source", "stage2_source", "output_levelshift",

@@ -33,20 +33,28 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     VDD, VSS = "VDD", "VSS"
     # --- bias: beta multiplier (PTAT in weak inversion) + start-up diodes from pb to nb
     m("MPB1", "pmos", ("pb", "pb", VDD, VDD), "bias_pmirror")
-    m("MPB2", "pmos", ("nb", "pb", VDD, VDD), "bias_pmirror")
+    casc = "MNC1" in s
+    top = "ncg" if casc else "nb"      # where MPB2 and the start-up path feed the NMOS side
+    m("MPB2", "pmos", (top, "pb", VDD, VDD), "bias_pmirror")
     m("MNB1", "nmos", ("nb", "nb", VSS, VSS), "bias_nmirror")
-    m("MNB2", "nmos", ("pb", "nb", "rs", VSS), "bias_degenerated")
+    if casc:
+        # MNC1: a diode on MNB1 (ncg = nb + Vgs); MNC2 (gate ncg) holds MNB2's drain at ~nb, whatever VDD
+        m("MNC1", "nmos", ("ncg", "ncg", "nb", VSS), "bias_nmirror")
+        m("MNC2", "nmos", ("pb", "ncg", "nc", VSS), "bias_cascode")
+        m("MNB2", "nmos", ("nc", "nb", "rs", VSS), "bias_degenerated")
+    else:
+        m("MNB2", "nmos", ("pb", "nb", "rs", VSS), "bias_degenerated")
     c.add("RB", "rppd", ("rs", VSS, VSS), role="bias_resistor", **s["RB"])
     # start-up: (1) a power-on kick: Cst couples the rising VDD onto S, MSN then pulls pb down and nb
     # up; MSK (gate nb) discharges S once the loop runs, so it draws no static current;
     # (2) a DC fallback: N_START diodes from pb to nb conduct only while the loop is off (pb - nb ~ VDD)
     c.add("CST", "cmim", (VDD, "S"), role="bias_startup_cap", **s["CST"])
-    m("MSN", "nmos", ("pb", "S", "nb", VSS), "bias_startup")
+    m("MSN", "nmos", ("pb", "S", top, VSS), "bias_startup")
     m("MSK", "nmos", ("S", "nb", VSS, VSS), "bias_startup")
     prev = "pb"
     n_start = sum(1 for k in s if k.startswith("MST"))
     for k in range(1, n_start + 1):
-        nxt = "nb" if k == n_start else f"su{k}"
+        nxt = top if k == n_start else f"su{k}"
         m(f"MST{k}", "nmos", (prev, prev, nxt, VSS), "bias_startup")
         prev = nxt
     # --- main first stage: composite-cascode NMOS pair into a PMOS mirror, so X is a high-impedance
@@ -83,6 +91,8 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     m("MBS_B", "nmos", ("bs", "nb", VSS, VSS), "booster_sink")
     m("MBS_T", "nmos", ("A", "nb", "bs", VSS), "booster_sink")
     c.add("CF", "cmim", ("G1", "F"), role="comp_cf", **s["CF"])
+    if "CC" in s:
+        c.add("CC", "cmim", ("G1", "A"), role="comp_cc", **s["CC"])
     m("MRF", "nmos", ("A", "VGRF", "F", VSS), "booster_rf")
     # large-signal bypass of Rf: a diode F -> A, off at rest (V_F = V_A). MRF's gate is referenced to
     # A, so with F above A it saturates at ~Vt/Rf (nA): after power-up F sat hundreds of mV above A,
@@ -98,6 +108,10 @@ def build_amp(variant, design=None, output_w_scale: float = 1.0, name: str = "am
     # Rf's gate replica sits on A itself (its current source feeds I_rep into A): VGRF - V_A is the
     # replica's Vgs at every corner, whatever the M2/VRA mismatch
     m("MREP", "nmos", ("VGRF", "VGRF", "A", VSS), "replica_rf")
+    if "MRLK" in s:
+        # an off NMOS (Vgs = 0) draws its subthreshold leakage from the replica: nA only where Vth is low and
+        # the die hot (ff / hot), exactly where the replica diode runs at Vgs = Vds < 3 Vt and under-reads Rf
+        m("MRLK", "nmos", ("VGRF", VSS, VSS, VSS), "replica_rf_leak")
     # clamp: an NMOS diode from A to VRA (= V_A at rest) conducts only when A rises ~0.2 V above rest,
     # so a falling output step cannot drive A (and the Rf-Cf node) far: the Rf-limited recovery of the
     # Cf charge, not the loop, would then set the settling tail

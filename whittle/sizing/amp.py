@@ -1,7 +1,9 @@
 """Hand analysis of the gain-boosted two-stage amplifier with load-insensitive compensation, as code.
 
 Topology (netlist: whittle.netlist.amp):
-  bias      beta multiplier (weak inversion, PTAT: I = n*Vt*ln(K)/R, rppd R) + diode start-up path
+  bias      beta multiplier (weak inversion, PTAT: I = n*Vt*ln(K)/R, rppd R) + diode start-up path; the degenerated
+            device MNB2 is cascoded (MNC2, gate ncg = a diode MNC1 stacked on MNB1) so its Vds follows MNB1's, not
+            VDD: DIBL no longer adds a VDD- and corner-dependent part to the PTAT voltage
   booster   NMOS composite-cascode pair (gma) -> PMOS composite-cascode mirror -> G1
             PMOS common source (gmb) G1 -> A, NMOS sink at A; Miller Cf (G1-F) + floating NMOS Rf (F-A)
             whose gate comes from a replica diode stacked on A itself: Rf ~ Vt/I_rep * S_rep/S_f
@@ -35,9 +37,19 @@ K_BETA = 4            # width ratio of the degenerated NMOS
 L_NMIR = 2e-6         # every NMOS current sink / mirror
 L_PMIR = 2e-6         # every PMOS current source / mirror
 W_REF = 4e-6          # reference devices (both types): density I_REF/W_REF, weak inversion
-N_BETA = 1.85         # slope factor of the beta multiplier's pair as the bias equation sees it (R from I_REF)
+N_BETA = 1.13         # slope factor of the beta multiplier's pair as the bias equation sees it (R from I_REF)
+                      # (1.85 without BIAS_CASC: MNB2's DIBL at Vds ~ 0.8 V added ~40 % to the PTAT current; with the
+                      # cascode the same R gives 105 instead of 145 nA at typ, and 1.13 sets the total current at
+                      # ff_hv_hot to 7.46 uA, light class)
 RPPD_SHEET = 260.0    # Ohm/sq (kit typ), used to draw R
 RPPD_W = 0.5e-6
+BIAS_CASC = 1         # 1: the degenerated MNB2 gets a cascode MNC2 whose gate (ncg) is a diode MNC1 stacked on
+                      # MNB1, so MNB2's Vds follows MNB1's (= Vgs) instead of VDD (DIBL of MNB2 made I_ref depend on
+                      # VDD and on the NMOS corner); the start-up path then feeds ncg
+CMIM_MIN_SIDE = 1.64e-6  # smallest cmim side the layout can draw (TM1.a, Slt.c: whittle.layout.cap)
+L_CASC = 0.5e-6       # MNC1 / MNC2: equal to each other (so MNB2's drain sits at nb), short: a cascode's length
+                      # sets nothing here, and 0.5 um instead of 2 um keeps the heavy class's NMOS rows (and
+                      # its layout, 3034 -> see docs/amp-budget.md) within the 3000 um2 row
 W_START = 0.15e-6     # start-up diodes: minimum, short (high Vth) so they are off once biased
 L_START = 0.13e-6
 N_START = 4
@@ -65,13 +77,27 @@ CLASS = {
     # over 11 corners, PM at typ 60.08 -> 60.04 deg). The light class's W_BP_TOP 8.45 -> 4 um (area;
     # ff_hv_hot PM +1.2 deg, CMRR min 83.2 -> 80.1 dB). The search found no point that passes every row
     # at every corner; the residual failures are listed in UNMET.yaml (per corner).
-    "0.1-1nF": dict(I_OUT=1.84e-6, OUT_RATIO=0.86, CF=0.398e-12, CM=0.094e-12, GAMMA=2.06, I1=0.45e-6,
-                    ZG_SCALE=1.79, I_B=271e-9, GMB_BALANCE=1.47, L_GMB=0.5e-6, W_BL=2e-6,
-                    I_REF=172.5e-9, I_REP=5.45e-9, W_LSN=6.3e-6, W_LSP=14.2e-6, W_BP_TOP=4e-6, L_BP_TOP=9e-6,
-                    L_RF=0.885e-6, W_RF=0.935e-6, L_M2=0.3e-6, GMID_M2=21.9, N_RX=8, L_VTAIL=11.6e-6, L_RFD=20e-6),
-    "1-10nF": dict(I_OUT=1.3e-6, OUT_RATIO=1.03, CF=0.365e-12, CM=0.10e-12, GAMMA=2.04, I1=0.88e-6,
-                   ZG_SCALE=11.4, I_B=236e-9, GMB_BALANCE=1.10, L_GMB=0.5e-6, W_BL=1.61e-6,
-                   I_REF=199e-9, I_REP=4.58e-9, W_LSN=10.6e-6, W_LSP=22.2e-6, W_BP_TOP=5.1e-6, L_BP_TOP=4.95e-6,
+    # Session 13 (issue 13, docs/amp-budget.md), corner spread: with the cascoded bias (BIAS_CASC) the light class moved OUT_RATIO 0.86 -> 1.0 (same I_OUT,
+    # less stage-2 current), W_LSP 14.2 -> 18 um (falling-edge slew of MOP at ss_lv_cold), ZG_SCALE 1.79 -> 1.4
+    # (larger Rf: heavy-end PM at the hot corners; 1.6 with the replica leak MRLK), GAMMA 2.06 -> 2.05, a long Rf
+    # replica (L_RF 0.885 -> 4 um, W_RF 1 um: Rf*I_rep/Vt spread over the corners x1.57 -> x1.31) and the replica
+    # leak (W_RLK 1 um, L_RLK 0.2 um).
+    "0.1-1nF": dict(I_OUT=1.84e-6, OUT_RATIO=1.0, CF=0.398e-12, CM=0.094e-12, GAMMA=2.05, I1=0.45e-6,
+                    ZG_SCALE=1.6, W_RLK=1e-6, L_RLK=0.2e-6, I_B=271e-9, GMB_BALANCE=1.47, L_GMB=0.5e-6, W_BL=2e-6,
+                    I_REF=172.5e-9, I_REP=5.45e-9, W_LSN=6.3e-6, W_LSP=18e-6, W_BP_TOP=4e-6, L_BP_TOP=9e-6,
+                    L_RF=4e-6, W_RF=1e-6, L_M2=0.3e-6, GMID_M2=21.9, N_RX=8, L_VTAIL=11.6e-6, L_RFD=20e-6),
+    # Session 13, corner spread: with BIAS_CASC the heavy class moved ZG_SCALE 11.4 -> 10, GMB_BALANCE 1.10 -> 1.08 (CMRR null between
+    # ss_lv_cold and ff_hv_hot), W_LSN 10.6 -> 13 um and W_LSP 22.2 -> 32 um (falling-edge slew at ss_lv_cold),
+    # and got the replica leak MRLK (1 x 0.2 um, off): Rf +28 % at ff_hv_hot, +9 % at tt hot, 0 cold
+    # (10 nF PM at ff_hv_hot 46.1 -> 52.6 deg)
+    # Session 13, under the parasitic budget (the annotated view): CM 0.10 -> 0.125 pF (less swing at X per unit of gm1 current: X's 0.3 fF
+    # couplings into the G1/F island sustained a 3.1 us power-up limit cycle), CC 4 fF G1 -> A (damps the island:
+    # the 2.3 MHz step-triggered oscillation at the cold corners), W_LSN/W_LSP 13/32 -> 11/27 um (node B's pole),
+    # W_RLK 1 -> 1.3 um (Rf up at ff_hv_hot: 10 nF PM there), GMB_BALANCE 1.08 -> 1.086 (the CMRR null centred
+    # between ss_lv_cold and ff_hv_hot: 80.12 dB at both).
+    "1-10nF": dict(CC=4e-15, I_OUT=1.3e-6, OUT_RATIO=1.03, CF=0.365e-12, CM=0.125e-12, GAMMA=2.04, I1=0.88e-6,
+                   ZG_SCALE=10.0, I_B=236e-9, GMB_BALANCE=1.086, L_GMB=0.5e-6, W_BL=1.61e-6, W_RLK=1.3e-6, L_RLK=0.2e-6,
+                   I_REF=199e-9, I_REP=4.58e-9, W_LSN=11e-6, W_LSP=27e-6, W_BP_TOP=5.1e-6, L_BP_TOP=4.95e-6,
                    L_RF=0.31e-6, W_RF=0.3e-6, L_M2=0.395e-6, GMID_M2=23.9, N_RX=10, W_M1=1e-6, L_VTAIL=16e-6,
                    L_RFD=40e-6),
 }
@@ -106,6 +132,11 @@ L_RF = 2e-6
 W_RF = 1e-6       # replica unit finger (MREP = m_rep of them, MRF ~ the same width): >= 1 um so the
                   # narrow-width Vth shift of this kit's PSP model neither skews the MRF/MREP ratio nor
                   # differs between schematic and drawn fingers (0.15 um fingers moved Rf off its value)
+W_RLK, L_RLK, M_RLK = 0.0, 0.13e-6, 1   # Rf-replica leak: an off NMOS (gate = source = VSS) from VGRF; 0 = none.
+# Its subthreshold leakage (heavy class, 1 x 0.2 um: 2.1 nA at ff_hv_hot, 0.5 nA at tt_hv_hot, ~0 cold, of I_rep
+# 5-8 nA) lowers the replica's current where its Vgs (= its Vds) falls below 3 Vt (ff / hot: 56 mV) and it
+# under-reads: Rf at ff_hv_hot +28 %, so the booster zero follows the output pole there too
+RF_STACK = 0      # 1: Rf above the replica's Vt/I_rep as a series stack of replica units (see _size_amp)
 W_RFD, L_RFD = 0.15e-6, 40e-6   # Rf bypass diode F -> A (see whittle.netlist.amp): drawn as 10 um
                   # long devices in series (one serpentine, common gate F). 40 um instead of 10: its
                   # leakage at 85 C shunts Rf (20 nS of Rf's 75 nS at ff_hv_hot with 10 um) and moved the
@@ -164,6 +195,8 @@ def src(kind, i, l, dens, w_min=None, l_min=None):
 # single device's row width): the Rf replica's source MREPS (14-18 um) and the Rm loop's tail MVT
 # (11.6-16 um). Without them the light class's PMOS rows made the amplifier 3183 um2 (limit 3000).
 # Each unit's length is trimmed so the stack carries the single device's current at typ (stacked()).
+# (Stacking the heavy class's booster tail MAT as well, 0.72 x 14 um, saved 234 um2 of layout but moved the
+# booster tail's corner tracking: CMRR 72.4 dB at ss_lv_cold, PM typ 57.3 deg plain; not done.)
 STACK = {"MREPS": 3, "MVT": 4}
 
 
@@ -212,7 +245,7 @@ class AmpDesign:
         p.update(self.res)
         p.update(self.est)
         p["currents"] = dict(self.currents)
-        p["comp_cap_F"] = self.caps["Cm"] + self.caps["Cf"]
+        p["comp_cap_F"] = self.caps["Cm"] + self.caps["Cf"] + self.caps.get("Cc", 0.0)
         p["device_area_um2"] = self.device_area_um2()
         return p
 
@@ -294,6 +327,14 @@ def _size_amp(variant, c: dict) -> AmpDesign:
     m_rep = max(1, math.ceil(1.0 / s_ratio))      # replica = m_rep unit devices; Rf device W scaled
     w_rf = _grid(W_RF * m_rep * s_ratio)
     Rf = VT / (I_REP * (w_rf / W_RF) / m_rep)     # the value the drawn widths give
+    ns_rf = 1
+    if RF_STACK and s_ratio < 0.75:
+        # Rf as ns_rf unit devices (W_RF x L_RF) in series (at Vds = 0 a stack is one long device, with
+        # the unit's own short-channel Vth), the replica ONE device of the same length: the replica runs
+        # at m_rep x the density of the parallel form, so its Vgs (= its Vds) stays above ~3 Vt at ff hot
+        ns_rf = max(1, round(1.0 / s_ratio))
+        w_rep = _grid(W_RF / (ns_rf * s_ratio))
+        Rf = VT / (I_REP * W_RF / (ns_rf * w_rep))
     # gma*Rf = GAMMA fixes the booster tail: weak inversion gma = I_tail/2/(n Vt)
     gma = c["GAMMA"] / Rf
     i_tail_a = 2 * gma * N_SLOPE * VT
@@ -341,6 +382,7 @@ def _size_amp(variant, c: dict) -> AmpDesign:
         # bias
         "MPB1": dev(W_REF, L_PMIR), "MPB2": dev(W_REF, L_PMIR),
         "MNB1": dev(W_REF, L_NMIR), "MNB2": dev(W_REF, L_NMIR, m=K_BETA),
+        **({"MNC1": dev(W_REF, L_CASC), "MNC2": dev(W_REF, L_CASC)} if BIAS_CASC else {}),
         "RB": {"w": RPPD_W, "l": _grid(r_bias / RPPD_SHEET * RPPD_W), "b": 0, "m": 1},
         **{f"MST{k}": dev(W_START, L_START) for k in range(1, N_START + 1)},
         "CST": {"w": W_CST, "l": W_CST, "m": 1}, "MSN": dev(W_START, L_START), "MSK": dev(W_SK, L_SK),
@@ -362,10 +404,17 @@ def _size_amp(variant, c: dict) -> AmpDesign:
         # composite sink: the top device (S_SINK_TOP x the bottom's W/L) multiplies the sink's ro
         "MBS_B": dev(I_B / n_dens, L_NMIR), "MBS_T": dev(I_B / n_dens * S_SINK_TOP * L_SINK_TOP / L_NMIR, L_SINK_TOP),
         "CF": {"w": _grid(math.sqrt(Cf / 1.5e-3)), "l": _grid(math.sqrt(Cf / 1.5e-3)), "m": 1},
-        "MRF": dev(w_rf, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep),
+        # optional small Miller cap G1 -> A (class knob CC, 0 = none): damps the Cf/Rf island's local loop
+        # (drawn at least the cmim's minimum side, 1.64 um: TM1.a / Slt.c, whittle.layout.cap)
+        **({"CC": {"w": max(CMIM_MIN_SIDE, _grid(math.sqrt(c["CC"] / 1.5e-3))),
+                   "l": max(CMIM_MIN_SIDE, _grid(math.sqrt(c["CC"] / 1.5e-3))), "m": 1}}
+           if c.get("CC", 0) > 0 else {}),
+        **({"MRF": dev(w_rf, L_RF), "MREP": dev(W_RF, L_RF, m=m_rep)} if ns_rf == 1 else
+           {"MRF": dict(dev(W_RF, L_RF), ns=ns_rf), "MREP": dev(w_rep, L_RF)}),
         "MRFD": dict(dev(W_RFD, L_RFD_UNIT), ns=max(1, round(L_RFD / L_RFD_UNIT))),
         "MREPS": stacked("pmos", src("pmos", I_REP, L_PMIR, p_dens), STACK["MREPS"], vgs_ref_p), "MVRAS": src("pmos", i_vra, L_PMIR, p_dens),
         "MVRA": dev(W_VRA, L_M2),
+        **({"MRLK": dev(W_RLK, L_RLK, m=M_RLK)} if W_RLK > 0 else {}),
         "MCLA": dev(W_CLAMP, L_CLAMP),
         # Rm loop
         "MV1": dev(W_VP, L_VP), "MV2": dev(W_VP, L_VP), "MVLD": dev(W_VN, L_VN), "MVLO": dev(W_VN, L_VN),
@@ -384,4 +433,4 @@ def _size_amp(variant, c: dict) -> AmpDesign:
            "ugb_1nF_Hz": ugb_1n, "pm_over_cl": sweep, "I_total_est": sum(currents.values()),
            "ro2": ro2, "roa1": roa1, "roa2": roa2, "roB": roB, "C_A": C_A, "C_B": C_B}
     return AmpDesign(variant.name, variant.load_class, variant.cl_min, variant.cl_max, currents, gm,
-                     {"Cm": Cm, "Cf": Cf}, {"Rm": Rm, "Rf": Rf, "R_bias": r_bias}, est, devices)
+                     {"Cm": Cm, "Cf": Cf, **({"Cc": c["CC"]} if c.get("CC", 0) > 0 else {})}, {"Rm": Rm, "Rf": Rf, "R_bias": r_bias}, est, devices)
