@@ -25,10 +25,11 @@ let adm = v(out)
 set pdm = $curplot
 meas ac a0_db find vdb(out) at=1m
 echo RESULT a0_db $&a0_db
-* common mode: INP and (AC) INN driven together
+* common mode: INP and (AC) INN driven together. The 1e-18 floor keeps db() defined where the response
+* is exactly zero at one point of the sweep (seen once: highcap, tt_lv_hot); it sits 300 dB below any real value
 alter Vcmr acmag=1
 ac dec 10 1m 10meg
-let cmrr = db({$pdm}.adm) - db(v(out))
+let cmrr = db({$pdm}.adm) - db(mag(v(out)) + 1e-18)
 meas ac cmrr_dc_db find cmrr at=1m
 meas ac cmrr_1k find cmrr at=1k
 meas ac cmrr_100k find cmrr at=100k
@@ -40,7 +41,7 @@ alter Vcmr acmag=0
 * supply rejection: VDD then VSS, inputs AC-grounded
 alter Vdd acmag=1
 ac dec 10 1m 10meg
-let psrr_vdd = db({$pdm}.adm) - db(v(out))
+let psrr_vdd = db({$pdm}.adm) - db(mag(v(out)) + 1e-18)
 meas ac psrr_vdd_db find psrr_vdd at=1m
 meas ac psrr_vdd_1k find psrr_vdd at=1k
 echo RESULT psrr_vdd_db $&psrr_vdd_db
@@ -48,7 +49,7 @@ echo RESULT psrr_vdd_1k_db $&psrr_vdd_1k
 alter Vdd acmag=0
 alter Vss acmag=1
 ac dec 10 1m 10meg
-let psrr_vss = db({$pdm}.adm) - db(v(out))
+let psrr_vss = db({$pdm}.adm) - db(mag(v(out)) + 1e-18)
 meas ac psrr_vss_db find psrr_vss at=1m
 echo RESULT psrr_vss_db $&psrr_vss_db
 alter Vss acmag=0

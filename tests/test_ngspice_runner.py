@@ -60,3 +60,28 @@ def test_timestep_failure_retried_with_gear(tmp_path, monkeypatch):
     assert len(calls) == 2 and RETRY_OPTION not in calls[0] and calls[1].splitlines()[1] == RETRY_OPTION
     assert r.extra["retried"] == RETRY_OPTION and r.results["i"] == pytest.approx(-1e-3)
     assert (tmp_path / "retry" / "retry.first.out").exists()
+
+
+def test_timestep_failure_retried_with_gear_then_tighter_tolerance(tmp_path, monkeypatch):
+    """A run that stops again under Gear is run once more with Gear and reltol 1e-4 (both logs kept); a run
+    that stops a third time is returned as it is (no endless retries)."""
+    import whittle.sim.ngspice as N
+    for fails, want in ((2, 3), (9, 3)):
+        calls = []
+        real = N._run_deck_once
+
+        def fake(deck, workdir, name, timeout):
+            calls.append(deck)
+            r = real(deck, workdir, name, timeout)
+            if len(calls) <= fails:
+                r.log = "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n" + r.log
+            return r
+        monkeypatch.setattr(N, "_run_deck_once", fake)
+        deck = "* ok\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho RESULT i $&i(V1)\n.endc\n.end\n"
+        d = tmp_path / f"retry{fails}"
+        r = N.run_deck(deck, d, "retry")
+        assert len(calls) == want
+        assert calls[2].splitlines()[1] == N.RETRY_OPTION_2 and N.RETRY_OPTION not in calls[2].replace(N.RETRY_OPTION_2, "")
+        assert r.extra["retried"] == N.RETRY_OPTION_2
+        assert (d / "retry.first.out").exists() and (d / "retry.try2.out").exists()
+        monkeypatch.setattr(N, "_run_deck_once", real)

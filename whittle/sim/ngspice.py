@@ -90,6 +90,9 @@ def _parse_num(s: str) -> float:
 # bench, and only for some step ceilings) is run once more with Gear integration, the usual remedy; the
 # first log is kept beside the second and the retry is noted in the result (extra["retried"]).
 RETRY_OPTION = ".options method=gear"
+# and if Gear stops too, once more with a tighter relative tolerance (a more accurate run, no circuit change):
+# the heavy class's channel step at ss_lv_cold stopped 0.8 us after the edge with Gear alone (issue 13)
+RETRY_OPTION_2 = ".options method=gear reltol=1e-4"
 
 
 # A deck's time limit is CPU time (a hung or runaway simulation burns CPU): on a loaded 2-core machine
@@ -104,13 +107,15 @@ def _timestep_failure(out: str) -> bool:
 
 def run_deck(deck: str, workdir: Path, name: str = "deck", timeout: float = 900) -> DeckResult:
     r = _run_deck_once(deck, workdir, name, timeout)
-    if _timestep_failure(r.log) and RETRY_OPTION not in deck:
-        (Path(workdir) / f"{name}.first.out").write_text(r.log)
-        head, _, rest = deck.partition("\n")
-        r2 = _run_deck_once(f"{head}\n{RETRY_OPTION}\n{rest}", workdir, name, timeout)
+    head, _, rest = deck.partition("\n")
+    for k, opt in enumerate((RETRY_OPTION, RETRY_OPTION_2), 1):
+        if not _timestep_failure(r.log) or opt in deck:
+            break
+        (Path(workdir) / f"{name}.{'first' if k == 1 else f'try{k}'}.out").write_text(r.log)
+        r2 = _run_deck_once(f"{head}\n{opt}\n{rest}", workdir, name, timeout)
         r2.wall_s += r.wall_s
-        r2.extra["retried"] = RETRY_OPTION
-        return r2
+        r2.extra["retried"] = opt
+        r = r2
     return r
 
 

@@ -171,7 +171,7 @@ def budget_section(vs, amps) -> list:
             for view in ("schematic", "annotated"):
                 typ, worst = measured(v.name, row, view)
                 got.append("not measured" if worst is None else
-                           f"{view}: typ {typ:.4g} {unit}, worst {worst['value']:.4g} {unit} at {worst['corner']}")
+                           f"{view}: typ {typ:.4g} {unit}, least margin {worst['value']:.4g} {unit} at {worst['corner']}")
             L.append(f"- measured `{row}`: " + "; ".join(got))
         L.append("")
     return L

@@ -104,36 +104,40 @@ Shipped: `variants/lowcap_mux4.yaml` (0.1-1 nF, 4 inputs, light ESD) and
 
 Clean: every block of both variants (amp, mux 4:1 and 8:1, ESD light and standard, channel) has
 0 errors on the kit's full DRC deck (density aside) and matches in LVS; the ESD guard rings pass
-the rule script; amp area 2869 / 2893 um2 (limit 3000), ESD 980 / 1477 um2, channel 7670 / 10066 um2.
+the rule script; amp area 2982 / 2978 um2 (limit 3000), ESD 980 / 1477 um2, channel 7858 / 9894 um2.
 Mux and ESD rows pass at every one of the 11 corners in the schematic and at typ and the two extremes
 after extraction (ESD clamp at 10 mA, extracted, ss_lv_cold: 0.80 V light / 0.71 V standard, limit 1 V).
-The amplifier's DC gain, CMRR, comp cap and current pass at every corner, its offset at typ (3.96 / 4.62 mV
-3 sigma over the 30-run fixed-seed Monte Carlo, limit 6); phase margin and UGB pass at typ.
+**The amplifier's schematic view holds every row at every corner in both classes** (issue 13: a cascoded
+bias core, an Rf replica that tracks, per-class retune; `docs/amp-budget.md`): light / heavy class, worst
+over the 11 corners, PM 53.2 / 50.4 deg (typ 62.8 / 60.01), UGB(1 nF) 0.216 / 0.378 MHz, 1 % settling
+17.6 / 19.9 us, CMRR 81.8 / 80.1 dB, current 7.64 / 6.64 uA, offset 3.01 / 3.44 mV (3 sigma, 30 runs),
+comp caps 0.496 / 0.498 pF. Some margins are thin (heavy class: PM at typ, CMRR, settling at ss_lv_cold).
+
+The amplifier also runs on its **annotated view** at every corner: the schematic with the drawn junction
+geometry and the whole parasitic budget (`whittle/sizing/budget.py`, printed by `make sizing`) at its
+maximum, i.e. the design held to what its layout may add before any layout exists.
 
 **Not yet met**: the one list is `UNMET.yaml` (analysis in `docs/unmet.md`), one entry per variant,
 block, row, view and corner, each with its value, limit, margin, reason and attempts; `make test` prints
-it at its end and fails unless it is exact. From the `make test` run of this tree (schematic at every
+it at its end and fails unless it is exact. From the build of this tree (schematic and annotated at every
 corner, extracted at typ):
 
 | variant | row | view | corner | value | limit |
 |---|---|---|---|---|---|
-| lowcap_mux4 | phase_margin | schematic | ff_hv_hot | 48.79 deg (at 1 nF) | >= 50 |
-| lowcap_mux4 | ugb_1nF | schematic | ss_lv_cold / ss_lv_hot / sf_lv_hot | 0.1979 / 0.1747 / 0.1929 MHz | >= 0.2 |
-| lowcap_mux4 | settling_1pct | schematic | ss_lv_cold | 22.70 us (falling edge) | <= 20 |
-| lowcap_mux4 | phase_margin | extracted | typ | 44.04 deg (at 100 pF) | >= 60 |
-| highcap_mux8 | phase_margin | schematic | ff_hv_hot / ff_hv_cold / fs_hv_cold | 46.97 (at 10 nF) / 48.47 / 47.02 deg (at 1 nF) | >= 50 |
-| highcap_mux8 | settling_1pct | schematic | ss_lv_cold | 23.62 us (falling edge) | <= 20 |
+| lowcap_mux4 | phase_margin | annotated | all 11 | 4.3 (fs_hv_cold) .. 39.1 deg (sf_lv_hot), typ 18.5, all at 100 pF | >= 60 typ, >= 50 |
+| lowcap_mux4 | phase_margin | extracted | typ | 10.2 deg (at 100 pF) | >= 60 |
+| highcap_mux8 | phase_margin | annotated | typ / ff_hv_hot | 57.05 (at 10 nF) / 49.97 deg (at 3.16 nF) | >= 60 / >= 50 |
 | highcap_mux8 | phase_margin | extracted | typ | no valid PM: the loop gain has right-half-plane poles | >= 60 |
-| highcap_mux8 | settling_1pct | extracted | typ | not settled in 40 us: a ~25 mVpp limit cycle | <= 20 |
 
 The channel's `supply` row fails at each of those corners too (it holds only where every other row
 holds). Not built yet, each an entry of the list: the sg13_hv 3.3 V channel, trimmable Rf codes, the
 tile of four channels with a shared bias, and that tile's DRC with density and fill.
 
-The extracted heavy-class amplifier is unstable: read off |T| = 1 its loop gain said "PM 92.7 deg"
-(what earlier trees reported as a pass) while its phase rose by 249-313 deg (right-half-plane poles of
-an internal loop) and its step into 1 nF rang. The loop-gain bench now refuses such a reading and the
-extracted amplifier runs its step too.
+What the annotated view shows (`docs/amp-budget.md`): the booster's Cf/Rf island (G1 and F tied by Cf
+above the booster zero, floating on Rf) is a gyrator inductance at node A whose complex poles the budget's
+capacitance on G1 and F pulls onto the light class's 100 pF crossover; Rf then trades the 100 pF end against
+the 1 nF end. The present layout (one shared routing channel) does not meet the budget either, which is
+what the extracted entries show; the analog floorplan drawn to the budget is issue 14.
 
 ## Time per stage
 

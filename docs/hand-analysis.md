@@ -10,17 +10,17 @@ Brief: 1.08..1.32 V; project: 1.08..1.32 V; checked at: all.
 
 **Confirmed.** The kit's sg13_lv devices are 1.2 V parts (model validity |Vds| <= 1.5 V), so +-10 % gives 1.08-1.32 V. The tightest stack is the class-B output: an NMOS and a PMOS gate-source drop in series between the rails at moderate inversion, 0.301 + 0.440 = 0.740 V at tt, leaving 0.340 V at 1.08 V for the two current sources; the output devices use L = 1 um / 0.5 um, where the reverse short-channel effect lowers Vth (table: nmos Vth 0.418 V at L = 0.13 um vs 0.220 V at 1 um).
 
-- measured, lowcap_mux4: typ 1.2 V, worst 1.32 V at ff_hv_hot (margin +0)
-- measured, highcap_mux8: typ 1.2 V, worst 1.32 V at ff_hv_hot (margin +0)
+- measured, lowcap_mux4: typ 1.2 V, worst 1.32 V at ff_hv_cold (margin +0)
+- measured, highcap_mux8: typ 1.2 V, worst 1.32 V at ff_hv_cold (margin +0)
 
 ## `amp_current`: Amplifier supply current including the bias generator
 
 Brief: <= 8 uA; project: <= 8 uA; checked at: all.
 
-**Confirmed.** UGB at 1 nF >= 0.2 MHz needs (gma Rf + gm1/gmb) gm2 ro2 gmB >= 2 pi 0.2 MHz 1 nF = 1256.64 uS; with the booster factor ~10-30 the follower needs gmB of tens of uS, 93 uS here, i.e. ~1-1.5 uA per output device at gm/Id ~ 25-30. Summing every branch of the sizing (bias included): lowcap_mux4: 5.31 uA (ref_x2 345 nA, stage1 450 nA, booster_tail 29 nA, gmb 271 nA, stage2 2140 nA, output 1840 nA, replicas 232 nA, rm_loop 1 nA); highcap_mux8: 4.20 uA (ref_x2 398 nA, stage1 880 nA, booster_tail 12 nA, gmb 236 nA, stage2 1262 nA, output 1300 nA, replicas 114 nA, rm_loop 1 nA). That leaves room under 8 uA for the corner spread of the PTAT bias (ff, hot).
+**Confirmed.** UGB at 1 nF >= 0.2 MHz needs (gma Rf + gm1/gmb) gm2 ro2 gmB >= 2 pi 0.2 MHz 1 nF = 1256.64 uS; with the booster factor ~10-30 the follower needs gmB of tens of uS, 93 uS here, i.e. ~1-1.5 uA per output device at gm/Id ~ 25-30. Summing every branch of the sizing (bias included): lowcap_mux4: 5.01 uA (ref_x2 345 nA, stage1 450 nA, booster_tail 26 nA, gmb 271 nA, stage2 1840 nA, output 1840 nA, replicas 232 nA, rm_loop 1 nA); highcap_mux8: 4.20 uA (ref_x2 398 nA, stage1 880 nA, booster_tail 10 nA, gmb 236 nA, stage2 1262 nA, output 1300 nA, replicas 114 nA, rm_loop 1 nA). That leaves room under 8 uA for the corner spread of the PTAT bias (ff, hot).
 
-- measured, lowcap_mux4: typ 4.506 uA, worst 7.62 uA at ff_hv_hot (margin +0.38)
-- measured, highcap_mux8: typ 3.683 uA, worst 6.239 uA at ff_hv_hot (margin +1.76)
+- measured, lowcap_mux4: typ 5.212 uA, worst 7.642 uA at ff_hv_hot (margin +0.358)
+- measured, highcap_mux8: typ 4.467 uA, worst 6.636 uA at ff_hv_hot (margin +1.36)
 
 ## `dc_gain`: Open-loop DC gain (loop closed at DC for bias)
 
@@ -28,17 +28,17 @@ Brief: >= 90 dB; project: >= 90 dB; checked at: all.
 
 **Confirmed.** The kit's NMOS intrinsic gain is low (43 at L = 2 um, 65 at 8 um), PMOS is 450 at 2 um: the gain sits in the booster (composite-cascode pair on PMOS loads, ~80 dB) and in gmb (roa2 || Rm), with the NMOS sinks stacked. Eq. (17) with our sizing: lowcap_mux4: A0 = 108.6 dB (gma roa1 = 137, gmb (roa2||Rm) = 136, gm2 ro2 = 14); highcap_mux8: A0 = 108.8 dB (gma roa1 = 114, gmb (roa2||Rm) = 137, gm2 ro2 = 18). The estimate has >10 dB over 90 dB at tt; the corners (ss, 1.08 V, -40 C) cost headroom in the cascodes, which is where the measured margin is thinnest.
 
-- measured, lowcap_mux4: typ 103.7 dB, worst 93.21 dB at ff_hv_hot (margin +3.21)
-- measured, highcap_mux8: typ 105.1 dB, worst 93.18 dB at ff_hv_hot (margin +3.18)
+- measured, lowcap_mux4: typ 103.6 dB, worst 93.39 dB at ff_hv_hot (margin +3.39)
+- measured, highcap_mux8: typ 104.8 dB, worst 92.93 dB at ff_hv_hot (margin +2.93)
 
 ## `phase_margin`: Phase margin in unity-gain feedback over the class's CL range
 
 Brief: >= 60 deg; project: >= 60 deg; checked at: all.
 
-**Confirmed.** Eq. (22) with the booster zero placed on the output pole at the class's geometric-mean load and the node-A pole f_p2 = 1/(2 pi (Rm||ro1||roa2)(C1||Cm + C2)) above the UGB: lowcap_mux4: model min 68 deg at 0.17 nF (f_zg 84 kHz, f_p2 374 kHz); highcap_mux8: model min 63 deg at 5.8 nF (f_zg 38 kHz, f_p2 305 kHz). The same first-order equations on the paper's Table 3 (UGB and gain calibrated to its Sec. 5) give 6 deg at 0.1 nF, far below its own Table 4 (65 deg at 0.1 nF): at light load the gm1/Cm feed-forward path, which eq. (17) drops, carries the loop, so the Tian-probe benches, not the equations, decide this row.
+**Confirmed.** Eq. (22) with the booster zero placed on the output pole at the class's geometric-mean load and the node-A pole f_p2 = 1/(2 pi (Rm||ro1||roa2)(C1||Cm + C2)) above the UGB: lowcap_mux4: model min 66 deg at 0.17 nF (f_zg 75 kHz, f_p2 376 kHz); highcap_mux8: model min 65 deg at 5.8 nF (f_zg 33 kHz, f_p2 303 kHz). The same first-order equations on the paper's Table 3 (UGB and gain calibrated to its Sec. 5) give 6 deg at 0.1 nF, far below its own Table 4 (65 deg at 0.1 nF): at light load the gm1/Cm feed-forward path, which eq. (17) drops, carries the loop, so the Tian-probe benches, not the equations, decide this row.
 
-- measured, lowcap_mux4: typ 60.68 deg, worst 48.79 deg at ff_hv_hot (margin -1.21)
-- measured, highcap_mux8: typ 60.09 deg, worst 46.97 deg at ff_hv_hot (margin -3.03)
+- measured, lowcap_mux4: typ 62.8 deg, worst 62.8 deg at typ (margin +2.8)
+- measured, highcap_mux8: typ 60.01 deg, worst 60.01 deg at typ (margin +0.0105)
 
 ## `ugb_1nF`: Unity-gain bandwidth of the loop gain at CL = 1 nF
 
@@ -46,8 +46,8 @@ Brief: >= 0.2 MHz; project: >= 0.2 MHz; checked at: all.
 
 **Confirmed.** UGB(1 nF) = (gma Rf + gm1/gmb) gm2 ro2 gmB / (2 pi CL) (measured form of eq. (17) above the booster zero): lowcap_mux4: 0.58 MHz; highcap_mux8: 0.65 MHz. The estimate is well above 0.2 MHz because the PTAT bias keeps gm/Id constant; the ss/cold corner costs ~2x (facts note: 3.8x spread ss->ff with plain mirrors).
 
-- measured, lowcap_mux4: typ 0.2529 MHz, worst 0.1979 MHz at ss_lv_cold (margin -0.00205)
-- measured, highcap_mux8: typ 0.4966 MHz, worst 0.4146 MHz at ff_hv_hot (margin +0.215)
+- measured, lowcap_mux4: typ 0.3052 MHz, worst 0.2161 MHz at ss_lv_hot (margin +0.0161)
+- measured, highcap_mux8: typ 0.5449 MHz, worst 0.3775 MHz at sf_lv_hot (margin +0.177)
 
 ## `settling_1pct`: 1 % settling time of a 0.1 V step into 1 nF (rising and falling, the worse)
 
@@ -55,17 +55,17 @@ Brief: <= 20 us; project: <= 20 us; checked at: all.
 
 **Confirmed.** Linear 1 % settling of a dominant-pole loop at the 0.2 MHz minimum UGB takes ln(100)/(2 pi UGB) = 3.7 us; with PM >= 60 deg the overshoot adds < 2x. Large signal: a 0.1 V step into 1 nF needs 100 pC; the class-B followers are not slew-limited by their quiescent 1.8 uA (their gate drive grows with the error), but node A swings on the falling edge and recovers at the gmb stage's limited current (GMB_LIMIT x 271 nA into Cf 398 fF = 2.04 V/us): the falling edge is the row's risk and is measured, not estimated.
 
-- measured, lowcap_mux4: typ 9.983 us, worst 22.7 us at ss_lv_cold (margin -2.7)
-- measured, highcap_mux8: typ 11.18 us, worst 23.62 us at ss_lv_cold (margin -3.62)
+- measured, lowcap_mux4: typ 7.519 us, worst 17.58 us at ss_lv_cold (margin +2.42)
+- measured, highcap_mux8: typ 7.068 us, worst 19.91 us at ss_lv_cold (margin +0.0939)
 
 ## `comp_cap`: Total compensation capacitance (Cm + Cf + any other), counted from the netlist
 
 Brief: <= 0.5 pF; project: <= 0.5 pF; checked at: typ.
 
-**Confirmed.** lowcap_mux4: Cm 94 fF + Cf 398 fF; highcap_mux8: Cm 100 fF + Cf 365 fF (the paper: 100 + 200 fF). 0.5 pF of cmim is 333 um2 of MIM at 1.50 fF/um2 (plus a 0.6 um Metal5 border per plate), about a tenth of the 3000 um2 area budget. The netlist count (`Circuit.comp_cap()`, area and perimeter terms) is what the row checks.
+**Confirmed.** lowcap_mux4: Cm 94 fF + Cf 398 fF; highcap_mux8: Cm 125 fF + Cf 365 fF (the paper: 100 + 200 fF). 0.5 pF of cmim is 333 um2 of MIM at 1.50 fF/um2 (plus a 0.6 um Metal5 border per plate), about a tenth of the 3000 um2 area budget. The netlist count (`Circuit.comp_cap()`, area and perimeter terms) is what the row checks.
 
 - measured, lowcap_mux4: typ 0.4959 pF, worst 0.4959 pF at typ (margin +0.00411)
-- measured, highcap_mux8: typ 0.4688 pF, worst 0.4688 pF at typ (margin +0.0312)
+- measured, highcap_mux8: typ 0.4983 pF, worst 0.4983 pF at typ (margin +0.00167)
 
 ## `cmrr_dc`: Common-mode rejection ratio at DC
 
@@ -73,8 +73,8 @@ Brief: >= 80 dB; project: >= 80 dB; checked at: all.
 
 **Confirmed.** Eq. (26)-(28): the booster's first stage sets DC CMRR (the main stage is AC-coupled). CMRR ~ 2 gm_load r_tail x A_DM / gain ~ 2 (gm ro)_tail (gm ro)_load; with the kit's NMOS tail at L = 8 um (gm ro 65) and PMOS loads at L = 2 um (450) that is ~95 dB, above 80 dB only because the loads are PMOS; a plain 5T stage measured 57 dB in the facts note (unequal mirror drain voltages), so the composite-cascode mirror and long tail are kept.
 
-- measured, lowcap_mux4: typ 84.74 dB, worst 81.51 dB at ff_hv_hot (margin +1.51)
-- measured, highcap_mux8: typ 103.7 dB, worst 80.9 dB at ff_hv_hot (margin +0.899)
+- measured, lowcap_mux4: typ 86.27 dB, worst 81.81 dB at tt_hv_hot (margin +1.81)
+- measured, highcap_mux8: typ 104.9 dB, worst 80.12 dB at ss_lv_cold (margin +0.116)
 
 ## `offset_3sigma`: Input offset, 3 sigma over 30 Monte Carlo mismatch runs (fixed seed)
 
@@ -82,17 +82,17 @@ Brief: <= 6 mV; project: <= 6 mV; checked at: typ.
 
 **Confirmed.** Pelgrom with the kit's constants (per device: nmos 3.9, pmos 2.2 mV um; pair difference x sqrt 2): booster input pair 16 um2 per device -> 1.38 mV, its loads 16 um2 referred by gm_load/gm_pair ~ 0.7 -> 0.54 mV; sigma ~ 1.48 mV, 3 sigma ~ 4.4 mV against 6 mV (the main stage is AC-coupled, its offset does not reach the output; the composite devices' top halves add little). 30 runs estimate sigma to +-13 %, so the margin must be kept.
 
-- measured, lowcap_mux4: typ 3.945 mV, worst 3.945 mV at typ (margin +2.05)
-- measured, highcap_mux8: typ 3.371 mV, worst 3.371 mV at typ (margin +2.63)
+- measured, lowcap_mux4: typ 3.009 mV, worst 3.009 mV at typ (margin +2.99)
+- measured, highcap_mux8: typ 3.444 mV, worst 3.444 mV at typ (margin +2.56)
 
 ## `amp_area`: Amplifier area from the layout boundary (prBoundary)
 
 Brief: <= 3000 um2; project: <= 3000 um2; checked at: typ.
 
-**Confirmed.** Active area from the sizing: lowcap_mux4: devices 1214 um2 (gates 491, cmim 353, rppd 370); highcap_mux8: devices 1085 um2 (gates 430, cmim 335, rppd 320). Analog layout with taps, guard ring, dummies and routing typically takes 2-3x the device area, which lands at or under 3000 um2; the paper's 900 um2 was at 130 nm with 0.3 pF, no guard ring and minimum-area pairs (its offset is not reported).
+**Confirmed.** Active area from the sizing: lowcap_mux4: devices 1077 um2 (gates 499, cmim 353, rppd 226); highcap_mux8: devices 992 um2 (gates 442, cmim 354, rppd 196). Analog layout with taps, guard ring, dummies and routing typically takes 2-3x the device area, which lands at or under 3000 um2; the paper's 900 um2 was at 130 nm with 0.3 pF, no guard ring and minimum-area pairs (its offset is not reported).
 
-- measured, lowcap_mux4: typ 2869 um2, worst 2869 um2 at typ (margin +131) (from the layout)
-- measured, highcap_mux8: typ 2893 um2, worst 2893 um2 at typ (margin +107) (from the layout)
+- measured, lowcap_mux4: typ 2982 um2, worst 2982 um2 at typ (margin +17.7) (from the layout)
+- measured, highcap_mux8: typ 2978 um2, worst 2978 um2 at typ (margin +22.5) (from the layout)
 
 ## `mux_ron`: Mux switch on-resistance at mid-rail (VDD/2), lowest supply
 
@@ -118,8 +118,8 @@ Brief: <= 1 pF; project: <= 1 pF; checked at: all.
 
 **Confirmed.** Junction capacitance of the diode stripes and MOS clamp drains at the pad, from the kit's diode and MOS models: lowcap_mux4 (light): 0.163 pF of 0.5 pF class budget; highcap_mux8 (standard): 0.312 pF of 1 pF class budget. Both are under the brief's 1 pF; the class budget is the tighter limit.
 
-- measured, lowcap_mux4: typ 0.1473 pF, worst 0.1481 pF at ff_hv_hot (margin +0.852)
-- measured, highcap_mux8: typ 0.2793 pF, worst 0.2805 pF at ff_hv_hot (margin +0.72)
+- measured, lowcap_mux4: typ 0.1473 pF, worst 0.152 pF at ss_lv_hot (margin +0.848)
+- measured, highcap_mux8: typ 0.2793 pF, worst 0.2877 pF at ss_lv_hot (margin +0.712)
 
 ## `esd_clamp_10mA`: Protected (core) node voltage above VDD with 10 mA injected at the pad (and below VSS for -10 mA)
 
@@ -129,4 +129,40 @@ Brief: <= 1 V; project: <= 1 V; checked at: all.
 
 - measured, lowcap_mux4: typ 0.7246 V, worst 0.7969 V at ss_lv_cold (margin +0.203)
 - measured, highcap_mux8: typ 0.6321 V, worst 0.7022 V at ss_lv_cold (margin +0.298)
+
+## The parasitic budget: poles and zero with the layout's allowance
+
+The budget (`whittle/sizing/budget.py`, printed by `make sizing`) is what the layout may add: a ground allowance per net and a coupling allowance per pair of nets (0.3 fF inside the X / G1 / F / A cluster, 0.01 fF from the output stage into G1 and F, 0.05 fF for every other pair the floorplan keeps apart). Below, each pole of the sizing's hand analysis is recomputed with the budget's capacitance added to its node (ground allowance plus every coupling out of the node, to AC ground: the worst case), and the booster island's local loop is modelled as measured (issue 13): above the booster zero Cf ties G1 to F, the pair floats on Rf, and seen from node A the loop G1 -> MB_T -> A -> Rf -> F -> Cf -> G1 is a gyrator inductance L = Rf C_GF / gmb beside C_A: f0 = sqrt(gmb / (Rf C_GF C_A)) / 2 pi, Q = sqrt(gmb Rf C_GF / C_A). Its resonance must stay well above the 100 pF crossover (~2 MHz in the light class), with Q below ~0.7.
+
+### lowcap_mux4 (0.1-1nF)
+
+Budget added: node A 13.9 fF, X 9.8 fF, node B 17.5 fF (mean of BH, BL), G1 + F 18.1 fF; the sizing's own estimates C_A 16 fF, C_B 39 fF, C_GF 10 fF; Rf 5.33 MOhm, Cf 398 fF, Cm 94 fF, gmb 8.06 uS.
+
+| pole / zero | hand formula | schematic estimate | with the budget | ratio |
+|---|---|---|---|---|
+| booster zero f_zg | 1 / (2 pi Rf Cf): no node capacitance in it | 75.03 kHz | 75.03 kHz | 1.00 |
+| node A f_p2 | 1 / (2 pi (Rm || roa2)(C_X || Cm + C_A)) | 376.5 kHz | 204 kHz | 0.54 |
+| node A above the zero | gmb / (2 pi (C_A + Cm)) | 1.166e+04 kHz | 1.036e+04 kHz | 0.89 |
+| node B f_pB | 1 / (2 pi ro2 C_B) | 1.144e+04 kHz | 7875 kHz | 0.69 |
+| island pole | 1 / (2 pi Rf C_GF) | 2986 kHz | 1061 kHz | 0.36 |
+| island resonance f0 (Q) | sqrt(gmb / (Rf C_GF C_A)) / 2 pi | 5902 kHz (Q 1.98) | 3316 kHz (Q 3.12) | 0.56 |
+
+- measured `phase_margin`: schematic: typ 62.8 deg, least margin 62.8 deg at typ; annotated: typ 18.54 deg, least margin 4.346 deg at fs_hv_cold
+- measured `ugb_1nF`: schematic: typ 0.3052 MHz, least margin 0.2161 MHz at ss_lv_hot; annotated: typ 0.2932 MHz, least margin 0.2089 MHz at ss_lv_hot
+
+### highcap_mux8 (1-10nF)
+
+Budget added: node A 13.9 fF, X 9.8 fF, node B 17.5 fF (mean of BH, BL), G1 + F 18.1 fF; the sizing's own estimates C_A 18 fF, C_B 46 fF, C_GF 10 fF; Rf 13.2 MOhm, Cf 365 fF, Cm 125 fF, gmb 7.02 uS.
+
+| pole / zero | hand formula | schematic estimate | with the budget | ratio |
+|---|---|---|---|---|
+| booster zero f_zg | 1 / (2 pi Rf Cf): no node capacitance in it | 33.05 kHz | 33.05 kHz | 1.00 |
+| node A f_p2 | 1 / (2 pi (Rm || roa2)(C_X || Cm + C_A)) | 302.9 kHz | 167.4 kHz | 0.55 |
+| node A above the zero | gmb / (2 pi (C_A + Cm)) | 7839 kHz | 7145 kHz | 0.91 |
+| node B f_pB | 1 / (2 pi ro2 C_B) | 5994 kHz | 4330 kHz | 0.72 |
+| island pole | 1 / (2 pi Rf C_GF) | 1206 kHz | 428.7 kHz | 0.36 |
+| island resonance f0 (Q) | sqrt(gmb / (Rf C_GF C_A)) / 2 pi | 3075 kHz (Q 2.55) | 1750 kHz (Q 4.08) | 0.57 |
+
+- measured `phase_margin`: schematic: typ 60.01 deg, least margin 60.01 deg at typ; annotated: typ 57.05 deg, least margin 57.05 deg at typ
+- measured `ugb_1nF`: schematic: typ 0.5449 MHz, least margin 0.3775 MHz at sf_lv_hot; annotated: typ 0.6315 MHz, least margin 0.2944 MHz at sf_lv_hot
 

@@ -19,59 +19,56 @@ each with its numbers; a `supply` entry (derived: the supply row fails wherever 
 that corner) stands when the entries it derives from stand; an unbuilt part never stands. Standing
 entries stay printed with their best figure.
 
-## Phase margin at the fast corners
+## The schematic view (resolved in issue 13)
 
-Schematic, both classes: ff_hv_hot (light class, at 1 nF), ff_hv_hot, ff_hv_cold and fs_hv_cold (heavy
-class). Two effects meet at the fast corners:
+The schematic view now holds every amp row at every corner in both classes (`docs/amp-budget.md`): the
+earlier entries (phase margin at the fast corners, UGB at 1 nF at the light class's slow corners, 1 %
+settling at ss_lv_cold) were closed by the cascoded bias core (less current spread over the corners), an
+Rf replica that tracks (a long replica in the light class, the replica leak MRLK in both) and a per-class
+retune. Their margins are thin in places (heavy class: PM 60.01 deg at typ, CMRR 80.12 dB at ss_lv_cold and
+ff_hv_hot, settling 19.9 us at ss_lv_cold).
 
-- The booster zero zg = 1/(2 pi Rf Cf) drifts against the output pole p1 = gmB/(2 pi CL): Rf is set by a
-  replica whose device sees Vds = Vgs while the floating Rf device sees Vds = 0, and DIBL differs, so
-  Rf x I_rep / Vt runs 3.3 at ff_hv_hot .. 5.8 at ss_lv_cold (`docs/amp-search.md`).
-- The loop gain spreads 2.3x over the corners (gm2 ro2 of the short NMOS M2 at low Vds 13.6 .. 22.5;
-  gma Rf 1.4 .. 2.7), so a crossover placed for the slow corners is too high at the fast ones.
+## Annotated view: light-class phase margin at 100 pF
 
-The two ends of each class pull the zero in opposite directions; the corner search balanced them and
-is short by 1.2 deg (light) and 2-3 deg (heavy). The knobs that lift the fast corners (less GAMMA, a
-larger Cf) cost the light class's slow-corner UGB or break the 0.5 pF comp-cap row (a heavy-class sizing
-that passed all 11 corners this way needed Cf = 0.70 pF). What is left is structural: a replica that
-tracks the floating device (equal Vds), or a second-stage gain set by a ratio rather than by gm ro.
+Annotated view (the schematic with the drawn junctions and the parasitic budget at its maximum), light
+class, every corner, worst at 100 pF (4.5 deg at fs_hv_cold .. 39.5 deg at sf_lv_hot; typ 18.7). The
+booster's Miller loop G1 -> MB_T -> A -> Rf -> F -> Cf -> G1 forms an island (G1 and F tied by Cf above the
+booster zero, floating on Rf): seen from node A a gyrator inductance Rf C_GF / gmb beside C_A, whose
+complex pole pair the budget's 13 fF of ground on G1 and F (and its couplings) pulls from ~4.6 MHz down onto
+the 2-4 MHz crossover at 100 pF. With Cf capped by the comp-cap row and C_GF fixed by the budget, Rf trades
+the 100 pF end (Rf C_GF) against the 1 nF end (the booster zero 1/(Rf Cf)) about degree for degree; the
+UGB's 2x spread over the corners puts the fast cold corners' 100 pF crossover highest. Diagnosis, model
+and the attempts with their numbers: `docs/amp-budget.md`; the poles with and without the budget:
+`docs/hand-analysis.md` (last section).
 
-## UGB at 1 nF, light class, slow corners
+## Annotated view: heavy-class phase margin at typ and ff_hv_hot
 
-Schematic, light class: ss_lv_cold, ss_lv_hot, sf_lv_hot. The same loop-gain spread as above: the slow
-low-supply corners have the least gm2 ro2 and gma Rf. Raising the crossover at those corners pushes the
-100 pF crossover (about 2 MHz) into the parasitic poles at 3-5 MHz and costs the fast corners' phase
-margin (GAMMA 2.06 / 2.2 / 2.4: ff_hv_cold 52.3 / 45.3 / 42.0 deg); the bias already draws 7.62 uA of the
-8 uA at ff_hv_hot, so more current is not free. Needed: a bias whose current spreads less over the
-corners (more current at the slow corners within 8 uA at the fast-hot one).
-
-## Settling at ss_lv_cold
-
-Schematic, both classes, 0.1 V step into 1 nF, falling edge worse (light class: rise 20.6 us as well).
-The closed loop keeps a pole-zero doublet at the booster zero (about 10 kHz at ss_lv_cold, where Rf is
-largest): after the edge a ~4 mV tail decays with a ~15 us time constant, and 1 % of the step is 1 mV.
-The clamp at node A and the gmb current limit do not move it; larger class-B devices fixed the rising
-edge (ss_lv_cold 27.8 -> 13.3 us) but not the tail. Needed: the booster zero higher at ss_lv_cold (less
-Rf spread: the same replica fix as the phase-margin entry) so the doublet's time constant shrinks.
+Annotated view, heavy class: typ 57.05 deg at 10 nF (limit 60), ff_hv_hot 49.95 deg (limit 50); every other
+annotated row passes. The cold corners at 1 nF and typ at 10 nF pull on the same phase: the booster's flat
+stretch between its zero 1/(Rf Cf) and the island's pole 1/(Rf C_island) spans only Cf / C_island ~ 10 under
+the budget, while the 10x load range with margin needs more; the knob that moved it (N_RX) trades one end
+for the other. Attempts with their numbers: `docs/amp-budget.md`.
 
 ## Extracted light-class phase margin
 
-Extracted, light class, typ, worst at 100 pF. Routed coupling between the loops' high-impedance nets:
-`python -m whittle.extract.sensitivity` on this layout reads 44.0 deg as extracted, 66.4 deg with every
-coupling capacitor removed and 59.8 deg with only the 0.74 fF BH-F Metal2 pair removed. The layout
-routes every net through one shared channel of parallel tracks, so output-stage nets run beside the
-booster's and node A's. With a near-ideal analog layout annotated on the shipped schematic the light
-class still reads 54.5 deg at 100 pF (`../shared/notes/amp-post-layout-facts.md`): the schematic needs
-margin of its own (issue 13) and the layout an analog floorplan with a parasitic budget (issue 14).
+Extracted, light class, typ, worst at 100 pF: 10.2 deg in this tree (44.0 deg with the design before issue
+13). The layout is still the row-and-channel plan of the earlier sessions, which routes every net through one
+shared channel of parallel tracks (output-stage nets beside the booster's and node A's) and does not meet the
+parasitic budget of `whittle/sizing/budget.py`: on the annotated view (the budget at its maximum) the same
+design reads 18.5 deg, and the light class's phase margin at 100 pF hangs on the capacitance at G1 and F
+(`docs/amp-budget.md`). Before issue 13 the sensitivity tool read 44.0 deg as extracted, 66.4 deg with every
+coupling capacitor removed and 59.8 deg with only the 0.74 fF BH-F Metal2 pair removed. Needed: the analog
+floorplan drawn to the budget (issue 14) and a design that holds the annotated view (the entries above).
 
 ## Extracted heavy-class instability
 
-Extracted, heavy class, typ: the loop gain's phase rises by 249-313 deg over the band (right-half-plane
-poles of an internal loop: no phase margin exists), and the 0.1 V step into 1 nF rings in a ~25 mVpp,
-~17 us limit cycle, so settling is not reached within the 40 us window. The couplings from the output
-stage (BH, MID) into the booster cascode's source `an` (2.6 fF each) close a positive loop with the
-amplifier's gain in it; with only the couplings into `an`/`ap` removed the phase rise falls to 110 deg and
-the PM reads 63.6 / 60.7 / 55.5 deg at 1 / 3.16 / 10 nF. Needed: each composite-cascode pair drawn as one
+Extracted, heavy class, typ: the loop gain's phase rises by more than 160 deg over the band at every CL of
+the class (right-half-plane poles of an internal loop: no phase margin exists). In this tree the 0.1 V step
+into 1 nF settles (8.4 us); before issue 13 it rang in a ~25 mVpp, ~17 us limit cycle. The couplings from
+the output stage (BH, MID) into the booster cascode's source `an` (2.6 fF each on the earlier layout) close a
+positive loop with the amplifier's gain in it; with only the couplings into `an`/`ap` removed the phase rise
+fell to 110 deg and the PM read 63.6 / 60.7 / 55.5 deg at 1 / 3.16 / 10 nF. The budget forbids those
+couplings (0.05 fF); the layout does not meet it yet. Needed: each composite-cascode pair drawn as one
 shared-diffusion stack so `an`/`ap` never leave the device, the output stage at the far end of the block,
 and VSS/VDD shields between high-impedance nets (issue 14).
 
