@@ -15,7 +15,7 @@ from whittle.signoff.report import spec_entry
 ATTEMPTS = [{"what": f"try {i}", "result": f"{40 + i} deg"} for i in range(3)]
 BASE = {"variant": "tv", "block": "amp", "row": "phase_margin", "view": "schematic", "corner": "ff_hv_hot",
         "value": 48.8, "limit": ">= 50 deg", "margin": -1.2, "reason": "r",
-        "analysis": "docs/unmet.md#phase-margin-at-the-fast-corners", "attempts": ATTEMPTS}
+        "analysis": "docs/unmet.md#annotated-view-heavy-class-phase-margin-at-typ-and-ff_hv_hot", "attempts": ATTEMPTS}
 
 
 def write(tmp_path, entries):
