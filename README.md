@@ -142,23 +142,21 @@ what the extracted entries show; the analog floorplan drawn to the budget is iss
 ## Time per stage
 
 `make test` from a clean clone of this tree through `.ci/run` with an empty `HOME`, pinned to 2 cores
-(`taskset -c 0,1`, so `nproc` = 2) on the session machine: **34 min 56 s** in all (278 passed; 34 min 30 s
-in pytest), inside the 60-minute product limit (a clean clone one commit earlier took 33 min 11 s: the
-figure moves with the machine's load). The schematic benches of amp, mux and ESD now run at all 11
-corners (they ran at 3 before, when the whole run took 30 min 40 s). Both end-to-end builds
-(`tests/test_e2e.py`, one per variant) start when the run begins and share the two cores with each other
-and with the unit tests:
+(`taskset -c 0,1`, so `nproc` = 2) on the session machine: **40 min 24 s** in all (288 tests; 39 min 57 s in
+pytest), inside the 60-minute product limit (the tree before issue 13 took 34 min 56 s: the amp's annotated
+view at all 11 corners adds ~4 min of sim per variant). Both end-to-end builds (`tests/test_e2e.py`, one per
+variant) start when the run begins and share the two cores with each other and with the unit tests:
 
 | stage (one variant, 2 cores shared) | lowcap_mux4 | highcap_mux8 |
 |---|---|---|
-| sizing + netlist + xschem views | 13 s | 14 s |
-| sim (amp, mux and ESD benches at 11 corners with the 30-run Monte Carlo; channel at typ + 2 extremes) | 429 s | 497 s |
-| gds (4 blocks) | 24 s | 15 s |
-| drc (4 blocks in parallel, full deck) | 90 s | 79 s |
-| lvs (4 blocks) | 19 s | 26 s |
-| **pex** (extraction + post-layout benches: mux and ESD at 3 corners, the extracted amp's loop gain, DC and step and the flat extracted channel's step into 1 nF at typ) | 544 s | **1000 s: the slowest stage** |
-| lef, va, signoff, datasheet | 149 s | 60 s |
-| whole build | 1269 s | 1692 s |
+| sizing + netlist + xschem views | 14 s | 15 s |
+| sim (amp on the schematic and the annotated view, mux and ESD benches at 11 corners with the 30-run Monte Carlo; channel at typ + 2 extremes) | 733 s (amp schematic 424, annotated 241) | 874 s (478, 265) |
+| gds (4 blocks) | 31 s | 43 s |
+| drc (4 blocks in parallel, full deck) | 112 s | 114 s |
+| lvs (4 blocks) | 17 s | 26 s |
+| **pex** (extraction + post-layout benches: mux and ESD at 3 corners, the extracted amp's loop gain, DC and step and the flat extracted channel's step into 1 nF at typ) | 616 s | **930 s: the slowest stage** |
+| lef, va, signoff, datasheet | 115 s | 62 s |
+| whole build | 1638 s | 2064 s |
 
 What keeps it inside the limit: the extractor's sparse reduction, the extracted amp's short-form loop
 gain over the class's own CL range, the amp tests reading the end-to-end build's benches instead of
