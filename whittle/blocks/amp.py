@@ -339,6 +339,13 @@ def _diode_chains(circuit, min_len=2):
     return _walk(dio, nxt, min_len, 16)
 
 
+def chain_members(circuit) -> dict:
+    """{layout name of a chain (as layout_devices names it): its netlist devices, drain end first}."""
+    chains, _ = _series_chains(circuit)
+    dchains, _ = _diode_chains(circuit)
+    return {f"{ch[0].name}_{ch[-1].name}": [d.name for d in ch] for ch in chains + dchains}
+
+
 def layout_devices(circuit):
     """The MOS devices as drawn: each netlist device as it is (its ng fingers of w/ng, decided by
     whittle.sizing.amp.finger_split), except runs of equal series devices, drawn as one serpentine

@@ -44,7 +44,8 @@ def _pieces(cell, ly) -> list:
 
 def drawn_junctions(circuit: Circuit) -> dict:
     """{device name: {as, ad, ps, pd}} in m2 / m for every MOS of the circuit, from its drawn primitive."""
-    from whittle.blocks.amp import device_prim, layout_devices
+    from whittle.blocks.amp import chain_members, device_prim, layout_devices
+    members = chain_members(circuit)
     out = {}
     ly = new_layout()
     for ld in layout_devices(circuit):
@@ -67,28 +68,13 @@ def drawn_junctions(circuit: Circuit) -> dict:
             pcs.sort(key=lambda t: t[0])
         if len(pcs) != n_chain + 1:
             raise ValueError(f"{ld.name}: {len(pcs)} diffusion pieces for a chain of {n_chain}")
-        names = _chain_names(circuit, ld, n_chain)
+        names = members[ld.name]
         for k, nm in enumerate(names, 1):
             dpc, spc = pcs[k - 1], pcs[k]
             fd = 1.0 if k == 1 else 0.5
             fs = 1.0 if k == n_chain else 0.5
             out[nm] = {"ad": dpc[2] * fd, "pd": dpc[3] * fd, "as": spc[2] * fs, "ps": spc[3] * fs}
     return out
-
-
-def _chain_names(circuit, ld, n):
-    """The schematic names of the n devices a layout chain stands for, drain end first."""
-    names, node = [], ld.nodes[0]
-    mos = [d for d in circuit.devices if d.kind in ("nmos", "pmos")]
-    for _ in range(n):
-        nxt = [d for d in mos if d.nodes[0] == node and d.params["w"] == ld.params["w"]
-               and d.params["l"] == ld.params["l"] and d.role == ld.role and d.name not in names
-               and (d.nodes[1] == d.nodes[0] if ld.params.get("dchain") else d.nodes[1] == ld.nodes[1])]
-        if len(nxt) != 1:
-            raise ValueError(f"{ld.name}: cannot follow the chain at node {node}")
-        names.append(nxt[0].name)
-        node = nxt[0].nodes[2]
-    return names
 
 
 def with_junctions(circuit: Circuit, junctions: dict | None = None) -> Circuit:
@@ -113,6 +99,3 @@ def annotated_spice(circuit: Circuit, load_class: str, budget=None, junctions: d
     lines += body[:-1] + annotation_lines(b) + [body[-1]]
     return "\n".join(lines) + "\n"
 
-
-def junction_text(j: dict) -> str:
-    return f"as={j['as'] * 1e12:.6g}p ad={j['ad'] * 1e12:.6g}p ps={um(j['ps'])} pd={um(j['pd'])}"

@@ -121,8 +121,6 @@ class Budget:
     load_class: str
     ground: dict          # net -> fF
     pairs: dict           # (a, b) -> fF
-    scale_ground: float = 1.0
-    scale_pairs: float = 1.0
 
     def total_fF(self) -> float:
         return sum(self.ground.values()) + sum(self.pairs.values())
@@ -152,9 +150,9 @@ def annotation_lines(b: Budget) -> list:
     """The budget at its worst as SPICE capacitors (ground allowances to VSS: AC-equivalent to VDD)."""
     out = [f"* parasitic budget ({b.load_class}): every allowance at its maximum"]
     for i, (n, c) in enumerate(sorted(b.ground.items())):
-        out.append(f"Cbg{i} {n} VSS {c * b.scale_ground:.4g}f")
+        out.append(f"Cbg{i} {n} VSS {c:.4g}f")
     for i, ((x, y), c) in enumerate(sorted(b.pairs.items())):
-        out.append(f"Cbc{i} {x} {y} {c * b.scale_pairs:.4g}f")
+        out.append(f"Cbc{i} {x} {y} {c:.4g}f")
     return out
 
 
