@@ -41,8 +41,9 @@ def run(variant, outdir) -> int:
         t0 = time.time()
         kw = {"corner_names": [c.name for c in load_spec().schematic_corners]} if block in EVERY_CORNER else {}
         res = func(variant, outdir, full=full, **kw)
-        set_block(variant, block.split()[0], bench_wall_s={("suite_total" if block == block.split()[0] else
-                                                            "annotated_suite_total"): round(time.time() - t0, 2)})
+        name = block.split()[0]           # "amp (annotated view)" reports into the amp block
+        key = "suite_total" if block == name else "annotated_suite_total"
+        set_block(variant, name, bench_wall_s={key: round(time.time() - t0, 2)})
         failed = res.get("rc", 0) if isinstance(res, dict) else int(bool(res))
         rc = rc or failed
     return rc

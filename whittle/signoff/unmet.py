@@ -31,10 +31,10 @@ from pathlib import Path
 import yaml
 
 from whittle import BUILD, ROOT
+from whittle.signoff.report import VIEWS
 
 UNMET_FILE = ROOT / "UNMET.yaml"
 KINDS = ("cell", "derived", "unbuilt")
-VIEWS = ("schematic", "annotated", "extracted")
 BLOCKS = ("amp", "mux", "esd", "channel", "tile")
 # a listed value may differ from this run's measurement by this fraction of the limit (the list must
 # not go stale: a drifted figure is written again); a cell without a value is listed with value: null

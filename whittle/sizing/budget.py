@@ -13,7 +13,7 @@ Where the numbers come from (`../shared/notes/amp-post-layout-facts.md`, measure
   - output-stage nets beside the booster's input side close a positive loop with the amplifier's whole
     gain in it (2.6 fF an-BH / an-MID gave right-half-plane poles): at most 0.05 fF, i.e. never side by
     side, the output stage at the far end of the block;
-  - a bias net is not a shield (BH-pb 6.9 fF cost 2.3 deg): bias nets against the cluster 0.2 fF.
+  - a bias net is not a shield (BH-pb 6.9 fF cost 2.3 deg): bias nets against the cluster 0.05 fF.
 
 Nets are grouped; a pair's allowance is that of its groups (PAIR_RULES, first match), else DEFAULT_PAIR.
 `annotation_lines()` writes the budget as SPICE capacitors for the annotated view.
@@ -95,11 +95,13 @@ PAIR_OVERRIDES = {
 }
 # nets that must be shielded by VSS or VDD (not by a bias net) wherever they run beside another signal
 SHIELDED = ("A", "G1", "F", "X")
+# the groups by name, in matching order (ISLAND before CLUSTER: G1 and F are in both)
+GROUPS = {"island": ISLAND, "cluster": CLUSTER, "input": INPUT, "output": OUTPUT, "bias": BIAS}
 
 
 def group_of(net: str):
     """The first group that holds net (ISLAND before CLUSTER: G1 and F are both)."""
-    for g in (ISLAND, CLUSTER, INPUT, OUTPUT, BIAS):
+    for g in GROUPS.values():
         if net in g:
             return g
     return None
@@ -157,13 +159,13 @@ def annotation_lines(b: Budget) -> list:
 
 
 def _gname(g) -> str:
-    return {ISLAND: "island", CLUSTER: "cluster", INPUT: "input", OUTPUT: "output", BIAS: "bias"}.get(g, "other")
+    return next((name for name, members in GROUPS.items() if members == g), "other")
 
 
 def as_dict(b: Budget) -> dict:
     """The budget as sizing.json holds it."""
     return {"load_class": b.load_class,
-            "groups": {"island": list(ISLAND), "cluster": list(CLUSTER), "input": list(INPUT), "output": list(OUTPUT), "bias": list(BIAS)},
+            "groups": {name: list(members) for name, members in GROUPS.items()},
             "ground_fF": {n: {"max": c, "how": GROUND.get(n, (c, "inside a device or a short local strap"))[1]}
                           for n, c in sorted(b.ground.items())},
             "pair_rules_fF": [{"a": _gname(x), "b": _gname(y), "max": f, "why": why} for x, y, f, why in PAIR_RULES],
